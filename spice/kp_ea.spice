@@ -1,3 +1,139 @@
-* kp_ea: placeholder until the block is written
-.subckt kp_ea VDD VSS NBIAS PD FB REFSS OUT
+* kp_ea: error amplifier of kragen-pump.
+* The op-amp is the three-stage amplifier of the reference paper ("60-dB 70-V/us Three-Stage Op-Amp
+* With Dual Single-Miller Frequency Compensation in GaN-IC Technology", Sections II and III):
+* three resistively loaded nfet_01v8_lvt source-coupled stages, tails 1:2:4 mirrored from NBIAS,
+* the third stage loaded by R5 at the main output and by a diode at the auxiliary output
+* (R_G = 1/g_m7 ~ R5/3), and one matched cap_mim_m3_1 Miller capacitor in each differential path:
+* C_C2 from the main output back to first-stage output o1a, C_C1 from the auxiliary output back to
+* o1b (each path inverting through stages 2 and 3).  GBW = G_m1/(C_C2 + R_G/(2 R_o3) C_C1), eq. (10).
+* Around it, the matched difference type-II network (architecture: The loop):
+*   REFSS -R_in- INM, and from INM: C_f - nx - R_f - OUT
+*   FB   -R_in'- INP, and from INP: C_f' - ny - R_f' - VSS
+* so that OUT = (Z_f/R_in)(FB - REFSS) with Z_f = R_f + 1/(s C_f); R_in' + (divider Thevenin
+* 8R||3R = 218 kohm) = R_in + the reference's source resistance.
+* Power-down: the tails follow NBIAS to zero, every load pulls its node to VDD, so OUT (the pass
+* gate) sits at VDD.  The integrator preset (design review R3): while PD is high, transmission
+* gates tie nx and ny to REF, so C_f holds INM - REF = -0.9 V (the pass-off side of its
+* regulating value, INM - OUT ~ -0.25 V) and C_f' holds exactly its regulating value INP = 0.9 V.
+* Ports: VDD VSS NBIAS PD REF FB REFSS OUT.  REF is added to the architecture's ports: it is the
+* preset's source; it draws no DC current (the preset only charges the two C_f while PD is high).
+.subckt kp_ea VDD VSS NBIAS PD REF FB REFSS OUT
+* the op-amp (kp_oa, below): non-inverting input INP, inverting INM
+XOA VDD VSS NBIAS INP INM OUT kp_oa
+
+* ---- matched difference type-II network -------------------------------------------------------
+* R_in = 2 network units (kp_rn, ~110 kohm each) = 220 kohm; R_in' = 4 kohm so that
+* R_in' + 218 kohm (the divider's Thevenin) = R_in + ~2 kohm (REF's source and kp_ss's switch).
+* R_f = R_in: the loop crosses at f_c ~ (R_f/R_in) f_P ~ 0.28 MHz for g_mp ~ 2.5 mS.
+* C_f = 19.5 pF: zero 1/(2 pi R_f C_f) ~ 37 kHz ~ f_c/8 (architecture: loop budget).
+XRIN1 REFSS rin_m VSS kp_rn
+XRIN2 rin_m INM VSS kp_rn
+XCF INM nx sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
+XRF1 nx rf_m VSS kp_rn
+XRF2 rf_m OUT VSS kp_rn
+XRINP FB INP VSS sky130_fd_pr__res_high_po w=0.69 l=8.0
+XCFP INP ny sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
+XRFP1 ny rfp_m VSS kp_rn
+XRFP2 rfp_m VSS VSS kp_rn
+
+* ---- integrator preset (design review R3) -----------------------------------------------------
+* PD high: nx and ny to REF through transmission gates (W = 1 um each side, ~5 kohm, settle the
+* 19.5 pF in well under a microsecond of power-down; leakage < 1 nA at fast_hot).
+XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSXN nx PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSXP nx PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSYN ny PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSYP ny PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- estimated wire loads ---------------------------------------------------------------------
+CWM INM VSS 5f
+CWP INP VSS 5f
 .ends kp_ea
+
+* kp_oa: the three-stage dual single-Miller op-amp alone (its own bench measures it in
+* unity-gain feedback).  Ports: VDD VSS NBIAS INP INM OUT
+.subckt kp_oa VDD VSS NBIAS INP INM OUT
+
+* ---- stage 1: I_T1 = 1 tail unit (~6 uA), 3 uA a side -----------------------------------------
+* Input pair W/L = 30/3 (90 um^2 each: sigma_VT = 5.456 mV.um/sqrt(WL) = 0.58 mV a device, 0.81 mV
+* the pair; architecture: Sizing budgets).  At 3 uA: weak inversion, gm/ID ~ 21, gm ~ 66 uS.
+XM1 o1a INP s1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2 o1b INM s1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* tail: one unit of the bias diode's W/L = 4/2
+XMT1 s1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R1 = 8 units (160 kohm): drop 3 uA x 160 k = 0.48 V = 0.4 (VDD - V_GS), o1 CM ~ 1.32 V at tt;
+* gain G_m1 R_o1 ~ 10.6.
+XR1A1 VDD r1a_1 VSS kp_ru
+XR1A2 r1a_1 r1a_2 VSS kp_ru
+XR1A3 r1a_2 r1a_3 VSS kp_ru
+XR1A4 r1a_3 r1a_4 VSS kp_ru
+XR1A5 r1a_4 r1a_5 VSS kp_ru
+XR1A6 r1a_5 r1a_6 VSS kp_ru
+XR1A7 r1a_6 r1a_7 VSS kp_ru
+XR1A8 r1a_7 o1a VSS kp_ru
+XR1B1 VDD r1b_1 VSS kp_ru
+XR1B2 r1b_1 r1b_2 VSS kp_ru
+XR1B3 r1b_2 r1b_3 VSS kp_ru
+XR1B4 r1b_3 r1b_4 VSS kp_ru
+XR1B5 r1b_4 r1b_5 VSS kp_ru
+XR1B6 r1b_5 r1b_6 VSS kp_ru
+XR1B7 r1b_6 r1b_7 VSS kp_ru
+XR1B8 r1b_7 o1b VSS kp_ru
+
+* ---- stage 2: I_T2 = 2 tail units (~12 uA), 6 uA a side ---------------------------------------
+* Pair W/L = 10/1 (10 um^2; its 1.7 mV a device is divided by stage 1's gain): gm/ID ~ 17,
+* gm ~ 100 uS.
+XM3 o2a o1a s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 o2b o1b s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMT2A s2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2B s2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R2 = 5 units (100 kohm): drop 0.6 V, o2 CM ~ 1.2 V, which leaves the third pair's drains room
+* above its sources; gain ~ 10.
+XR2A1 VDD r2a_1 VSS kp_ru
+XR2A2 r2a_1 r2a_2 VSS kp_ru
+XR2A3 r2a_2 r2a_3 VSS kp_ru
+XR2A4 r2a_3 r2a_4 VSS kp_ru
+XR2A5 r2a_4 o2a VSS kp_ru
+XR2B1 VDD r2b_1 VSS kp_ru
+XR2B2 r2b_1 r2b_2 VSS kp_ru
+XR2B3 r2b_2 r2b_3 VSS kp_ru
+XR2B4 r2b_3 r2b_4 VSS kp_ru
+XR2B5 r2b_4 o2b VSS kp_ru
+
+* ---- stage 3: I_T3 = 4 tail units (~24 uA), 12 uA a side --------------------------------------
+* Pair W/L = 20/0.5: gm/ID ~ 21, gm ~ 250 uS.  M6's drain is the main output (R5), M5's the
+* auxiliary one (diode).
+XM5 aux o2a s3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6 OUT o2b s3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3A s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3B s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3C s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3D s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R5 = 2 units (40 kohm = R_o3): drop 0.48 V, output balanced at ~1.32 V, swing down to
+* VDD - I_T3 R5 ~ 0.84 V at tt (0.87 V at slow_cold).
+XR51 VDD r5_1 VSS kp_ru
+XR52 r5_1 OUT VSS kp_ru
+* Auxiliary load: pfet_01v8_lvt diode W/L = 4/1, gm ~ 72 uS at 12 uA: R_G = 1/g_m7 ~ 14 kohm
+* ~ R5/3, as the paper chooses (Section III: R_G < R_o3 for the p3-z2 cancellation).
+XM7 aux aux VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- dual single-Miller compensation ----------------------------------------------------------
+* C_C1 = C_C2 = 2.2 pF (33 x 33 um MIM): GBW = 66 uS / (1.17 x 2.2 pF) ~ 4 MHz (eq. 10); p2 ~ 2 z1.
+XCC2 OUT o1a sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+XCC1 aux o1b sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+
+* ---- estimated wire loads
+CW1A o1a VSS 5f
+CW1B o1b VSS 5f
+CW2A o2a VSS 5f
+CW2B o2b VSS 5f
+CWAX aux VSS 5f
+CWO OUT VSS 10f
+.ends kp_oa
+
+
+* kp_rn: the network's unit resistor, res_high_po w = 0.69 um, l = 233 um: ~110 kohm.
+.subckt kp_rn a b sub
+XR a b sub sky130_fd_pr__res_high_po w=0.69 l=233
+.ends kp_rn

@@ -1,0 +1,76 @@
+pass_pd: kp_pass leakage in PD with and without the header, pass gate drive, g_mp, header drop
+.include ../spice/kp_pass.spice
+
+* supply: {vdd} through 1 ohm and 2 nH; one ammeter per branch
+vsup vsrc 0 {vdd}
+rsup vsrc vsl 1
+lsup vsl vdd 2n
+
+* X1: PD high, GATE at VDD, RAIL free (pulled down by its own switch)
+vm1 vdd vdd1 0
+vpd1 pd1s 0 {vdd}
+rpd1 pd1s pd1 100
+vg1 g1s 0 {vdd}
+rg1 g1s g1 100
+x1 vdd1 0 pd1 g1 rail1 kp_pass
+
+* the same lvt pass device without a header: source VDD, drain at 0 V, gate at VDD
+vm0 vdd vdd0 0
+vd0 d0 0 0
+xmp0 d0 vdd0 vdd0 vdd0 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* X2: PD low, RAIL held at 1.2 V by a bench source, gate swept (DC)
+vm2 vdd vdd2 0
+vpd2 pd2 0 0
+vg2 g2s 0 {vdd}
+rg2 g2s g2 100
+vr2 rail2 0 1.2
+x2 vdd2 0 pd2 g2 rail2 kp_pass
+
+* X3: PD falls back high at 3.2 us with RAIL near VDD and no load; GATE goes to VDD with it
+vm3 vdd vdd3 0
+vpd3 pd3s 0 pulse(0 {vdd} 3.2u 1n 1n 10u 20u)
+rpd3 pd3s pd3 100
+vg3 g3s 0 pulse(0.9 {vdd} 3.2u 1n 1n 10u 20u)
+rg3 g3s g3 100
+x3 vdd3 0 pd3 g3 rail3 kp_pass
+
+.save i(vm1) i(vm0) i(vr2) v(vdd2) v(x2.ns) v(g2) v(pd3) v(rail3) v(rail1)
+
+.control
+tran 1n 5u
+meas tran ipass_pd avg i(vm1) from=2u to=3u
+meas tran ipass_nh avg i(vm0) from=2u to=3u
+meas tran trail trig v(pd3) val=0.8 rise=1 targ v(rail3) val=0.05 fall=1
+let ipass_pd_na = ipass_pd*1e9
+let ipass_noheader_na = ipass_nh*1e9
+let trail_pd_ns = trail*1e9
+echo "ipass_pd_na = $&ipass_pd_na"
+echo "ipass_noheader_na = $&ipass_noheader_na"
+echo "trail_pd_ns = $&trail_pd_ns"
+dc vg2 0 2 1m
+let ip = i(vr2)
+let vhd = v(vdd2) - v(x2.ns)
+meas dc vg300 find v(g2) when ip=3e-4
+meas dc vg500 find v(g2) when ip=5e-4
+meas dc vhdr find vhd when ip=5e-4
+echo "vgate_300ua_v = $&vg300"
+let dip = deriv(ip)
+meas dc di find dip at=$&vg300
+let gmp_ms = -di*1e3
+let vheader_mv = vhdr*1e3
+echo "gmp_ms = $&gmp_ms"
+echo "vheader_mv = $&vheader_mv"
+echo "vgate_500ua_v = $&vg500"
+* the same at RAIL = 1.3 V (the top of the dropout budget): a pass still saturated needs
+* only a few mV more gate drive
+set vg500s = $&vg500
+alter vr2 dc = 1.3
+dc vg2 0 2 1m
+let ip = i(vr2)
+meas dc vg500r13 find v(g2) when ip=5e-4
+let dvg_rail13_mv = ($vg500s - vg500r13)*1e3
+echo "vgate_500ua_rail13_v = $&vg500r13"
+echo "dvgate_rail13_mv = $&dvg_rail13_mv"
+.endc
+.end

@@ -1,0 +1,11 @@
+# kp_seq: RTL to kit-cell gate netlist to SPICE. Included by the project's Makefile (run from the root).
+SEQ_PORTS := CLK PD CKPUMP SSDONE
+
+.PHONY: seq
+seq: spice/kp_seq.spice
+
+logic/kp_seq.gate.v: rtl/kp_seq.sv logic/synth.tcl
+	TMPDIR=/tmp yosys -q -l /tmp/kp_seq_synth.log -c logic/synth.tcl
+
+spice/kp_seq.spice: logic/kp_seq.gate.v scripts/v2spice.py
+	python3 scripts/v2spice.py logic/kp_seq.gate.v -o $@ --ports "$(SEQ_PORTS)" --command "make seq"

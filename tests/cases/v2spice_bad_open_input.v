@@ -1,0 +1,8 @@
+module bad(A, Y);
+  input A;
+  wire A;
+  output Y;
+  wire Y;
+  wire n;
+  sky130_fd_sc_hd__nand2_1 _1_ (.A(A), .Y(Y));
+endmodule

@@ -1,0 +1,9 @@
+module bad(A, Y);
+  input A;
+  wire A;
+  output Y;
+  wire Y;
+  wire n;
+  sky130_fd_sc_hd__inv_1 _1_ (.A(A), .Y(Y));
+  sky130_fd_sc_hd__inv_1 _2_ (.A(A), .Y(Y));
+endmodule

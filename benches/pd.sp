@@ -6,7 +6,6 @@
 * power-down state (PD high, GATE at VDD as the amplifier holds it, RAIL on its own pull-down), fed
 * from its own copy of the supply so that its current can be read alone.
 .include ../spice/kragen_pump.spice
-.include ../spice/kp_pass.spice
 
 vsup vsrc 0 {vdd}
 rsup vsrc vl 1

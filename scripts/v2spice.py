@@ -5,7 +5,9 @@ Each cell instance becomes an X line with the kit's own port order, read from th
 SPICE; VPWR and VPB go to VDD, VGND and VNB to VSS. The subcircuit's ports are VDD VSS and then
 the module's ports in their declared order (or the order given by --ports). Pin directions come
 from the kit's Verilog stubs: an unconnected output gets a net of its own, an unconnected input,
-an unknown cell or pin, a multiply driven net or an undriven net is an error (exit status 1).
+an unknown cell or pin, a multiply driven net, an undriven net, or two nets that SPICE would
+join (names equal but for case or bit-select punctuation) is an error (exit status 1, a
+message on stderr, no output file).
 The output does not include the kit's cell library: the simulator's set-up supplies it.
 """
 import argparse
@@ -281,13 +283,18 @@ def convert(vtext, spice_ports, pin_dirs, top_ports=None):
     for p in ports:
         if mod["dirs"][p] == "output" and spice_name(p) not in drivers:
             raise NetlistError("output port %s has no driver" % p)
+    # SPICE node names are case-insensitive: two nets that differ only in case, or a net named
+    # like a supply, would be joined in the simulator.
     seen = {}
     for n in [n for _, _, c in mod["cells"] for n in c.values() if n is not None] + ports:
         r = find(n)
         if r in CONST:
             continue
-        if seen.setdefault(spice_name(r), r) != r:
-            raise NetlistError("nets %s and %s both map to %s" % (seen[spice_name(r)], r, spice_name(r)))
+        key = spice_name(r).lower()
+        if key in ("vdd", "vss"):
+            raise NetlistError("net %s maps to the supply node %s" % (r, spice_name(r)))
+        if seen.setdefault(key, r) != r:
+            raise NetlistError("nets %s and %s both map to %s" % (seen[key], r, spice_name(r)))
     return mod["name"], ["VDD", "VSS"] + [spice_name(p) for p in ports], lines, counts
 
 

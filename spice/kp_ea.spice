@@ -7,10 +7,12 @@
 * C_C2 from the main output back to first-stage output o1a, C_C1 from the auxiliary output back to
 * o1b (each path inverting through stages 2 and 3).  GBW = G_m1/(C_C2 + R_G/(2 R_o3) C_C1), eq. (10).
 * Around it, the matched difference type-II network (architecture: The loop):
-*   REFSS -R_in- INM, and from INM: C_f - nx - R_f - OUT
+*   REFSS -Z_m- R_in - INM, and from INM: C_f - nx - R_f - OUT
 *   FB   -R_in'- INP, and from INP: C_f' - ny - R_f' - VSS
-* so that OUT = (Z_f/R_in)(FB - REFSS) with Z_f = R_f + 1/(s C_f); R_in' + (divider Thevenin
-* 8R||3R = 218 kohm) = R_in + the reference's source resistance.
+* FB is the compensated divider's output: (3/11) VOUT behind Z_th = R_th/(1 + s tau) (kp_div).  Z_m
+* is a replica of Z_th (R_m = R_th, C_m = C_top + C_bot), so that both inputs see the same
+* impedance, Z_th + R_in' on one side and R_src + Z_m + R_in on the other (R_src: REF's 1 kohm source
+* and kp_ss's switches, ~2 kohm, 1% of R_in), and OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS).
 * Power-down: the tails follow NBIAS to zero, every load pulls its node to VDD, so OUT (the pass
 * gate) sits at VDD.  The integrator preset (design review R3): while PD is high, transmission
 * gates tie nx and ny to REF, so C_f holds INM - REF = -0.9 V (the pass-off side of its
@@ -22,19 +24,44 @@
 XOA VDD VSS NBIAS INP INM OUT kp_oa
 
 * ---- matched difference type-II network -------------------------------------------------------
-* R_in = 2 network units (kp_rn, ~110 kohm each) = 220 kohm; R_in' = 4 kohm so that
-* R_in' + 218 kohm (the divider's Thevenin) = R_in + ~2 kohm (REF's source and kp_ss's switch).
-* R_f = R_in: the loop crosses at f_c ~ (R_f/R_in) f_P ~ 0.28 MHz for g_mp ~ 2.5 mS.
-* C_f = 19.5 pF: zero 1/(2 pi R_f C_f) ~ 37 kHz ~ f_c/8 (architecture: loop budget).
-XRIN1 REFSS rin_m VSS kp_rn
+* R_in = R_in' = 2 network units (kp_rn, ~110 kohm each) = 220 kohm, about R_th, so that the
+* input impedance falls only 2:1 (438 -> 220 kohm) across the Z_th doublet at 55-110 kHz.
+* R_f = R_in: above the doublet the loop crosses at f_c ~ (R_f/R_in) f_P ~ 0.3 MHz for g_mp
+* ~ 2.5 mS.  C_f = 19.5 pF: zero 1/(2 pi R_f C_f) ~ 37 kHz ~ f_c/8 (architecture: loop budget).
+* Z_m: R_m = two divider units (w 0.69, l 212, 100 kohm each) and one of l = 38.5 (18 kohm), 218
+* kohm, the divider's own resistor so that it tracks R_th; C_m = 11 of the divider's 1.2 pF units.
+XRM1 REFSS rm_1 VSS sky130_fd_pr__res_high_po w=0.69 l=212
+XRM2 rm_1 rm_2 VSS sky130_fd_pr__res_high_po w=0.69 l=212
+XRM3 rm_2 rm_o VSS sky130_fd_pr__res_high_po w=0.69 l=38.5
+XCM1 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM2 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM3 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM4 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM5 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM6 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM7 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM8 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM9 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM10 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCM11 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XRIN1 rm_o rin_m VSS kp_rn
 XRIN2 rin_m INM VSS kp_rn
 XCF INM nx sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
 XRF1 nx rf_m VSS kp_rn
-XRF2 rf_m OUT VSS kp_rn
-XRINP FB INP VSS sky130_fd_pr__res_high_po w=0.69 l=8.0
+XRF2 rf_m rf_o VSS kp_rn
+* R_f's PD switch: a transmission gate between R_f and OUT, open in PD so that the preset of nx
+* (below) draws no current from OUT through R_f.  nfet W/L = 2/0.15, pfet 4/0.15: about 1 kohm at
+* OUT ~ 1.2 V, 0.5% of R_f.
+XMFN rf_o PDB OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP rf_o PD OUT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRINP1 FB rinp_m VSS kp_rn
+XRINP2 rinp_m INP VSS kp_rn
 XCFP INP ny sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
 XRFP1 ny rfp_m VSS kp_rn
-XRFP2 rfp_m VSS VSS kp_rn
+XRFP2 rfp_m rfp_o VSS kp_rn
+* The PD switch of R_f' to VSS, open in PD so that the preset of ny draws no current through R_f'.
+* nfet W/L = 2/0.15 with V_GS = VDD: about 0.2 kohm, 0.1% of R_f'.
+XMFPN rfp_o PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- integrator preset (design review R3) -----------------------------------------------------
 * PD high: nx and ny to REF through transmission gates (W = 1 um each side, ~5 kohm, settle the

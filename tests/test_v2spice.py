@@ -47,21 +47,63 @@ def test_port_order_option(tmp_path):
     assert r.returncode != 0
 
 
+# What each bad case must say on stderr (a clear message, naming the fault).
+BAD = {
+    "cell": "unknown cell sky130_fd_sc_hd__inv_9",
+    "pin": "unknown pin Z",
+    "open_input": "input B unconnected",
+    "empty_input": "input B unconnected",
+    "undriven": "net n has no driver",
+    "output_undriven": "output port Y has no driver",
+    "two_drivers": "net Y driven by _1_.Y, _2_.Y",
+    "syntax": "expected ','",
+    "truncated": "no endmodule",
+    "case_clash": "nets n and N both map to",
+    "supply_name": "maps to the supply node",
+}
+
+
 @pytest.mark.parametrize("case", sorted(p.name for p in CASES.glob("v2spice_bad_*.v")))
 def test_garbled_netlist_fails(tmp_path, case):
     out = tmp_path / "bad.spice"
     r = run(CASES / case, out)
     assert r.returncode != 0
-    assert "v2spice:" in r.stderr
+    kind = case[len("v2spice_bad_"):-len(".v")]
+    assert kind in BAD, "no expected message for %s" % case
+    assert r.stderr.startswith("v2spice: "), r.stderr
+    assert BAD[kind] in r.stderr, r.stderr
     assert not out.exists()
 
 
 def test_missing_input_fails(tmp_path):
     r = run(tmp_path / "absent.v", tmp_path / "x.spice")
     assert r.returncode != 0
+    assert "No such file" in r.stderr
+    assert not (tmp_path / "x.spice").exists()
+
+
+def test_empty_input_fails(tmp_path):
+    src = tmp_path / "empty.v"
+    src.write_text("")
+    r = run(src, tmp_path / "x.spice")
+    assert r.returncode != 0
+    assert "v2spice: " in r.stderr
+    assert not (tmp_path / "x.spice").exists()
+
+
+def test_kp_seq_is_up_to_date(tmp_path):
+    """The committed spice/kp_seq.spice is what the generator makes from the committed gate netlist."""
+    out = tmp_path / "kp_seq.spice"
+    r = run(ROOT / "logic" / "kp_seq.gate.v", out, "--ports", "CLK PD CKPUMP SSDONE",
+            "--command", "make seq")
+    assert r.returncode == 0, r.stderr
+    committed = (ROOT / "spice" / "kp_seq.spice").read_text().splitlines()
+    made = out.read_text().splitlines()
+    # The first line names the source by the path given; compare from the second line on.
+    assert made[1:] == committed[1:]
 
 
 def test_bad_cases_are_there():
     names = {p.name for p in CASES.glob("v2spice_bad_*.v")}
-    for kind in ("cell", "pin", "open_input", "undriven", "two_drivers", "syntax"):
+    for kind in BAD:
         assert "v2spice_bad_%s.v" % kind in names

@@ -1,0 +1,18 @@
+* pair_offset: the first-stage input pair alone (design review R8): the V_GS difference of the two
+* nfet_01v8_lvt 30/3 devices of kp_oa's first stage at its operating point, 3 uA each, drain at gate,
+* sources and bodies at VSS.  One mismatch sample a run (no seed here).  Over the row's 200
+* samples (sigma of a sigma 5%, where 40 would scatter 11%) its sigma is the pair's offset sigma,
+* which the kit's mismatch figure (5.456 mV.um/sqrt(W L) a device) puts at 7.72 mV/sqrt(90) = 0.81 mV.
+* The devices are written as in kp_oa (same W, L, junction areas), each its own instance.
+vsup vdd 0 {vdd}
+i1 vdd g1 3u
+i2 vdd g2 3u
+xm1 g1 g1 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm2 g2 g2 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+.control
+op
+let vos_mv = (v(g1) - v(g2))*1e3
+let vgs_v = v(g1)
+print vos_mv vgs_v
+.endc
+.end

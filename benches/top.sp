@@ -5,39 +5,62 @@
 * that collapses below 0.2 V (so that PD can hold VOUT at ground).
 * Timeline (the post script benches/post/top.py takes the same times as arguments):
 *   0 - 1 us      PD high
-*   1 us          PD falls: wake-up; regulation measured over 21 - 25 us
-*   25 us         REF steps from 0.900 V to 0.909 V
-*   35 us         PD rises from regulation and the 50 uA load is removed
-*   40 us         PD falls again: the second wake-up, from what power-down left
-*   60 us         end
+*   1 us          PD falls: wake-up; regulation measured over 18 - 22 us
+*   22 us         REF steps from 0.900 V to 0.909 V
+*   30 us         PD rises from regulation and the 50 uA load is removed
+*   33 us         PD falls again: the second wake-up, from what power-down left
+*   50 us         end
+* Printed here (the rest by the post script): the integrator's voltage at PD release (design
+* review R3: C_f's voltage INM - nx, and C_f''s INP - ny), the pass gate there, and over the
+* regulation window the rail, the pass gate and the pass device's V_SD (design review R5: the
+* op-amp's output margin is gate_v against the pass gate's range, the pass headroom pass_vsd_v).
 .include ../spice/kragen_pump.spice
 
 vsup vsrc 0 {vdd}
 rsup vsrc vl 1
 lsup vl vdd 2n
-vref refs 0 pwl(0 0.9 25u 0.9 25.001u 0.909)
+vref refs 0 pwl(0 0.9 22u 0.9 22.001u 0.909)
 rref refs ref 1k
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clks clk 100
-vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 35u 0 35.001u {vdd} 40u {vdd} 40.001u 0)
+vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 30u 0 30.001u {vdd} 33u {vdd} 33.001u 0)
 rpd pds pd 100
 
 xdut vdd 0 ref clk pd vout kragen_pump
 
-* the load: 100 pF, and 50 uA that collapses below 0.2 V; removed at 35 us over 10 ns
+* the load: 100 pF, and 50 uA that collapses below 0.2 V; removed at 30 us over 10 ns
 cload vout 0 100p
-vlen len 0 pwl(0 1 35u 1 35.01u 0)
+vlen len 0 pwl(0 1 30u 1 30.01u 0)
 bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 
 .save v(vout) i(vsup) v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
-+ v(xdut.xcore.xea.nx) v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp) v(xdut.xcore.fb)
-.tran 1n 60u 0 2n
-.meas tran vcf_release_v find par('v(xdut.xcore.xea.inm)-v(xdut.xcore.xea.nx)') at=1u
++ v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny) v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp)
++ v(xdut.xcore.fb) v(xdut.xpass.ns) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1)
++ v(xdut.xpump.mid)
+* output step 1 ns (the post script's record, linearized), largest internal step 5 ns: the clock's
+* edges and the pump's switching set the rest
+.tran 1n 50u 0 5n
+.meas tran vinm_release find v(xdut.xcore.xea.inm) at=1u
+.meas tran vnx_release find v(xdut.xcore.xea.nx) at=1u
+.meas tran vinp_release find v(xdut.xcore.xea.inp) at=1u
+.meas tran vny_release find v(xdut.xcore.xea.ny) at=1u
 .meas tran vgate_release_v find v(xdut.gate) at=1u
+.meas tran rail_v avg v(xdut.rail) from=18u to=22u
+.meas tran gate_v avg v(xdut.gate) from=18u to=22u
+.meas tran vns avg v(xdut.xpass.ns) from=18u to=22u
 .control
 run
-linearize v(vout) i(vsup) v(xdut.rail) v(xdut.gate)
+let vcf_release_v = vinm_release - vnx_release
+let vcfp_release_v = vinp_release - vny_release
+let pass_vsd_v = vns - rail_v
+echo "vcf_release_v = $&vcf_release_v"
+echo "vcfp_release_v = $&vcfp_release_v"
+echo "pass_vsd_v = $&pass_vsd_v"
+* the waveforms read at design time (not used by any figure); written before linearize, whose
+* new plot holds only the vectors it is given
+wrdata top_nodes.dat v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
++ v(xdut.xcore.fb) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
+linearize v(vout) i(vsup)
 wrdata top.dat v(vout) i(vsup)
-wrdata top_nodes.dat v(xdut.rail) v(xdut.gate)
 .endc
 .end

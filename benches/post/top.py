@@ -1,6 +1,6 @@
 """Figures of the `top` bench from its waveforms (top.dat: VOUT and the supply source's current).
 
-Usage: python3 benches/post/top.py DIR --pd-fall 1e-6 --step 25e-6 --pd-rise 35e-6 --pd-fall2 40e-6
+Usage: python3 benches/post/top.py DIR --pd-fall 1e-6 --step 22e-6 --pd-rise 30e-6 --pd-fall2 33e-6
 Prints `name = number` lines; exits non-zero if any figure can't be measured.
 Cycle averages are over whole 50 ns clock periods, counted from PD falling.
 """

@@ -39,9 +39,10 @@ bl vout 0 i = 53u*min(max(v(vout)/0.2, 0), 1)
 + @m.xdut.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xmn2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmn2b.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
-.tran 0.1n 5u 0 0.2n
 .control
-run
+* the analysis runs here, inside .control (a .tran line beside a .control block is run a
+* second time after it in batch mode)
+tran 0.1n 5u 0 0.2n
 let in1a = @m.xdut.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id]
 let in1b = @m.xdut.xmn1b.msky130_fd_pr__nfet_g5v0d10v5[id]
 let ip1a = @m.xdut.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id]

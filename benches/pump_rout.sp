@@ -90,9 +90,10 @@ bl7 vout7 0 i = 53u*min(max(v(vout7)/0.2, 0), 1)
 .ic v(vout7)={4.35-53u*rout_guess} v(xdut7.mid)={2.90-53u*rout_guess/2}
 
 .save v(vout0) i(vrail0) v(vout1) i(vrail1) v(vout2) i(vrail2) v(vout3) i(vrail3) v(vout4) i(vrail4) v(vout5) i(vrail5) v(vout6) i(vrail6) v(vout7) i(vrail7)
-.tran 0.2n 4u 0 0.5n
 .control
-run
+* the analysis runs here, inside .control (a .tran line beside a .control block is run a
+* second time after it in batch mode)
+tran 0.2n 4u 0 0.5n
 let rails = vector(8)
 let vo = vector(8)
 let ir = vector(8)

@@ -70,10 +70,11 @@ Cload nl 0 50p
 .save v(xdut.clk_n) v(xdut.sync1) v(xdut.run)
 .save v(xdut.cnt_0) v(xdut.cnt_1) v(xdut.cnt_2) v(xdut.cnt_3)
 .save v(xdut.cnt_4) v(xdut.cnt_5) v(xdut.cnt_6) v(xdut.cnt_7)
-.tran 1n 15.5u
 
 .control
-run
+* the analysis runs here, inside .control (a .tran line beside a .control block is run a
+* second time after it in batch mode)
+tran 1n 15.5u
 * Logic threshold: half the supply at the macro's VDD pin.
 let vddm = -1
 meas tran vddm avg v(vdd) from=0.2u to=0.95u

@@ -1,4 +1,4 @@
-ss_tran: kp_ss ramp after PD falls, bypass at SSDONE, REF current and REFSS in PD
+ss_tran: kp_ss ramp after PD falls, bypass at SSDONE, REF current and REFSS in PD, loaded by kp_core
 .include ../spice/kp_ss.spice
 
 * supply: {vdd} through 1 ohm and 2 nH
@@ -19,9 +19,18 @@ rssd ssds ssdone 100
 
 x1 vdd 0 pd ssdone ref refss kp_ss
 
-* load: the error amplifier's network, R_in with C_f behind it
-rload refss nl 50k
-cload nl 0 50p
+* load: the next stage's real input, kp_core (bias, amplifier in its network, divider) sharing PD,
+* with VOUT held at 3.30 V (FB at 0.900 V); GATE loaded by the pass device's gate (about 1 pF,
+* kp_pass). With VOUT held the amplifier's loop is open: its output rails and C_f charges through
+* R_in and R_ss for tens of us, so REFSS sits below REF until SSDONE. The step that SSDONE makes in
+* the closed loop is read in the whole circuit (`top`), not here.
+.include ../spice/kp_core.spice
+.include ../spice/kp_bias.spice
+.include ../spice/kp_ea.spice
+.include ../spice/kp_div.spice
+vout vout 0 3.3
+xcore vdd 0 pd ref refss vout gate kp_core
+cgate gate 0 1p
 
 * X2: on-resistance REF to REFSS after the ramp (input gate and S_ss in series), PD low,
 * SSDONE high, 0.9 V at REF, 10 uA drawn from REFSS
@@ -41,17 +50,13 @@ meas tran iref_pd avg i(vmref) from=0.2u to=0.9u
 meas tran refss_pd avg v(refss) from=0.2u to=0.9u
 meas tran t63 when v(refss)=0.5688 rise=1
 meas tran refss_final_v find v(refss) at=19.99u
-meas tran v_before find v(refss) at=12.99u
-meas tran v_after find v(refss) at=13.5u
 meas tran vdrop avg v(refss2) from=15u to=20u
 let ron_kohm = (0.9 - vdrop)/10e-6/1e3
 echo "ron_kohm = $&ron_kohm"
 let tau_us = (t63 - 1.0e-6)*1e6
-let step_at_ssdone_mv = (v_after - v_before)*1e3
 let iref_pd_na = iref_pd*1e9
 let refss_pd_mv = refss_pd*1e3
 echo "tau_us = $&tau_us"
-echo "step_at_ssdone_mv = $&step_at_ssdone_mv"
 echo "iref_pd_na = $&iref_pd_na"
 echo "refss_pd_mv = $&refss_pd_mv"
 .endc

@@ -37,19 +37,18 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 + v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny) v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp)
 + v(xdut.xcore.fb) v(xdut.xpass.ns) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1)
 + v(xdut.xpump.mid)
-* output step 1 ns (the post script's record, linearized), largest internal step 5 ns: the clock's
-* edges and the pump's switching set the rest
-.tran 1n 50u 0 5n
-.meas tran vinm_release find v(xdut.xcore.xea.inm) at=1u
-.meas tran vnx_release find v(xdut.xcore.xea.nx) at=1u
-.meas tran vinp_release find v(xdut.xcore.xea.inp) at=1u
-.meas tran vny_release find v(xdut.xcore.xea.ny) at=1u
-.meas tran vgate_release_v find v(xdut.gate) at=1u
-.meas tran rail_v avg v(xdut.rail) from=18u to=22u
-.meas tran gate_v avg v(xdut.gate) from=18u to=22u
-.meas tran vns avg v(xdut.xpass.ns) from=18u to=22u
+* tran below: output step 1 ns (the post script's record, linearized), largest internal step 5 ns:
+* the clock's edges and the pump's switching set the rest
 .control
-run
+tran 1n 50u 0 5n
+meas tran vinm_release find v(xdut.xcore.xea.inm) at=1u
+meas tran vnx_release find v(xdut.xcore.xea.nx) at=1u
+meas tran vinp_release find v(xdut.xcore.xea.inp) at=1u
+meas tran vny_release find v(xdut.xcore.xea.ny) at=1u
+meas tran vgate_release_v find v(xdut.gate) at=1u
+meas tran rail_v avg v(xdut.rail) from=18u to=22u
+meas tran gate_v avg v(xdut.gate) from=18u to=22u
+meas tran vns avg v(xdut.xpass.ns) from=18u to=22u
 let vcf_release_v = vinm_release - vnx_release
 let vcfp_release_v = vinp_release - vny_release
 let pass_vsd_v = vns - rail_v
@@ -60,6 +59,7 @@ echo "pass_vsd_v = $&pass_vsd_v"
 * new plot holds only the vectors it is given
 wrdata top_nodes.dat v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
 + v(xdut.xcore.fb) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
++ v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp) v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny)
 linearize v(vout) i(vsup)
 wrdata top.dat v(vout) i(vsup)
 .endc

@@ -14,9 +14,9 @@
 * impedance, Z_th + R_in' on one side and R_src + Z_m + R_in on the other (R_src: REF's 1 kohm source
 * and kp_ss's switches, ~2 kohm, 1% of R_in), and OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS).
 * Power-down: the tails follow NBIAS to zero, every load pulls its node to VDD, so OUT (the pass
-* gate) sits at VDD.  The integrator preset (design review R3): while PD is high, transmission
-* gates tie nx and ny to REF, so C_f holds INM - REF = -0.9 V (the pass-off side of its
-* regulating value, INM - OUT ~ -0.25 V) and C_f' holds exactly its regulating value INP = 0.9 V.
+* gate) sits at VDD.  The integrator preset (design review R3, below): while PD is high, R_in and
+* R_in' are opened at the op-amp's inputs, INM and INP are tied to REF, nx to VDD and ny to VSS,
+* so that C_f' holds its regulating 0.9 V and C_f 0.9 V - VDD, on the pass-off side.
 * Ports: VDD VSS NBIAS PD REF FB REFSS OUT.  REF is added to the architecture's ports: it is the
 * preset's source; it draws no DC current (the preset only charges the two C_f while PD is high).
 .subckt kp_ea VDD VSS NBIAS PD REF FB REFSS OUT
@@ -45,7 +45,15 @@ XCM9 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XCM10 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XCM11 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XRIN1 rm_o rin_m VSS kp_rn
-XRIN2 rin_m INM VSS kp_rn
+XRIN2 rin_m rin_o VSS kp_rn
+* R_in's PD switch at INM, open in PD so that the preset of INM to REF (below) draws no current
+* into REFSS (discharged in PD). It passes 0.9 V: at slow_cold (VDD 1.62 V, -40 C) a regular
+* nfet has V_GS 0.72 V, under its V_T, and a regular pfet 8/0.15 left ~100 kohm (net_ac's flat
+* gain fell 5 dB there), so the pfet is lvt, 20/0.35 (about 1-2 kohm there, 1% of R_in); the
+* nfet_01v8 4/0.15 helps at the other corners and leaks little in PD. The same switch sits in
+* R_in' (matched).
+XMRN rin_o PDB INM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP rin_o PD INM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCF INM nx sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
 XRF1 nx rf_m VSS kp_rn
 XRF2 rf_m rf_o VSS kp_rn
@@ -55,23 +63,38 @@ XRF2 rf_m rf_o VSS kp_rn
 XMFN rf_o PDB OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFP rf_o PD OUT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRINP1 FB rinp_m VSS kp_rn
-XRINP2 rinp_m INP VSS kp_rn
+XRINP2 rinp_m rinp_o VSS kp_rn
+* R_in''s PD switch at INP, as R_in's: open in PD so that INP's preset draws nothing from the
+* divider (VOUT held at ground in PD).
+XMRPN rinp_o PDB INP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRPP rinp_o PD INP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCFP INP ny sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
 XRFP1 ny rfp_m VSS kp_rn
 XRFP2 rfp_m rfp_o VSS kp_rn
-* The PD switch of R_f' to VSS, open in PD so that the preset of ny draws no current through R_f'.
+* The PD switch of R_f' to VSS, open in PD, so that R_f' and R_f see matched switches (in PD ny is
+* held at VSS by its preset, so no current would flow either way).
 * nfet W/L = 2/0.15 with V_GS = VDD: about 0.2 kohm, 0.1% of R_f'.
 XMFPN rfp_o PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- integrator preset (design review R3) -----------------------------------------------------
-* PD high: nx and ny to REF through transmission gates (W = 1 um each side, ~5 kohm, settle the
-* 19.5 pF in well under a microsecond of power-down; leakage < 1 nA at fast_hot).
+* Both sides of the network are preset to one history, as if FB and REFSS had both been at 0.9 V
+* with the pass off: INM and INP tied to REF, ny to VSS (its regulating level: no DC current in
+* R_f'), nx to VDD. C_f' then holds INP - ny = 0.9 V, its regulating value, and C_f holds
+* INM - nx = 0.9 - VDD, on the pass-off side of its regulating value (0.9 V less the pass gate's
+* ~1.2 V). At release REFSS and FB are both at 0 V: each side sees the same 0.9 V fall, which the
+* difference cancels, so the output starts at nx's preset (pass off) and then follows
+* (Z_f/R_in)(FB - REFSS) as REFSS ramps. (A preset that left INP at FB's 0 V with ny at REF put
+* C_f' 1.8 V from its regulating value and wound the loop up at every wake-up: docs/failures.md.)
+* Switches W = 1 um (~5-10 kohm) settle the 19.5 pF in well under a microsecond of power-down;
+* leakage < 1 nA at fast_hot.
 XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSXN nx PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSXP nx PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSYN ny PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSYP ny PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSMN INM PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSMP INM PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPN INP PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPP INP PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSX nx PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSY ny PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- estimated wire loads ---------------------------------------------------------------------
 CWM INM VSS 5f

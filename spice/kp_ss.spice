@@ -4,8 +4,9 @@
 *   REFSS  to the error amplifier's input network (R_in, with C_f behind it).
 *   PD     high = off: input switch open (no current from REF), C_ss discharged.
 *   SSDONE high = ramp done: S_ss shorts R_ss.
-* R_ss*C_ss is 0.4 us; with the amplifier's network on REFSS (R_in ~50 kohm with C_f ~50 pF
-* behind it, whose charge comes through R_ss too) the ramp's 63% time is about 1.5 us.
+* R_ss*C_ss = 40 kohm * 9.8 pF = 0.39 us. The amplifier's network on REFSS (Z_m and R_in, about
+* 440 kohm into the virtual ground at INM) draws little of the ramp's charge: loaded by kp_core,
+* ss_tran prints the ramp's 63% time as 0.41 us at tt.
 .subckt kp_ss VDD VSS PD SSDONE REF REFSS
 
 * local inverters on VDD: PDB, SSDONEB (minimum devices; only gates to drive)

@@ -1,3 +1,0 @@
-* kp_ss
-.subckt kp_ss VDD VSS PD SSDONE REF REFSS
-.ends kp_ss

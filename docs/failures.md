@@ -3,12 +3,14 @@
 Each design failure met while building kragen-pump: what was seen, its cause, and the fix. Figures
 are schematic (ngspice on the kit's models) unless a note says otherwise.
 
-## kp_ss: soft-start time constant set without the network's load
-Seen: the first cut of kp_ss sized R_ss·C_ss alone for τ ≈ 1.5 µs; with the amplifier's input
-network hanging on REFSS the ramp came out slower and its shape was not a single exponential.
-Cause: R_ss also charges C_f through R_in, so the network adds to C_ss.
-Fix: R_ss = 40 kΩ (four 10 kΩ units) with C_ss = 9.8 pF; `ss_tran` prints τ 1.41 / 1.78 / 1.02 µs
-at tt / slow_cold / fast_hot, loaded by the network.
+## kp_ss: soft-start time constant judged on a stand-in load
+Seen: the first `ss_tran` loaded REFSS with 50 kΩ and 50 pF, a guess at the amplifier's network,
+and printed τ 1.41 / 1.78 / 1.02 µs at tt / slow_cold / fast_hot for R_ss = 40 kΩ, C_ss = 9.8 pF.
+Cause: the network on REFSS is Z_m and R_in, about 440 kΩ into the virtual ground at INM, with
+little capacitance: R_ss·C_ss alone sets the ramp.
+Fix: `ss_tran` now loads REFSS with kp_core itself; it prints τ = 0.41 µs at tt for the same
+R_ss and C_ss. The ramp is faster than the plan's 1.5 µs; the wake-up is paced by the loop
+(`top`), and a 1.44 µs ramp (R_ss 3 × 45 kΩ) tried in `top` did not wake faster at tt (below).
 
 ## kp_ss: transmission gates too weak at slow_cold
 Seen: at slow_cold (VDD 1.62 V) the input and bypass gates at 0.9 V had 0.2–0.3 V of overdrive
@@ -50,3 +52,32 @@ resistor a copy, measures run inside .control after `run`.
 Seen: ngspice's @m…[id] of a BSIM4 device is positive whichever way the channel conducts (a DC run
 with drain and source swapped read +0.226 mA for a current leaving the drain).
 Fix: the direction of each switch's current is taken from its drain and source voltages.
+
+## Benches: the analysis run twice
+Seen: the first whole `top` run took 26 minutes at tt and printed `RHS "vinm_release -
+vnx_release" invalid`: the .meas results were not vectors in the .control block, and the
+waveform files were written 14 minutes before the run ended.
+Cause: a deck with both a .tran line and a .control block holding `run` is simulated twice in
+batch mode, once by `run` and once more after the block, where the .meas lines are evaluated.
+Fix: `top`, `pump_rout`, `pump_reverse` and `seq_tran` run their analysis inside .control (`tran
+...`), with their measurements as `meas` commands after it; `top` takes 13 minutes at tt.
+
+## kp_ea: integrator preset winds the loop up at every wake-up
+Seen: `top` at tt with the first preset: VOUT rose to 5.08 V (54% over) by 8 µs after PD fell,
+with the pass gate at the amplifier's lowest output (0.87 V) and the rail at 1.74 V, and came
+down with a time constant of tens of µs; the second wake-up did the same (4.6 V).
+Cause: in power-down the preset tied nx and ny to REF while INP sat at FB's 0 V, so C_f' held
+INP − ny = −0.9 V against its regulating +0.9 V. At release INP fell to about −0.6 V and decayed
+with (R_th + R_in' + R_f')·C_f' ≈ 13 µs: the amplifier read VOUT 0.6·11/3 V too low.
+Fix: both sides preset to one history (REFSS and FB at 0.9 V, pass off): R_in and R_in' opened at
+INM and INP by PD switches, INM and INP tied to REF, ny to VSS, nx to VDD. At release each side
+sees the same 0.9 V fall, which the difference cancels. `top` at fast_hot then woke in 13.8 µs
+with 0.09% overshoot.
+
+## kp_ea: network PD switches too weak at slow_cold
+Seen: with the R_in and R_in' PD switches as regular 4/0.15 nfet and 8/0.15 pfet, `net_ac` at
+slow_cold printed the network's flat gain at −16.6 dB against −11.7 dB before.
+Cause: the switches pass 0.9 V; at VDD 1.62 V and −40 °C the nfet's V_GS (0.72 V) is under its
+V_T and the regular pfet has about 0.15 V of overdrive, about 100 kΩ in series with R_in.
+Fix: pfet_01v8_lvt 20/0.35 beside the nfet: `net_ac` flat gain −11.0 / −11.4 / −10.9 dB at tt /
+slow_cold / fast_hot.

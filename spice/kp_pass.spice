@@ -6,16 +6,18 @@
 * Sizes from the pfet_01v8_lvt and pfet_01v8_hvt gm/ID tables (sizing/tables) and the pass_pd bench.
 .subckt kp_pass VDD VSS PD GATE RAIL
 
-* PD header, pfet_01v8_hvt, gate on PD: in run it is a switch at V_SG = VDD; 8 x 10 um at minimum
-* L gives about 30 mV at 0.5 mA at slow_cold (a 10 um unit drops 25 mV at 50 uA there), which
-* leaves the pass V_SD >= 0.25 V at RAIL = 1.3 V, VDD = 1.62 V. hvt: leaks nA at V_SG = 0.
+* PD header, pfet_01v8_hvt, gate on PD: in run it is a switch at V_SG = VDD; 16 x 10 um at minimum
+* L drops 12-16 mV at 0.5 mA (pass_pd bench, vheader_mv: 12 tt, 16 slow_cold), which leaves the
+* pass V_SD >= 0.25 V at RAIL = 1.3 V, VDD = 1.62 V. hvt: leaks nA at V_SG = 0.
 XMH NS PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * estimated wire load of the header-to-pass node (wide metal, two wide devices)
 CNS NS VSS 20f
 
-* pass device, pfet_01v8_lvt, L = 0.5 um: W = 140 um gives ID/W = 2.1 uA/um at 0.3 mA, gm/ID about
-* 9 at tt (g_mp about 2.7 mS), about 8 at fast_hot; at slow_cold 0.5 mA is 3.6 uA/um, still
-* saturated at V_SD 0.25 V. Not a matched device: m= units share one mismatch draw.
+* pass device, pfet_01v8_lvt, L = 0.5 um: W = 280 um gives ID/W = 1.1 uA/um at 0.3 mA, gm/ID about
+* 10 at tt (pass_pd bench: g_mp 3.0 mS tt, 3.6 slow_cold, 2.7 fast_hot). W was doubled from 140 um
+* so that at slow_cold 0.5 mA needs V_SG 0.81 V (gate 0.81 V, pass_pd vgate_500ua_v), within
+* reach of the amplifier's output floor (about VDD - I_T3 R5); see docs/failures.md. Not a matched
+* device: m= units share one mismatch draw.
 XMP RAIL GATE NS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * estimated wire load of the gate net
 CGATE GATE VSS 10f

@@ -8,8 +8,9 @@
 *   1 us          PD falls: wake-up; regulation measured over 18 - 22 us
 *   22 us         REF steps from 0.900 V to 0.909 V
 *   30 us         PD rises from regulation and the 50 uA load is removed
-*   33 us         PD falls again: the second wake-up, from what power-down left
-*   50 us         end
+*   33 us         PD falls again and the 50 uA load returns: the second wake-up, from what
+*                 power-down left
+*   54 us         end (21 us after the second wake-up starts)
 * Printed here (the rest by the post script): the integrator's voltage at PD release (design
 * review R3: C_f's voltage INM - nx, and C_f''s INP - ny), the pass gate there, and over the
 * regulation window the rail, the pass gate and the pass device's V_SD (design review R5: the
@@ -28,9 +29,9 @@ rpd pds pd 100
 
 xdut vdd 0 ref clk pd vout kragen_pump
 
-* the load: 100 pF, and 50 uA that collapses below 0.2 V; removed at 30 us over 10 ns
+* the load: 100 pF, and 50 uA that collapses below 0.2 V; removed at 30 us and back at 33 us, over 10 ns
 cload vout 0 100p
-vlen len 0 pwl(0 1 30u 1 30.01u 0)
+vlen len 0 pwl(0 1 30u 1 30.01u 0 33u 0 33.01u 1)
 bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 
 .save v(vout) i(vsup) v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
@@ -40,7 +41,7 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 * tran below: output step 1 ns (the post script's record, linearized), largest internal step 5 ns:
 * the clock's edges and the pump's switching set the rest
 .control
-tran 1n 50u 0 5n
+tran 1n 54u 0 5n
 meas tran vinm_release find v(xdut.xcore.xea.inm) at=1u
 meas tran vnx_release find v(xdut.xcore.xea.nx) at=1u
 meas tran vinp_release find v(xdut.xcore.xea.inp) at=1u

@@ -3,7 +3,7 @@
 * With Dual Single-Miller Frequency Compensation in GaN-IC Technology", Sections II and III):
 * three resistively loaded nfet_01v8_lvt source-coupled stages, tails 1:2:4 mirrored from NBIAS,
 * the third stage loaded by R5 at the main output and by a diode at the auxiliary output
-* (R_G = 1/g_m7 ~ R5/3), and one matched cap_mim_m3_1 Miller capacitor in each differential path:
+* (R_G = 1/g_m7 ~ R5/4), and one matched cap_mim_m3_1 Miller capacitor in each differential path:
 * C_C2 from the main output back to first-stage output o1a, C_C1 from the auxiliary output back to
 * o1b (each path inverting through stages 2 and 3).  GBW = G_m1/(C_C2 + R_G/(2 R_o3) C_C1), eq. (10).
 * Around it, the matched difference type-II network (architecture: The loop):
@@ -27,7 +27,10 @@ XOA VDD VSS NBIAS INP INM OUT kp_oa
 * R_in = R_in' = 2 network units (kp_rn, ~110 kohm each) = 220 kohm, about R_th, so that the
 * input impedance falls only 2:1 (438 -> 220 kohm) across the Z_th doublet at 55-110 kHz.
 * R_f = R_in: above the doublet the loop crosses at f_c ~ (R_f/R_in) f_P ~ 0.3 MHz for g_mp
-* ~ 2.5 mS.  C_f = 19.5 pF: zero 1/(2 pi R_f C_f) ~ 37 kHz ~ f_c/8 (architecture: loop budget).
+* ~ 2.5 mS.  C_f = 9.75 pF (69.8 um square): zero 1/(2 pi R_f C_f) ~ 74 kHz ~ f_c/4. The
+* architecture's loop budget puts it at f_c/8 (19.5 pF); there the type-II doublet's tail
+* (tau ~ R_f C_f) held the wake-up near 13 us at tt, and at f_c/4 `top` wakes in about 5 us with
+* the REF step's overshoot still near 2% (docs/failures.md).
 * Z_m: R_m = two divider units (w 0.69, l 212, 100 kohm each) and one of l = 38.5 (18 kohm), 218
 * kohm, the divider's own resistor so that it tracks R_th; C_m = 11 of the divider's 1.2 pF units.
 XRM1 REFSS rm_1 VSS sky130_fd_pr__res_high_po w=0.69 l=212
@@ -54,21 +57,28 @@ XRIN2 rin_m rin_o VSS kp_rn
 * R_in' (matched).
 XMRN rin_o PDB INM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRP rin_o PD INM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCF INM nx sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
+XCF INM nx sky130_fd_pr__cap_mim_m3_1 w=69.8 l=69.8
 XRF1 nx rf_m VSS kp_rn
 XRF2 rf_m rf_o VSS kp_rn
 * R_f's PD switch: a transmission gate between R_f and OUT, open in PD so that the preset of nx
-* (below) draws no current from OUT through R_f.  nfet W/L = 2/0.15, pfet 4/0.15: about 1 kohm at
-* OUT ~ 1.2 V, 0.5% of R_f.
-XMFN rf_o PDB OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP rf_o PD OUT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* (below) draws no current from OUT through R_f.  It passes the pass gate's level, 0.85 V at
+* slow_cold: there a regular 4/0.15 pfet and 2/0.15 nfet added hundreds of kohm to R_f, and the
+* network's common-mode current through that unmatched resistance put VOUT 1.3% low
+* (docs/failures.md). So the pfet is lvt, beside an nfet_01v8 4/0.15; and at L = 1 um, because in
+* PD its V_GS is zero (gate on PD, OUT at VDD): an lvt 20/0.35 leaked 0.77 uA at fast_hot (0.2 V
+* across it), which outweighed the replica that sets nx's preset (below) and lifted it 40-70 mV.
+* At 60/1: about 5 kohm at slow_cold passing 0.88 V (2% of R_f), about 40 nA of leakage at
+* fast_hot (an lvt 40/1 leaks 26 nA, a 20/0.35 0.77 uA there; a regular pfet 40/0.15 would be
+* 127 kohm at slow_cold).
+XMFN rf_o PDB OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFP rf_o PD OUT VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRINP1 FB rinp_m VSS kp_rn
 XRINP2 rinp_m rinp_o VSS kp_rn
 * R_in''s PD switch at INP, as R_in's: open in PD so that INP's preset draws nothing from the
 * divider (VOUT held at ground in PD).
 XMRPN rinp_o PDB INP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRPP rinp_o PD INP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCFP INP ny sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
+XCFP INP ny sky130_fd_pr__cap_mim_m3_1 w=69.8 l=69.8
 XRFP1 ny rfp_m VSS kp_rn
 XRFP2 rfp_m rfp_o VSS kp_rn
 * The PD switch of R_f' to VSS, open in PD, so that R_f' and R_f see matched switches (in PD ny is
@@ -85,16 +95,34 @@ XMFPN rfp_o PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * difference cancels, so the output starts at nx's preset (pass off) and then follows
 * (Z_f/R_in)(FB - REFSS) as REFSS ramps. (A preset that left INP at FB's 0 V with ny at REF put
 * C_f' 1.8 V from its regulating value and wound the loop up at every wake-up: docs/failures.md.)
-* Switches W = 1 um (~5-10 kohm) settle the 19.5 pF in well under a microsecond of power-down;
-* leakage < 1 nA at fast_hot.
+* The other switches are W = 1 um; leakage < 1 nA at fast_hot.
 XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* INM and INP to REF: they pass 0.9 V, so the pfet is lvt (at slow_cold a regular 1/0.15 pair was
+* about a megohm there, and a 3 us power-down from regulation left C_f's preset mostly undone:
+* docs/failures.md); 4/0.35 (the lvt pfet's shortest L), a few kohm. In run its gate (PDB) is
+* at VDD, above both its ends.
 XMSMN INM PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSMP INM PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSMP INM PDB REF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSPN INP PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSPP INP PDB REF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSX nx PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPP INP PDB REF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSX nx PDB npre VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSY ny PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nx's preset level npre: a replica of the pass device, 1/280 of it (pfet_01v8_lvt 1/0.5 against
+* 280/0.5), diode-connected from VDD and fed about 0.3 uA by 4 x 175 um of res_xhigh_po (2 kohm/sq,
+* w = 0.35: about 1 Mohm each) while PD is high. Its current density is about a third of the pass
+* device's in regulation at tt (0.3 mA / 280 um), so npre sits a little above the pass gate's
+* regulating level at each corner and tracks it over process and temperature: the output starts
+* near its operating point with the pass nearly off (architecture: Power-down and wake-up), and
+* the integrator has little to move at wake-up. The branch's nfet opens in run, where npre floats
+* up towards VDD and XMSX is off. Cost: about 0.3 uA more in power-down.
+XMRE npre npre VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRRE1 npre nre1 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
+XRRE2 nre1 nre2 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
+XRRE3 nre2 nre3 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
+XRRE4 nre3 nre4 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
+XMRS nre4 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- estimated wire loads ---------------------------------------------------------------------
 CWM INM VSS 5f
@@ -160,12 +188,16 @@ XMT3A s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMT3B s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3C s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3D s3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* R5 = 2 units (40 kohm = R_o3): drop 0.48 V, output balanced at ~1.32 V, swing down to
-* VDD - I_T3 R5 ~ 0.84 V at tt (0.87 V at slow_cold).
+* R5 = 3 units (60 kohm = R_o3): drop 0.72 V, output balanced at ~1.08 V at tt; driven hard the
+* output reached 0.57 V at slow_cold in `top` (M6 then in triode), below the 0.81 V that the pass
+* device needs for 0.5 mA there (pass_pd). With 2 units the floor, VDD - I_T3 R5 ~ 0.85 V at slow_cold,
+* held the pass short of its current there (docs/failures.md). ea_ac: pm_deg 59.1 / 63.4 / 56.2
+* at tt / slow_cold / fast_hot.
 XR51 VDD r5_1 VSS kp_ru
-XR52 r5_1 OUT VSS kp_ru
+XR52 r5_1 r5_2 VSS kp_ru
+XR53 r5_2 OUT VSS kp_ru
 * Auxiliary load: pfet_01v8_lvt diode W/L = 4/1, gm ~ 72 uS at 12 uA: R_G = 1/g_m7 ~ 14 kohm
-* ~ R5/3, as the paper chooses (Section III: R_G < R_o3 for the p3-z2 cancellation).
+* ~ R5/4, under R_o3 as the paper requires (Section III: R_G < R_o3 for the p3-z2 cancellation).
 XM7 aux aux VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- dual single-Miller compensation ----------------------------------------------------------

@@ -151,6 +151,24 @@ def test_top_post_script_known_answers(tmp_path):
     assert 4.5 < got["rewake_us"] < 4.8
 
 
+def test_top_post_script_rewake_against_the_regulated_value(tmp_path):
+    # the second wake-up rises in 2 us to 5% over 3.333 V and decays with 8 us, still 0.5% over at
+    # the end of the record: its overshoot is 5% of the regulated value before PD rose (a final
+    # taken from the record's last average would give 4.4%), and it enters the 1% band
+    # 2 us + 8 us ln 5 = 14.9 us after PD falls
+    synthetic_top(tmp_path / "top.dat")
+    data = np.loadtxt(tmp_path / "top.dat")
+    t = data[:, 0]
+    rise = 3.333 * 1.05 * np.clip((t - 40e-6) / 2e-6, 0, 1)
+    decay = 3.333 * (1 + 0.05 * np.exp(-(t - 42e-6) / 8e-6))
+    second = np.where(t < 42e-6, rise, decay) + 0.005 * np.sin(2 * np.pi * t / T)
+    data[:, 1] = np.where(t >= 40e-6, second, data[:, 1])
+    np.savetxt(tmp_path / "top.dat", data)
+    got = top.figures(str(tmp_path / "top.dat"), 1e-6, 25e-6, 35e-6, 40e-6)
+    assert abs(got["rewake_overshoot_pct"] - 5.0) < 0.2
+    assert abs(got["rewake_us"] - 14.9) < 0.2
+
+
 def test_top_post_script_fails_on_a_short_record(tmp_path):
     t = np.arange(0, 30e-6, 1e-9)
     np.savetxt(tmp_path / "top.dat", np.column_stack([t, 3.3 + 0 * t, t, -1e-3 + 0 * t]))

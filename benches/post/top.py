@@ -37,8 +37,10 @@ def figures(path, pd_fall, step, pd_rise, pd_fall2, period=50e-9, settle=4e-6):
     # power-down from regulation, with the load removed (VOUT must be pulled to ground)
     out["pd_fall_us"] = 1e6 * (first_crossing(t, vout, 0.1, pd_rise, falling=True) - pd_rise)
     out["vout_pd_mv"] = 1e3 * average(t, vout, pd_fall2 - 0.5e-6, pd_fall2)
+    # the second wake-up is judged against the regulated VOUT before PD rose (same REF, same load),
+    # not against the end of the record, which need not have settled
     ends2, means2 = cycle_average(t, vout, period, pd_fall2, t[-1])
-    final2 = average(t, vout, t[-1] - settle / 2, t[-1])
+    final2 = after
     out["rewake_us"] = 1e6 * settling_time(ends2, means2, pd_fall2, final2, 0.01)
     out["rewake_overshoot_pct"] = excess_pct(ends2, means2, pd_fall2, t[-1], final2)
     return out

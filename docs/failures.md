@@ -81,3 +81,120 @@ Cause: the switches pass 0.9 V; at VDD 1.62 V and −40 °C the nfet's V_GS (0.7
 V_T and the regular pfet has about 0.15 V of overdrive, about 100 kΩ in series with R_in.
 Fix: pfet_01v8_lvt 20/0.35 beside the nfet: `net_ac` flat gain −11.0 / −11.4 / −10.9 dB at tt /
 slow_cold / fast_hot.
+
+## Wake-up: attempt 1, the integrator preset on the pass-off rail (nx at VDD)
+Seen: with nx preset to VDD in power-down (so that the output starts at VDD, the pass off), `top`
+at fast_hot woke in 14.05 µs with 0.07% overshoot, but at tt VOUT was still rising through the
+regulation window (18–22 µs: 3.249 V, ripple figure 25 mV from the drift, true 1% point about
+21 µs), and at slow_cold the post script found VOUT still outside the band at the end of the
+record (3.10 V at 49.9 µs after the second wake-up).
+Cause: the op-amp's output starts at nx's preset, VDD, and reaches the regulating pass gate
+(1.28 V at tt, 0.85 V at slow_cold) only as C_f integrates the input error: ∫(REFSS − FB)dt ≈
+(VDD − V_gate)·(R_in + R_m)·C_f, about 4.4 V·µs at tt, which leaves a slow type-II doublet tail
+(τ ≈ R_f·C_f ≈ 4.3 µs). At slow_cold the pass also ran out of gate drive: the op-amp's lowest
+output, VDD − I_T3·R5 ≈ 0.85 V with R5 = 40 kΩ, was above the 0.81 V that 0.5 mA needs there
+(`pass_pd` vgate_500ua_v), so the rail sat at 1.07–1.18 V and the pump could not reach 3.3 V.
+Fix: attempt 2, below.
+
+## kp_pass: the pass device out of the amplifier's reach at slow_cold
+Seen: at slow_cold the first pass device (W = 140 µm, 3.6 µA/µm at 0.5 mA) needed more gate
+drive for 0.5 mA than the op-amp's lowest output (about 0.85 V then) left it. The run that
+showed it was not kept, so no figure of it is given here.
+Cause: at VDD 1.62 V and −40 °C the lvt pfet has little overdrive, and at that current density
+it is in strong inversion.
+Fix: W = 280 µm (m = 28): `pass_pd` at slow_cold prints vgate_500ua_v 0.81 V. Attempt 1's
+slow_cold run (above) showed that this alone was not enough: the op-amp's floor also had to
+come down (attempt 2).
+
+## Wake-up: attempt 2, nx preset from a pass replica, R5 = 3 units
+Change: nx is preset to npre, the gate voltage of a 1/280 replica of the pass device run at about
+a third of the pass's regulating current density (0.3 µA from 4 MΩ of res_xhigh_po, in
+power-down only), so that the output starts just above its operating point at every corner; R5
+raised from 2 to 3 units so that the op-amp's output reaches below 0.81 V at slow_cold
+(`ea_ac` pm_deg 59.1 / 63.4 / 56.2° at tt / slow_cold / fast_hot after it).
+Seen (`top`): wake_us 13.3 / 11.7 / 8.25 at tt / slow_cold / fast_hot, overshoot ≤ 0.19%; npre
+at release 1.427 / 1.047 / 1.776 V against the regulating gate 1.282 / 0.879 / 1.650 V. The
+wake-up row (20 µs) is met at all three; the 10 µs stretch row only at fast_hot. Power-down
+current at fast_hot rose from 0.12 to 0.52 µA (`pd`), the replica's branch. Two faults remained,
+the next two entries.
+
+## kp_ea: R_f's PD switch too weak at slow_cold
+Seen: `top` at slow_cold regulated VOUT at 3.258 V (1.3% low) and printed a 45% REF-step
+overshoot. In the regulation window nx − OUT was 44 mV for a current of 75 nA in R_f, where
+R_f alone drops 16.5 mV.
+Cause: the transmission gate between R_f and OUT (regular nfet 2/0.15, pfet 4/0.15) passes the
+pass gate's level, 0.88 V there; with VDD 1.62 V at −40 °C both devices were nearly off, about
+360 kΩ in series with R_f. The network's common-mode current, which relaxes with τ ≈ (R_in +
+R_th + R_f)·C_f ≈ 13 µs after every wake-up, then dropped across an impedance that the other
+side does not have, and the difference read as an input error of about 11 mV.
+Fix: the R_in switch's devices (pfet_01v8_lvt 20/0.35 beside an nfet_01v8 4/0.15).
+
+## Wake-up with the load removed: overshoot the pump cannot take back
+Seen: with the 50 µA load still removed at the second wake-up, `top` (attempt 2) rose to 3.486 V
+at tt and 3.549 V at slow_cold (final 3.333 V) and came down only at the divider's 3 µA.
+Cause: the preset puts the output near the loaded operating point; with no load the pass must
+close further, and the loop's mid-band gain, (R_f/(R_in + R_m))·(3/11)·g_mp through the pump,
+leaves a 0.15–0.2 V error before the integrator moves the gate the extra 0.1 V at about
+5 mV/µs. The pump cannot sink current, so nothing else pulls VOUT down.
+Handling: the bench's second wake-up now has the conventional 50 µA load back, as every other
+row; the light-load overshoot is written in the datasheet as a property of the macro. No row of
+the specification covers a wake-up without load.
+
+## kp_ss: a longer soft start loaded by the network
+Seen: with R_ss raised to 153 kΩ for the architecture's τ_ss ≈ 1.5 µs, REFSS was still 2.5%
+short (0.878 V) when SSDONE closed S_ss at 13.9 µs, and VOUT jumped 76 mV there.
+Cause: the network draws the common-mode current (REFSS − INM)/(R_m + R_in) from REFSS for about
+13 µs after release; through 153 kΩ that is a drop of a third of REFSS − INM.
+Fix: R_ss kept at 40 kΩ. A longer ramp was then tried with C_ss raised to 36.8 pF behind the
+same R_ss (τ_ss 1.47 µs, the architecture's figure): see wake-up attempt 4. It did not shorten
+the wake-up, so C_ss stays 9.8 pF (τ_ss 0.41 µs), against the architecture's 1.5 µs.
+
+## Wake-up: attempt 3, the replica at a higher current density
+Change: the replica pfet narrowed from 1/0.5 to 0.42/0.5 (2.4 times the current density), so
+that npre sits 60–90 mV above the regulating gate instead of 125–170 mV (a DC run of the replica
+alone: npre 1.353 / 0.970 / 1.709 V at tt / slow_cold / fast_hot).
+Seen (`top`, with the R_f switch of the entry above): wake_us 6.95 / 10.75 / 10.9 at tt /
+slow_cold / fast_hot. At tt VOUT now rose 0.5% over its final value and came back over tens of
+µs (the 18–22 µs window read 3.311 V and the REF step 25 mV instead of 33); at slow_cold the
+second wake-up rose to 3.444 V, 3.3% over its final 3.333 V, which the post script of then did
+not see (below). The tail had changed sign, not gone.
+Cause: the pass, the pump and C_L form an integrator, so VOUT settles only when the gate is
+within millivolts of its final value; after the soft-start's slew that takes the type-II
+doublet's slow pole (τ ≈ R_f·C_f ≈ 4.3 µs with C_f 19.5 pF), and its residue follows the
+integrator's state at the end of the slew, which no one preset gets right at every corner.
+
+## top's post script: the second wake-up judged against an unsettled final
+Seen: the post script took the second wake-up's final value as the record's last 2 µs, and a
+wake-up still coming down from 3.444 V read as 1.76% overshoot against 3.381 V.
+Fix: the final value of the second wake-up is the regulated VOUT just before PD rose (same REF,
+same 50 µA load), and the record runs to 54 µs, 21 µs after the second wake-up starts; a test
+case (a 5% overshoot still 0.5% high at the end) checks the figure.
+
+## Wake-up: attempt 4, the architecture's soft-start time
+Change: C_ss raised to 36.8 pF (τ_ss 1.47 µs with R_ss 40 kΩ), with each replica width.
+Seen (`top`): replica 1/0.5: wake_us 13.2 / 15.45 / 10.55 at tt / slow_cold / fast_hot
+(against 12.85 / 15.35 / 11.8 with τ_ss 0.41 µs); replica 0.42/0.5: 8.75 / 13.3 / 8.2, with VOUT
+0.64% high at tt in the regulation window and a 13.6% REF-step figure from that drift. With C_f
+halved (attempt 5) it woke in 7.25 µs at tt against 5.25 µs with τ_ss 0.41 µs.
+Cause: the slower ramp cuts the pump's slew but leaves the doublet's tail, which sets the time.
+Fix: none kept; τ_ss stays 0.41 µs.
+
+## kp_ea: R_f's PD switch leaking into the preset at fast_hot
+Seen: with the lvt 20/0.35 pfet in R_f's switch, npre at release rose from 1.776 V to 1.848 V at
+fast_hot; two such pfets in series still left 1.818 V.
+Cause: in PD the switch's gate and OUT are both at VDD: V_GS = 0, and a DC run of the device at
+fast_hot with 0.2 V across it leaks 0.77 µA, more than the replica's own 0.4 µA; a stack barely
+helps with so little voltage across it.
+Fix: one lvt pfet 60/1 (20/1, m = 3): leakage about 40 nA there (a 40/1 leaks 26 nA), about
+5 kΩ at slow_cold.
+
+## kp_ea: the INM and INP preset switches too weak at slow_cold
+Seen: in `top` at slow_cold, during the 3 µs power-down from regulation INM stayed at 0.98–0.99 V
+instead of REF, and C_f held −0.02 V at the second release instead of its preset −0.15 V; the
+second wake-up then rose 3.1% over its final value.
+Cause: the regular 1/0.15 nfet and pfet pass 0.9 V with almost no overdrive at VDD 1.62 V,
+−40 °C (the same cause as the network's R_in switches), about a megohm on C_f.
+Fix: the pfet of each is lvt, 4/0.35.
+
+## Wake-up: attempt 5, the PI zero at f_c/4
+Change: C_f = C_f' halved to 9.75 pF (zero 74 kHz, tail τ ≈ 2.1 µs), replica back at 1/0.5.

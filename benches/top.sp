@@ -38,10 +38,11 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 + v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny) v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp)
 + v(xdut.xcore.fb) v(xdut.xpass.ns) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1)
 + v(xdut.xpump.mid)
-* tran below: output step 1 ns (the post script's record, linearized), largest internal step 5 ns:
-* the clock's edges and the pump's switching set the rest
+* tran below: output step 1 ns (the post script's record, linearized), largest internal step 1 ns;
+* the clock's edges and the pump's switching set the rest. With a 5 ns largest step the
+* sequencer's counter miscounted (SSDONE 14 to 190 clock periods late; docs/failures.md).
 .control
-tran 1n 54u 0 5n
+tran 1n 54u 0 1n
 meas tran vinm_release find v(xdut.xcore.xea.inm) at=1u
 meas tran vnx_release find v(xdut.xcore.xea.nx) at=1u
 meas tran vinp_release find v(xdut.xcore.xea.inp) at=1u

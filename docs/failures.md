@@ -196,5 +196,14 @@ Cause: the regular 1/0.15 nfet and pfet pass 0.9 V with almost no overdrive at V
 −40 °C (the same cause as the network's R_in switches), about a megohm on C_f.
 Fix: the pfet of each is lvt, 4/0.35.
 
+## top bench: the sequencer miscounted with a 5 ns largest time step
+Seen: in `top`, SSDONE rose 271 CKPUMP periods after the pump clock started at tt and 449 at
+slow_cold (first wake-up), against 2^8 by the RTL; `seq_tran`, the sequencer alone, counted 258
+clock periods (2 + 2^8) at all three corners.
+Cause: the bench's largest time step, 5 ns, was too coarse for the gate netlist's flops in
+ngspice: a run of the same deck to 16 µs with a 1 ns largest step counted right (SSDONE at
+13.93 µs at tt, 257 CKPUMP edges), with clk_n rising in 1.05 ns.
+Fix: `top` runs with a 1 ns largest step.
+
 ## Wake-up: attempt 5, the PI zero at f_c/4
 Change: C_f = C_f' halved to 9.75 pF (zero 74 kHz, tail τ ≈ 2.1 µs), replica back at 1/0.5.

@@ -17,7 +17,8 @@ asks for VOUT pulled to ground while PD is high. Nor was a wake-up from the char
 power-down leaves ever run.
 
 Covered by: the ``top`` bench raises PD from regulation with the 50 uA load removed, and wakes
-the circuit again from that state. Rows of the project's own configuration: ``pd_pulldown``
-(VOUT below 0.1 V within 2 us of PD rising), ``rewake`` (the second wake-up to within 1% in at
-most 20 us) and ``rewake_overshoot`` (at most 3% over the final value). The pump's block bench
-``pump_reverse`` prints the pull-down time alone (``pd_pull_us``).
+the circuit again from that state, 3 us later, with the load back. Rows of the project's own
+configuration: ``pd_pulldown`` (VOUT below 0.1 V within 2 us of PD rising), ``rewake`` (the
+second wake-up to within 1% in at most 20 us) and ``rewake_overshoot`` (at most 3% over the
+final value, which is the regulated VOUT before PD rose, not the end of the record). The pump's
+block bench ``pump_reverse`` prints the pull-down time alone (``pd_pull_us``).

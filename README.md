@@ -34,7 +34,40 @@ wake-up sequence and the figures.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is **schematic** (ngspice 45 on the kit's models, junction areas on every
+MOSFET, estimated wire loads, the sequencer as its kit-cell transistors; no layout is drawn yet)
+and comes from one run: `signoff run signoff/kragen_pump.toml` on the circuit of commit 915bc0c
+(each bench at the corners its row names; `signoff sim signoff/kragen_pump.toml BENCH --corner C`
+runs one of them alone). The verdict of that run is SIGNOFF OPEN: every transistor row below is
+met, and what is open is the model, the amplifier model, the logic bench and flow
+(signoff/pending).
+
+| row (limit) | bench | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| function_tt: VOUT at typical (3.267–3.333 V) | top | 3.3023 V | | |
+| vout (3.267–3.333 V) | top | 3.3023 V | 3.3011 V | 3.3027 V |
+| ripple (≤ 20 mV p-p) | top | 1.68 mV | 2.16 mV | 1.50 mV |
+| supply_current (≤ 1 mA, tt) | top | 0.298 mA | | |
+| pd_current (≤ 1 µA, fast_hot) | pd | | | 0.503 µA |
+| wakeup (≤ 20 µs) and wakeup_stretch (≤ 10 µs) | top | 5.25 µs | 8.10 µs | 8.05 µs |
+| wake_overshoot (≤ 3%) | top | 0.25% | 0.05% | 1.52% |
+| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 2.17% | 2.66% | 2.89% |
+| ea_phase_margin (≥ 45°) | ea_ac | 59.1° | 63.4° | 56.2° |
+| offset: σ of 40 mismatch samples (≤ 1.5 mV) | offset | 0.867 mV | | |
+| pd_pulldown: VOUT < 0.1 V after PD rises from regulation (≤ 2 µs) | top | 0.54 µs | 0.69 µs | 0.47 µs |
+| rewake: second wake-up (≤ 20 µs) | top | 4.50 µs | 10.05 µs | 8.00 µs |
+| rewake_overshoot (≤ 3%) | top | 0.50% | 1.67% | 1.62% |
+| ref_step_settle: to 10% of the step (≤ 10 µs) | top | 1.65 µs | 1.30 µs | 1.65 µs |
+| div_phase: FB against VOUT at 1 MHz (±3°) | net_ac | −1.47° | −1.22° | −1.85° |
+| pump_rail: rail for 3.30 V at 53 µA (≤ 1.3 V) | pump_rout | 1.193 V | 1.240 V | 1.185 V |
+| pump_reverse: reverse charge (≤ 5%) | pump_reverse | 1.11% | 0.53% | 3.37% |
+| pair_offset: first-stage pair σ, 200 samples (0.692–0.936 mV) | pair_offset | 0.910 mV | | |
+
+Not measured yet (signoff/pending): the VOUT model's error statistics (model_accuracy and its
+1% stretch row), the model against the transistors (model_agreement), the output-noise estimate,
+the amplifier model (ea_model_pm, ea_model_gbw), the logic bench and the logic's flow. The rows
+that name the extracted core (offset, ref_step) are judged on the schematic until the core is
+drawn.
 
 ## Two commands
 

@@ -38,11 +38,12 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 + v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny) v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp)
 + v(xdut.xcore.fb) v(xdut.xpass.ns) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1)
 + v(xdut.xpump.mid)
-* tran below: output step 1 ns (the post script's record, linearized), largest internal step 1 ns;
-* the clock's edges and the pump's switching set the rest. With a 5 ns largest step the
-* sequencer's counter miscounted (SSDONE 14 to 190 clock periods late; docs/failures.md).
+* tran below: output step 1 ns (the records, linearized), largest internal step 0.2 ns: the
+* sequencer's flops need it. With 5 ns and with 1 ns the solver took steps of up to 0.35 ns across
+* clk_n's edges, a flop's clock-to-output and the next flop's data then moved within one step, and
+* the counter missed or repeated counts (docs/failures.md).
 .control
-tran 1n 54u 0 1n
+tran 1n 54u 0 0.2n
 meas tran vinm_release find v(xdut.xcore.xea.inm) at=1u
 meas tran vnx_release find v(xdut.xcore.xea.nx) at=1u
 meas tran vinp_release find v(xdut.xcore.xea.inp) at=1u
@@ -57,12 +58,14 @@ let pass_vsd_v = vns - rail_v
 echo "vcf_release_v = $&vcf_release_v"
 echo "vcfp_release_v = $&vcfp_release_v"
 echo "pass_vsd_v = $&pass_vsd_v"
-* the waveforms read at design time (not used by any figure); written before linearize, whose
-* new plot holds only the vectors it is given
+* every saved vector on the 1 ns grid; top.dat for the post script, top_nodes.dat the waveforms
+* read at design time and plotted for the datasheet (not used by any figure)
+linearize v(vout) i(vsup) v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
++ v(xdut.xcore.fb) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
++ v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp) v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny)
 wrdata top_nodes.dat v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
 + v(xdut.xcore.fb) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
 + v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp) v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny)
-linearize v(vout) i(vsup)
 wrdata top.dat v(vout) i(vsup)
 .endc
 .end

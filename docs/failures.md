@@ -200,10 +200,16 @@ Fix: the pfet of each is lvt, 4/0.35.
 Seen: in `top`, SSDONE rose 271 CKPUMP periods after the pump clock started at tt and 449 at
 slow_cold (first wake-up), against 2^8 by the RTL; `seq_tran`, the sequencer alone, counted 258
 clock periods (2 + 2^8) at all three corners.
-Cause: the bench's largest time step, 5 ns, was too coarse for the gate netlist's flops in
-ngspice: a run of the same deck to 16 µs with a 1 ns largest step counted right (SSDONE at
-13.93 µs at tt, 257 CKPUMP edges), with clk_n rising in 1.05 ns.
-Fix: `top` runs with a 1 ns largest step.
+Cause: the solver's time step across clk_n's edges. With a 1 ns largest step, `signoff run` on
+commit 915bc0c still counted 277 periods at fast_hot (first wake-up) and 264 at tt (second); a
+16 µs run of that fast_hot deck, with the counter's bits saved, showed steps of up to 346 ps
+across clk_n's rising edge, within which cnt_0's output and cnt_1's data input both moved: cnt_1
+missed its count (85 → 84 at 4.43 µs), six edges in all. The circuit is not at fault there:
+`seq_tran` and the tighter runs below count right.
+Fix: `top` runs with a 0.2 ns largest step: the same 16 µs deck counted every edge (SSDONE at
+13.876 µs = 1 µs + 2·50 ns + 2^8·50 ns) in 6.5 min against 4 min, with steps of at most 200 ps
+across the edges; `.option trtol=1` did as well (141 ps, 7.0 min). The records are written on a
+1 ns grid.
 
 ## Wake-up: attempt 5, the PI zero at f_c/4
 Change: C_f = C_f' halved to 9.75 pF (zero 74 kHz, tail τ ≈ 2.1 µs), replica back at 1/0.5.

@@ -36,7 +36,7 @@ wake-up sequence and the figures.
 
 Every figure below is **schematic** (ngspice 45 on the kit's models, junction areas on every
 MOSFET, estimated wire loads, the sequencer as its kit-cell transistors; no layout is drawn yet)
-and comes from one run: `signoff run signoff/kragen_pump.toml` on the circuit of commit 915bc0c
+and comes from one run: `signoff run signoff/kragen_pump.toml` on the circuit of commit 49cf58e
 (each bench at the corners its row names; `signoff sim signoff/kragen_pump.toml BENCH --corner C`
 runs one of them alone). The verdict of that run is SIGNOFF OPEN: every transistor row below is
 met, and what is open is the model, the amplifier model, the logic bench and flow
@@ -45,13 +45,13 @@ met, and what is open is the model, the amplifier model, the logic bench and flo
 | row (limit) | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | function_tt: VOUT at typical (3.267–3.333 V) | top | 3.3023 V | | |
-| vout (3.267–3.333 V) | top | 3.3023 V | 3.3011 V | 3.3027 V |
-| ripple (≤ 20 mV p-p) | top | 1.68 mV | 2.16 mV | 1.50 mV |
-| supply_current (≤ 1 mA, tt) | top | 0.298 mA | | |
+| vout (3.267–3.333 V) | top | 3.3023 V | 3.3010 V | 3.3029 V |
+| ripple (≤ 20 mV p-p) | top | 1.67 mV | 2.11 mV | 1.61 mV |
+| supply_current (≤ 1 mA, tt) | top | 0.294 mA | | |
 | pd_current (≤ 1 µA, fast_hot) | pd | | | 0.503 µA |
 | wakeup (≤ 20 µs) and wakeup_stretch (≤ 10 µs) | top | 5.25 µs | 8.10 µs | 8.05 µs |
-| wake_overshoot (≤ 3%) | top | 0.25% | 0.05% | 1.52% |
-| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 2.17% | 2.66% | 2.89% |
+| wake_overshoot (≤ 3%) | top | 0.25% | 0.06% | 1.52% |
+| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 1.87% | 2.77% | 3.00% |
 | ea_phase_margin (≥ 45°) | ea_ac | 59.1° | 63.4° | 56.2° |
 | offset: σ of 40 mismatch samples (≤ 1.5 mV) | offset | 0.867 mV | | |
 | pd_pulldown: VOUT < 0.1 V after PD rises from regulation (≤ 2 µs) | top | 0.54 µs | 0.69 µs | 0.47 µs |

@@ -45,24 +45,24 @@ starts from that state (rows `rewake`, `rewake_overshoot`).
 
 ## Figures
 
-From `signoff run signoff/kragen_pump.toml` on the circuit of commit 915bc0c, schematic, the
+From `signoff run signoff/kragen_pump.toml` on the circuit of commit 49cf58e, schematic, the
 bench conventions of the specification (VDD through 1 Ω and 2 nH, REF through 1 kΩ, CLK and PD
 through 100 Ω with 1 ns edges, 100 pF and a 50 µA load that collapses below 0.2 V).
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| VOUT, cycle-averaged, 18–22 µs | 3.267–3.333 V | 3.3023 V | 3.3011 V | 3.3027 V | top |
-| ripple, peak to peak | ≤ 20 mV | 1.68 mV | 2.16 mV | 1.50 mV | top |
-| supply current, 50 µA load | ≤ 1 mA (tt) | 0.298 mA | | | top |
+| VOUT, cycle-averaged, 18–22 µs | 3.267–3.333 V | 3.3023 V | 3.3010 V | 3.3029 V | top |
+| ripple, peak to peak | ≤ 20 mV | 1.67 mV | 2.11 mV | 1.61 mV | top |
+| supply current, 50 µA load | ≤ 1 mA (tt) | 0.294 mA | | | top |
 | supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.503 µA | pd |
 | wake-up, PD falling to VOUT within 1% | ≤ 20 µs (stretch 10) | 5.25 µs | 8.10 µs | 8.05 µs | top |
-| wake-up overshoot, cycle-averaged | ≤ 3% | 0.25% | 0.05% | 1.52% | top |
-| REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 2.17% | 2.66% | 2.89% | top |
+| wake-up overshoot, cycle-averaged | ≤ 3% | 0.25% | 0.06% | 1.52% | top |
+| REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 1.87% | 2.77% | 3.00% | top |
 | REF step: settling to 10% of the step | ≤ 10 µs | 1.65 µs | 1.30 µs | 1.65 µs | top |
 | PD rising from regulation (no load): VOUT below 0.1 V | ≤ 2 µs | 0.54 µs | 0.69 µs | 0.47 µs | top |
 | second wake-up, 3 µs after that | ≤ 20 µs | 4.50 µs | 10.05 µs | 8.00 µs | top |
 | second wake-up overshoot | ≤ 3% | 0.50% | 1.67% | 1.62% | top |
-| pass gate in regulation | | 1.281 V | 0.878 V | 1.649 V | top |
+| pass gate in regulation | | 1.281 V | 0.878 V | 1.650 V | top |
 | pump rail in regulation | | 1.190 V | 1.238 V | 1.181 V | top |
 | pass device V_SD in regulation | | 0.604 V | 0.374 V | 0.792 V | top |
 | amplifier phase margin, unity gain, loaded | ≥ 45° | 59.1° | 63.4° | 56.2° | ea_ac |

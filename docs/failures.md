@@ -213,9 +213,9 @@ across the edges; `.option trtol=1` did as well (141 ps, 7.0 min). The records a
 
 ## Wake-up: attempt 5, the PI zero at f_c/4
 Change: C_f = C_f' halved to 9.75 pF (zero 74 kHz, tail τ ≈ 2.1 µs), replica back at 1/0.5.
-Seen (`signoff run` on commit 915bc0c, with the R_f and preset switch fixes above and the 1 ns
-step): wake_us 5.25 / 8.10 / 8.05 at tt / slow_cold / fast_hot, overshoot 0.25 / 0.05 / 1.52%;
-REF step overshoot 2.17 / 2.66 / 2.89% (limit 15%), settled to 10% in 1.3–1.65 µs; second
+Seen (`signoff run` in CI on commit 49cf58e, with the R_f and preset switch fixes above and the
+0.2 ns step): wake_us 5.25 / 8.10 / 8.05 at tt / slow_cold / fast_hot, overshoot 0.25 / 0.06 /
+1.52%; REF step overshoot 1.87 / 2.77 / 3.00% (limit 15%), settled to 10% in 1.3–1.65 µs; second
 wake-up 4.5 / 10.05 / 8.0 µs, 0.50 / 1.67 / 1.62% over. The wake-up rows, the 10 µs stretch row
 among them, are met at all three corners; `ea_ac` is unchanged by C_f (pm_deg 59.1 / 63.4 /
 56.2°). The loop's own phase margin with every pole is not computed yet (the model is not built).

@@ -58,11 +58,10 @@ let pass_vsd_v = vns - rail_v
 echo "vcf_release_v = $&vcf_release_v"
 echo "vcfp_release_v = $&vcfp_release_v"
 echo "pass_vsd_v = $&pass_vsd_v"
-* every saved vector on the 1 ns grid; top.dat for the post script, top_nodes.dat the waveforms
-* read at design time and plotted for the datasheet (not used by any figure)
-linearize v(vout) i(vsup) v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
-+ v(xdut.xcore.fb) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
-+ v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp) v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny)
+* every saved vector on the 1 ns grid (linearize with no vector takes them all); top.dat for the
+* post script, top_nodes.dat the waveforms read at design time and plotted for the datasheet (not
+* used by any figure)
+linearize
 wrdata top_nodes.dat v(xdut.rail) v(xdut.gate) v(xdut.refss) v(xdut.ckpump) v(xdut.ssdone)
 + v(xdut.xcore.fb) v(xdut.p1) v(xdut.p2) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
 + v(xdut.xcore.xea.inm) v(xdut.xcore.xea.inp) v(xdut.xcore.xea.nx) v(xdut.xcore.xea.ny)

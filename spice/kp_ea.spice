@@ -15,8 +15,9 @@
 * and kp_ss's switches, ~2 kohm, 1% of R_in), and OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS).
 * Power-down: the tails follow NBIAS to zero, every load pulls its node to VDD, so OUT (the pass
 * gate) sits at VDD.  The integrator preset (design review R3, below): while PD is high, R_in and
-* R_in' are opened at the op-amp's inputs, INM and INP are tied to REF, nx to VDD and ny to VSS,
-* so that C_f' holds its regulating 0.9 V and C_f 0.9 V - VDD, on the pass-off side.
+* R_in' are opened at the op-amp's inputs, INM and INP are tied to REF, ny to VSS and nx to npre
+* (a pass replica's gate voltage, below), so that C_f' holds its regulating 0.9 V and C_f
+* 0.9 V - npre, a little on the pass-off side of its regulating value.
 * Ports: VDD VSS NBIAS PD REF FB REFSS OUT.  REF is added to the architecture's ports: it is the
 * preset's source; it draws no DC current (the preset only charges the two C_f while PD is high).
 .subckt kp_ea VDD VSS NBIAS PD REF FB REFSS OUT
@@ -68,8 +69,8 @@ XRF2 rf_m rf_o VSS kp_rn
 * PD its V_GS is zero (gate on PD, OUT at VDD): an lvt 20/0.35 leaked 0.77 uA at fast_hot (0.2 V
 * across it), which outweighed the replica that sets nx's preset (below) and lifted it 40-70 mV.
 * At 60/1: about 5 kohm at slow_cold passing 0.88 V (2% of R_f), about 40 nA of leakage at
-* fast_hot (an lvt 40/1 leaks 26 nA, a 20/0.35 0.77 uA there; a regular pfet 40/0.15 would be
-* 127 kohm at slow_cold).
+* fast_hot (a DC run: an lvt 40/1 leaks 26 nA there; a regular pfet 40/0.15 would be 127 kohm
+* at slow_cold).
 XMFN rf_o PDB OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFP rf_o PD OUT VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRINP1 FB rinp_m VSS kp_rn
@@ -89,9 +90,9 @@ XMFPN rfp_o PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * ---- integrator preset (design review R3) -----------------------------------------------------
 * Both sides of the network are preset to one history, as if FB and REFSS had both been at 0.9 V
 * with the pass off: INM and INP tied to REF, ny to VSS (its regulating level: no DC current in
-* R_f'), nx to VDD. C_f' then holds INP - ny = 0.9 V, its regulating value, and C_f holds
-* INM - nx = 0.9 - VDD, on the pass-off side of its regulating value (0.9 V less the pass gate's
-* ~1.2 V). At release REFSS and FB are both at 0 V: each side sees the same 0.9 V fall, which the
+* R_f'), nx to npre. C_f' then holds INP - ny = 0.9 V, its regulating value, and C_f holds
+* INM - nx = 0.9 - npre, 125-170 mV on the pass-off side of its regulating value (0.9 V less the
+* pass gate's regulating level; `top` at the three corners). At release REFSS and FB are both at 0 V: each side sees the same 0.9 V fall, which the
 * difference cancels, so the output starts at nx's preset (pass off) and then follows
 * (Z_f/R_in)(FB - REFSS) as REFSS ramps. (A preset that left INP at FB's 0 V with ny at REF put
 * C_f' 1.8 V from its regulating value and wound the loop up at every wake-up: docs/failures.md.)
@@ -116,7 +117,8 @@ XMSY ny PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * regulating level at each corner and tracks it over process and temperature: the output starts
 * near its operating point with the pass nearly off (architecture: Power-down and wake-up), and
 * the integrator has little to move at wake-up. The branch's nfet opens in run, where npre floats
-* up towards VDD and XMSX is off. Cost: about 0.3 uA more in power-down.
+* up towards VDD and XMSX is off. Cost: about 0.4 uA more in power-down at fast_hot (`pd`: 0.50 uA
+* against 0.12 uA before). (A preset of nx to VDD left a slow tail: docs/failures.md.)
 XMRE npre npre VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRRE1 npre nre1 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
 XRRE2 nre1 nre2 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175

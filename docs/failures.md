@@ -1,7 +1,9 @@
 # Design failures
 
 Each design failure met while building kragen-pump: what was seen, its cause, and the fix. Figures
-are schematic (ngspice on the kit's models) unless a note says otherwise.
+are schematic (ngspice on the kit's models) unless a note says otherwise. A "Seen (`top`)" figure
+comes from `signoff sim signoff/kragen_pump.toml top --corner C` on the tree as it stood at that
+attempt (the attempts were not committed one by one); the entries that name a commit say so.
 
 ## kp_ss: soft-start time constant judged on a stand-in load
 Seen: the first `ss_tran` loaded REFSS with 50 kΩ and 50 pF, a guess at the amplifier's network,

@@ -2,11 +2,13 @@
 #   make main   - set up, build, and run the whole circuit at the typical corner (the `top` bench)
 #   make test   - set up, build, and run the project's tests
 #   make signoff - the sign-off run of every configuration in signoff/ (what CI runs)
+#   make crossings, make review-runs - the recorded runs outside CI (doc/crossings.md,
+#                  doc/design_review.rst)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kragen_pump.toml
 
-.PHONY: all setup build tables seq main test signoff pump-rout pump-reverse ea-ac clean
+.PHONY: all setup build tables seq layout main test signoff crossings review-runs pump-rout pump-reverse ea-ac clean
 
 all: build
 
@@ -19,7 +21,11 @@ tables:
 
 include logic/Makefile.inc
 
-build: seq
+# the drawn core's GDS from its script (never committed)
+layout:
+	$(PYTHON) layout/kp_core.py --out build/layout/kp_core.gds
+
+build: seq layout
 
 main: setup build
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
@@ -28,7 +34,14 @@ test: setup build
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup build
-	$(SIGNOFF) run $(CONFIG)
+	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) $(SIGNOFF) run $$c ;; esac; done
+
+# recorded runs outside CI: the specification's range crossings, and the design review's runs
+crossings: setup build
+	bash runs/crossings.sh
+
+review-runs: setup build
+	bash runs/review.sh
 
 # block benches of the design review, at the corners it names
 pump-rout:

@@ -1,37 +1,33 @@
-* net_ac: the feedback path at AC, VOUT -> kp_div -> FB -> kp_ea (op-amp in its type-II network) -> OUT
-* (design review R7).  The core blocks as in kp_core, with REF = 0.9 V through its 1 kohm bench source
-* and kp_ss's switches (REFSS), and OUT loading the real pass device (kp_pass, RAIL held at 1.2 V).
-* DC: a bench servo sets VOUT so that the loop holds at its operating point: VOUT follows OUT through a
-* 1 Gohm / 1 F low-pass (open above 1e-9 Hz), so that at AC the loop is broken at VOUT and the AC
-* source drives VOUT alone.  kp_ss has SSDONE high (its bypass closed), as in regulation.
-* Figures:
-*   div_ph_1mhz_deg   phase of FB/VOUT at 1 MHz (lag positive), against its 0 deg at DC: at most 3
+* net_ac: feedback path AC
+* VOUT -> kp_div -> FB -> kp_ea (op-amp in its type-II network) -> OUT (design review R7): kp_core
+* itself (extracted, as drawn), REF 0.9 V through 1 kohm and kp_ss's switches (SSDONE high, as in
+* regulation), OUT loading a kp_pass (RAIL held at 1.2 V). A bench servo holds VOUT at the loop's
+* operating point through a 1 Gohm / 1 F low-pass, so at AC the loop is broken at VOUT and the AC
+* source drives VOUT alone. Prints:
+*   div_ph_1mhz_deg   phase lag of FB/VOUT at 1 MHz (0 deg at DC): at most 3
 *   div_gain_err_pct  |FB/VOUT| at 1 MHz against 3/11
 *   net_flat_db       |OUT/VOUT| at 1 MHz, in dB: ideally (3/11)(R_f/R_in)
-*   net_ph_300k_deg   phase of OUT/VOUT at 300 kHz (a crossover of the loop budget); the ideal network
-*                     (3/11) Z_f/(R_in' + Z_th), with the nominal elements, gives +2.6 deg there
-*                     (-7.0 from the zero of R_f C_f, +9.7 from the Z_th doublet)
-*   net_bw_mhz        where |OUT/VOUT| falls 3 dB below its value at 1 MHz: the amplifier's
+*   net_ph_300k_deg   phase of OUT/VOUT at 300 kHz (a crossover of the loop budget); the ideal
+*                     network (3/11) Z_f/(R_in' + Z_th) gives -4.2 deg there (-13.9 from the
+*                     zero of R_f C_f at 74 kHz, +9.7 from the Z_th doublet)
+*   net_bw_mhz        where |OUT/VOUT| falls 3 dB below its 1 MHz value: the amplifier's
 *                     closed-loop bandwidth in the network (loop budget: at least 5 f_c)
-.include ../spice/kp_bias.spice
-.include ../spice/kp_ea.spice
-.include ../spice/kp_div.spice
+.include ../spice/kp_core.spice
 .include ../spice/kp_ss.spice
 .include ../spice/kp_pass.spice
 
+* supply, REF, the core blocks
 vsup vdd 0 {vdd}
 vpd pd 0 0
 vss_done ssdone 0 {vdd}
 vref refs 0 0.9
 rref refs ref 1k
 xss vdd 0 pd ssdone ref refss kp_ss
-xb vdd 0 pd nbias kp_bias
-xea vdd 0 nbias pd ref fb refss out kp_ea
-xdiv vout fb 0 kp_div
+xcore vdd 0 pd ref refss vout out kp_core
 xpass vdd 0 pd out rail kp_pass
 vrail rail 0 1.2
 
-* DC servo of VOUT (bench only): OUT up -> VOUT down, as the pump and pass device do
+* VOUT servo: OUT up -> VOUT down, as the pass device and pump do
 rlp out outl 1g
 clp outl 0 1
 evs vsv 0 vol = '3.3 - 4*(v(outl) - 1.25)'
@@ -39,9 +35,9 @@ vac vsv vout dc 0 ac 1
 
 .control
 op
-print v(vout) v(fb) v(out) v(refss) v(xea.inm) v(xea.inp)
+print v(vout) v(xcore.fb) v(out) v(refss)
 ac dec 50 1k 100meg
-let hdiv = v(fb)/v(vout)
+let hdiv = v(xcore.fb)/v(vout)
 let hnet = v(out)/v(vout)
 let div_db = db(hdiv)
 let div_ph = 180/pi*cph(hdiv)

@@ -1,9 +1,9 @@
-* pair_offset: the first-stage input pair alone (design review R8): the V_GS difference of the two
-* nfet_01v8_lvt 30/3 devices of kp_oa's first stage at its operating point, 3 uA each, drain at gate,
-* sources and bodies at VSS.  One mismatch sample a run (no seed here).  Over the row's 200
-* samples (sigma of a sigma 5%, where 40 would scatter 11%) its sigma is the pair's offset sigma,
-* which the kit's mismatch figure (5.456 mV.um/sqrt(W L) a device) puts at 7.72 mV/sqrt(90) = 0.81 mV.
-* The devices are written as in kp_oa (same W, L, junction areas), each its own instance.
+* pair_offset: input pair offset
+* The two nfet_01v8_lvt 30/3 of kp_oa's first stage alone (design review R8), as in kp_oa (same W,
+* L, junction areas, one instance each), each diode-connected at 3 uA, sources and bodies at VSS.
+* Prints vos_mv, the V_GS difference, and vgs_v. One mismatch sample a run; over the row's 200
+* samples (sigma of a sigma 5%; 40 would scatter 11%) its sigma is the pair's offset sigma, which
+* the kit's 5.456 mV.um/sqrt(W L) a device puts at 7.72 mV/sqrt(90) = 0.81 mV.
 vsup vdd 0 {vdd}
 i1 vdd g1 3u
 i2 vdd g2 3u

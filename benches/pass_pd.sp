@@ -1,12 +1,17 @@
-pass_pd: kp_pass leakage in PD with and without the header, pass gate drive, g_mp, header drop
+* pass_pd: kp_pass in power-down and in run
+* kp_pass from {vdd} through 1 ohm and 2 nH, one ammeter a copy. X1: PD high, GATE at VDD; X2: PD
+* low, RAIL held at 1.2 V, then 1.3 V, gate swept; X3: PD rises at 3.2 us with RAIL near VDD and no
+* load. Prints ipass_pd_na (X1's leakage), ipass_noheader_na (a pass pfet with no header, gate at
+* VDD), trail_pd_ns (X3: PD to RAIL < 50 mV), gmp_ms and vgate_300ua_v at 0.3 mA, vgate_500ua_v and
+* vheader_mv at 0.5 mA, and at RAIL 1.3 V vgate_500ua_rail13_v and dvgate_rail13_mv.
 .include ../spice/kp_pass.spice
 
-* supply: {vdd} through 1 ohm and 2 nH; one ammeter per branch
+* supply
 vsup vsrc 0 {vdd}
 rsup vsrc vsl 1
 lsup vsl vdd 2n
 
-* X1: PD high, GATE at VDD, RAIL free (pulled down by its own switch)
+* X1: PD high, GATE at VDD, RAIL on its own pull-down
 vm1 vdd vdd1 0
 vpd1 pd1s 0 {vdd}
 rpd1 pd1s pd1 100
@@ -14,12 +19,12 @@ vg1 g1s 0 {vdd}
 rg1 g1s g1 100
 x1 vdd1 0 pd1 g1 rail1 kp_pass
 
-* the same lvt pass device without a header: source VDD, drain at 0 V, gate at VDD
+* no header: lvt pfet of the pass's kind, m = 28, as the pass device, gate at VDD, drain at 0 V
 vm0 vdd vdd0 0
 vd0 d0 0 0
-xmp0 d0 vdd0 vdd0 vdd0 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp0 d0 vdd0 vdd0 vdd0 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* X2: PD low, RAIL held at 1.2 V by a bench source, gate swept (DC)
+* X2: PD low, RAIL held at 1.2 V, gate swept (DC)
 vm2 vdd vdd2 0
 vpd2 pd2 0 0
 vg2 g2s 0 {vdd}
@@ -27,7 +32,7 @@ rg2 g2s g2 100
 vr2 rail2 0 1.2
 x2 vdd2 0 pd2 g2 rail2 kp_pass
 
-* X3: PD falls back high at 3.2 us with RAIL near VDD and no load; GATE goes to VDD with it
+* X3: PD rises at 3.2 us, RAIL near VDD, no load; GATE to VDD with it
 vm3 vdd vdd3 0
 vpd3 pd3s 0 pulse(0 {vdd} 3.2u 1n 1n 10u 20u)
 rpd3 pd3s pd3 100
@@ -62,8 +67,7 @@ let vheader_mv = vhdr*1e3
 echo "gmp_ms = $&gmp_ms"
 echo "vheader_mv = $&vheader_mv"
 echo "vgate_500ua_v = $&vg500"
-* the same at RAIL = 1.3 V (the top of the dropout budget): a pass still saturated needs
-* only a few mV more gate drive
+* again at RAIL 1.3 V, the top of the dropout budget: a saturated pass needs a few mV more
 set vg500s = $&vg500
 alter vr2 dc = 1.3
 dc vg2 0 2 1m

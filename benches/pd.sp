@@ -1,12 +1,12 @@
-* pd: supply current of the whole kragen-pump circuit while PD is high, from a transient.
-* PD is high from the start with CLK running (20 MHz through 100 ohm, 1 ns edges), VOUT loaded as in
-* use (100 pF and the 50 uA sink that collapses below 0.2 V); the current is averaged over whole
-* clock periods from 3 to 5 us, after the power-down state has settled.
-* Beside it (design review R4): the pass branch's current, from a second kp_pass in the same
-* power-down state (PD high, GATE at VDD as the amplifier holds it, RAIL on its own pull-down), fed
-* from its own copy of the supply so that its current can be read alone.
+* pd: power-down current
+* kragen_pump with PD high from the start and CLK running (20 MHz through 100 ohm, 1 ns edges), VOUT
+* loaded as in use (100 pF and a 50 uA sink that collapses below 0.2 V). Beside it (design review
+* R4), a second kp_pass in the same PD state (GATE at VDD, RAIL on its own pull-down) on its own
+* supply. Prints ipd_ua, the supply current averaged over 3-5 us (whole clock periods, PD state
+* settled), ipass_pd_na, the pass branch's, and vout_pd_mv.
 .include ../spice/kragen_pump.spice
 
+* bench conventions
 vsup vsrc 0 {vdd}
 rsup vsrc vl 1
 lsup vl vdd 2n
@@ -20,7 +20,7 @@ xdut vdd 0 ref clk pd vout kragen_pump
 cload vout 0 100p
 bload vout 0 i = 50u * tanh(v(vout)/0.05)
 
-* the pass branch alone, in the same state
+* the pass branch alone
 vsup2 vdd2 0 {vdd}
 xpass vdd2 0 pd vdd2 rail2 kp_pass
 

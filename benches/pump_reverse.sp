@@ -1,24 +1,21 @@
-pump_reverse: kp_clkdrv + kp_pump at RAIL = 1.2 V, 53 uA: reverse charge in the switches, ripple, edges
-* One copy: RAIL from an ideal bench source at 1.2 V, CK 20 MHz 0/VDD through 100 ohm with 1 ns
-* edges, PD = 0, VOUT loaded by 100 pF and a 53 uA sink that collapses below 0.2 V. VOUT and MID
-* start from .ic near their steady state at RAIL = 1.2 V (rout_guess from the corner's VDD: 5k at
-* 1.8 and 1.98 V, 12k at 1.62 V); vout_drift_mv is the mean of 3.5-4.0 us less that of 3.0-3.5 us.
-* Steady-state window: 3.0-4.0 us (20 periods).
-* Switch currents: the kit devices' channel currents (@m.<path>.msky130_fd_pr__*[id]). ngspice
-* gives their magnitude whichever way the channel conducts (a run with drain and source swapped
-* read the same sign), so the direction is taken from the device's terminal voltages: the channel
-* current flows from the higher to the lower of drain and source. Forward is input -> cap for the
-* NMOS (drain on the cap, source on the stage input) and cap -> output for the PMOS (drain on the
-* cap, source on the stage output); reverse is the opposite. Reverse charge of a switch = integral
-* of its reverse current over the window; q_out = net charge of the two output PMOS over the
-* window (the charge delivered to VOUT). reverse_pct = 100 * (reverse charge of all eight
-* switches) / q_out; rev_n1/p1/n2/p2_pct split it by stage and type.
-* ripple_mv: the largest peak-to-peak VOUT among the last four single periods.
-* edge_ns: the slowest 10-90 % edge of P1 and P1B (of RAIL) in the window; cross_rise_v and
-* cross_fall_v: P1 where P1 and P1B cross, on P1's rising and falling edge.
-* Then power-down at 4.0 us: CK stops low, PD rises (0/VDD through 100 ohm, 1 ns edge) and the
-* bench's RAIL source ramps to 0 in 50 ns (as the pass block's PD pull-down would): pd_pull_us is
-* the time from PD to VOUT < 0.1 V; xmpd_leak_na the pull-down's off current at 3.95 us.
+* pump_reverse: pump reverse charge and ripple
+* One copy: RAIL from a bench source at 1.2 V, CK 20 MHz 0/VDD through 100 ohm, 1 ns edges, PD low,
+* VOUT loaded by 100 pF and a 53 uA sink that collapses below 0.2 V; VOUT and MID start from .ic
+* near their steady state (rout_guess from VDD: 5k at 1.8 and 1.98 V, 12k at 1.62 V). Window
+* 3.0-4.0 us (20 periods); at 4.0 us CK stops low, PD rises and RAIL ramps to 0 in 50 ns (as
+* kp_pass's pull-down would). Prints:
+*   vout_v, irail_ua         VOUT and rail current over the window
+*   vout_drift_mv            mean VOUT of 3.5-4.0 us less that of 3.0-3.5 us
+*   q_out_pc, q_fwd_n1_pc, q_rev_pc   charge a period: net to VOUT through the output PMOS,
+*                            forward through stage 1's NMOS, reverse through all eight switches
+*   reverse_pct              100 q_rev / q_out; rev_n1/p1/n2/p2_pct split by stage and type
+*   ripple_mv                largest VOUT peak-to-peak of the last four periods
+*   edge_ns                  slowest 10-90 % edge of P1 and P1B
+*   cross_rise_v, cross_fall_v   P1 where P1 and P1B cross, on P1's rising and falling edges
+*   pd_pull_us, xmpd_leak_na     PD to VOUT < 0.1 V; the pull-down's off current at 3.95 us
+* Switch currents are the devices' @m...[id], which ngspice gives as a magnitude whichever way
+* the channel conducts; the direction is taken from drain and source voltages. Forward is
+* input -> cap for the NMOS, cap -> output for the PMOS.
 .include ../spice/kp_clkdrv.spice
 .include ../spice/kp_pump.spice
 .param rout_guess={vdd < 1.7 ? 12k : 5k}
@@ -40,8 +37,7 @@ bl vout 0 i = 53u*min(max(v(vout)/0.2, 0), 1)
 + @m.xdut.xmn2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmn2b.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
 .control
-* the analysis runs here, inside .control (a .tran line beside a .control block is run a
-* second time after it in batch mode)
+* analysis inside .control: a .tran line beside the block would run twice
 tran 0.1n 5u 0 0.2n
 let in1a = @m.xdut.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id]
 let in1b = @m.xdut.xmn1b.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -51,8 +47,8 @@ let in2a = @m.xdut.xmn2a.msky130_fd_pr__nfet_g5v0d10v5[id]
 let in2b = @m.xdut.xmn2b.msky130_fd_pr__nfet_g5v0d10v5[id]
 let ip2a = @m.xdut.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[id]
 let ip2b = @m.xdut.xmp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
-* reverse parts: NMOS when its cap node is above the stage input, PMOS when the stage output is
-* above its cap node; forward part of stage 1's NMOS and of the output PMOS for the totals
+* reverse parts: NMOS with its cap node above the stage input, PMOS with the stage output
+* above its cap node; forward parts of stage 1's NMOS and of the output PMOS for the totals
 let rn1 = in1a*(v(xdut.a1) gt v(rail)) + in1b*(v(xdut.b1) gt v(rail))
 let rp1 = ip1a*(v(xdut.mid) gt v(xdut.a1)) + ip1b*(v(xdut.mid) gt v(xdut.b1))
 let rn2 = in2a*(v(xdut.a2) gt v(xdut.mid)) + in2b*(v(xdut.b2) gt v(xdut.mid))
@@ -124,7 +120,7 @@ if tf1b > e
 end
 let ens = e*1e9
 echo edge_ns = $&ens
-* voltage where P1 and P1B cross, on both edges (the plan: near RAIL/2)
+* P1 and P1B crossing, both edges (architecture: near RAIL/2)
 meas tran tx1 when v(p1)=v(p1b) rise=1 td=3.9u
 meas tran tx2 when v(p1)=v(p1b) fall=1 td=3.9u
 meas tran vx1 find v(p1) at=tx1

@@ -1,23 +1,21 @@
-pump_rout: kp_clkdrv + kp_pump output resistance at 53 uA, RAIL swept 1.10-1.45 V
-* Eight copies of the pair, one per rail value (an ideal bench source each), in one transient;
-* they share one clock source, each through its own 100 ohm. PD = 0. Load per copy: 100 pF and a
-* 53 uA sink that collapses below 0.2 V. VOUT and MID start from .ic at 3*RAIL - 53 uA*rout_guess
-* and 2*RAIL - 53 uA*rout_guess/2; averages are over the last 20 clock periods (3.0-4.0 us).
-* rout_guess only sets the start: it is picked from the corner's VDD (4k at 1.8 V, 7k at 1.62 V,
-* 3k at 1.98 V), so that the 3 us of settling (several R_out*130 pF) leaves a small residue; the
-* bench prints vout_drift_mv (mean of the last 10 periods minus the 10 before, RAIL = 1.25 V).
-* Prints vout_NNN (cycle average) per point, rout_kohm at RAIL = 1.25 V, rail_for_3v3_v (RAIL where
-* the averaged VOUT is 3.30 V, linear between points), irail_ua (mean rail current there, pump
-* and clock driver) and dvout_drail (slope of the averaged VOUT against RAIL between the two points
-* around it: the pump's small-signal gain in the loop, 3 for an ideal x3 pump).
+* pump_rout: pump output resistance
+* Eight copies of the pair, one a rail value (a bench source each), sharing one clock source, each
+* through its own 100 ohm; PD low. Load per copy: 100 pF and a 53 uA sink that collapses below
+* 0.2 V. VOUT and MID start from .ic at 3 RAIL - 53 uA rout_guess and 2 RAIL - 53 uA rout_guess/2;
+* rout_guess, from VDD (4k at 1.8 V, 7k at 1.62 V, 3k at 1.98 V), leaves a small residue after
+* 3 us of settling (several R_out x 130 pF). Averages over the last 20 periods (3.0-4.0 us).
+* Prints vout_NNN (cycle average) a point; vout_drift_mv (last 10 periods less the 10 before,
+* RAIL 1.25 V); rout_kohm at RAIL 1.25 V; rail_for_3v3_v (RAIL for an averaged 3.30 V, linear
+* between points), irail_ua (rail current there, pump and clock driver) and dvout_drail (slope of
+* VOUT against RAIL there: the pump's small-signal gain in the loop, 3 for an ideal x3 pump).
 .include ../spice/kp_clkdrv.spice
 .include ../spice/kp_pump.spice
 .param rout_guess={vdd < 1.7 ? 7k : (vdd > 1.9 ? 3k : 4k)}
-* clock: 20 MHz, 50 %, 0/VDD, 1 ns edges, 100 ohm per copy
+* clock: 20 MHz, 50 %, 0/VDD, 1 ns edges
 vck cks 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vpd pd 0 0
 
-* --- point 0: RAIL = 1.10 V
+* point 0: RAIL 1.10
 vrail0 rail0 0 1.10
 rck0 cks ck0 100
 xdrv0 rail0 0 ck0 p1_0 p1b_0 p2_0 p2b_0 kp_clkdrv
@@ -26,7 +24,7 @@ cl0 vout0 0 100p
 bl0 vout0 0 i = 53u*min(max(v(vout0)/0.2, 0), 1)
 .ic v(vout0)={3.30-53u*rout_guess} v(xdut0.mid)={2.20-53u*rout_guess/2}
 
-* --- point 1: RAIL = 1.15 V
+* point 1: RAIL 1.15
 vrail1 rail1 0 1.15
 rck1 cks ck1 100
 xdrv1 rail1 0 ck1 p1_1 p1b_1 p2_1 p2b_1 kp_clkdrv
@@ -35,7 +33,7 @@ cl1 vout1 0 100p
 bl1 vout1 0 i = 53u*min(max(v(vout1)/0.2, 0), 1)
 .ic v(vout1)={3.45-53u*rout_guess} v(xdut1.mid)={2.30-53u*rout_guess/2}
 
-* --- point 2: RAIL = 1.20 V
+* point 2: RAIL 1.20
 vrail2 rail2 0 1.20
 rck2 cks ck2 100
 xdrv2 rail2 0 ck2 p1_2 p1b_2 p2_2 p2b_2 kp_clkdrv
@@ -44,7 +42,7 @@ cl2 vout2 0 100p
 bl2 vout2 0 i = 53u*min(max(v(vout2)/0.2, 0), 1)
 .ic v(vout2)={3.60-53u*rout_guess} v(xdut2.mid)={2.40-53u*rout_guess/2}
 
-* --- point 3: RAIL = 1.25 V
+* point 3: RAIL 1.25
 vrail3 rail3 0 1.25
 rck3 cks ck3 100
 xdrv3 rail3 0 ck3 p1_3 p1b_3 p2_3 p2b_3 kp_clkdrv
@@ -53,7 +51,7 @@ cl3 vout3 0 100p
 bl3 vout3 0 i = 53u*min(max(v(vout3)/0.2, 0), 1)
 .ic v(vout3)={3.75-53u*rout_guess} v(xdut3.mid)={2.50-53u*rout_guess/2}
 
-* --- point 4: RAIL = 1.30 V
+* point 4: RAIL 1.30
 vrail4 rail4 0 1.30
 rck4 cks ck4 100
 xdrv4 rail4 0 ck4 p1_4 p1b_4 p2_4 p2b_4 kp_clkdrv
@@ -62,7 +60,7 @@ cl4 vout4 0 100p
 bl4 vout4 0 i = 53u*min(max(v(vout4)/0.2, 0), 1)
 .ic v(vout4)={3.90-53u*rout_guess} v(xdut4.mid)={2.60-53u*rout_guess/2}
 
-* --- point 5: RAIL = 1.35 V
+* point 5: RAIL 1.35
 vrail5 rail5 0 1.35
 rck5 cks ck5 100
 xdrv5 rail5 0 ck5 p1_5 p1b_5 p2_5 p2b_5 kp_clkdrv
@@ -71,7 +69,7 @@ cl5 vout5 0 100p
 bl5 vout5 0 i = 53u*min(max(v(vout5)/0.2, 0), 1)
 .ic v(vout5)={4.05-53u*rout_guess} v(xdut5.mid)={2.70-53u*rout_guess/2}
 
-* --- point 6: RAIL = 1.40 V
+* point 6: RAIL 1.40
 vrail6 rail6 0 1.40
 rck6 cks ck6 100
 xdrv6 rail6 0 ck6 p1_6 p1b_6 p2_6 p2b_6 kp_clkdrv
@@ -80,7 +78,7 @@ cl6 vout6 0 100p
 bl6 vout6 0 i = 53u*min(max(v(vout6)/0.2, 0), 1)
 .ic v(vout6)={4.20-53u*rout_guess} v(xdut6.mid)={2.80-53u*rout_guess/2}
 
-* --- point 7: RAIL = 1.45 V
+* point 7: RAIL 1.45
 vrail7 rail7 0 1.45
 rck7 cks ck7 100
 xdrv7 rail7 0 ck7 p1_7 p1b_7 p2_7 p2b_7 kp_clkdrv
@@ -91,8 +89,7 @@ bl7 vout7 0 i = 53u*min(max(v(vout7)/0.2, 0), 1)
 
 .save v(vout0) i(vrail0) v(vout1) i(vrail1) v(vout2) i(vrail2) v(vout3) i(vrail3) v(vout4) i(vrail4) v(vout5) i(vrail5) v(vout6) i(vrail6) v(vout7) i(vrail7)
 .control
-* the analysis runs here, inside .control (a .tran line beside a .control block is run a
-* second time after it in batch mode)
+* analysis inside .control: a .tran line beside the block would run twice
 tran 0.2n 4u 0 0.5n
 let rails = vector(8)
 let vo = vector(8)

@@ -1,9 +1,8 @@
-kp_seq transient: power-down with the clock running, release, pump-clock start, SSDONE, power-down again
-* kp_seq as its kit-cell gate netlist (transistors), loaded by its next stages' real inputs:
-* CKPUMP by kp_clkdrv (on its own 1.2 V rail, each output into a 20 pF flying cap), SSDONE by
-* kp_ss (on its own supply, so that the logic's current is read alone). PD is high for the
-* first 1.012 us with CLK running, low until 14.545 us, then high again to the end (15.5 us).
-* Figures (times from VDD/2 crossings, VDD read at the macro's pin):
+* seq_tran: kp_seq transient
+* kp_seq as its kit cells' transistors, CKPUMP loaded by kp_clkdrv (1.2 V rail, 20 pF on each
+* output), SSDONE by kp_ss on its own supply, so the logic's current reads alone. PD high for the
+* first 1.012 us with CLK running, low until 14.545 us, then high to the end (15.5 us). Prints
+* (times from VDD/2 crossings, VDD read at the pin):
 *   ckpump_start_ns      PD falling to the first CKPUMP rising edge
 *   ckpump_first_pw_ns   width of that first CKPUMP pulse; ckpump_pw_ns the width of the first
 *                        pulse after 10 us; ckpump_first_pw_ratio = first/later (1 = full width,
@@ -33,14 +32,14 @@ kp_seq transient: power-down with the clock running, release, pump-clock start, 
 
 .param tck=50n
 
-* Supply of the logic: {vdd} through 1 ohm and 2 nH (bench convention).
+* supply: {vdd} through 1 ohm and 2 nH
 Vsup vsrc 0 {vdd}
 Rsup vsrc vl 1
 Lsup vl vdd 2n
 
-* CLK, 20 MHz square, and PD, each through 100 ohm with 1 ns edges. CLK is high from 11 to 35 ns
-* of each period. PD falls at 1.012 us, while CLK is high, so clk_n first rises at the next CLK
-* fall (1.035 us). PD rises again at 14.545 us, 9 ns after a CLK fall, while CKPUMP is high.
+* CLK 20 MHz, high 11-35 ns of each period; PD falls at 1.012 us with CLK high, so clk_n first
+* rises at the next CLK fall (1.035 us); PD rises at 14.545 us, 9 ns after a CLK fall, with
+* CKPUMP high. Both through 100 ohm, 1 ns edges
 Vclk clks 0 pulse(0 {vdd} 10n 1n 1n 24n {tck})
 Rclk clks clk 100
 Vpd pds 0 pwl(0 {vdd} 1.012u {vdd} 1.013u 0 14.545u 0 14.546u {vdd})
@@ -48,8 +47,7 @@ Rpd pds pd 100
 
 Xdut vdd 0 clk pd ckpump ssdone kp_seq
 
-* CKPUMP's load: the clock driver on a 1.2 V rail (the pump rail's middle), its four outputs each
-* into a 20 pF flying cap.
+* CKPUMP's load: kp_clkdrv on a 1.2 V rail (the pump rail's middle), 20 pF on each output
 Vrail rail 0 1.2
 Xck rail 0 ckpump p1 p1b p2 p2b kp_clkdrv
 Cp1 p1 0 20p
@@ -57,8 +55,8 @@ Cp1b p1b 0 20p
 Cp2 p2 0 20p
 Cp2b p2b 0 20p
 
-* SSDONE's load: the soft-start block, on its own {vdd} supply, REF 0.9 V through 1 kohm, REFSS
-* into the error amplifier's network (R_in with C_f behind it), as in ss_tran.
+* SSDONE's load: kp_ss on its own supply, REF 0.9 V through 1 kohm, REFSS into 50 kohm and
+* 50 pF
 Vss2 vdd2 0 {vdd}
 Vref refs 0 0.9
 Rref refs ref 1k
@@ -72,16 +70,15 @@ Cload nl 0 50p
 .save v(xdut.cnt_4) v(xdut.cnt_5) v(xdut.cnt_6) v(xdut.cnt_7)
 
 .control
-* the analysis runs here, inside .control (a .tran line beside a .control block is run a
-* second time after it in batch mode)
+* analysis inside .control: a .tran line beside the block would run twice
 tran 1n 15.5u
-* Logic threshold: half the supply at the macro's VDD pin.
+* logic threshold: half the supply at the macro's VDD pin
 let vddm = -1
 meas tran vddm avg v(vdd) from=0.2u to=0.95u
 let half = vddm/2
 let tck = 50n
-* Each figure is printed only if every measurement that it uses succeeded: a failed meas keeps
-* the value that it had before, so each starts at a sentinel.
+* a failed meas keeps its previous value, so each starts at a sentinel and a figure prints only
+* if every measurement it uses succeeded
 let t_pdf = -1
 meas tran t_pdf when v(pd)=$&half fall=1
 let t_pdr = -1
@@ -125,8 +122,8 @@ meas tran i_pd2 avg i(vsup) from=14.7u to=15.5u
 let i_run = 1
 meas tran i_run avg i(vsup) from=5u to=10u
 
-* Largest peak-to-peak of the flop outputs over each window; a failed meas leaves the sentinel
-* 1e3 in its maximum, which is then not printed.
+* largest flop-output peak-to-peak in each window; a failed meas leaves the sentinel 1e3, which
+* is not printed
 let pd_st = 0
 let dn_st = 0
 let pd2_st = 0

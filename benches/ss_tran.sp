@@ -1,12 +1,17 @@
-ss_tran: kp_ss ramp after PD falls, bypass at SSDONE, REF current and REFSS in PD, loaded by kp_core
+* ss_tran: soft-start ramp and bypass
+* kp_ss from {vdd} through 1 ohm and 2 nH, REF 0.9 V through 1 kohm (ammeter at the pin); PD high
+* for 1 us, then low; SSDONE rises at 13 us. REFSS loads kp_core (VOUT held at 3.30 V). A second
+* copy, ramp done, gives the gates' resistance. Prints tau_us (PD falling to REFSS at 63% of REF),
+* ron_kohm (REF to REFSS, input gate and S_ss in series, at 10 uA), iref_pd_na and refss_pd_mv
+* (REF's current and REFSS over 0.2-0.9 us, in PD); measures refss_final_v at 20 us.
 .include ../spice/kp_ss.spice
 
-* supply: {vdd} through 1 ohm and 2 nH
+* supply
 vsup vsrc 0 {vdd}
 rsup vsrc vsl 1
 lsup vsl vdd 2n
 
-* reference: 0.9 V through 1 kohm; ammeter at the pin
+* REF, ammeter at the pin
 vref refs 0 0.9
 rref refs refi 1k
 vmref refi ref 0
@@ -19,11 +24,10 @@ rssd ssds ssdone 100
 
 x1 vdd 0 pd ssdone ref refss kp_ss
 
-* load: the next stage's real input, kp_core (bias, amplifier in its network, divider) sharing PD,
-* with VOUT held at 3.30 V (FB at 0.900 V); GATE loaded by the pass device's gate (about 1 pF,
-* kp_pass). With VOUT held the amplifier's loop is open: its output rails and C_f charges through
-* R_in and R_ss for tens of us, so REFSS sits below REF until SSDONE. The step that SSDONE makes in
-* the closed loop is read in the whole circuit (`top`), not here.
+* load: kp_core sharing PD, VOUT held at 3.30 V (FB at 0.900 V), GATE loaded as by the pass
+* gate (~1 pF). With VOUT held the loop is open: the output rails and C_f charges through R_in
+* and R_ss for tens of us, so REFSS sits below REF until SSDONE; the step SSDONE makes in the
+* closed loop is read in bench `top`
 .include ../spice/kp_core.spice
 .include ../spice/kp_bias.spice
 .include ../spice/kp_ea.spice
@@ -32,8 +36,7 @@ vout vout 0 3.3
 xcore vdd 0 pd ref refss vout gate kp_core
 cgate gate 0 1p
 
-* X2: on-resistance REF to REFSS after the ramp (input gate and S_ss in series), PD low,
-* SSDONE high, 0.9 V at REF, 10 uA drawn from REFSS
+* X2: REF to REFSS after the ramp, PD low, SSDONE high, 10 uA drawn from REFSS
 vref2 ref2 0 0.9
 vpd2 pd2 0 0
 vssd2 ssd2s 0 {vdd}

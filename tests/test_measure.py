@@ -123,56 +123,105 @@ def test_garbled_and_missing_files_fail(tmp_path):
         m.read_wrdata(os.path.join(HERE, "cases", "one_vector_wrdata.txt"), ["vout", "isup"])
 
 
-def synthetic_top(path):
-    """A top.dat with known figures: wake as 1-exp(-t/1us) from 1 us to 3.3 V, 10 mV ripple, 0.5 mA,
-    a 33 mV step at 25 us with 16.3 % overshoot, a fall to 0 V in 1 us after 35 us, a second wake at 40 us."""
-    t = np.arange(0, 60e-6 + 0.25e-9, 0.5e-9)
-    tau = 1e-6
-    v = np.where(t > 1e-6, 3.3 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / tau)), 0.0)
-    v = v + second_order(t, 0.5, 2 * np.pi * 300e3, 25e-6, 0.033)
-    fall = np.clip(1 - (t - 35e-6) / 1e-6, 0, 1) * (3.333 * (1 - 0 * t))
-    v = np.where(t >= 35e-6, fall, v)
-    v = np.where(t >= 40e-6, 3.333 * (1 - np.exp(-(t - 40e-6) / tau)), v)
-    v = v + np.where(t > 20e-6, 0.005 * np.sin(2 * np.pi * t / T), 0)
+def synthetic_wake(path):
+    """A top.dat with known figures: wake as 1-exp(-t/1us) from 1 us to 3.3 V, 10 mV ripple from
+    10 us, 0.5 mA, a 33 mV step at 16 us with 16.3 % overshoot, to 26 us."""
+    t = np.arange(0, 26e-6 + 0.25e-9, 0.5e-9)
+    v = np.where(t > 1e-6, 3.3 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 1e-6)), 0.0)
+    v = v + second_order(t, 0.5, 2 * np.pi * 300e3, 16e-6, 0.033)
+    v = v + np.where(t > 10e-6, 0.005 * np.sin(2 * np.pi * t / T), 0)
     i = np.full_like(t, -0.5e-3)
     np.savetxt(path, np.column_stack([t, v, t, i]))
 
 
-def test_top_post_script_known_answers(tmp_path):
-    synthetic_top(tmp_path / "top.dat")
-    got = top.figures(str(tmp_path / "top.dat"), 1e-6, 25e-6, 35e-6, 40e-6)
+def synthetic_rewake(path, second=None):
+    """A top.dat for top_pd: regulated at 3.333 V from 1 us, PD at 15 us pulls VOUT to 0 V linearly
+    in 1 us (0.1 V reached 0.97 us after PD rose), PD falls at 17 us and VOUT wakes as
+    1-exp(-t/1us), to 32 us; `second` replaces the wake-up after 17 us."""
+    t = np.arange(0, 32e-6 + 0.25e-9, 0.5e-9)
+    v = np.where(t > 1e-6, 3.333 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 1e-6)), 0.0)
+    v = np.where(t >= 15e-6, 3.333 * np.clip(1 - (t - 15e-6) / 1e-6, 0, 1), v)
+    wake = 3.333 * (1 - np.exp(-np.clip(t - 17e-6, 0, None) / 1e-6)) if second is None else second(t)
+    v = np.where(t >= 17e-6, wake, v)
+    v = v + np.where(t > 8e-6, 0.005 * np.sin(2 * np.pi * t / T), 0)
+    i = np.full_like(t, -0.5e-3)
+    np.savetxt(path, np.column_stack([t, v, t, i]))
+
+
+def test_wake_post_script_known_answers(tmp_path):
+    synthetic_wake(tmp_path / "top.dat")
+    got = top.wake_figures(str(tmp_path / "top.dat"), 1e-6, 16e-6)
     assert abs(got["vout_v"] - 3.3) < 1e-3
     assert abs(got["ripple_mv"] - 10.0) < 0.2
     assert abs(got["idd_ma"] - 0.5) < 1e-6
     assert 4.5 < got["wake_us"] < 4.8  # tau ln(100) = 4.6 us after PD falls
     assert got["wake_overshoot_pct"] < 0.2
+    assert abs(got["vout_step_mv"] - 33.0) < 0.5
     assert abs(got["step_overshoot_pct"] - 16.3) < 1.0
+    # the second-order step last leaves the 10% band 2.50 us after the step, just after its first
+    # peak; cycle averages lag half a period and are stamped a period late at most
+    assert 2.45 < got["step_settle_us"] < 2.65
+
+
+def test_rewake_post_script_known_answers(tmp_path):
+    synthetic_rewake(tmp_path / "top.dat")
+    got = top.rewake_figures(str(tmp_path / "top.dat"), 1e-6, 15e-6, 17e-6)
+    assert abs(got["vout_before_pd_v"] - 3.333) < 1e-3
     assert abs(got["pd_fall_us"] - (1 - 0.1 / 3.333)) < 0.01
+    assert abs(got["vout_pd_mv"]) < 1e-6
     assert 4.5 < got["rewake_us"] < 4.8
+    assert got["rewake_overshoot_pct"] < 0.2
 
 
-def test_top_post_script_rewake_against_the_regulated_value(tmp_path):
+def test_rewake_against_the_regulated_value(tmp_path):
     # the second wake-up rises in 2 us to 5% over 3.333 V and decays with 8 us, still 0.5% over at
     # the end of the record: its overshoot is 5% of the regulated value before PD rose (a final
     # taken from the record's last average would give 4.4%), and it enters the 1% band
-    # 2 us + 8 us ln 5 = 14.9 us after PD falls
-    synthetic_top(tmp_path / "top.dat")
+    # 2 us + 8 us ln 5 = 14.9 us after PD falls; the record runs to 17 + 15.5 us
+    def second(t):
+        rise = 3.333 * 1.05 * np.clip((t - 17e-6) / 2e-6, 0, 1)
+        decay = 3.333 * (1 + 0.05 * np.exp(-(t - 19e-6) / 8e-6))
+        return np.where(t < 19e-6, rise, decay)
+    synthetic_rewake(tmp_path / "top.dat", second)
     data = np.loadtxt(tmp_path / "top.dat")
-    t = data[:, 0]
-    rise = 3.333 * 1.05 * np.clip((t - 40e-6) / 2e-6, 0, 1)
-    decay = 3.333 * (1 + 0.05 * np.exp(-(t - 42e-6) / 8e-6))
-    second = np.where(t < 42e-6, rise, decay) + 0.005 * np.sin(2 * np.pi * t / T)
-    data[:, 1] = np.where(t >= 40e-6, second, data[:, 1])
+    t = np.arange(data[-1, 0] + 0.5e-9, 32.5e-6 + 0.25e-9, 0.5e-9)  # extend to 32.5 us
+    v = second(t) + 0.005 * np.sin(2 * np.pi * t / T)
+    data = np.vstack([data, np.column_stack([t, v, t, np.full_like(t, -0.5e-3)])])
     np.savetxt(tmp_path / "top.dat", data)
-    got = top.figures(str(tmp_path / "top.dat"), 1e-6, 25e-6, 35e-6, 40e-6)
+    got = top.rewake_figures(str(tmp_path / "top.dat"), 1e-6, 15e-6, 17e-6)
     assert abs(got["rewake_overshoot_pct"] - 5.0) < 0.2
     assert abs(got["rewake_us"] - 14.9) < 0.2
 
 
-def test_top_post_script_fails_on_a_short_record(tmp_path):
-    t = np.arange(0, 30e-6, 1e-9)
+@pytest.mark.parametrize("args", [
+    ["wake", "--pd-fall", "1e-6", "--step", "16e-6"],
+    ["rewake", "--pd-fall", "1e-6", "--pd-rise", "15e-6", "--pd-fall2", "17e-6"],
+])
+def test_post_script_fails_on_a_short_record(tmp_path, args):
+    t = np.arange(0, 12e-6, 1e-9)
     np.savetxt(tmp_path / "top.dat", np.column_stack([t, 3.3 + 0 * t, t, -1e-3 + 0 * t]))
-    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post", "top.py"), str(tmp_path),
-                           "--pd-fall", "1e-6", "--step", "25e-6", "--pd-rise", "35e-6", "--pd-fall2", "40e-6"],
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post", "top.py"), args[0],
+                           str(tmp_path)] + args[1:], capture_output=True, text=True)
     assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_post_script_fails_without_its_times(tmp_path):
+    synthetic_wake(tmp_path / "top.dat")
+    done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "post", "top.py"), "rewake",
+                           str(tmp_path), "--pd-fall", "1e-6"], capture_output=True, text=True)
+    assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_wake_step_measured_from_just_before_it(tmp_path):
+    # VOUT drifts from 3.300 V to 3.304 V over the 4 us before the step at 19 us, then steps by
+    # 33 mV with a 0.5 us first-order rise: the step is read from the last 1 us before it
+    # (3.3035 V), so 33.5 mV; the 4 us regulation window's mean (3.302 V) would give 35 mV
+    t = np.arange(0, 26e-6 + 0.25e-9, 0.5e-9)
+    v = np.where(t > 1e-6, 3.3 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 1e-6)), 0.0)
+    v = v + np.where(t > 15e-6, 0.004 * np.clip((t - 15e-6) / 4e-6, 0, 1), 0.0)
+    v = v + np.where(t > 19e-6, 0.033 * (1 - np.exp(-np.clip(t - 19e-6, 0, None) / 0.5e-6)), 0.0)
+    np.savetxt(tmp_path / "top.dat", np.column_stack([t, v, t, np.full_like(t, -0.5e-3)]))
+    got = top.wake_figures(str(tmp_path / "top.dat"), 1e-6, 19e-6)
+    assert abs(got["vout_step_mv"] - 33.5) < 0.2
+    assert got["step_overshoot_pct"] < 0.01  # a first-order rise never passes its final value
+    assert abs(got["vout_v"] - 3.302) < 2e-4

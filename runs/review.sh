@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# The design review's recorded whole-circuit runs (B2: supply ramp; B4: wake-up at no load, 5 and
+# 20 uA), run outside CI; each bench's printed output goes to build/review/NAME.txt.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+mkdir -p build/review
+run() {  # name, then the arguments of signoff sim
+  local name=$1; shift
+  signoff sim runs/review.toml "$@" > "build/review/$name.txt" 2>&1 || { echo "$name: signoff sim failed"; return 1; }
+}
+run ramp_pd ramp_pd --corner tt,slow_cold,fast_hot &
+run ramp_nopd ramp_nopd --corner tt &
+run light_load top --corner tt,slow_cold --at iload=0,5e-6,20e-6 &
+fail=0
+for job in $(jobs -p); do wait "$job" || fail=1; done
+echo "results in build/review/"
+exit $fail

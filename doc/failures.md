@@ -44,6 +44,13 @@ Cause: the true and complement paths then crossed at 0.36 V instead of near RAIL
 of a stage were low together for part of each edge.
 Fix: finals kept at 20/60 µm; `pump_reverse` prints the crossing (0.51–0.62 V at RAIL 1.2 V).
 
+## kp_clkdrv: finals too slow for the 60/10 µm switches
+Seen: with the 60/10 µm pump switches and 10/30 µm finals (0.51 ns edges), `pump_reverse` at
+fast_hot printed 5.0% reverse charge, at the plan's budget.
+Cause: the cross-coupled switches conduct backwards while the cap nodes slew, so the reverse
+charge grows with the edge time.
+Fix: finals 20/60 µm (0.41 ns edges): 3.6% at fast_hot.
+
 ## pump_rout bench: slips in the first deck
 Seen: every figure failed. Causes: the .ic lines put VOUT and MID at kilovolts (the load term was
 multiplied, not subtracted), one copy's clock resistor was wired from its node to itself, and the
@@ -188,7 +195,8 @@ Cause: in PD the switch's gate and OUT are both at VDD: V_GS = 0, and a DC run o
 fast_hot with 0.2 V across it leaks 0.77 µA, more than the replica's own 0.4 µA; a stack barely
 helps with so little voltage across it.
 Fix: one lvt pfet 60/1 (20/1, m = 3): leakage about 40 nA there (a 40/1 leaks 26 nA), about
-5 kΩ at slow_cold.
+5 kΩ at slow_cold. The alternative, a regular pfet 40/0.15, would be 127 kΩ at
+slow_cold.
 
 ## kp_ea: the INM and INP preset switches too weak at slow_cold
 Seen: in `top` at slow_cold, during the 3 µs power-down from regulation INM stayed at 0.98–0.99 V
@@ -212,6 +220,62 @@ Fix: `top` runs with a 0.2 ns largest step: the same 16 µs deck counted every e
 13.876 µs = 1 µs + 2·50 ns + 2^8·50 ns) in 6.5 min against 4 min, with steps of at most 200 ps
 across the edges; `.option trtol=1` did as well (141 ps, 7.0 min). The records are written on a
 1 ns grid.
+
+## top bench: 31 minutes a corner
+Seen: with the 0.2 ns largest step above, the 54 µs `top` run took 31 minutes at each corner in
+CI, and passed its 60-minute limit on a machine running six other simulations.
+Cause: a 0.2 ns step everywhere, where only the clock edges need it; one run carried every event.
+Tried, each a 14.5 µs slice of `top` at tt (`signoff sim`, four runs side by side with other
+work, so the times compare only with each other; SSDONE at 13.877 µs is the right count):
+- pulse clock, largest step 0.2 ns: 15.2 min (16 µs), counts right;
+- pulse clock, 1 ns: 8.1 min (16 µs), SSDONE at 13.927 µs: one count missed;
+- pulse clock, 1 ns and 2 ns with `.option trtol=1`: 11.6 and 10.3 min, count right;
+- pulse clock, 1 ns and 2 ns with `method=gear`: 8.2 and 7.2 min, count right;
+- CLK as a repeating PWL, breakpoints every 0.1 ns over 3 ns around each edge: 15 min;
+- CLK as a repeating PWL with two points on each 1 ns edge and seven 0.2 ns apart after it,
+  largest step 2 ns: 6.2 min, counts right (4 ns: 6.1 min; with gear: 7.8 min);
+- `.option klu` on a 6 µs slice: 2.7 min against 2.9 min, not taken.
+Fix: the whole-circuit benches write CLK as that PWL (the same straight 1 ns edges) with a 2 ns
+largest step, and `top` is split in two that run side by side: `top` (wake-up, regulation, REF
+step, 26 µs) and `top_pd` (power-down from regulation for 1 µs and the second wake-up, 29 µs).
+Each prints PD falling to SSDONE rising (12.876 µs with the benches' clock phase), and a project
+row holds it within half a period, so that a step that miscounts fails.
+
+## top bench: the REF step read on the wake-up's tail
+Seen: with the REF step at 15 µs (1.1 µs after SSDONE) `top` gave step overshoots of 4.0 / 7.1 /
+6.1% at tt / slow_cold / fast_hot (1.9 / 2.8 / 3.0% with the step at 22 µs before).
+Cause: VOUT was still settling from the wake-up: cycle-averaged it moved 3.3100 → 3.3055 V at tt
+and 3.3309 → 3.3049 V at fast_hot between 9 and 15 µs, and went on moving after the step, so both
+ends of the step were read off a drift of a few mV against a 33 mV step.
+Fix: the step at 19 µs, the value it steps from read over the last 1 µs before it (not the 4 µs
+regulation window), the value after it over the last 2 µs of the record (24–26 µs).
+
+## ea_ac: a phase margin of 243°
+Seen: with the Miller capacitors on the wrong first-stage outputs (the planted fault
+tests/faults/margin_miller_swap.patch), `ea_ac` printed pm_deg 242.9 / 245.0 / 241.6 and passed.
+Cause: pm_deg was 180° plus the loop gain's phase at the crossover, +63° there: a phase lead from
+DC, which this loop (poles that only lag) has only with a pole in the right half-plane.
+Fix: the phase at the crossover is taken into (−360°, 0] first; the fault now gives −117°.
+
+## ea_ac: OUT loaded by the old C_f
+Seen: the R_f + C_f branch that loads OUT in `ea_ac` had a 98.7 µm MIM square (19.5 pF), the C_f
+of an earlier network, against 9.75 pF in kp_ea.
+Fix: 69.8 µm square, as kp_ea (`ea_ac` with it and the extracted wiring: 59.8 / 62.6 / 57.2°).
+
+## pass_pd: the pass device without its header drawn at half size
+Seen: the no-header comparison device in `pass_pd` had m = 14, the pass device's count before
+its width was doubled to 280 µm.
+Fix: m = 28.
+
+## offset: the operating point on the replica string
+Seen: with the ideal 3x stand-in replaced by a swept VOUT (two DC sweeps), 1 of 40 samples of
+`offset` failed with an ngspice error in res_xhigh_po's model ("out of range for ^"); on the
+extracted core each sample then took 3.5 minutes (dynamic gmin stepping at every sweep point).
+Cause: the replica string (four res_xhigh_po units behind an open nfet) floats while PD is low, and
+the kit's res_xhigh_po model can take a false operating point of hundreds of volts there.
+Fix: `.option rshunt=1e12` in that bench (1 TΩ from every node to ground, pA here), and sweeps of
+10 mV (gate reference) and 1 mV (VOUT) with the crossings interpolated: 40 samples on the
+extracted core in about 2 minutes.
 
 ## Wake-up: attempt 5, the PI zero at f_c/4
 Change: C_f = C_f' halved to 9.75 pF (zero 74 kHz, tail τ ≈ 2.1 µs), replica back at 1/0.5.

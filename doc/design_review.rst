@@ -27,7 +27,81 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - severity
      - fix, or why none
      - run that covers it, and its figures
-@ROWS@
+   * - R1
+     - The REF step could not see the loop's stability: through a non-inverting PI only 0.2–0.3 of a REF step passes the fast loop, so a loop with 20° of margin passes the 15% row.
+     - high
+     - Matched difference type-II network: REFSS − Z_m − R_in to (−) with Z_f to OUT, FB − R_in' to (+) with Z_f' to VSS (Z_m a replica of the divider's Thevenin impedance), so a REF step is the loop's own closed-loop step.
+     - CI, ``top``: step_overshoot_pct 1.38 / 2.16 / 1.24% (limit 15%), vout_step_mv 32.2 / 32.7 / 33.9 mV (9 mV · 11/3 = 33.0), extracted. Planted fault tests/faults/margin_miller_swap.patch (the Miller capacitors on the wrong first-stage outputs): ``ea_ac`` pm_deg −117°, caught by ea_phase_margin.
+   * - R2
+     - The PI zero was misplaced (1/(2π(R_in+R_f)C_f)): 70–77% of a REF change settled with τ of 5–18 µs; wake-up 22–80 µs.
+     - high
+     - The difference network puts the zero at 1/(2π R_f C_f); C_f = 9.75 pF puts it at 74 kHz, about f_c/4 (at f_c/8 the doublet's tail held the wake-up near 13 µs: failures log, wake-up attempt 5).
+     - CI, ``top``: wake_us 6.1 / 9.1 / 3.7 µs (limit 20, stretch 10); step_settle_us 1.6 / 1.3 / 1.75 µs (project row ref_step_settle, at most 10), extracted. The model's step against the transistors (``agree``) is not built yet (pending).
+   * - R3
+     - The integrator starts wound up at PD release (C_f holds about 1.8 V).
+     - high
+     - In PD, INM and INP tied to REF, ny to VSS and nx to npre, the gate voltage of a 1/280 replica of the pass device: C_f' holds its regulating 0.9 V, C_f 0.9 V − npre, 125–170 mV on the pass-off side.
+     - CI, ``top``: vcf_release_v −0.527 / −0.147 / −0.884 V against the regulating gate 1.282 / 0.878 / 1.650 V, vcfp_release_v 0.900 V; wake overshoot 0.04 / 0.01 / 1.00%, extracted.
+   * - R4
+     - Power-down leakage of the lvt pass device: 0.3–3 µA at fast_hot alone.
+     - medium
+     - PD header (pfet_01v8_hvt, 16 × 10/0.15) in series with the pass device, off in PD; the header's drop taken from the dropout budget.
+     - CI, ``pd`` at fast_hot: ipd_ua 0.503 µA (limit 1; 0.4 µA of it is the preset's replica branch), ipass_pd_na 0.314 nA, extracted core. ``pass_pd`` (kp_pass alone, not in a row, run by ``signoff sim``) prints the pass device's leakage without a header (now with the pass device's full m = 28).
+   * - R5
+     - The pump switches have little gate drive at slow_cold (g5v0d10v5 threshold magnitude 1.0–1.2 V against a 1.2 V rail).
+     - high
+     - Pump budgeted at the rail that keeps the pass saturated: RAIL ≤ 1.3 V for 3.30 V at 53 µA; L = 0.5 µm switches sized at ss, −40 °C. No boosted gates: the rail needed stays under 1.3 V without them.
+     - CI, ``pump_rout``: rail_for_3v3_v 1.193 / 1.240 / 1.185 V (project row pump_rail, at most 1.3 V), schematic blocks; ``top``: pass_vsd_v 0.603 / 0.374 / 0.792 V (budget ≥ 0.25 V), extracted.
+   * - R6
+     - Non-overlap gaps make the cross-coupled switches conduct backwards (3–18 mV dips, over the ripple row at fast_hot).
+     - medium
+     - The two caps of a stage get complementary phases crossing near RAIL/2; break-before-make only inside each output inverter.
+     - CI, ``pump_reverse``: reverse_pct 1.11 / 0.53 / 3.37% (project row, at most 5%), schematic blocks; ``top`` ripple_mv 2.56 / 1.61 / 2.42 mV (limit 20), extracted.
+   * - R7
+     - High-impedance nodes at FB and at the op-amp's inputs were missing from the phase budget (11–36° at 0.5–0.7 MHz).
+     - medium
+     - Divider compensated by MIM capacitors 3:8; Z_m on the REF side; INM and INP node poles far above the op-amp's closed-loop bandwidth.
+     - CI, ``net_ac`` on the extracted core: div_ph_1mhz_deg −1.39 / −1.18 / −1.71° (project row div_phase, ±3°; the schematic's was −1.47 / −1.22 / −1.85° in the sign-off run of commit 49cf58e); ``ea_ac``: pm_deg 59.8 / 62.6 / 57.2°. The model's loop phase margin with every pole (at least 55°) is not built yet (pending: model).
+   * - R8
+     - The offset budget's pair area was too small (40 µm²: 1.22 mV for the pair alone).
+     - medium
+     - First-stage devices 30/3 µm (90 µm² each), drawn as a common centroid (ABBA over BAAB, four 7.5/3 fingers a device) with dummies.
+     - CI, ``offset`` on the extracted core: σ 0.814 mV at tt (locked row, limit 1.5; schematic 0.867 mV, ``signoff sim`` of the same bench before the layout), 0.804 / 0.821 mV at slow_cold / fast_hot (project row offset_corners); ``pair_offset`` σ 0.910 mV over 200 samples (project row, at most its budget 0.936 mV); ``signoff run signoff/kp_core.toml``: the offset row on the extracted core alone.
+   * - R9
+     - The check would not fit the CI aim (one whole-circuit run of about 50 µs at each corner).
+     - medium
+     - ``top`` split in two benches that run side by side (``top`` 26 µs, ``top_pd`` 29 µs); the clock written as a PWL whose breakpoints hold the step to 0.2 ns only at its edges (the sequencer's flops), 2 ns elsewhere; every whole-circuit bench prints PD falling to SSDONE rising, held by a project row within half a period, so that a step that miscounts fails; the model runs block benches only.
+     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time: @CITIME@.
+   * - P1
+     - Power-down from regulation was never exercised: a missing VOUT pull-down would pass every row.
+     - high
+     - ``top_pd`` raises PD from regulation with the load removed and wakes the circuit again from that state.
+     - CI, ``top_pd``: pd_fall_us 0.54 / 0.69 / 0.47 µs (project row pd_pulldown, at most 2), extracted.
+   * - B1
+     - A short power-down leaves C_f's preset unfinished (τ ≈ 2.4 µs at slow_cold); no minimum PD time was stated.
+     - medium
+     - No circuit change: the datasheet states a minimum power-down of 1 µs, and ``top_pd`` runs exactly that at every corner. A stiffer preset source would add standing current in PD (the replica branch already costs 0.4 µA of the 1 µA row).
+     - CI, ``top_pd`` (1 µs power-down from regulation): rewake_us 8.05 / 12.05 / 8.45 µs (limit 20), rewake_overshoot_pct 1.18 / 2.14 / 2.21% (limit 3%), extracted; at slow_cold C_f moved from −0.019 V to −0.037 V of its −0.147 V preset (vcf_reg_v, vcf2_release_v).
+   * - B2
+     - A supply ramp with PD low starts the integrator on the pass-on side and the sequencer in an unknown state: VOUT ran to 5.17 V at tt.
+     - high
+     - Datasheet requirement: PD held high through the supply ramp (reasons below). No power-on reset.
+     - Review runs, ``ramp_pd`` (VDD 0 → VDD in 5 µs with PD high, PD falls at 8 µs) and ``ramp_nopd`` (PD low throughout): @B2@
+   * - B3
+     - ``ea_ac`` measured the phase margin with the op-amp's output at 1.15 V, not at the regulating gate of each corner.
+     - low
+     - ``ea_ac`` finds the regulating gate level itself (a second kp_pass at RAIL 1.2 V carrying 0.25 mA) and sets the output there.
+     - CI, ``ea_ac``: vg_reg_v 1.279 / 0.878 / 1.659 V, pm_deg 59.8 / 62.6 / 57.2° (limit 45°), the op-amp's nodes carrying the extracted wiring.
+   * - B4
+     - With a light load the wake-up overshoot cannot be taken back: 3.76% at 5 µA at tt.
+     - medium
+     - No circuit change (reasons below); the datasheet states the load range its wake-up figures hold for.
+     - Review runs, ``top`` with the load at 0, 5 and 20 µA, at tt and slow_cold: @B4@
+   * - B5
+     - The ``offset`` bench closed its DC loop through an ideal 3× source standing in for the pump.
+     - low
+     - VOUT is a bench input swept over 3.30 V ± 1%; the offset is FB − REFSS where the gate passes its regulating level.
+     - CI, ``offset`` (R8 above).
 
 Choices made against the reviews' words
 ---------------------------------------
@@ -43,7 +117,8 @@ Choices made against the reviews' words
   the supply ramp anyway; a power-on reset on VDD alone would add a standing current (against the
   1 µA power-down row), a trip level to hold over corners, and its own start-up to show. With PD
   high through the ramp the macro starts as from any power-down (``ramp_pd``).
-- B4: no circuit change. A bleed on VOUT until SSDONE would hand the loop a 50 µA load step at
-  SSDONE, and the loop's own load-step response at 5 µA is of the same size as the overshoot it
-  removes; a preset for the lightest load would slow every wake-up at 50 µA. The datasheet states
-  the load range that its wake-up figures hold for.
+- B4: no circuit change. A bleed on VOUT until SSDONE would hand the loop a load step of its own
+  size when SSDONE turns it off; by the loop budget (crossover about 0.3 MHz into about 130 pF) a
+  50 µA step moves VOUT by the order of ΔI/(2π f_c C) ≈ 0.2 V, 6% (an estimate, not run), more
+  than the overshoot it would remove. A preset for the lightest load would slow every wake-up at
+  50 µA. The datasheet states the load range that its wake-up figures hold for.

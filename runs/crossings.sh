@@ -6,12 +6,13 @@
 #   bash runs/crossings.sh            every bench
 #   bash runs/crossings.sh BENCH ...  only these (top included if named)
 #
-# Every figure is schematic (--schematic: the schematics even of a drawn block).
-# One `signoff sim` per bench with all its corners, on one core each (offset, 60 runs, and top on
-# two), at most CORES cores at once (default 4: the machine's cores are shared). Each bench's printed output
+# Every block bench's figure is schematic (--schematic: the schematics even of a drawn block);
+# `top` runs with the drawn core extracted. One `signoff sim`
+# per bench with all its corners, on one core each (offset, 60 runs, and top on two), at most
+# CORES cores at once (default 4: the machine's cores are shared). Each bench's printed output
 # goes to build/crossings/BENCH.txt. A row missed is part of the record, not a failure here; the
 # script exits non-zero only when a run fails to run (an ngspice error, a failed measure, a
-# missing figure, a configuration signoff cannot read, or a deck not yet runnable).
+# missing figure, or a configuration or bench that signoff cannot read).
 set -euo pipefail
 
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
@@ -37,7 +38,10 @@ fi
 run() {
     local bench=$1 cores=$2 rc=0
     shift 2
-    local cmd=("$SIGNOFF" sim "$CONFIG" "$bench" -j "$cores" --schematic "$@")
+    # top names the drawn core's inner nets as in its extracted netlist: it runs extracted
+    local view=(--schematic)
+    [ "$bench" = top ] && view=()
+    local cmd=("$SIGNOFF" sim "$CONFIG" "$bench" -j "$cores" "${view[@]}" "$@")
     {
         echo "# $(date -u '+%Y-%m-%d %H:%M UTC'): ${cmd[*]}"
         "${cmd[@]}" 2>&1 || rc=$?
@@ -87,16 +91,9 @@ for bench in "${wanted[@]}"; do
     esac
 done
 
+# the whole circuit last, once the block benches have their cores
 for bench in "${wanted[@]}"; do
-    [ "$bench" = top ] || continue
-    if grep -Eq 'TRAN_LINE|CLOCK_LINE' benches/top.sp; then
-        echo "# benches/top.sp still holds placeholder lines (TRAN_LINE, CLOCK_LINE): not run" >"$OUT/top.txt"
-        echo 1 >"$OUT/top.rc"
-        echo "crossings: top not run: benches/top.sp still holds placeholder lines" >&2
-        failed=1
-    else
-        start top 2 --corner "$TOP_CORNERS"
-    fi
+    [ "$bench" = top ] && start top 2 --corner "$TOP_CORNERS"
 done
 
 while [ "$running" -gt 0 ]; do

@@ -54,7 +54,27 @@ core, and the planted layout fault caught by LVS).
 
 | row (limit) | bench | extracted tt / slow_cold / fast_hot | schematic tt / slow_cold / fast_hot |
 |---|---|---|---|
-@TABLE@
+| function_tt, vout: VOUT (3.267–3.333 V) | top | 3.3046 / 3.3009 / 3.3042 V | 3.3045 / 3.3023 / 3.3036 V |
+| ripple (≤ 20 mV p-p) | top | 2.56 / 1.61 / 2.42 mV | 2.67 / 2.29 / 2.11 mV |
+| supply_current (≤ 1 mA, tt) | top | 0.291 mA | 0.290 mA |
+| pd_current (≤ 1 µA, fast_hot) | pd | 0.503 µA (fast_hot) | 0.503 µA (fast_hot, commit 49cf58e) |
+| wakeup (≤ 20 µs), wakeup_stretch (≤ 10 µs) | top | 6.1 / 9.1 / 3.7 µs | 5.35 / 8.2 / 7.95 µs |
+| wake_overshoot (≤ 3%) | top | 0.04 / 0.01 / 1.00% | 0.18 / 0.01 / 1.49% |
+| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 1.38 / 2.16 / 1.24% | 1.53 / 2.90 / 1.58% |
+| ref_step_settle: to 10% of the step (≤ 10 µs) | top | 1.6 / 1.3 / 1.75 µs | 1.6 / 1.25 / 1.75 µs |
+| ssdone_count: PD to SSDONE (12.851–12.901 µs) | top | 12.876 / 12.877 / 12.876 µs | 12.876 / 12.877 / 12.876 µs |
+| ea_phase_margin (≥ 45°) | ea_ac | 59.8 / 62.6 / 57.2° (schematic op-amp, extracted wiring added) | 59.1 / 63.4 / 56.2° (commit 49cf58e) |
+| offset: σ of 40 samples (≤ 1.5 mV, tt) | offset | 0.814 mV | 0.867 mV (this bench with 0.25 mV steps, the core's estimated wire loads still in) |
+| offset_corners: σ of 40 samples (≤ 1.5 mV) | offset | — / 0.804 / 0.821 mV |  |
+| pd_pulldown: PD from regulation to VOUT < 0.1 V (≤ 2 µs) | top_pd | 0.54 / 0.69 / 0.47 µs | 0.54 / 0.69 / 0.47 µs |
+| rewake: after a 1 µs power-down (≤ 20 µs) | top_pd | 8.05 / 12.05 / 8.45 µs | 8.35 / 11.4 / 8.5 µs |
+| rewake_overshoot (≤ 3%) | top_pd | 1.18 / 2.14 / 2.21% | 1.38 / 2.34 / 2.59% |
+| ssdone_count_pd, ssdone_count_rewake (12.851–12.901 µs) | top_pd | 12.876 / 12.877 / 12.876 µs | 12.876 / 12.877 / 12.876 µs |
+| div_phase: FB against VOUT at 1 MHz (±3°) | net_ac | −1.39 / −1.18 / −1.71° | −1.47 / −1.22 / −1.85° (commit 49cf58e) |
+| div_ratio: ratio error σ, 40 samples (≤ 0.1%) | div_ratio |  | 0.093 / 0.093 / 0.093% |
+| pair_offset: pair σ, 200 samples (≤ 0.936 mV) | pair_offset |  | 0.910 mV |
+| pump_rail: rail for 3.30 V at 53 µA (≤ 1.3 V) | pump_rout |  | 1.193 / 1.240 / 1.185 V |
+| pump_reverse: reverse charge (≤ 5%) | pump_reverse |  | 1.11 / 0.53 / 3.37% |
 
 Not measured yet (signoff/pending): the VOUT model's error statistics (model_accuracy and its
 1% stretch row), the model against the transistors (model_agreement), the output-noise estimate,

@@ -285,3 +285,18 @@ Seen (`signoff run` in CI on commit 49cf58e, with the R_f and preset switch fixe
 wake-up 4.5 / 10.05 / 8.0 µs, 0.50 / 1.67 / 1.62% over. The wake-up rows, the 10 µs stretch row
 among them, are met at all three corners; `ea_ac` is unchanged by C_f (pm_deg 59.1 / 63.4 /
 56.2°). The loop's own phase margin with every pole is not computed yet (the model is not built).
+
+## Wake-up overshoot at a crossing: ss, 1.62 V, −40 °C, passives low
+Seen (`make crossings`, the crossings record): at ss, 1.62 V, −40 °C with resistors and
+capacitors low, `top` overshoots 4.24% after PD falls (core schematic; 3.51% with the core
+extracted), against at most 3%; 0.07% at ff, 1.62 V, 85 °C, and at most 1.0% at the three locked
+corners.
+Cause: there the RC soft start is at its fastest (τ 0.27 µs) and the pump at its weakest
+(dVOUT/dRAIL 7.2): VOUT cannot follow REFSS·11/3, the amplifier drives the pass gate 0.25–0.35 V
+past its regulating level, RAIL rises to 1.51 V, and when VOUT arrives the integrator still has to
+unwind; the pump's gain carries VOUT on to 3.44 V. The locked slow_cold corner takes the passives
+high, a slower soft start.
+Fix: not made yet; listed in signoff/pending (crossing_wake_overshoot). Candidates: a slew-limited
+soft start (C_ss charged by a current, at most about 1.5 V/µs at VOUT) or anti-windup on C_f;
+then a row at that crossing.
+

@@ -96,7 +96,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - With a light load the wake-up overshoot cannot be taken back: 3.76% at 5 µA at tt.
      - medium
      - No circuit change (reasons below); the datasheet states the load range its wake-up figures hold for.
-     - Review runs, ``top`` with the load at 0, 5 and 20 µA, at tt and slow_cold: @B4@
+     - Review runs, ``top`` with the load at 0, 5 and 20 µA, at tt and slow_cold: wake_overshoot_pct, against VOUT regulated at that load (vout_v), and wake_us: tt, no load 3.61% (3.3114 V), 12.45 µs; 5 µA 2.95% (3.3100 V), 11.85 µs; 20 µA 1.40% (3.3079 V), 9.65 µs; slow_cold, no load 1.78% (3.3222 V), 11.9 µs; 5 µA 1.27% (3.3166 V), 10.55 µs; 20 µA 0.21% (3.3091 V), 6.05 µs; extracted core, ``signoff sim runs/review.toml top --corner tt,slow_cold --at iload=0,5e-6,20e-6``. The 3% row holds down to 5 µA at both (2.95% at tt: little margin) and not at no load at tt. Datasheet: the wake-up figures hold for 5–50 µA; fast_hot was not run at light loads.
    * - B5
      - The ``offset`` bench closed its DC loop through an ideal 3× source standing in for the pump.
      - low

@@ -319,7 +319,7 @@ def switches():
     prow = Row([
         seg(hv, 2, 0.5, ['nh', 'VDD'], ['PD']),                           # XMH
         seg(p, 0.84, 0.15, ['PDB', 'VDD'], ['PD']),                       # XMIP
-        seg(p, 1, 0.15, ['nx', 'npre'], ['PDB']),                         # XMSX
+        seg(lv, 4, 0.35, ['nx', 'npre'], ['PDB']),                        # XMSX
         seg(lv, 1, 0.5, ['npre', 'VDD'], ['npre']),                       # XMRE
         seg(lv, 4, 0.35, ['INM', 'REF', 'INP'], ['PDB', 'PDB']),          # XMSMP, XMSPP
         seg(lv, 5, 0.35, ['rin_o', 'INM'] * 2 + ['rin_o'], ['PD'] * 4),   # XMRP

@@ -5,8 +5,14 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/review
 run() {  # name, then the arguments of signoff sim
-  local name=$1; shift
-  signoff sim runs/review.toml "$@" > "build/review/$name.txt" 2>&1 || { echo "$name: signoff sim failed"; return 1; }
+  # signoff sim exits 1 for a missed row as for a broken run; only a broken run (a run that
+  # failed, stopped or printed no figure) fails here: a missed row is part of the record
+  local name=$1 rc=0; shift
+  signoff sim runs/review.toml "$@" > "build/review/$name.txt" 2>&1 || rc=$?
+  if [ "$rc" -gt 1 ] || grep -Eq "runs failed: |; see |no line 'name = number' was printed|had not finished" "build/review/$name.txt"; then
+    echo "$name: failed to run (exit $rc), see build/review/$name.txt"; return 1
+  fi
+  echo "$name: ran (exit $rc)"
 }
 run ramp_pd ramp_pd --corner tt,slow_cold,fast_hot &
 run ramp_nopd ramp_nopd --corner tt &

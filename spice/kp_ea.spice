@@ -86,8 +86,9 @@ XMSMN INM PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMSMP INM PDB REF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSPN INP PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSPP INP PDB REF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nx to npre, ny to VSS
-XMSX nx PDB npre VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nx to npre, ny to VSS; nx's switch lvt 4/0.35 as INM's: it must carry C_f's whole preset from 0 V
+* after a supply ramp, about 1 V, which a regular 1/0.15 passed at 0.4 uA at slow_cold (ramp_pd)
+XMSX nx PDB npre VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSY ny PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * npre: a 1/280 replica of the pass device (1/0.5 against 280/0.5), diode-connected from VDD,

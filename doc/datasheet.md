@@ -18,7 +18,7 @@ yet.
 | REF | input | 0.900 V | from a buffered reference; draws no DC current (only the charge of C_ss and the integrator preset, while they move) |
 | CLK | input | 0/VDD, 20 MHz | square; blocked by a NOR with PD before any other gate |
 | PD | input | 0/VDD | high: off, VOUT pulled to ground. Must be high while VDD ramps up; each power-down at least 1 µs |
-| VOUT | output | 3.30 V | for 100 pF and 50 µA external load; wake-up figures hold from 20 µA to 50 µA (below) |
+| VOUT | output | 3.30 V | for 100 pF and 50 µA external load; the wake-up figures hold for loads of 5–50 µA (below) |
 
 VOUT = REF · 11/3 in regulation: the divider's 3/11 sets it, untrimmed.
 
@@ -92,8 +92,9 @@ From `make review-runs` (runs/review.sh) on the same circuit, extracted core, ou
 ## Known behaviour outside the rows
 
 - Light loads: the pump only sources current, so a wake-up overshoot at a light load is taken
-  back only by the load and the divider's 3 µA. The wake-up figures above hold for loads from
-  20 µA to 50 µA (recorded runs above); at 5 µA and with no load the overshoot exceeds 3%.
+  back only by the load and the divider's 3 µA. The wake-up figures hold for loads of 5–50 µA at
+  tt and slow_cold (recorded runs above; 2.95% at 5 µA at tt, little margin); with no load the
+  overshoot at tt is 3.61%. Light loads were not run at fast_hot.
 - The last few mV of the wake-up settle only when SSDONE bypasses R_ss at 12.9 µs: until then the
   network's common-mode current, which relaxes over several µs after the release, flows through
   R_ss on the REF side only and holds REFSS 1–4 mV low (`top`'s waveforms: REFSS − REF −2.8 /

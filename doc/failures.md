@@ -300,3 +300,16 @@ Fix: not made yet; listed in signoff/pending (crossing_wake_overshoot). Candidat
 soft start (C_ss charged by a current, at most about 1.5 V/µs at VOUT) or anti-windup on C_f;
 then a row at that crossing.
 
+## Supply ramp with PD high: C_f's preset too slow at slow_cold
+Seen (`ramp_pd`, the design review's case B2, extracted core): VDD ramped 0 → 1.62 V in 5 µs with
+PD following it, PD falling at 8 µs: VOUT peaked at 4.61 V at slow_cold (0.46% and 1.34% over at
+tt and fast_hot). The same deck with PD falling at 20 µs still peaked at 4.21 V: nx, the
+integrator's preset node, had crept from 0 to 0.61 V of its 0.99 V (npre) in 15 µs, about
+45 mV/µs, so C_f still held 0.29 V on the pass-on side of its preset at release.
+Cause: after a supply ramp C_f starts from 0 V, about 1 V from its preset, and nx's preset
+switch XMSX, a regular pfet 1/0.15 with V_SG ≈ 0.97 V at ss, −40 °C, passed only about 0.4 µA
+(9.75 pF · 45 mV/µs). After a power-down from regulation nx is only 0.17 V from its preset, so
+`top_pd` did not show it.
+Fix: XMSX is a pfet_01v8_lvt 4/0.35, as INM's and INP's preset switches (layout/mos.py and
+kp_ea); kp_core's DRC and LVS pass with it; `ramp_pd` rerun at every corner (design review B2).
+

@@ -8,7 +8,7 @@ case that fails, its severity, the fix or the reason for none, and the run that 
 its figures at tt / slow_cold / fast_hot.
 
 Runs. "CI" is ``signoff run signoff/kragen_pump.toml`` (and ``signoff/kp_core.toml``) on
-commit @COMMIT@, as CI runs it: the drawn core is **extracted** (Magic, capacitance only) inside
+commit 0a23bd3, as CI runs it (``.ci/run`` on a clean clone): the drawn core is **extracted** (Magic, capacitance only) inside
 the whole circuit; the other blocks are **schematic** with estimated wire loads. ``ea_ac``,
 ``pair_offset`` and ``div_ratio`` simulate blocks of the core from their schematic (``ea_ac``
 with the extracted wiring of the op-amp's nodes added). "Review runs" are ``make review-runs``
@@ -31,17 +31,17 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - The REF step could not see the loop's stability: through a non-inverting PI only 0.2–0.3 of a REF step passes the fast loop, so a loop with 20° of margin passes the 15% row.
      - high
      - Matched difference type-II network: REFSS − Z_m − R_in to (−) with Z_f to OUT, FB − R_in' to (+) with Z_f' to VSS (Z_m a replica of the divider's Thevenin impedance), so a REF step is the loop's own closed-loop step.
-     - CI, ``top``: step_overshoot_pct 1.38 / 2.16 / 1.24% (limit 15%), vout_step_mv 32.2 / 32.7 / 33.9 mV (9 mV · 11/3 = 33.0), extracted. Planted fault tests/faults/margin_miller_swap.patch (the Miller capacitors on the wrong first-stage outputs): ``ea_ac`` pm_deg −117°, caught by ea_phase_margin.
+     - CI, ``top``: step_overshoot_pct 1.40 / 2.18 / 1.22% (limit 15%), vout_step_mv 32.2 / 32.7 / 33.9 mV (9 mV · 11/3 = 33.0), extracted. Planted fault tests/faults/margin_miller_swap.patch (the Miller capacitors on the wrong first-stage outputs): ``ea_ac`` pm_deg −117°, caught by ea_phase_margin.
    * - R2
      - The PI zero was misplaced (1/(2π(R_in+R_f)C_f)): 70–77% of a REF change settled with τ of 5–18 µs; wake-up 22–80 µs.
      - high
      - The difference network puts the zero at 1/(2π R_f C_f); C_f = 9.75 pF puts it at 74 kHz, about f_c/4 (at f_c/8 the doublet's tail held the wake-up near 13 µs: failures log, wake-up attempt 5).
-     - CI, ``top``: wake_us 6.1 / 9.1 / 3.7 µs (limit 20, stretch 10); step_settle_us 1.6 / 1.3 / 1.75 µs (project row ref_step_settle, at most 10), extracted. The model's step against the transistors (``agree``) is not built yet (pending).
+     - CI, ``top``: wake_us 6.15 / 9.1 / 7.5 µs (limit 20, stretch 10); step_settle_us 1.6 / 1.3 / 1.75 µs (project row ref_step_settle, at most 10), extracted. The model's step against the transistors (``agree``) is not built yet (pending).
    * - R3
      - The integrator starts wound up at PD release (C_f holds about 1.8 V).
      - high
      - In PD, INM and INP tied to REF, ny to VSS and nx to npre, the gate voltage of a 1/280 replica of the pass device: C_f' holds its regulating 0.9 V, C_f 0.9 V − npre, 125–170 mV on the pass-off side.
-     - CI, ``top``: vcf_release_v −0.527 / −0.147 / −0.884 V against the regulating gate 1.282 / 0.878 / 1.650 V, vcfp_release_v 0.900 V; wake overshoot 0.04 / 0.01 / 1.00%, extracted.
+     - CI, ``top``: vcf_release_v −0.527 / −0.147 / −0.884 V against the regulating gate 1.282 / 0.878 / 1.650 V, vcfp_release_v 0.900 V; wake overshoot 0.04 / 0.01 / 1.20%, extracted.
    * - R4
      - Power-down leakage of the lvt pass device: 0.3–3 µA at fast_hot alone.
      - medium
@@ -56,7 +56,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - Non-overlap gaps make the cross-coupled switches conduct backwards (3–18 mV dips, over the ripple row at fast_hot).
      - medium
      - The two caps of a stage get complementary phases crossing near RAIL/2; break-before-make only inside each output inverter.
-     - CI, ``pump_reverse``: reverse_pct 1.11 / 0.53 / 3.37% (project row, at most 5%), schematic blocks; ``top`` ripple_mv 2.56 / 1.61 / 2.42 mV (limit 20), extracted.
+     - CI, ``pump_reverse``: reverse_pct 1.11 / 0.53 / 3.37% (project row, at most 5%), schematic blocks; ``top`` ripple_mv 2.56 / 1.61 / 2.40 mV (limit 20), extracted.
    * - R7
      - High-impedance nodes at FB and at the op-amp's inputs were missing from the phase budget (11–36° at 0.5–0.7 MHz).
      - medium
@@ -66,12 +66,12 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - The offset budget's pair area was too small (40 µm²: 1.22 mV for the pair alone).
      - medium
      - First-stage devices 30/3 µm (90 µm² each), drawn as a common centroid (ABBA over BAAB, four 7.5/3 fingers a device) with dummies.
-     - CI, ``offset`` on the extracted core: σ 0.814 mV at tt (locked row, limit 1.5; schematic 0.867 mV, ``signoff sim`` of the same bench before the layout), 0.804 / 0.821 mV at slow_cold / fast_hot (project row offset_corners); ``pair_offset`` σ 0.910 mV over 200 samples (project row, at most its budget 0.936 mV); ``signoff run signoff/kp_core.toml``: the offset row on the extracted core alone.
+     - CI, ``offset`` on the extracted core: σ 0.669 mV at tt (locked row, limit 1.5; 0.814 mV on the previous commit's extraction, whose device order, and so each device's fixed-seed draw, differed; schematic 0.867 mV, ``signoff sim`` of the same bench before the layout), 0.667 / 0.674 mV at slow_cold / fast_hot (project row offset_corners); ``pair_offset`` σ 0.910 mV over 200 samples (project row, at most its budget 0.936 mV); ``signoff run signoff/kp_core.toml``: the offset row on the extracted core alone.
    * - R9
      - The check would not fit the CI aim (one whole-circuit run of about 50 µs at each corner).
      - medium
      - ``top`` split in two benches that run side by side (``top`` 26 µs, ``top_pd`` 29 µs); the clock written as a PWL whose breakpoints hold the step to 0.2 ns only at its edges (the sequencer's flops), 2 ns elsewhere; every whole-circuit bench prints PD falling to SSDONE rising, held by a project row within half a period, so that a step that miscounts fails; the model runs block benches only.
-     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time: @CITIME@.
+     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 0a23bd3 (8 cores; four recorded whole-circuit runs beside it for its first 16 minutes): 1296 s in all, ``signoff/kragen_pump.toml`` 1270 s, ``signoff/kp_core.toml`` 182 s beside it; longest runs: ``top`` 1108 s, ``top_pd`` 1014 s, an ``offset`` sample 67 s. On 50c1d1b, with less beside it: 1370 s in all, ``top`` 919 s, ``top_pd`` 859 s. The whole run is under the 30-minute aim; ``top`` at its slowest corner (15–18 minutes) is over the 12 minutes asked of it.
    * - P1
      - Power-down from regulation was never exercised: a missing VOUT pull-down would pass every row.
      - high
@@ -81,12 +81,12 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - A short power-down leaves C_f's preset unfinished (τ ≈ 2.4 µs at slow_cold); no minimum PD time was stated.
      - medium
      - No circuit change: the datasheet states a minimum power-down of 1 µs, and ``top_pd`` runs exactly that at every corner. A stiffer preset source would add standing current in PD (the replica branch already costs 0.4 µA of the 1 µA row).
-     - CI, ``top_pd`` (1 µs power-down from regulation): rewake_us 8.05 / 12.05 / 8.45 µs (limit 20), rewake_overshoot_pct 1.18 / 2.14 / 2.21% (limit 3%), extracted; at slow_cold C_f moved from −0.019 V to −0.037 V of its −0.147 V preset (vcf_reg_v, vcf2_release_v).
+     - CI, ``top_pd`` (1 µs power-down from regulation): rewake_us 7.85 / 4.55 / 8.55 µs (limit 20), rewake_overshoot_pct 1.12 / 0.66 / 2.42% (limit 3%), extracted; at slow_cold C_f moved from −0.019 V to −0.072 V of its −0.147 V preset in that 1 µs (vcf_reg_v, vcf2_release_v). With nx's earlier, weaker preset switch (commit 50c1d1b): 8.05 / 12.05 / 8.45 µs and 1.18 / 2.14 / 2.21%.
    * - B2
      - A supply ramp with PD low starts the integrator on the pass-on side and the sequencer in an unknown state: VOUT ran to 5.17 V at tt.
      - high
-     - Datasheet requirement: PD held high through the supply ramp (reasons below). No power-on reset.
-     - Review runs, ``ramp_pd`` (VDD 0 → VDD in 5 µs with PD high, PD falls at 8 µs) and ``ramp_nopd`` (PD low throughout): @B2@
+     - Datasheet requirement: PD held high through the supply ramp (reasons below), and nx's preset switch made strong enough to preset C_f from 0 V within it (lvt 4/0.35). No power-on reset.
+     - Review runs, ``ramp_pd`` (VDD 0 → VDD in 5 µs with PD high, PD falls at 8 µs) and ``ramp_nopd`` (PD low throughout): with PD high through the ramp: VOUT at most 0.6 / 0.5 / 0.7 mV before release, then within 1% 5.78 / 6.60 / 3.33 µs after PD falls, peak 0.15 / 0.04 / 1.51% over its final 3.3066 / 3.3067 / 3.3050 V, SSDONE high at the end; with PD low (tt): VOUT peaks at 5.15 V at 8.1 µs and is still 3.346 V at 22–24 µs, and the sequencer has counted from whatever state the ramp left (SSDONE high at 24 µs). Extracted core, ``signoff sim runs/review.toml ramp_pd --corner tt,slow_cold,fast_hot`` and ``... ramp_nopd --corner tt``. The first ``ramp_pd`` run found the case failing at slow_cold: VOUT ran to 4.61 V, because nx's preset switch passed C_f's whole preset from 0 V at 0.4 µA (failures log, "Supply ramp with PD high"); with that switch lvt 4/0.35 the run above comes up right at every corner.
    * - B3
      - ``ea_ac`` measured the phase margin with the op-amp's output at 1.15 V, not at the regulating gate of each corner.
      - low
@@ -96,7 +96,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - With a light load the wake-up overshoot cannot be taken back: 3.76% at 5 µA at tt.
      - medium
      - No circuit change (reasons below); the datasheet states the load range its wake-up figures hold for.
-     - Review runs, ``top`` with the load at 0, 5 and 20 µA, at tt and slow_cold: wake_overshoot_pct, against VOUT regulated at that load (vout_v), and wake_us: tt, no load 3.61% (3.3114 V), 12.45 µs; 5 µA 2.95% (3.3100 V), 11.85 µs; 20 µA 1.40% (3.3079 V), 9.65 µs; slow_cold, no load 1.78% (3.3222 V), 11.9 µs; 5 µA 1.27% (3.3166 V), 10.55 µs; 20 µA 0.21% (3.3091 V), 6.05 µs; extracted core, ``signoff sim runs/review.toml top --corner tt,slow_cold --at iload=0,5e-6,20e-6``. The 3% row holds down to 5 µA at both (2.95% at tt: little margin) and not at no load at tt. Datasheet: the wake-up figures hold for 5–50 µA; fast_hot was not run at light loads.
+     - Review runs, ``top`` with the load at 0, 5 and 20 µA, at tt and slow_cold: wake_overshoot_pct, against VOUT regulated at that load (vout_v), and wake_us: tt, no load 3.61% (3.3114 V), 12.45 µs; 5 µA 2.95% (3.3100 V), 11.85 µs; 20 µA 1.40% (3.3079 V), 9.65 µs; slow_cold, no load 1.78% (3.3222 V), 11.9 µs; 5 µA 1.27% (3.3166 V), 10.55 µs; 20 µA 0.21% (3.3091 V), 6.05 µs; extracted core, ``signoff sim runs/review.toml top --corner tt,slow_cold --at iload=0,5e-6,20e-6`` on the circuit of commit 50c1d1b (its first wake-up starts from the power-down operating point, which the later change of nx's preset switch does not move). The 3% row holds down to 5 µA at both (2.95% at tt: little margin) and not at no load at tt. Datasheet: the wake-up figures hold for 5–50 µA; fast_hot was not run at light loads.
    * - B5
      - The ``offset`` bench closed its DC loop through an ideal 3× source standing in for the pump.
      - low

@@ -36,8 +36,8 @@ through the supply ramp; at least 1 µs), VOUT (3.30 V; 100 pF and 50 µA extern
 
 ## Results
 
-**Extracted** figures are from `signoff run signoff/kragen_pump.toml` on commit @COMMIT@ (the
-run that CI makes): ngspice 45 on the kit's models, the drawn core as Magic extracted it
+**Extracted** figures are from `signoff run signoff/kragen_pump.toml` on commit 0a23bd3 (the
+run that CI makes, `.ci/run` on a clean clone): ngspice 45 on the kit's models, the drawn core as Magic extracted it
 (capacitance only) inside the whole circuit, the other blocks schematic with junction areas and
 estimated wire loads, the sequencer as its kit cells' transistors. `ea_ac`, `pair_offset` and
 `div_ratio` simulate blocks of the core from their schematic (`ea_ac` with the op-amp's extracted
@@ -50,31 +50,39 @@ commit 49cf58e. Each row's bench runs alone by `signoff sim signoff/kragen_pump.
 and what is open is listed in signoff/pending (the model, the amplifier model, the logic bench and
 flow). `signoff run signoff/kp_core.toml` on the same commit: SIGNOFF PASS (DRC zero errors in
 KLayout's deck and Magic's full rules, LVS match, extraction, the offset row on the extracted
-core, and the planted layout fault caught by LVS).
+core alone, σ 0.669 mV, and the planted layout fault caught by LVS).
 
 | row (limit) | bench | extracted tt / slow_cold / fast_hot | schematic tt / slow_cold / fast_hot |
 |---|---|---|---|
 | function_tt, vout: VOUT (3.267–3.333 V) | top | 3.3046 / 3.3009 / 3.3042 V | 3.3045 / 3.3023 / 3.3036 V |
-| ripple (≤ 20 mV p-p) | top | 2.56 / 1.61 / 2.42 mV | 2.67 / 2.29 / 2.11 mV |
+| ripple (≤ 20 mV p-p) | top | 2.56 / 1.61 / 2.40 mV | 2.67 / 2.29 / 2.11 mV |
 | supply_current (≤ 1 mA, tt) | top | 0.291 mA | 0.290 mA |
 | pd_current (≤ 1 µA, fast_hot) | pd | 0.503 µA (fast_hot) | 0.503 µA (fast_hot, commit 49cf58e) |
-| wakeup (≤ 20 µs), wakeup_stretch (≤ 10 µs) | top | 6.1 / 9.1 / 3.7 µs | 5.35 / 8.2 / 7.95 µs |
-| wake_overshoot (≤ 3%) | top | 0.04 / 0.01 / 1.00% | 0.18 / 0.01 / 1.49% |
-| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 1.38 / 2.16 / 1.24% | 1.53 / 2.90 / 1.58% |
+| wakeup (≤ 20 µs), wakeup_stretch (≤ 10 µs) | top | 6.15 / 9.1 / 7.5 µs | 5.35 / 8.2 / 7.95 µs |
+| wake_overshoot (≤ 3%) | top | 0.04 / 0.01 / 1.20% | 0.18 / 0.01 / 1.49% |
+| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 1.40 / 2.18 / 1.22% | 1.53 / 2.90 / 1.58% |
 | ref_step_settle: to 10% of the step (≤ 10 µs) | top | 1.6 / 1.3 / 1.75 µs | 1.6 / 1.25 / 1.75 µs |
 | ssdone_count: PD to SSDONE (12.851–12.901 µs) | top | 12.876 / 12.877 / 12.876 µs | 12.876 / 12.877 / 12.876 µs |
 | ea_phase_margin (≥ 45°) | ea_ac | 59.8 / 62.6 / 57.2° (schematic op-amp, extracted wiring added) | 59.1 / 63.4 / 56.2° (commit 49cf58e) |
-| offset: σ of 40 samples (≤ 1.5 mV, tt) | offset | 0.814 mV | 0.867 mV (this bench with 0.25 mV steps, the core's estimated wire loads still in) |
-| offset_corners: σ of 40 samples (≤ 1.5 mV) | offset | — / 0.804 / 0.821 mV |  |
+| offset: σ of 40 samples (≤ 1.5 mV, tt) | offset | 0.669 mV (0.814 mV before nx's preset switch was changed: see below) | 0.867 mV (this bench with 0.25 mV steps, the core's estimated wire loads still in) |
+| offset_corners: σ of 40 samples (≤ 1.5 mV) | offset | — / 0.667 / 0.674 mV |  |
 | pd_pulldown: PD from regulation to VOUT < 0.1 V (≤ 2 µs) | top_pd | 0.54 / 0.69 / 0.47 µs | 0.54 / 0.69 / 0.47 µs |
-| rewake: after a 1 µs power-down (≤ 20 µs) | top_pd | 8.05 / 12.05 / 8.45 µs | 8.35 / 11.4 / 8.5 µs |
-| rewake_overshoot (≤ 3%) | top_pd | 1.18 / 2.14 / 2.21% | 1.38 / 2.34 / 2.59% |
+| rewake: after a 1 µs power-down (≤ 20 µs) | top_pd | 7.85 / 4.55 / 8.55 µs | 8.35 / 11.4 / 8.5 µs (the earlier preset switch) |
+| rewake_overshoot (≤ 3%) | top_pd | 1.12 / 0.66 / 2.42% | 1.38 / 2.34 / 2.59% (the earlier preset switch) |
 | ssdone_count_pd, ssdone_count_rewake (12.851–12.901 µs) | top_pd | 12.876 / 12.877 / 12.876 µs | 12.876 / 12.877 / 12.876 µs |
 | div_phase: FB against VOUT at 1 MHz (±3°) | net_ac | −1.39 / −1.18 / −1.71° | −1.47 / −1.22 / −1.85° (commit 49cf58e) |
 | div_ratio: ratio error σ, 40 samples (≤ 0.1%) | div_ratio |  | 0.093 / 0.093 / 0.093% |
 | pair_offset: pair σ, 200 samples (≤ 0.936 mV) | pair_offset |  | 0.910 mV |
 | pump_rail: rail for 3.30 V at 53 µA (≤ 1.3 V) | pump_rout |  | 1.193 / 1.240 / 1.185 V |
 | pump_reverse: reverse charge (≤ 5%) | pump_reverse |  | 1.11 / 0.53 / 3.37% |
+
+The schematic column of `top` and `top_pd` was run before nx's preset switch (XMSX in kp_ea) was
+made an lvt 4/0.35 device (design review B2); that change speeds C_f's preset in power-down, so it
+moved the second wake-up (`top_pd`) and, through leakage at fast_hot, the first wake-up's entry
+into the 1% band there (3.7 µs before, 7.5 µs after, with its overshoot 1.0% → 1.2%). It touched
+no device of the amplifier's signal path, yet moved the offset σ of the same 40 seeds from 0.814
+to 0.669 mV: the extracted netlist's device order changed, and with it the draw that each device
+takes from the fixed seeds (an inference, not a run: 40 samples scatter by about ±11%).
 
 Not measured yet (signoff/pending): the VOUT model's error statistics (model_accuracy and its
 1% stretch row), the model against the transistors (model_agreement), the output-noise estimate,

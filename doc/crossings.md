@@ -7,7 +7,9 @@ and capacitor corners taken to the other side of the process. Every figure in th
 **schematic** (`--schematic`: the drawn core too is simulated from its schematic), from ngspice 45
 on the kit's models (sky130A), run by `make crossings` (the figures below by its recipe,
 `bash runs/crossings.sh`, with the configuration `runs/crossings.toml`) on the working tree of
-25 December 2026 (commit: ________). Nothing here gates a landing or stands for a sign-off; rows
+25 December 2026, whose circuits (spice/) were those of commit a54454e. The later change of nx's
+preset switch in kp_ea (commit 0a23bd3; it acts in power-down and on the preset) was not run at the
+crossings. Nothing here gates a landing or stands for a sign-off; rows
 missed are recorded as they came.
 
 ## The crossings

@@ -71,7 +71,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - The check would not fit the CI aim (one whole-circuit run of about 50 µs at each corner).
      - medium
      - ``top`` split in two benches that run side by side (``top`` 26 µs, ``top_pd`` 29 µs); the clock written as a PWL whose breakpoints hold the step to 0.2 ns only at its edges (the sequencer's flops), 2 ns elsewhere; every whole-circuit bench prints PD falling to SSDONE rising, held by a project row within half a period, so that a step that miscounts fails; the model runs block benches only.
-     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 0a23bd3 (8 cores; four recorded whole-circuit runs beside it for its first 16 minutes): 1296 s in all, ``signoff/kragen_pump.toml`` 1270 s, ``signoff/kp_core.toml`` 182 s beside it; longest runs: ``top`` 1108 s, ``top_pd`` 1014 s, an ``offset`` sample 67 s. On 50c1d1b, with less beside it: 1370 s in all, ``top`` 919 s, ``top_pd`` 859 s. The whole run is under the 30-minute aim; ``top`` at its slowest corner (15–18 minutes) is over the 12 minutes asked of it.
+     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 0a23bd3 (8 cores; four recorded whole-circuit runs beside it for its first 16 minutes): 1296 s in all, ``signoff/kragen_pump.toml`` 1270 s, ``signoff/kp_core.toml`` 182 s beside it; longest runs: ``top`` 1108 s, ``top_pd`` 1014 s, an ``offset`` sample 67 s. On 50c1d1b, with less beside it: 1370 s in all, ``top`` 919 s, ``top_pd`` 859 s. On a clean clone of 2e19694 (the same circuit and benches, documents changed) with nothing beside it: 884 s in all, ``signoff/kragen_pump.toml`` 864 s, ``signoff/kp_core.toml`` 111 s; longest runs ``top`` 708 s and ``top_pd`` 709 s (11.8 minutes), an ``offset`` sample 30 s, the same figures to the last digit. Under the 30-minute aim, and ``top`` under 12 minutes at its slowest corner when the machine runs CI alone; other work beside it stretches ``top`` to 15–18 minutes.
    * - P1
      - Power-down from regulation was never exercised: a missing VOUT pull-down would pass every row.
      - high

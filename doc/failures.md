@@ -239,7 +239,9 @@ Fix: the whole-circuit benches write CLK as that PWL (the same straight 1 ns edg
 largest step, and `top` is split in two that run side by side: `top` (wake-up, regulation, REF
 step, 26 µs) and `top_pd` (power-down from regulation for 1 µs and the second wake-up, 29 µs).
 Each prints PD falling to SSDONE rising (12.876 µs with the benches' clock phase), and a project
-row holds it within half a period, so that a step that miscounts fails.
+row holds it within half a period, so that a step that miscounts fails. `.ci/run` on a clean clone
+(commit 2e19694, 8 cores, nothing beside it): 884 s in all, `top` 708 s and `top_pd` 709 s at
+their slowest corners, the core extracted.
 
 ## top bench: the REF step read on the wake-up's tail
 Seen: with the REF step at 15 µs (1.1 µs after SSDONE) `top` gave step overshoots of 4.0 / 7.1 /

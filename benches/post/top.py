@@ -1,8 +1,8 @@
 """Figures of the whole-circuit benches from their waveforms (top.dat: VOUT and the supply current).
 
 Usage:
-  python3 benches/post/top.py wake DIR --pd-fall 1e-6 --step 16e-6
-  python3 benches/post/top.py rewake DIR --pd-fall 1e-6 --pd-rise 15e-6 --pd-fall2 16e-6
+  python3 benches/post/top.py wake DIR --pd-fall 1e-6 --step 19e-6
+  python3 benches/post/top.py rewake DIR --pd-fall 1e-6 --pd-rise 14.5e-6 --pd-fall2 15.5e-6
 `wake` reads bench `top` (first wake-up, regulation, REF step), `rewake` bench `top_pd` (power-down
 from regulation and the second wake-up). Prints `name = number` lines; exits non-zero if any figure
 can't be measured. Cycle averages are over whole 50 ns clock periods, counted from PD falling.

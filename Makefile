@@ -4,11 +4,14 @@
 #   make signoff - the sign-off run of every configuration in signoff/ (what CI runs)
 #   make crossings, make review-runs - the recorded runs outside CI (doc/crossings.md,
 #                  doc/design_review.rst)
+#   make plots   - the datasheet's plots (doc/plots/) from the sign-off run's folders (after
+#                  `make signoff`, or CI)
+#   make logic-bench, make logic-flow - kp_seq's Icarus bench and its stock OpenROAD flow alone
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kragen_pump.toml
 
-.PHONY: all setup build tables seq layout main test signoff crossings review-runs pump-rout pump-reverse ea-ac clean
+.PHONY: all setup build tables seq layout main test signoff crossings review-runs plots pump-rout pump-reverse ea-ac clean
 
 all: build
 
@@ -42,6 +45,11 @@ crossings: setup build
 
 review-runs: setup build
 	bash runs/review.sh
+
+# the datasheet's plots, from the run folders that the sign-off run of kragen_pump.toml leaves
+# (`top`, `model`, `ea_model` at each corner)
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/kragen_pump doc/plots
 
 # block benches of the design review, at the corners it names
 pump-rout:

@@ -1,0 +1,369 @@
+// kp_seq_tb: self-checking bench of the power-down sequencer, with its reset test (architecture:
+// Logic (kp_seq); Power-down and wake-up). Icarus: iverilog -g2012, the kit cells from the kit's
+// own functional models (logic/tb/run.py). Define GATE to run the gate netlist (K as built).
+//
+// kp_seq runs beside two reference models (kp_seq_ref) that differ only where the design may take
+// either way: whether the clk_n edge made by PD falling while CLK is low is a synchroniser edge.
+// A model stays a candidate while the outputs match it; a mismatch is when they match no
+// candidate. Checks, each counted in `failures` and printed with its time and case:
+//   compare : CKPUMP and SSDONE against the candidates, every 1 ns (0.5 ns off the stimulus
+//             grid, longer than any delay of the cell models); a lasting mismatch counts once a case;
+//   unknown : reset test: any X or Z on CKPUMP or SSDONE from 0.5 ns after PD first rises, at
+//             any event (the flops start unknown at time 0, with the clock running and PD low);
+//             a lasting unknown counts once a case;
+//   runt    : CKPUMP high or low for less than a clock phase, or rising while PD is high; a high
+//             pulse that PD ends is PD's clear, not a runt;
+//   SSDONE  : it rises only at a clk_n edge and falls only at PD rising (a pulse between samples).
+// The reset test fails too if SSDONE is not unknown when PD first rises (it would prove nothing).
+// Stimulus: CLK on a 50 ns grid (20 MHz, 25 ns phases) that can be held high or low; PD moves on
+// whole ns, never at a CLK edge. The bench never waits on the design, and stops with $fatal past
+// MAX_CYCLES clock periods.
+`timescale 1ns / 1ps
+module kp_seq_tb;
+    parameter int K = 8;                 // as built; a small K reaches the counter's end sooner
+    localparam int T = 50;               // CLK period, ns
+    localparam int TH = T / 2;           // one clock phase
+    localparam int DONE = 2 + 2 ** K;    // clk_n edges from PD falling to SSDONE
+    localparam int MAX_CYCLES = 40 * 2 ** K + 2000;
+
+    logic CLK = 1'b0;
+    logic PD = 1'b0;
+    bit   clk_on = 1'b1;
+    wire  CKPUMP, SSDONE;
+    wire  ck_a, ss_a, ck_b, ss_b;
+
+`ifdef GATE
+    kp_seq dut (.CLK, .PD, .CKPUMP, .SSDONE);
+    initial if (K != 8) $fatal(1, "the gate netlist is built with K = 8, not %0d", K);
+`else
+    kp_seq #(.K(K)) dut (.CLK, .PD, .CKPUMP, .SSDONE);
+`endif
+    kp_seq_ref #(.K(K), .PD_EDGE(1'b0)) ref_a (.CLK, .PD, .CKPUMP(ck_a), .SSDONE(ss_a));
+    kp_seq_ref #(.K(K), .PD_EDGE(1'b1)) ref_b (.CLK, .PD, .CKPUMP(ck_b), .SSDONE(ss_b));
+
+    // CLK toggles on a fixed grid; clk_on low holds it where it is (a stopped clock).
+    always #TH if (clk_on) CLK = ~CLK;
+
+    int cycles = 0;
+    always @(posedge CLK)
+        if (++cycles > MAX_CYCLES) $fatal(1, "time-out: more than %0d clock periods", MAX_CYCLES);
+    initial begin
+        #(2.0 * MAX_CYCLES * T);
+        $fatal(1, "time-out: %0d clock periods of time", 2 * MAX_CYCLES);
+    end
+
+    // ---- checks ------------------------------------------------------------------------------
+    int    failures = 0;
+    int    cases = 0;
+    string case_name = "power-up";
+    bit    armed = 1'b0;                  // outputs judged from just after PD first rises
+    bit    alive_a = 1'b1, alive_b = 1'b1; // candidates since PD last rose
+    bit    in_mismatch = 1'b0;
+    bit    in_unknown = 1'b0;
+    realtime ck_rose = 0.0, ck_fell = 0.0;
+
+    // X or Z on either output (a reduction, as Icarus's $isunknown of a concatenation reads 1)
+    function automatic bit unknown();
+        return (^{CKPUMP, SSDONE}) === 1'bx;
+    endfunction
+
+    task automatic fail(string what);
+        failures++;
+        $display("FAIL %0.1f ns [%s] %s", $realtime, case_name, what);
+    endtask
+
+    // The reset test means something only if it starts from unknown flops: SSDONE (a counter
+    // flop) is still unknown when PD first rises, whatever the clock did before.
+    initial begin
+        @(posedge PD);
+        if (SSDONE !== 1'bx)
+            fail($sformatf("reset test: SSDONE %b, not unknown, before PD first rose", SSDONE));
+        #0.5 armed = 1'b1;
+        ck_rose = $realtime;
+        ck_fell = $realtime;
+        in_unknown = unknown();
+        if (in_unknown)
+            fail($sformatf("unknown output after PD: CKPUMP %b SSDONE %b", CKPUMP, SSDONE));
+    end
+
+    always @(CKPUMP or SSDONE)
+        if (armed) begin
+            if (unknown() && !in_unknown)
+                fail($sformatf("unknown output: CKPUMP %b SSDONE %b", CKPUMP, SSDONE));
+            in_unknown = unknown();
+        end
+
+    always @(CKPUMP)
+        if (armed) begin
+            if (CKPUMP === 1'b1) begin
+                if (PD !== 1'b0)
+                    fail("CKPUMP rose while PD is high");
+                else if ($realtime - ck_fell < TH)
+                    fail($sformatf("runt: CKPUMP low for %0.1f ns", $realtime - ck_fell));
+                ck_rose = $realtime;
+            end else if (CKPUMP === 1'b0) begin
+                if (PD !== 1'b1 && $realtime - ck_rose < TH)
+                    fail($sformatf("runt: CKPUMP high for %0.1f ns", $realtime - ck_rose));
+                ck_fell = $realtime;
+            end
+        end
+
+    // SSDONE moves only on a clk_n edge (rising) or on PD rising (falling), within the cell
+    // models' delay: a pulse between samples shows here.
+    realtime clk_fell = -1.0, pd_rose = -1.0;
+    always @(negedge CLK) if (PD === 1'b0) clk_fell = $realtime;
+    always @(posedge PD) pd_rose = $realtime;
+    always @(SSDONE)
+        if (armed) begin
+            if (SSDONE === 1'b1 && !(PD === 1'b0 && $realtime - clk_fell <= 0.5))
+                fail("SSDONE rose off a clk_n edge");
+            else if (SSDONE === 1'b0 && !(PD === 1'b1 && $realtime - pd_rose <= 0.5))
+                fail("SSDONE fell with PD low");
+        end
+
+    task automatic compare();
+        bit ma, mb, ok;
+        if (!armed) return;
+        ma = CKPUMP === ck_a && SSDONE === ss_a;
+        mb = CKPUMP === ck_b && SSDONE === ss_b;
+        ok = (alive_a && ma) || (alive_b && mb);
+        if (ok) begin
+            alive_a &= ma;
+            alive_b &= mb;
+        end else if (!in_mismatch)
+            fail($sformatf("CKPUMP %b SSDONE %b, reference %b %b", CKPUMP, SSDONE,
+                           alive_a ? ck_a : ck_b, alive_a ? ss_a : ss_b));
+        in_mismatch = !ok;
+    endtask
+
+    initial begin
+        #0.5;
+        forever begin
+            compare();
+            #1;
+        end
+    end
+
+    // Which way the design took the edge of PD falling with CLK low (a note, not judged).
+    int  taken = 0, not_taken = 0;
+    bit  race = 1'b0;
+    task automatic tally_race();
+        if (race && alive_a != alive_b) begin
+            if (alive_b) taken++;
+            else not_taken++;
+        end
+        race = 1'b0;
+    endtask
+    always @(negedge PD) race = (CLK === 1'b0);
+    always @(posedge PD) begin
+        tally_race();
+        alive_a = 1'b1;
+        alive_b = 1'b1;
+    end
+
+    // ---- stimulus ----------------------------------------------------------------------------
+    task automatic start(string name);
+        case_name = name;
+        cases++;
+        in_mismatch = 1'b0;
+        in_unknown = 1'b0;
+    endtask
+
+    // n falls of a running CLK (clk_n edges while PD is low)
+    task automatic falls(int n);
+        repeat (n) @(negedge CLK);
+    endtask
+
+    // ns into the next phase of CLK at the level `high` (CLK running)
+    task automatic into(bit high, int ns);
+        if (high) @(posedge CLK);
+        else @(negedge CLK);
+        #ns;
+    endtask
+
+    // PD falls ns into a CLK phase, then n clk_n edges
+    task automatic wake(bit high, int ns, int n);
+        into(high, ns);
+        PD = 1'b0;
+        falls(n);
+    endtask
+
+    // PD rises ns into a CLK phase and stays high for n CLK falls
+    task automatic sleep(bit high, int ns, int n);
+        into(high, ns);
+        PD = 1'b1;
+        falls(n);
+    endtask
+
+    task automatic pulse(int ns);
+        PD = 1'b1;
+        #ns PD = 1'b0;
+    endtask
+
+    // hold CLK at a level (it stops right after that edge), and let it run again off the grid
+    task automatic stop(bit high);
+        if (high) @(posedge CLK);
+        else @(negedge CLK);
+        clk_on = 1'b0;
+    endtask
+
+    task automatic restart(int periods);
+        #(periods * T + 7) clk_on = 1'b1;
+    endtask
+
+    initial begin
+        // Reset test: the flops start unknown; the clock runs with PD low; PD rises in a CLK-low
+        // phase (cutting clk_n's pulse) and holds.
+        start("reset_unknown_start");
+        falls(3);
+        #10 PD = 1'b1;
+        falls(4);
+
+        start("wake_ssdone_holds");      // K as set, end to end, and held for two more counts
+        wake(1, 7, 3 * 2 ** K + 10);
+        sleep(0, 10, 3);                 // PD ends a CKPUMP pulse and clears SSDONE
+
+        start("wake_clk_low");           // PD falls with CLK low: clk_n rises with the release
+        wake(0, 12, DONE + 4);
+        sleep(1, 5, 2);
+
+        start("pd_one_period_clk_high");
+        wake(1, 3, DONE + 3);
+        into(1, 3);
+        pulse(T);
+        falls(DONE + 3);
+        start("pd_one_period_clk_low");
+        into(0, 15);
+        pulse(T);
+        falls(DONE + 3);
+        sleep(1, 8, 2);
+
+        start("pd_many_periods");
+        wake(1, 4, DONE + 3);
+        sleep(1, 20, 20);
+        wake(1, 4, DONE + 3);
+        sleep(0, 4, 1);
+
+        start("pd_short_clk_high");      // pulses inside CLK-high phases: no clk_n edge of their own
+        wake(1, 5, 1);
+        into(1, 2);  pulse(1);           // between the synchroniser's edges
+        falls(1);
+        into(1, 2);  pulse(20);
+        falls(10);
+        into(1, 12); pulse(3);           // while counting
+        falls(DONE + 2);
+        into(1, 10); pulse(10);          // after SSDONE
+        falls(DONE + 2);
+        sleep(1, 6, 1);
+
+        start("pd_short_clk_low");       // pulses inside CLK-low phases: they cut clk_n's pulse
+        wake(0, 5, 1);
+        into(0, 2);  pulse(1);
+        falls(1);
+        into(0, 2);  pulse(20);
+        falls(10);
+        into(0, 12); pulse(3);
+        falls(DONE + 2);
+        into(0, 10); pulse(10);
+        falls(DONE + 2);
+        sleep(0, 6, 1);
+
+        start("pd_mid_count");
+        wake(1, 9, 2 + 2 ** (K - 1));
+        sleep(1, 9, 2);
+        wake(1, 9, 2 + 2 ** (K - 1) + 1);
+        sleep(0, 9, 2);
+
+        start("pd_just_before_ssdone");  // PD falls in a high phase, so the n-th fall is edge n
+        wake(1, 5, DONE - 1);
+        #(T - 1) PD = 1'b1;              // 1 ns before the edge that would raise SSDONE
+        falls(2);
+        wake(1, 5, DONE - 1);
+        #(TH + 5) PD = 1'b1;             // in the high phase before it
+        falls(2);
+        wake(1, 5, DONE);
+        #1 PD = 1'b1;                    // 1 ns after it
+        falls(2);
+
+        start("pd_fall_phase_sweep");    // the release edge with PD falling across the period
+        for (int ns = 1; ns < TH; ns += 5) begin
+            wake(1, ns, 5);
+            sleep(0, ns, 1);
+            wake(0, ns, 5);
+            sleep(1, ns, 1);
+        end
+
+        start("clk_stop_high_counting");
+        wake(1, 5, 2 ** (K - 1));
+        stop(1);
+        restart(10);
+        falls(DONE);
+        sleep(1, 5, 1);
+
+        start("clk_stop_low_counting");  // clk_n held high: CKPUMP holds its pulse
+        wake(1, 5, 2 ** (K - 1));
+        stop(0);
+        restart(10);
+        falls(DONE);
+        sleep(1, 5, 1);
+
+        start("clk_stop_before_release");
+        wake(1, 5, 1);
+        stop(1);
+        restart(5);
+        falls(1);
+        stop(0);                         // held low on the release edge
+        restart(5);
+        falls(DONE);
+        sleep(1, 5, 1);
+
+        start("clk_stop_high_pd");
+        wake(1, 5, 20);
+        stop(1);
+        #(2 * T + 3) PD = 1'b1;
+        #(3 * T) PD = 1'b0;
+        restart(3);
+        falls(DONE + 3);
+        sleep(1, 5, 1);
+
+        start("clk_stop_low_pd");        // PD falls with CLK held low: clk_n rises and stays high
+        wake(1, 5, 20);
+        stop(0);
+        #(2 * T + 3) PD = 1'b1;
+        #(3 * T) PD = 1'b0;
+        restart(3);
+        falls(DONE + 3);
+        sleep(1, 5, 1);
+
+        start("clk_stop_in_pd");         // PD falls while the clock is held, then the clock starts
+        stop(1);
+        #(T + 3) PD = 1'b0;
+        restart(3);
+        falls(DONE + 2);
+        sleep(1, 5, 1);
+        stop(0);
+        #(T + 3) PD = 1'b0;
+        restart(3);
+        falls(DONE + 2);
+        sleep(1, 5, 1);
+
+        start("clk_stop_after_ssdone");  // SSDONE holds through a held clock; PD while held low
+        wake(1, 5, DONE + 2);
+        stop(1);
+        restart(20);
+        falls(5);
+        stop(0);
+        #(3 * T + 3) PD = 1'b1;
+        restart(2);
+        falls(3);
+
+        start("final_wake");
+        wake(1, 5, DONE + 2);
+        tally_race();
+        $display("note: PD fell with CLK low and the design took that edge %0d times, and not %0d times",
+                 taken, not_taken);
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+endmodule

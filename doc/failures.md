@@ -315,3 +315,38 @@ switch XMSX, a regular pfet 1/0.15 with V_SG ≈ 0.97 V at ss, −40 °C, passed
 Fix: XMSX is a pfet_01v8_lvt 4/0.35, as INM's and INP's preset switches (layout/mos.py and
 kp_ea); kp_core's DRC and LVS pass with it; `ramp_pd` rerun at every corner (design review B2).
 
+
+## ea_model: the paper's equations against ea_ac
+Seen (`signoff sim signoff/kragen_pump.toml ea_model`, each corner): equations (10) and (12) of
+"A three-stage operational amplifier with dual single-Miller compensation" (Section III) as
+printed, with kp_oa's operating point: GBW 3.92 / 2.98 / 5.06 MHz against ea_ac's 2.56 / 2.00 /
+3.10 MHz (+53 / +49 / +63%), PM 84.9 / 85.3 / 84.3° against 59.8 / 62.6 / 57.2°, at tt /
+slow_cold / fast_hot: both rows (25%, 10°) missed.
+Cause, in four parts: (a) C_C1 weighs R_G/R_o3 in (3) and (10), not R_G/(2 R_o3), from kp_oa's
+node equations (k_c1 = 1/2 still leaves GBW 12–15% high); (b) R_f loads OUT above C_f's corner;
+(c) p3, p4 and z2 lower the crossover below A0·p1; (d) the largest: INP is tied through 220 kΩ,
+and the first pair's gate-source capacitance (358 fF, 30/3 in weak inversion) makes a pole near
+2.7 MHz and a zero near 6.4 MHz at INP, about 20° at the crossover. The p2–z1 pair cancels
+(o1's common mode, which the second pair's tail rejects).
+Tried: (a)+(b) in (10) and (12): 3.43 / 2.52 / 4.47 MHz (+34 / +26 / +44%), PM 85.6 / 86.2 /
+85.1°; the crossover of (1) with p3, p4 and z2: 3.32 / 2.46 / 4.30 MHz (+30 / +23 / +39%), PM
+79.9 / 80.8 / 78.5°.
+Fix: the input node added to the model: 2.64 / 2.07 / 3.22 MHz (+3.0 / +3.6 / +3.6%), PM 60.2 /
+62.6 / 58.1° (errors 0.35 / 0.09 / 0.93°).
+
+## flow: PD's constraints in the stock OpenROAD flow
+Seen (`bash logic/flow/run.sh`): (1) `set_max_delay -from PD` with no `-to` also bounded PD's
+path to the clock tree's dummy load's unconnected output (clkload0/X); the final report's image
+step then stopped on GUI-0111 and OpenROAD never exited. (2) The timer inferred a clock-gating
+check at the NOR's PD input, which set the worst setup figure (23.6 ns); a false path
+`-to u_clkin/B` matched nothing (STA-1551), and `set_disable_clock_gating_check` is not an
+OpenSTA command.
+Fix: PD bounded only to the flops' RESET_B; `set_false_path -from PD -through u_clkin/B`, with
+the reason in logic/flow/constraint.sdc.
+
+## model: the REF step's sign
+Seen (the model's first REF step response, tt, by hand): the closed loop VOUT/REF came out as
+-11/3 at DC.
+Cause: H was written -P A_ref/(1 + L); with VOUT = P·gate and gate = A·VOUT + A_ref·REF it is
+P A_ref/(1 + L) (A_ref is negative: REF is on INM).
+Fix: the sign, and a test that the matched network gives +11/3 at DC.

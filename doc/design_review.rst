@@ -8,7 +8,8 @@ case that fails, its severity, the fix or the reason for none, and the run that 
 its figures at tt / slow_cold / fast_hot.
 
 Runs. "CI" is ``signoff run signoff/kragen_pump.toml`` (and ``signoff/kp_core.toml``) on
-commit 0a23bd3, as CI runs it (``.ci/run`` on a clean clone): the drawn core is **extracted** (Magic, capacitance only) inside
+commit 00b1f7c, as CI runs it (``.ci/run`` on a clean clone; both SIGNOFF PASS), whose circuit is
+that of commit 0a23bd3 (every transistor figure below is the same in both runs). The drawn core is **extracted** (Magic, capacitance only) inside
 the whole circuit; the other blocks are **schematic** with estimated wire loads. ``ea_ac``,
 ``pair_offset`` and ``div_ratio`` simulate blocks of the core from their schematic (``ea_ac``
 with the extracted wiring of the op-amp's nodes added). "Review runs" are ``make review-runs``
@@ -36,7 +37,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - The PI zero was misplaced (1/(2π(R_in+R_f)C_f)): 70–77% of a REF change settled with τ of 5–18 µs; wake-up 22–80 µs.
      - high
      - The difference network puts the zero at 1/(2π R_f C_f); C_f = 9.75 pF puts it at 74 kHz, about f_c/4 (at f_c/8 the doublet's tail held the wake-up near 13 µs: failures log, wake-up attempt 5).
-     - CI, ``top``: wake_us 6.15 / 9.1 / 7.5 µs (limit 20, stretch 10); step_settle_us 1.6 / 1.3 / 1.75 µs (project row ref_step_settle, at most 10), extracted. The model's step against the transistors (``agree``) is not built yet (pending).
+     - CI, ``top``: wake_us 6.15 / 9.1 / 7.5 µs (limit 20, stretch 10); step_settle_us 1.6 / 1.3 / 1.75 µs (project row ref_step_settle, at most 10), extracted. CI, ``agree`` (the model's REF→VOUT step against one whole-circuit run started from regulation, both read 2–3 µs after the step): overshoot 1.41 / 0.89 / 1.67% (model) against 2.18 / 1.25 / 2.28% (extracted); VOUT 0.25 / 0.86 / 1.43 mV apart (locked row model_agreement, at most 10 mV). The model's step shows the slow tail too: its peak comes about 4 µs after the step, and it settles over tens of µs.
    * - R3
      - The integrator starts wound up at PD release (C_f holds about 1.8 V).
      - high
@@ -61,7 +62,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - High-impedance nodes at FB and at the op-amp's inputs were missing from the phase budget (11–36° at 0.5–0.7 MHz).
      - medium
      - Divider compensated by MIM capacitors 3:8; Z_m on the REF side; INM and INP node poles far above the op-amp's closed-loop bandwidth.
-     - CI, ``net_ac`` on the extracted core: div_ph_1mhz_deg −1.39 / −1.18 / −1.71° (project row div_phase, ±3°; the schematic's was −1.47 / −1.22 / −1.85° in the sign-off run of commit 49cf58e); ``ea_ac``: pm_deg 59.8 / 62.6 / 57.2°. The model's loop phase margin with every pole (at least 55°) is not built yet (pending: model).
+     - CI, ``net_ac`` on the extracted core: div_ph_1mhz_deg −1.39 / −1.18 / −1.71° (project row div_phase, ±3°; the schematic's was −1.47 / −1.22 / −1.85° in the sign-off run of commit 49cf58e); ``ea_ac``: pm_deg 59.8 / 62.6 / 57.2°. CI, ``model``: the loop with every pole (the extracted core's AC from VOUT to the gate, holding the op-amp, the network's nodes, the divider's doublet and INP's pole near 2.7 MHz; the pass device, rail and averaged pump from block runs): crossover 242 / 266 / 234 kHz, phase margin 79.0 / 76.0 / 80.2° (project row loop_phase_margin, at least 55°).
    * - R8
      - The offset budget's pair area was too small (40 µm²: 1.22 mV for the pair alone).
      - medium
@@ -71,7 +72,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - The check would not fit the CI aim (one whole-circuit run of about 50 µs at each corner).
      - medium
      - ``top`` split in two benches that run side by side (``top`` 26 µs, ``top_pd`` 29 µs); the clock written as a PWL whose breakpoints hold the step to 0.2 ns only at its edges (the sequencer's flops), 2 ns elsewhere; every whole-circuit bench prints PD falling to SSDONE rising, held by a project row within half a period, so that a step that miscounts fails; the model runs block benches only.
-     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 0a23bd3 (8 cores; four recorded whole-circuit runs beside it for its first 16 minutes): 1296 s in all, ``signoff/kragen_pump.toml`` 1270 s, ``signoff/kp_core.toml`` 182 s beside it; longest runs: ``top`` 1108 s, ``top_pd`` 1014 s, an ``offset`` sample 67 s. On 50c1d1b, with less beside it: 1370 s in all, ``top`` 919 s, ``top_pd`` 859 s. On a clean clone of 2e19694 (the same circuit and benches, documents changed) with nothing beside it: 884 s in all, ``signoff/kragen_pump.toml`` 864 s, ``signoff/kp_core.toml`` 111 s; longest runs ``top`` 708 s and ``top_pd`` 709 s (11.8 minutes), an ``offset`` sample 30 s, the same figures to the last digit. Under the 30-minute aim, and ``top`` under 12 minutes at its slowest corner when the machine runs CI alone; other work beside it stretches ``top`` to 15–18 minutes.
+     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 00b1f7c (8 cores, nothing beside it), with the model, ``agree``, the amplifier model, the logic bench and the flow added: 1560 s in all, ``signoff/kragen_pump.toml`` 1514 s, ``signoff/kp_core.toml`` 135 s beside it; longest runs ``top`` 800 s, ``top_pd`` 781 s, ``agree`` 392 s (370–392 s a corner, over the 6 minutes it was meant to take: the failures log, agree), ``model`` 135 s, ``flow`` 59 s, an ``offset`` sample 38 s. On a clean clone of 2e19694, before those benches: 884 s, ``top`` 708 s. Under the 30-minute aim on 8 cores; not run on 2 cores.
    * - P1
      - Power-down from regulation was never exercised: a missing VOUT pull-down would pass every row.
      - high

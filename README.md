@@ -36,45 +36,60 @@ through the supply ramp; at least 1 µs), VOUT (3.30 V; 100 pF and 50 µA extern
 
 ## Results
 
-**Extracted** figures are from `signoff run signoff/kragen_pump.toml` on commit 0a23bd3 (the
-run that CI makes, `.ci/run` on a clean clone): ngspice 45 on the kit's models, the drawn core as Magic extracted it
-(capacitance only) inside the whole circuit, the other blocks schematic with junction areas and
-estimated wire loads, the sequencer as its kit cells' transistors. `ea_ac`, `pair_offset` and
-`div_ratio` simulate blocks of the core from their schematic (`ea_ac` with the op-amp's extracted
-wiring added at its nodes). **Schematic** figures beside them are the same benches run with the
-core's schematic instead (`signoff sim signoff/kragen_pump.toml BENCH --corner C --schematic`, on
-the same tree, whose core schematic no longer carries estimated wire loads; the inner-net probes
-of `top` and `top_pd` renamed to the schematic's), or, where marked, the earlier sign-off run of
-commit 49cf58e. Each row's bench runs alone by `signoff sim signoff/kragen_pump.toml BENCH
---corner C`. The verdict of the run is SIGNOFF OPEN: every transistor row is met at every corner,
-and what is open is listed in signoff/pending (the model, the amplifier model, the logic bench and
-flow). `signoff run signoff/kp_core.toml` on the same commit: SIGNOFF PASS (DRC zero errors in
-KLayout's deck and Magic's full rules, LVS match, extraction, the offset row on the extracted
-core alone, σ 0.669 mV, and the planted layout fault caught by LVS).
+`signoff run` on commit 00b1f7c (the run that CI makes, `.ci/run` on a clean clone) ends in
+**SIGNOFF PASS** for both configurations: signoff/kragen_pump.toml (every locked row and the
+project's rows at every corner, the three planted faults caught) and signoff/kp_core.toml (DRC
+zero errors in KLayout's deck and Magic's full rules, LVS match, extraction, the offset row on
+the extracted core alone, σ 0.669 mV, the planted layout fault caught by LVS). signoff/pending
+holds one item, outside CI: a wake-up overshoot missed at one crossing of the specification's
+ranges (doc/crossings.md).
 
-| row (limit) | bench | extracted tt / slow_cold / fast_hot | schematic tt / slow_cold / fast_hot |
+**Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
+only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire
+loads, the sequencer as its kit cells' transistors. `ea_ac`, `pair_offset` and `div_ratio`
+simulate blocks of the core from their schematic (`ea_ac` with the op-amp's extracted wiring
+added at its nodes). **Model**: the Python models of model/, whose parameters are block runs of
+the drawn core and the other blocks at the same corner. **Schematic** figures beside them are the
+same benches run with the core's schematic (`signoff sim signoff/kragen_pump.toml BENCH --corner C
+--schematic`, on commit 0a23bd3's tree, whose core schematic no longer carries estimated wire
+loads), or, where marked, the sign-off run of commit 49cf58e. The circuit has not changed since
+commit 0a23bd3, and its transistor figures in this run equal that commit's.
+
+| row (limit) | bench | tt / slow_cold / fast_hot | schematic tt / slow_cold / fast_hot |
 |---|---|---|---|
-| function_tt, vout: VOUT (3.267–3.333 V) | top | 3.3046 / 3.3009 / 3.3042 V | 3.3045 / 3.3023 / 3.3036 V |
-| ripple (≤ 20 mV p-p) | top | 2.56 / 1.61 / 2.40 mV | 2.67 / 2.29 / 2.11 mV |
-| supply_current (≤ 1 mA, tt) | top | 0.291 mA | 0.290 mA |
-| pd_current (≤ 1 µA, fast_hot) | pd | 0.503 µA (fast_hot) | 0.503 µA (fast_hot, commit 49cf58e) |
-| wakeup (≤ 20 µs), wakeup_stretch (≤ 10 µs) | top | 6.15 / 9.1 / 7.5 µs | 5.35 / 8.2 / 7.95 µs |
-| wake_overshoot (≤ 3%) | top | 0.04 / 0.01 / 1.20% | 0.18 / 0.01 / 1.49% |
-| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 1.40 / 2.18 / 1.22% | 1.53 / 2.90 / 1.58% |
-| ref_step_settle: to 10% of the step (≤ 10 µs) | top | 1.6 / 1.3 / 1.75 µs | 1.6 / 1.25 / 1.75 µs |
-| ssdone_count: PD to SSDONE (12.851–12.901 µs) | top | 12.876 / 12.877 / 12.876 µs | 12.876 / 12.877 / 12.876 µs |
+| function_tt, vout: VOUT (3.267–3.333 V) | top | 3.3046 / 3.3009 / 3.3042 V, extracted | 3.3045 / 3.3023 / 3.3036 V |
+| ripple (≤ 20 mV p-p) | top | 2.56 / 1.61 / 2.40 mV, extracted | 2.67 / 2.29 / 2.11 mV |
+| supply_current (≤ 1 mA, tt) | top | 0.291 mA, extracted | 0.290 mA |
+| pd_current (≤ 1 µA, fast_hot) | pd | 0.503 µA, extracted | 0.503 µA (commit 49cf58e) |
+| wakeup (≤ 20 µs), wakeup_stretch (≤ 10 µs) | top | 6.15 / 9.1 / 7.5 µs, extracted | 5.35 / 8.2 / 7.95 µs |
+| wake_overshoot (≤ 3%) | top | 0.04 / 0.01 / 1.20%, extracted | 0.18 / 0.01 / 1.49% |
+| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 1.40 / 2.18 / 1.22%, extracted | 1.53 / 2.90 / 1.58% |
 | ea_phase_margin (≥ 45°) | ea_ac | 59.8 / 62.6 / 57.2° (schematic op-amp, extracted wiring added) | 59.1 / 63.4 / 56.2° (commit 49cf58e) |
-| offset: σ of 40 samples (≤ 1.5 mV, tt) | offset | 0.669 mV (0.814 mV before nx's preset switch was changed: see below) | 0.867 mV (this bench with 0.25 mV steps, the core's estimated wire loads still in) |
-| offset_corners: σ of 40 samples (≤ 1.5 mV) | offset | — / 0.667 / 0.674 mV |  |
-| pd_pulldown: PD from regulation to VOUT < 0.1 V (≤ 2 µs) | top_pd | 0.54 / 0.69 / 0.47 µs | 0.54 / 0.69 / 0.47 µs |
-| rewake: after a 1 µs power-down (≤ 20 µs) | top_pd | 7.85 / 4.55 / 8.55 µs | 8.35 / 11.4 / 8.5 µs (the earlier preset switch) |
-| rewake_overshoot (≤ 3%) | top_pd | 1.12 / 0.66 / 2.42% | 1.38 / 2.34 / 2.59% (the earlier preset switch) |
-| ssdone_count_pd, ssdone_count_rewake (12.851–12.901 µs) | top_pd | 12.876 / 12.877 / 12.876 µs | 12.876 / 12.877 / 12.876 µs |
-| div_phase: FB against VOUT at 1 MHz (±3°) | net_ac | −1.39 / −1.18 / −1.71° | −1.47 / −1.22 / −1.85° (commit 49cf58e) |
-| div_ratio: ratio error σ, 40 samples (≤ 0.1%) | div_ratio |  | 0.093 / 0.093 / 0.093% |
-| pair_offset: pair σ, 200 samples (≤ 0.936 mV) | pair_offset |  | 0.910 mV |
-| pump_rail: rail for 3.30 V at 53 µA (≤ 1.3 V) | pump_rout |  | 1.193 / 1.240 / 1.185 V |
-| pump_reverse: reverse charge (≤ 5%) | pump_reverse |  | 1.11 / 0.53 / 3.37% |
+| offset: σ of 40 samples (≤ 1.5 mV, tt) | offset | 0.669 mV, extracted | 0.867 mV (the core's estimated wire loads still in) |
+| model_accuracy: VOUT \|mean\| + 3σ, 2000 samples (≤ 1.5%; stretch ≤ 1.0%) | model | 0.406 / 0.409 / 0.464%, model | |
+| model_agreement: \|VOUT(model) − VOUT(transistors)\| (≤ 10 mV) | agree | 0.25 / 0.86 / 1.43 mV, model and extracted | |
+| output_noise (stretch, no limit; an estimate from .noise) | model | 375 / 368 / 381 µV rms, model | |
+| ea_model_pm: amplifier model's PM error (≤ 10°) | ea_model | 0.35 / 0.09 / 0.93°, model | |
+| ea_model_gbw: amplifier model's GBW error (≤ 25%) | ea_model | 3.0 / 3.6 / 3.6%, model | |
+| logic_bench: failures (0) | logic | 0 of 57 cases (RTL at K = 8 and 3, gate netlist; Icarus) | |
+| flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (0) | flow | 35.59 ns, 0.204 ns, 0 (stock OpenROAD flow, sky130hd, slow and fast, 5% derate) | |
+| loop_phase_margin: the loop with every pole (≥ 55°) | model | 79.0 / 76.0 / 80.2° (crossover 242 / 266 / 234 kHz), model | |
+| ref_step_settle: to 10% of the step (≤ 10 µs) | top | 1.6 / 1.3 / 1.75 µs, extracted | 1.6 / 1.25 / 1.75 µs |
+| ssdone_count, _pd, _rewake: PD to SSDONE (12.851–12.901 µs) | top, top_pd | 12.876 / 12.877 / 12.876 µs, extracted | 12.876 / 12.877 / 12.876 µs |
+| offset_corners: σ of 40 samples (≤ 1.5 mV) | offset | — / 0.667 / 0.674 mV, extracted | |
+| pd_pulldown: PD from regulation to VOUT < 0.1 V (≤ 2 µs) | top_pd | 0.54 / 0.69 / 0.47 µs, extracted | 0.54 / 0.69 / 0.47 µs |
+| rewake: after a 1 µs power-down (≤ 20 µs) | top_pd | 7.85 / 4.55 / 8.55 µs, extracted | 8.35 / 11.4 / 8.5 µs (the earlier preset switch) |
+| rewake_overshoot (≤ 3%) | top_pd | 1.12 / 0.66 / 2.42%, extracted | 1.38 / 2.34 / 2.59% (the earlier preset switch) |
+| div_phase: FB against VOUT at 1 MHz (±3°) | net_ac | −1.39 / −1.18 / −1.71°, extracted | −1.47 / −1.22 / −1.85° (commit 49cf58e) |
+| div_ratio: ratio error σ, 40 samples (≤ 0.1%) | div_ratio | 0.093 / 0.093 / 0.093%, schematic | |
+| pair_offset: pair σ, 200 samples (≤ 0.936 mV) | pair_offset | 0.910 mV, schematic | |
+| pump_rail: rail for 3.30 V at 53 µA (≤ 1.3 V) | pump_rout | 1.193 / 1.240 / 1.185 V, schematic | |
+| pump_reverse: reverse charge (≤ 5%) | pump_reverse | 1.11 / 0.53 / 3.37%, schematic | |
+
+Planted faults, each a slip that a designer could make, each caught in CI: the Miller capacitors
+on the wrong first-stage outputs (ea_phase_margin reads −119°), the divider's bottom units drawn
+at the network's unit length (model_accuracy reads 6.9%), kp_seq's counter without its stop
+(logic_bench: 12 failures), and the divider's FB tap drawn one unit off (LVS of kp_core).
 
 The schematic column of `top` and `top_pd` was run before nx's preset switch (XMSX in kp_ea) was
 made an lvt 4/0.35 device (design review B2); that change speeds C_f's preset in power-down, so it
@@ -83,10 +98,6 @@ into the 1% band there (3.7 µs before, 7.5 µs after, with its overshoot 1.0% �
 no device of the amplifier's signal path, yet moved the offset σ of the same 40 seeds from 0.814
 to 0.669 mV: the extracted netlist's device order changed, and with it the draw that each device
 takes from the fixed seeds (an inference, not a run: 40 samples scatter by about ±11%).
-
-Not measured yet (signoff/pending): the VOUT model's error statistics (model_accuracy and its
-1% stretch row), the model against the transistors (model_agreement), the output-noise estimate,
-the amplifier model (ea_model_pm, ea_model_gbw), the logic bench and the logic's flow.
 
 ## Two commands
 
@@ -99,15 +110,16 @@ Both install the Python packages the project imports (requirements.txt) and buil
 the gm/ID tables (`make tables`), the sequencer's gate netlist (`make seq`) and the core's GDS
 (`make layout`, build/layout/kp_core.gds, never committed). CI (`.ci/run`) does the same from an
 empty HOME, then runs `signoff run` whole on each configuration in signoff/ and prints every
-bench's time (on 8 cores, a clean clone of commit 2e19694 with nothing beside it: 884 s in all,
-the longest run `top_pd` at 709 s). Recorded runs outside CI: `make crossings` (the specification's range crossings,
+bench's time (on 8 cores, a clean clone of commit 00b1f7c with nothing beside it: 1560 s in all;
+the longest runs `top` at 800 s and `top_pd` at 781 s, `agree` 370–392 s a corner). Recorded runs outside CI: `make crossings` (the specification's range crossings,
 doc/crossings.md) and `make review-runs` (the design review's supply-ramp and light-load runs,
 doc/design_review.rst).
 
 ## Tools the project needs
 
-ngspice 45, Yosys (with read_slang), Icarus, Magic, Netgen and KLayout, Python 3 with the packages
-in requirements.txt (gdstk draws the layout), the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+ngspice 45, Yosys (with read_slang), Icarus, Magic, Netgen, KLayout, OpenROAD with its flow
+scripts in `$FLOW_HOME` (bench `flow`), Python 3 with the packages in requirements.txt (gdstk
+draws the layout; numpy and scipy run the models), the SKY130 kit under `$PDK_ROOT`, and `signoff`,
 the project's sign-off command: `signoff run signoff/kragen_pump.toml` runs every bench at the
 specification's corners and judges each figure against the locked rows
 (signoff/kragen_pump.limits.toml, included unchanged); `signoff run signoff/kp_core.toml` judges
@@ -122,11 +134,12 @@ their best figure, and the parts not built yet.
 |---|---|
 | spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_seq (generated), top kragen_pump |
 | layout/ | the core's layout script (kp_core.py, with mos.py, res.py, mim.py, geom.py, layers.py) and its plot (plot.py) |
-| rtl/, logic/ | kp_seq in SystemVerilog; Yosys script, gate netlist (generated), `make seq` |
+| rtl/, logic/ | kp_seq in SystemVerilog; Yosys script, gate netlist (generated), `make seq`; logic/tb/ its self-checking Icarus bench and reference model, logic/flow/ its stock OpenROAD flow (config, SDC, report reader) |
+| model/ | the VOUT model (vout.py: equations; blocks.py: its block runs; bench.py: benches `model` and `agree`; decks/: the agreement's whole-circuit deck) and the amplifier model (ea_model.py, the dual single-Miller equations) |
 | sizing/ | gm/ID sweep and its tables (generated) |
 | benches/ | plain ngspice decks, one per bench; benches/post/ the measurement code of `top` and `top_pd` |
 | signoff/ | the sign-off configurations, the locked limits, the pending list |
 | runs/ | the recorded runs outside CI: crossings and the design review's runs |
 | scripts/ | gate netlist to SPICE, bench times, the datasheet's plots |
-| tests/ | tests of the measurement code, the gm/ID sweep and the netlist writer (inputs in tests/cases/); the planted faults (tests/faults/) |
+| tests/ | tests of the measurement code, the models, the logic bench's and flow's readers, the plots, the gm/ID sweep and the netlist writer (inputs in tests/cases/); the planted faults (tests/faults/) |
 | doc/ | datasheet, design review table, failures log, crossings record, plots |

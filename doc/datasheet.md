@@ -6,8 +6,8 @@ antenna switch from a 1.8 V supply. Every figure names its run and says whether 
 simulated from its **schematic**; the rest of the macro (soft start, pass device, clock driver,
 pump, sequencer) is schematic in every run, with estimated wire loads, junction areas on every
 MOSFET, and the sequencer as its kit cells' transistors. Simulator: ngspice 45 on the kit's
-models. No figure here comes from a model: the VOUT model and the amplifier model are not built
-yet.
+models. Figures labelled **model** come from the Python models (model/: the VOUT model and the
+amplifier model), whose parameters are block runs of the same circuits at the same corner.
 
 ## Pins
 
@@ -44,6 +44,11 @@ far (run `ramp_nopd`, below).
 | VOUT within 1% | | 6.15 / 9.1 / 7.5 µs after PD falls | `top`, extracted |
 | SSDONE | after 2 + 2^8 clock periods S_ss closes across R_ss | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
 
+PD is asynchronous to CLK. The figures above release PD while CLK is high; if PD falls while CLK
+is low, clk_n rises as the reset lets go, and whether the synchroniser's first flop takes that
+edge is a race: both outcomes are correct, and the pump clock and SSDONE then come one clock
+period (50 ns) earlier or on time (bench `logic`, which accepts either and checks the rest).
+
 The minimum power-down is 1 µs. A power-down that short leaves the integrator's preset partly
 undone (at slow_cold C_f moves 54 mV of the 129 mV towards its preset in 1 µs: `top_pd` prints
 vcf_reg_v −0.019 V and vcf2_release_v −0.072 V against −0.147 V after a full preset), and the
@@ -53,14 +58,17 @@ below).
 
 ## Figures
 
-From `signoff run signoff/kragen_pump.toml` on commit 0a23bd3 (CI's run, `.ci/run` on a clean clone), with the bench
-conventions of the specification (VDD through 1 Ω and 2 nH, REF through 1 kΩ, CLK and PD through
-100 Ω with 1 ns edges, 100 pF and a 50 µA load that collapses below 0.2 V). "extracted": the core
-as drawn; "schematic": the core's blocks alone from their schematic.
+From `signoff run signoff/kragen_pump.toml` on commit 00b1f7c (CI's run, `.ci/run` on a clean
+clone; verdict SIGNOFF PASS), with the bench conventions of the specification (VDD through 1 Ω and
+2 nH, REF through 1 kΩ, CLK and PD through 100 Ω with 1 ns edges, 100 pF and a 50 µA load that
+collapses below 0.2 V). "extracted": the core as drawn, inside the whole circuit; "schematic":
+the core's blocks alone from their schematic; "model": the Python models. The circuit is that of
+commit 0a23bd3, and every transistor figure below equals that commit's sign-off run.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|
-| VOUT, cycle-averaged, 15–19 µs | 3.267–3.333 V | 3.3046 V | 3.3009 V | 3.3042 V | top, extracted |
+| VOUT, cycle-averaged, 15–19 µs after the first wake-up | 3.267–3.333 V | 3.3046 V | 3.3009 V | 3.3042 V | top, extracted |
+| VOUT, cycle-averaged, 9–10 µs after a start from regulation | | 3.3009 V | 3.2982 V | 3.3043 V | agree, extracted |
 | ripple, peak to peak | ≤ 20 mV | 2.56 mV | 1.61 mV | 2.40 mV | top, extracted |
 | supply current, 50 µA load | ≤ 1 mA (tt) | 0.291 mA | | | top, extracted |
 | supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.503 µA | pd, extracted |
@@ -68,6 +76,7 @@ as drawn; "schematic": the core's blocks alone from their schematic.
 | wake-up overshoot, cycle-averaged | ≤ 3% | 0.04% | 0.01% | 1.20% | top, extracted |
 | REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 1.40% | 2.18% | 1.22% | top, extracted |
 | REF step: settling to 10% of the step | ≤ 10 µs | 1.6 µs | 1.3 µs | 1.75 µs | top, extracted |
+| PD falling to SSDONE (2 + 2^8 periods) | 12.851–12.901 µs | 12.876 µs | 12.877 µs | 12.876 µs | top, top_pd, extracted |
 | power-down from regulation (1 µs, no load): VOUT below 0.1 V | ≤ 2 µs | 0.54 µs | 0.69 µs | 0.47 µs | top_pd, extracted |
 | wake-up after it | ≤ 20 µs | 7.85 µs | 4.55 µs | 8.55 µs | top_pd, extracted |
 | overshoot of that wake-up | ≤ 3% | 1.12% | 0.66% | 2.42% | top_pd, extracted |
@@ -77,13 +86,63 @@ as drawn; "schematic": the core's blocks alone from their schematic.
 | divider phase, FB against VOUT at 1 MHz | ±3° | −1.39° | −1.18° | −1.71° | net_ac, extracted |
 | amplifier phase margin, unity gain, loaded, at the regulating gate level | ≥ 45° | 59.8° | 62.6° | 57.2° | ea_ac, schematic op-amp with its extracted wiring |
 | amplifier gain-bandwidth | | 2.56 MHz | 2.00 MHz | 3.10 MHz | ea_ac, same |
+| amplifier model against it: phase margin, error | ≤ 10° | 60.2°, 0.35° | 62.6°, 0.09° | 58.1°, 0.93° | ea_model, model (operating point of the same circuit) |
+| amplifier model: gain-bandwidth, error | ≤ 25% | 2.64 MHz, 3.0% | 2.07 MHz, 3.6% | 3.22 MHz, 3.6% | ea_model, model |
 | amplifier input offset σ, 40 samples | ≤ 1.5 mV | 0.669 mV | 0.667 mV | 0.674 mV | offset, extracted |
+| first-stage pair's V_GS difference σ, 200 samples | ≤ 0.936 mV (budget) | 0.910 mV | | | pair_offset, schematic |
 | divider ratio error σ, 40 samples | ≤ 0.1% (budget) | 0.093% | 0.093% | 0.093% | div_ratio, schematic |
 | pump rail for 3.30 V at 53 µA | ≤ 1.3 V | 1.193 V | 1.240 V | 1.185 V | pump_rout, schematic |
+| pump reverse charge per period | ≤ 5% | 1.11% | 0.53% | 3.37% | pump_reverse, schematic |
+| VOUT error, \|mean\| + 3σ of 2000 samples, untrimmed | ≤ 1.5% (stretch 1.0%) | 0.406% | 0.409% | 0.464% | model, extracted core's block runs |
+| VOUT, model (no mismatch) | | 3.3011 V | 3.2991 V | 3.3029 V | model |
+| model against the transistors: \|VOUT(model) − VOUT(agree)\| | ≤ 10 mV | 0.25 mV | 0.86 mV | 1.43 mV | agree: model and extracted |
+| REF step overshoot, 2–3 µs after the step: model / transistors | | 1.41% / 2.18% | 0.89% / 1.25% | 1.67% / 2.28% | agree |
+| loop crossover | 200–700 kHz (budget) | 242 kHz | 266 kHz | 234 kHz | model |
+| loop phase margin, every pole of the loop | ≥ 55° | 79.0° | 76.0° | 80.2° | model |
+| output noise, 10 Hz–100 MHz (an estimate) | none (stretch row) | 375 µV rms | 368 µV rms | 381 µV rms | model (.noise of the extracted core) |
+| sequencer: failures of the self-checking bench and reset test | 0 | 0 of 57 cases | | | logic (Icarus: RTL at K = 8 and 3, gate netlist) |
+| sequencer, stock OpenROAD flow (sky130hd): worst setup / hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 35.59 / 0.204 ns | | | flow |
+| sequencer, flow: routing DRC, antenna, max slew, cap, fanout violations | 0 | 0 | | | flow |
 
 The offset rows sample the kit's mismatch with fixed seeds, 40 runs (the 40 first seeds at each
-corner). The model's VOUT error statistics and its output-noise estimate are not given: the
-model is not built yet.
+corner). The supply current was not run at slow_cold and fast_hot, the flow's slack only at the
+flow's own Liberty corners (ss 1.60 V −40 °C and ff 1.95 V −40 °C: the kit has no 1.98 V view).
+
+## The VOUT model: error statistics and output noise
+
+model/vout.py holds the equations, model/blocks.py the block runs that give their parameters at
+the corner, both run by bench `model` (`python3 model/bench.py model`). VOUT = (REF + V_os)/β: at
+DC the type-II network's C_f is open, so FB settles at REF plus the op-amp's input offset, and
+the divider's ratio β = FB/VOUT sets VOUT. Its parameters, all from the drawn core as extracted:
+60 copies of the core in one deck, each with its own mismatch draw (fixed seed), each holding
+its gate at the regulating level by a bench servo on VOUT, give the offset's and the ratio's
+spreads; the core without mismatch gives the systematic offset, which is the finite loop gain's
+term (the input difference that holds the gate at the level the pass device and pump need); the
+pump's block run gives the ripple, taken at a random instant in each sample. 2000 samples
+(numpy, fixed seed):
+
+| at VOUT | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| systematic offset (finite loop gain), at FB | +0.295 mV | −0.258 mV | +0.781 mV |
+| mean error | +0.98 mV | −1.05 mV | +2.75 mV |
+| offset: σ at FB of 60 copies; 3σ at VOUT | 0.851 mV; 9.21 mV | 0.853 mV; 9.24 mV | 0.853 mV; 9.24 mV |
+| divider ratio: σ of 60 copies; 3σ at VOUT | 0.083%; 8.21 mV | 0.083%; 8.22 mV | 0.083%; 8.21 mV |
+| ripple at a random instant: 3σ (peak to peak) | 1.84 mV (2.22 mV) | 1.67 mV (2.05 mV) | 2.47 mV (2.95 mV) |
+| VOUT σ, all terms | 4.14 mV | 4.14 mV | 4.18 mV |
+| \|mean\| + 3σ, % of 3.30 V | 0.406% | 0.409% | 0.464% |
+
+The loop (model, same run): the core's AC from VOUT to the gate (op-amp, network, divider
+doublet, every node of the extracted core) times the plant of the pass device, rail and averaged
+pump (g_mp 2.63 / 3.05 / 2.53 mS, C_rail 65 pF, the pump's gain dVOUT/dRAIL 3.98 / 7.12 / 3.37 and
+R_out 5.2 / 7.9 / 4.8 kΩ, 130–137 pF at VOUT): DC loop gain 77 / 76 / 73 dB, crossover and phase
+margin as in the table above.
+
+Output noise (an estimate): ngspice has no periodic noise analysis and its devices are silent
+in transient, so the noise of this clocked circuit is estimated from .noise of the extracted core
+at its operating point (REF's 1 kΩ included), referred to VOUT and shaped by the model's closed
+loop, from 10 Hz to 100 MHz: 375 / 368 / 381 µV rms. The core's resistors give 8.9 / 8.7 / 11.9%
+of the noise power at the gate (the bench fails if they give none). The pump, the pass device,
+the clock and the supply are not in the estimate.
 
 ## Supply ramp and light loads (recorded runs)
 
@@ -117,19 +176,40 @@ later change of the preset switch does not move).
   commit 50c1d1b: REFSS − REF −2.8 / −4.2 / −1.7 mV at 8 µs, −1.4 / −2.2 / −0.8 mV just before
   SSDONE). VOUT is within 1% long
   before; at slow_cold it steps up by about 7 mV at SSDONE.
+- The regulated VOUT keeps settling for tens of microseconds after a wake-up: `top` reads
+  3.3046 V at tt 15–19 µs after PD falls, still coming down about 0.8 mV a microsecond, where
+  `agree`, started from the state of regulation, reads 3.3009 V. In `agree`'s start at fast_hot
+  the slowest tail has a time constant of about 2.7 µs (the rail relaxing; the model's REF step
+  shows a tail of that order too).
+- The model and the transistors differ by 0.25–1.43 mV on VOUT (`agree`); the model leaves out
+  the pump's switching acting on the amplifier (supply bounce and ripple at its inputs).
 - The extracted MIM capacitors carry about 4% more than their drawn value (Magic adds the top
   plate's overlap of the bottom plate), in every capacitor alike, so the ratios hold.
 
 ## Curves
 
-From the `top` bench of the sign-off run above, extracted core (generated by
-scripts/plot_top.py from the run's waveforms): VOUT raw and cycle-averaged, VOUT against the
-±1% band, and the pump rail, the pass gate and the soft-started reference REFSS. PD falls at
-1 µs, SSDONE rises at 13.9 µs, REF steps by 9 mV at 19 µs.
+Generated by scripts/plot_datasheet.py (`make plots`) from the run folders of the sign-off run
+above (commit 00b1f7c).
 
-![top bench at tt](plots/top_tt.png)
+VOUT through the first wake-up and the 9 mV REF step at each corner, cycle-averaged over the
+50 ns clock periods (`top`, extracted):
 
-![top bench at slow_cold](plots/top_slow_cold.png)
+![VOUT wake-up and REF step](plots/vout_wake_step.png)
+
+The pump rail and the clock phases in regulation at tt, and VOUT's ripple (`top`, extracted):
+
+![rail and phases](plots/rail_phases.png)
+
+The model's VOUT error over its 2000 samples at each corner (`model`):
+
+![model error histogram](plots/model_error_hist.png)
+
+The op-amp's loop transmission as ea_ac simulates it against the dual single-Miller model
+(`ea_model`), and the VOUT loop's gain from the model (`model`):
+
+![amplifier Bode plot](plots/ea_bode.png)
+
+![loop gain](plots/model_loop.png)
 
 The drawn core (generated by layout/plot.py from build/layout/kp_core.gds, 311.6 × 267.1 µm): from
 the left, the divider's and C_m's capacitors under the integrator's C_f and C_f', the divider,

@@ -350,3 +350,24 @@ Seen (the model's first REF step response, tt, by hand): the closed loop VOUT/RE
 Cause: H was written -P A_ref/(1 + L); with VOUT = P·gate and gate = A·VOUT + A_ref·REF it is
 P A_ref/(1 + L) (A_ref is negative: REF is on INM).
 Fix: the sign, and a test that the matched network gives +11/3 at DC.
+
+## agree: the transistor run's start from the state of regulation
+The bench `agree` starts the whole circuit with PD low from .ic values (the sequencer at the end
+of its count, VOUT, RAIL, GATE, C_f and C_f' where the model's block runs put them), so that it
+needs no wake-up. Each attempt below is a `signoff sim signoff/kragen_pump.toml agree` run.
+- Attempt 1 (REF step at 4 µs; VOUT at 3.300 V, INP at 0.9 V, the pump's flying caps at guessed
+  levels): at tt VOUT kicked to 3.340 V at the start and read 3.2976 V before the step, still
+  falling 0.8 mV a microsecond; the model said 3.3011 V. At fast_hot the start kicked +54 mV.
+  Cause: INP 0.4–0.8 mV from FB is an input error that the op-amp (A_0 about 500) answers with
+  0.2–0.4 V at the gate; the guessed pump state added a kick of its own.
+- Attempt 2 (INP at the model's FB, VOUT at the model's VOUT, the pump's nodes from the model's
+  pump run at the end of a clock-high half, interpolated to the rail for 3.30 V): the kick fell
+  to +25 mV at fast_hot, but VOUT then came down with a time constant of about 2.7 µs (the rail
+  relaxing; the loop's slow closed-loop pole, which the model's REF step shows too), 2.35 mV in
+  the half microsecond before the step at 4 µs: the bench's check (at most 0.5 mV) stopped it.
+- Fix: the REF step at 10 µs, the run 13 µs long: VOUT moves 0.04 / 0.11 / −0.41 mV over the
+  last half microsecond before the step at tt / slow_cold / fast_hot, and the model agrees within
+  0.25 / 0.86 / 1.43 mV (CI on commit 00b1f7c). Each corner's `agree` takes 6.2–6.5 minutes in
+  CI beside the other benches, over the 6 minutes that the bench was meant to take. At fast_hot
+  the drift left suggests about 2 mV of tail still to decay (0.41 mV per half microsecond with a
+  2.7 µs time constant), inside the row's 10 mV.

@@ -51,8 +51,7 @@ def evaluate(par):
     """The model's figures from its parameters (no simulator here)."""
     pump, plant, mm, nom = par["pump"], par["plant"], par["mismatch"], par["nominal"]
     ripple = pump["ripple"] - np.mean(pump["ripple"])
-    fig = {}
-    mc = None
+    fig, mc = {}, None
     if mm is not None:
         _, sigma_vos = vout.spread(mm["vos"], "offset copies")
         beta_mean, sigma_beta = vout.spread(mm["beta"], "divider copies")
@@ -60,9 +59,6 @@ def evaluate(par):
         mc = vout.monte_carlo(nom["vos_sys"], sigma_vos, nom["beta"], sigma_beta_rel, ripple,
                               count=SAMPLES, seed=MC_SEED)
         fig["vout_err_pct"] = vout.error_figure_pct(mc["vout"])
-    fig["vout_model_v"] = vout.vout_dc(vout.REF, nom["vos_sys"], nom["beta"])
-    fig["vos_sys_mv"] = 1e3 * nom["vos_sys"]
-    if mc is not None:
         fig["vout_mean_err_mv"] = 1e3 * (np.mean(mc["vout"]) - vout.VOUT_TARGET)
         fig["vout_sigma_mv"] = 1e3 * np.std(mc["vout"], ddof=1)
         fig["offset_sigma_mv"] = 1e3 * sigma_vos
@@ -70,6 +66,9 @@ def evaluate(par):
         fig["divider_sigma_pct"] = 100 * sigma_beta_rel
         fig["divider_3sigma_vout_mv"] = 3e3 * np.std(mc["divider"], ddof=1)
         fig["ripple_3sigma_vout_mv"] = 3e3 * np.std(mc["ripple"], ddof=1)
+        fig["copies"] = len(mm["vos"])
+    fig["vout_model_v"] = vout.vout_dc(vout.REF, nom["vos_sys"], nom["beta"])
+    fig["vos_sys_mv"] = 1e3 * nom["vos_sys"]
     fig["ripple_pp_mv"] = 1e3 * np.ptp(ripple)
 
     c_out = C_LOAD + plant["c_pump"] + nom["c_core"]
@@ -94,8 +93,6 @@ def evaluate(par):
                 "pump_rout_kohm": pump["r_out"] / 1e3, "vg_reg_v": plant["vg_reg"],
                 "g_mp_ms": 1e3 * plant["g_mp"], "c_rail_pf": 1e12 * plant["c_rail"],
                 "c_out_pf": 1e12 * c_out})
-    if mm is not None:
-        fig["copies"] = len(mm["vos"])
     data = {"samples": None if mc is None else mc["vout"], "f": f, "loop": loop, "t": t, "step": s}
     return fig, data
 

@@ -29,7 +29,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
-from measure import MeasureError, cycle_average, peak_to_peak, read_wrdata  # noqa: E402
+from measure import MeasureError, cycle_average, read_wrdata  # noqa: E402
 
 LOAD = 53e-6       # A: the 50 uA load and the divider's 3 uA, as `pump_rout` draws
 PERIOD = 50e-9     # s: the 20 MHz clock
@@ -162,14 +162,15 @@ def pump(run):
     k = int(np.searchsorted(RAILS, rail)) - 1
     g_p = (irail[k + 1] - irail[k]) / (RAILS[k + 1] - RAILS[k])  # at a fixed load: the sink
     try:
-        t, wave = read_wrdata(run.folder / "pump_wave.dat", [f"v{k}" for k in range(len(RAILS))])
+        t, wave = read_wrdata(run.folder / "pump_wave.dat", [f"v{j}" for j in range(len(RAILS))])
+        # the ripple of the nearer of the two rails around the one for 3.30 V: VOUT less its
+        # cycle average, over the last 20 periods, sampled evenly in time
         near = k if abs(RAILS[k] - rail) <= abs(RAILS[k + 1] - rail) else k + 1
         v = wave[f"v{near}"]
         start = t[-1] - 20 * PERIOD
         ends, means = cycle_average(t, v, PERIOD, start, t[-1])
         grid = np.linspace(start, t[-1], 4000, endpoint=False)
         ripple = np.interp(grid, t, v) - np.interp(grid, ends - PERIOD / 2, means)
-        ripple_pp = peak_to_peak(t, v, start, t[-1])
     except MeasureError as error:
         raise BlockError(f"pump: ripple: {error}") from None
     r_out = (3 * rail - 3.30) / LOAD
@@ -178,7 +179,7 @@ def pump(run):
     share = (rail - RAILS[k]) / (RAILS[k + 1] - RAILS[k])
     nodes_at = {n: fig[f"{n}_{k}"] + share * (fig[f"{n}_{k + 1}"] - fig[f"{n}_{k}"]) for n in PUMP_NODES}
     return {"rail": rail, "irail": fig["irail_ua"] * 1e-6, "k_p": fig["dvout_drail"], "r_out": r_out,
-            "g_p": g_p, "ripple": ripple, "ripple_pp": ripple_pp, "nodes": nodes_at}
+            "g_p": g_p, "ripple": ripple, "nodes": nodes_at}
 
 
 # --- the pass device and the pump's own VOUT capacitance ------------------------------------

@@ -72,7 +72,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - The check would not fit the CI aim (one whole-circuit run of about 50 µs at each corner).
      - medium
      - ``top`` split in two benches that run side by side (``top`` 26 µs, ``top_pd`` 29 µs); the clock written as a PWL whose breakpoints hold the step to 0.2 ns only at its edges (the sequencer's flops), 2 ns elsewhere; every whole-circuit bench prints PD falling to SSDONE rising, held by a project row within half a period, so that a step that miscounts fails; the model runs block benches only.
-     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 00b1f7c (8 cores, nothing beside it), with the model, ``agree``, the amplifier model, the logic bench and the flow added: 1560 s in all, ``signoff/kragen_pump.toml`` 1514 s, ``signoff/kp_core.toml`` 135 s beside it; longest runs ``top`` 800 s, ``top_pd`` 781 s, ``agree`` 392 s (370–392 s a corner, over the 6 minutes it was meant to take: the failures log, agree), ``model`` 135 s, ``flow`` 59 s, an ``offset`` sample 38 s. On a clean clone of 2e19694, before those benches: 884 s, ``top`` 708 s. Under the 30-minute aim on 8 cores; not run on 2 cores.
+     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 00b1f7c (8 cores, nothing beside it), with the model, ``agree``, the amplifier model, the logic bench and the flow added: 1560 s in all, ``signoff/kragen_pump.toml`` 1514 s, ``signoff/kp_core.toml`` 135 s beside it; longest runs ``top`` 800 s, ``top_pd`` 781 s, ``agree`` 392 s (370–392 s a corner, over the 6 minutes it was meant to take: the failures log, agree), ``model`` 135 s, ``flow`` 59 s, an ``offset`` sample 38 s. On a clean clone of 111532c (the same benches, the model's code tidied): 1415 s, ``top_pd`` 697 s, ``top`` 681 s, ``agree`` 354 s at most, the same figures to the last digit. On a clean clone of 2e19694, before those benches: 884 s, ``top`` 708 s. Under the 30-minute aim on 8 cores; not run on 2 cores.
    * - P1
      - Power-down from regulation was never exercised: a missing VOUT pull-down would pass every row.
      - high

@@ -111,7 +111,9 @@ the gm/ID tables (`make tables`), the sequencer's gate netlist (`make seq`) and 
 (`make layout`, build/layout/kp_core.gds, never committed). CI (`.ci/run`) does the same from an
 empty HOME, then runs `signoff run` whole on each configuration in signoff/ and prints every
 bench's time (on 8 cores, a clean clone of commit 00b1f7c with nothing beside it: 1560 s in all;
-the longest runs `top` at 800 s and `top_pd` at 781 s, `agree` 370–392 s a corner). Recorded runs outside CI: `make crossings` (the specification's range crossings,
+the longest runs `top` at 800 s and `top_pd` at 781 s, `agree` 370–392 s a corner; a clean clone
+of commit 111532c, whose model code was tidied with its figures unchanged: 1415 s, every figure
+the same to the last digit, `agree` 329–354 s a corner). Recorded runs outside CI: `make crossings` (the specification's range crossings,
 doc/crossings.md) and `make review-runs` (the design review's supply-ramp and light-load runs,
 doc/design_review.rst).
 

@@ -368,6 +368,7 @@ needs no wake-up. Each attempt below is a `signoff sim signoff/kragen_pump.toml 
 - Fix: the REF step at 10 µs, the run 13 µs long: VOUT moves 0.04 / 0.11 / −0.41 mV over the
   last half microsecond before the step at tt / slow_cold / fast_hot, and the model agrees within
   0.25 / 0.86 / 1.43 mV (CI on commit 00b1f7c). Each corner's `agree` takes 6.2–6.5 minutes in
-  CI beside the other benches, over the 6 minutes that the bench was meant to take. At fast_hot
+  that CI run beside the other benches (5.5–5.9 minutes in the next, on commit 111532c), against
+  the 6 minutes that the bench was meant to take. At fast_hot
   the drift left suggests about 2 mV of tail still to decay (0.41 mV per half microsecond with a
   2.7 µs time constant), inside the row's 10 mV.

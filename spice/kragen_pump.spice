@@ -2,13 +2,30 @@
 * Pins: VDD VSS REF CLK PD VOUT (architecture: Pins of the macro); wiring only. REF -> kp_ss ->
 * REFSS -> kp_core -> GATE -> kp_pass -> RAIL -> kp_clkdrv and kp_pump (x3) -> VOUT; CLK -> kp_seq
 * -> CKPUMP and SSDONE.
-.subckt kragen_pump VDD VSS REF CLK PD VOUT
-XSEQ VDD VSS CLK PD CKPUMP SSDONE kp_seq
-XSS VDD VSS PD SSDONE REF REFSS kp_ss
-XCORE VDD VSS PD REF REFSS VOUT GATE kp_core
-XPASS VDD VSS PD GATE RAIL kp_pass
+* Only kp_seq and kp_ckdet see the pin PD. Every analog block follows PDI, the sequencer's internal
+* power-down: high in PD, and until the sequencer has seen the clock (two clk_n edges after PD
+* falls), and whenever kp_ckdet finds the clock lost (LOST clears the sequencer). So the bias, the
+* soft start, the integrator's preset, the pass device's header and the rail's and VOUT's
+* pull-downs are released only with the pump clock (design review C1, C2). kp_core's comparator
+* kp_ovc raises OV when FB passes REFSS by about 2%; kp_seq then skips pump clock pulses.
+* seq_rtl selects the sequencer's view: 0, its kit cells' transistors (the product, and every
+* bench about the sequencer); 1, its RTL in Icarus through d_cosim (spice/kp_seq_rtl.spice, which
+* the deck includes), from reset; 2, the same RTL starting at the end of its count, for benches
+* that start from regulation through .ic.
+.subckt kragen_pump VDD VSS REF CLK PD VOUT seq_rtl=0
+.if (seq_rtl == 1)
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl
+.elseif (seq_rtl == 2)
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl_run
+.else
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq
+.endif
+XCKD VDD VSS PD CLK LOST kp_ckdet
+XSS VDD VSS PDI SSDONE REF REFSS kp_ss
+XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
+XPASS VDD VSS PDI GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
-XPUMP RAIL VSS PD P1 P1B P2 P2B VOUT kp_pump
+XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
 * GATE wire, core to pass device (estimate)
 CWG GATE VSS 20f
 .ends kragen_pump

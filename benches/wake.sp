@@ -1,0 +1,47 @@
+* wake: first wake-up at a light load, a 1 us power-down, and the second wake-up (design review C4)
+* kragen_pump with every analog block as transistors (the drawn core extracted) and the sequencer
+* as its RTL in Icarus (d_cosim: no row here is about the sequencer's transistors; `top` and
+* `top_pd` keep them). Bench conventions of `top`. The load iload is a parameter (the rows run it at
+* 0 and 5 uA). Timeline (the post script takes the same times):
+*   0 - 0.5 us     PD high
+*   0.5 us         PD falls: first wake-up; regulation read over 14-16 us (SSDONE at 13.4 us)
+*   16 - 17 us     PD high: the datasheet's shortest power-down, from regulation
+*   17 us          PD falls: second wake-up, judged against the regulated VOUT before 16 us
+*   31 us          end
+* Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes) for the post script.
+.include ../spice/kragen_pump.spice
+.include ../spice/kp_seq_rtl.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc vl 1
+lsup vl vdd 2n
+vref refs 0 0.9
+rref refs ref 1k
+* CLK: 20 MHz, 0/VDD, 1 ns edges, breakpoints as in `top`
+vclk clks 0 pwl(0 0 0.5n {0.5*vdd} 1n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8n {vdd} 2n {vdd}
++ 2.2n {vdd} 2.4n {vdd} 25n {vdd} 25.5n {0.5*vdd} 26n 0 26.2n 0 26.4n 0 26.6n 0 26.8n 0 27n 0
++ 27.2n 0 27.4n 0 50n 0) r=0
+rclk clks clk 100
+vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 16u 0 16.001u {vdd} 17u {vdd} 17.001u 0)
+rpd pds pd 100
+
+xdut vdd 0 ref clk pd vout kragen_pump seq_rtl=1
+
+* the load: 100 pF and iload, collapsing below 0.2 V
+.param iload=0
+cload vout 0 100p
+bload vout 0 i = {iload} * tanh(v(vout)/0.05)
+
+* soa_nodes: the order of benches/post/soa.py's NODES
+.save v(vout) v(vdd) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1) v(xdut.p1b)
++ v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
++ v(xdut.xpump.b2) v(xdut.xcore.fb)
+.control
+tran 1n 31u 0 2n
+linearize
+wrdata bounded.dat v(vout)
+wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)
++ v(xdut.p1b) v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
++ v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xcore.fb)
+.endc
+.end

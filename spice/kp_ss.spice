@@ -1,42 +1,152 @@
-* kp_ss: reference soft start
-* Ports: VDD VSS PD SSDONE REF REFSS. REF (0.9 V through its source impedance, no DC current
-* drawn) charges C_ss through R_ss into REFSS, the amplifier's input network; SSDONE high closes
-* S_ss across R_ss. PD high opens the input gate and discharges C_ss. R_ss C_ss = 40 kohm x
-* 9.8 pF = 0.39 us; loaded by kp_core, ss_tran prints the ramp's 63% time as 0.41 us at tt.
+* kp_ss: reference soft start, a slew-limited follower
+* Ports: VDD VSS PD SSDONE REF REFSS. While PD is low and SSDONE low (RUN), a five-transistor OTA
+* in unity gain (REF on one gate, REFSS on the other and at its output) charges C_ss at its tail
+* current I_ss: REFSS ramps linearly from 0 V at I_ss/C_ss and settles on REF (REF sees gates
+* only). SSDONE high closes S_ss, REF straight to REFSS, and turns the OTA and its bias off, so
+* REFSS ends at REF exactly; the OTA's offset shows only as a small step at SSDONE (ss_tran
+* ss_step_mv). PD high: OTA and bias off, S_ss open, C_ss discharged. Nothing draws current from
+* VDD in regulation or in PD but leakage.
+*
+* The slope, from the pump's available current (kp_pump with kp_clkdrv, VOUT held at 3.30 V,
+* cycle average; the rail from a source, or from kp_pass with its gate at the amplifier's floor,
+* 0.57 V at slow_cold, 0.40 V at tt and fast_hot):
+*   rail (V)            1.35   1.40   1.45   1.50  | kp_pass at its gate floor
+*   slow_cold (uA)       138    181    225    270  |  298 at rail 1.52 V
+*   tt (uA)              174    215    256    298  |  496 at rail 1.71 V
+*   fast_hot (uA)        179    218    258    297  |  634 at rail 1.88 V
+*   ss, 1.62 V, -40 C, R and C low (uA)  122  159  196  234  |  267 at rail 1.53 V
+* The demand at VOUT = 3.30 V: C_L dVOUT/dt + 50 uA + the bleed (13 uA, kp_pump), C_L = 130 pF,
+* dVOUT/dt = (11/3) dREFSS/dt. Budget at slow_cold with the pass-limited rail taken as 1.45 V
+* (225 uA; 1.5x margin): demand <= 150 uA, so C_L dVOUT/dt <= 87 uA, dREFSS/dt <= 0.18 V/us.
+* Aim 0.15 V/us at slow_cold (ramp 6 us): 130 pF x 0.55 V/us = 72 uA, demand 135 uA: margin
+* 1.67x at rail 1.45 V, 2.2x at the kp_pass-limited rail (298 uA), 1.34x at rail 1.40 V.
+* The wake-up stretch (10 us from PD falling) leaves 0.1 us of release, 6 us of ramp and about
+* 3 us for the loop's tail.
+* Over corners the slope is I_ss/C_ss with I_ss = (VDD - V_GS)/R_B: slowest at slow_cold (low VDD,
+* high R and C), fastest at fast_hot, where the pump has twice the current; ss_tran prints it.
+* At ss, 1.62 V, -40 C with R and C low the slope rises by the passives' spread while the pump
+* gives its least (196 uA at 1.45 V, 267 uA from kp_pass at its floor): the crossing that bounds
+* the top of the slope.
+*
+* REFSS's load: kp_core's Z_m (218 kohm with 13 pF across) and R_in (220 kohm) into INM: a current
+* (REFSS - INM)/~440 kohm. In PD INM is preset to REF, so at release up to 0.9 V / 440 kohm
+* = 2 uA flows into REFSS, decaying as C_f (9.75 pF) discharges; in the ramp, the network carries
+* about C_f dREFSS/dt = 1.5 uA out of REFSS. Against it I_ss is set at about 3 uA and C_ss at
+* 19.6 pF, so the slope moves by under a half of it (ss_tran ss_iload_ua prints the load).
 .subckt kp_ss VDD VSS PD SSDONE REF REFSS
 
-* local inverters: PDB, SSDONEB (minimum; gates only)
-XMI1P PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI1N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMI2P SSDONEB SSDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2N SSDONEB SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* local logic: SSDONEB; RUN = NOR(PD, SSDONE), RUNB; DONE = NOR(PD, SSDONEB) = SSDONE and not
+* PD, DONEB. Devices 0.42/0.5, not minimum L: three gates sit with an off nfet at 1.98 V in each
+* state, and at L 0.15 each leaked ~57 nA at fast_hot (ss_tran ss_idone_na 158 nA); speed is
+* of no account (edges a few us apart)
+XI1P SSDONEB SSDONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1N SSDONEB SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1PA nr1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1PB RUN SSDONE nr1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1NA RUN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1NB RUN SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2N RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1PA nd1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1PB DONE SSDONEB nd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1NA DONE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1NB DONE SSDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3P DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3N DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input gate, open in PD: lvt and wide, as at 0.9 V, slow_cold (VDD 1.62 V) both devices have
-* only 0.2-0.3 V of overdrive; the two gates in series ~1 kohm there (ss_tran ron_kohm)
-XMSN REF PDB NA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMSP REF PD NA VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* bias, on only in RUN: header (hvt, as kp_bias's: nA off), R_B into an lvt diode.
+* I_B = (VDD - V_GS)/R_B, V_GS ~0.5 V (lvt, L 2 um, a few uA): ~3 uA at slow_cold
+XMH nh RUNB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* R_B: 4 res_high_po units 0.69 x 240 um (~113 kohm each at tt), each its own instance
+XRB1 nh nb1 VSS sky130_fd_pr__res_high_po w=0.69 l=240
+XRB2 nb1 nb2 VSS sky130_fd_pr__res_high_po w=0.69 l=240
+XRB3 nb2 nb3 VSS sky130_fd_pr__res_high_po w=0.69 l=240
+XRB4 nb3 NBS VSS sky130_fd_pr__res_high_po w=0.69 l=240
+XMB NBS NBS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NBS clamp out of RUN: the tail is cut
+XMBC NBS RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* R_ss: 4 res_high_po units 0.69 x 20 um, ~10 kohm each (body plus head): 40 kohm
-XR1 NA NR1 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-XR2 NR1 NR2 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-XR3 NR2 NR3 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-XR4 NR3 REFSS VSS sky130_fd_pr__res_high_po w=0.69 l=20
+* follower, two stages: a five-transistor OTA (nfet pair, pfet mirror) drives a pfet M5 into
+* REFSS against a sink of one unit I_U; M5's source is fed through a limiter MPL of three units,
+* so while REFSS is well below REF (M5 fully on) REFSS charges at (3 - 1) I_U less the network's
+* current, a slope of about 2 I_U/C_ss. Near REF the loop takes over with a transconductance
+* A1 g_m5 of a few hundred uS, so kp_core's current (C_f charging, about 0.1 uA after the ramp)
+* costs well under 1 mV at REFSS, where a single-stage OTA at this slope left 4-8 mV (its G_m is
+* tied to its slew current). REFSS with C_ss is the dominant pole; stage 1's output o1 is held
+* low-impedance by R_1 (to the diode's node d2) so that its pole stays several times above the
+* loop's unity gain: gm1 gm5 R_1^2 C_o1 < C_ss/2 gives R_1 < ~0.7 Mohm.
+* the follower's supply VA, through a header off out of RUN: with it off, the lvt pfets (40 um,
+* ~7 nA/um at V_GS = 0, fast_hot) leak nothing into REFSS, hence into REF, after SSDONE (without
+* it ss_idone_na read 160 nA at fast_hot). hvt 4/0.15: a few mV at ~10 uA
+XMHA VA RUNB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, one unit; L 2 um; V_DS ~0.38 V at slow_cold (REF less the pair's V_GS, 0.52 V in the lvt
+* table)
+XMT tail NBS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair: lvt, so that at slow_cold the tail keeps its V_DS under REF = 0.9 V; W L = 32 um^2 each
+* (sigma V_T 0.96 mV a device); weak inversion at ~1 uA a side, gm/ID ~ 23 (table, L 4 um).
+* M1 on REF pulls o1 down (M5 on, REFSS up); M2 on REFSS feeds the diode
+XM1 o1 REF tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 d2 REFSS tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pfet mirror, lvt 4/4: V_SG ~0.75 V at slow_cold, leaving M1 and M2 ~0.4 V of V_DS. Its source
+* s34 is fed through MSR, a replica of the limiter MPL (same gate, one unit through it, as through
+* MPL at balance), so that s34 sits at s5 and o1 at d2 when REFSS is held (without it o1 sat
+* 78 mV below d2 at tt and REFSS 14 mV below REF)
+XMSR s34 pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3 d2 d2 s34 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 o1 d2 s34 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R_1, o1 to d2: 5 units 0.69 x 212 um (~0.5 Mohm); A1 = gm1 (R_1 + 1/gm3) ~ 20. At balance o1
+* sits at d2 (M5 at twice M3's current and width), so R_1 carries no current and adds no offset
+XR11 o1 r1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=212
+XR12 r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=0.69 l=212
+XR13 r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=0.69 l=212
+XR14 r1_3 r1_4 VSS sky130_fd_pr__res_high_po w=0.69 l=212
+XR15 r1_4 d2 VSS sky130_fd_pr__res_high_po w=0.69 l=212
+* second stage: M5, two of M3's 4/4 (M3's density at two units; one 8/4 sat 15 mV from M3's V_SG
+* at tt by the lvt pfet's width effect), g_m5 ~ 15 x I_U
+XM5A REFSS o1 s5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5B REFSS o1 s5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* limiter: three units mirrored from MPB (one unit from MNB); in triode once the loop holds
+* REFSS (M5 then carries the sink's unit and the network's current)
+XMNB pb NBS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB pb pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL s5 pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* sink: one unit; it also takes kp_core's current into REFSS at release (INM preset to REF).
+* Through a switch on RUN (lvt, ~1 kohm): two off devices in series leak little from REFSS, which
+* after SSDONE is REF
+XMKS REFSS RUN nk VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK nk NBS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* out of RUN: o1, d2 and pb to VA, so that M5 and the limiter are off and REFSS is left to S_ss
+* or to the PD discharge; tied to VA, not VDD, so that nothing but the hvt header feeds the lvt
+* nfets' leakage (to VDD, 160 nA flowed at fast_hot after SSDONE, through MNB and the pair)
+XMP1 o1 RUN VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP2 d2 RUN VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP3 pb RUN VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* S_ss, closed at SSDONE: sized as the input gate (the two in series after the ramp, under
-* 1 kohm against R_in)
-XMBN NA SSDONE REFSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMBP NA SSDONEB REFSS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* S_ss, closed on DONE: lvt and wide, as at 0.9 V, slow_cold (VDD 1.62 V) both devices have only
+* 0.2-0.3 V of overdrive; under 1 kohm against R_in (ss_tran ron_kohm)
+XMBN REF DONE REFSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMBP REF DONEB REFSS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* C_ss: 4 MIM 35 x 35 um, 2.45 pF each: 9.8 pF
+* C_ss: 8 MIM 35 x 35 um, 2.45 pF each: 19.6 pF
 XC1 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XC2 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XC3 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XC4 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC5 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC6 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC7 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC8 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* C_ss discharge in PD: a few kohm on 10 pF; regular V_T, as an lvt would leak from REFSS in run
+* C_ss discharge in PD: a few kohm on 20 pF; regular V_T, as an lvt would leak from REFSS in run
 XMD REFSS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads (estimate)
-CNA NA VSS 5f
-CREFSS REFSS VSS 5f
+CO1 o1 VSS 5f
+CD2 d2 VSS 5f
+CPB pb VSS 5f
+CS5 s5 VSS 5f
+CS34 s34 VSS 5f
+CVA VA VSS 10f
+CTAIL tail VSS 5f
+CREFSS REFSS VSS 10f
 .ends kp_ss

@@ -62,6 +62,16 @@ XCO3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCO4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCO5 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCO6 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* standing bleed VOUT -> VSS: 3 res_high_po units 0.69 x 194 um (~92 kohm each at tt, 275 kohm),
+* ~12 uA at 3.3 V, so that the loop can pull VOUT down and the pump works near its operating point
+* at no load. (a) After a 50 -> 0 uA load release VOUT falls at (12 + 3 uA)/130 pF ~ 115 mV/us
+* (the divider's 3 uA alone: 22 mV/us). (b) The pump at slow_cold must give 53 uA plus the bleed
+* with RAIL <= 1.3 V (pump_rout rail_for_3v3_v, the bleed inside). (c) Supply: ~3x the bleed
+* from the rail, ~40 uA at tt against the 1.0 mA limit (0.29 mA before). In PD VOUT is at ground:
+* no cost. A few um^2 of poly across 3.3 V (the kit's res_high_po, body at VSS)
+XRBL1 VOUT nbl1 VSS sky130_fd_pr__res_high_po w=0.69 l=194
+XRBL2 nbl1 nbl2 VSS sky130_fd_pr__res_high_po w=0.69 l=194
+XRBL3 nbl2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=194
 * VOUT pull-down in PD, L = 1 um for leakage: fast_hot, V_GS 0, 1.2 V: 5.8 pA/um (0.12 nA
 * for 20 um); on at slow_cold, V_GS 1.62 V: 3.5e-5 A/um, 0.7 mA, 130 pF from 3.3 V to 0.1 V in
 * ~0.7 us (aim ~1 us). pump_reverse prints pd_pull_us and xmpd_leak_na

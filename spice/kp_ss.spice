@@ -1,38 +1,46 @@
 * kp_ss: reference soft start, a slew-limited follower
-* Ports: VDD VSS PD SSDONE REF REFSS. While PD is low and SSDONE low (RUN), a five-transistor OTA
-* in unity gain (REF on one gate, REFSS on the other and at its output) charges C_ss at its tail
-* current I_ss: REFSS ramps linearly from 0 V at I_ss/C_ss and settles on REF (REF sees gates
-* only). SSDONE high closes S_ss, REF straight to REFSS, and turns the OTA and its bias off, so
-* REFSS ends at REF exactly; the OTA's offset shows only as a small step at SSDONE (ss_tran
-* ss_step_mv). PD high: OTA and bias off, S_ss open, C_ss discharged. Nothing draws current from
-* VDD in regulation or in PD but leakage.
+* Ports: VDD VSS PD SSDONE REF REFSS. While PD is low and SSDONE low (RUN), a two-stage follower of
+* REF (REF on a gate only) charges C_ss at a limited current: REFSS ramps linearly from 0 V and
+* settles on REF. SSDONE high closes S_ss, REF straight to REFSS, and turns the follower and its
+* bias off, so REFSS ends at REF exactly; the follower's residual error shows only as a small
+* step at SSDONE (ss_tran ss_step_mv). PD high: follower and bias off, S_ss open, C_ss
+* discharged. Nothing draws current from VDD in regulation or in PD but leakage.
 *
-* The slope, from the pump's available current (kp_pump with kp_clkdrv, VOUT held at 3.30 V,
-* cycle average; the rail from a source, or from kp_pass with its gate at the amplifier's floor,
-* 0.57 V at slow_cold, 0.40 V at tt and fast_hot):
-*   rail (V)            1.35   1.40   1.45   1.50  | kp_pass at its gate floor
-*   slow_cold (uA)       138    181    225    270  |  298 at rail 1.52 V
-*   tt (uA)              174    215    256    298  |  496 at rail 1.71 V
-*   fast_hot (uA)        179    218    258    297  |  634 at rail 1.88 V
-*   ss, 1.62 V, -40 C, R and C low (uA)  122  159  196  234  |  267 at rail 1.53 V
-* The demand at VOUT = 3.30 V: C_L dVOUT/dt + 50 uA + the bleed (13 uA, kp_pump), C_L = 130 pF,
-* dVOUT/dt = (11/3) dREFSS/dt. Budget at slow_cold with the pass-limited rail taken as 1.45 V
-* (225 uA; 1.5x margin): demand <= 150 uA, so C_L dVOUT/dt <= 87 uA, dREFSS/dt <= 0.18 V/us.
-* Aim 0.15 V/us at slow_cold (ramp 6 us): 130 pF x 0.55 V/us = 72 uA, demand 135 uA: margin
-* 1.67x at rail 1.45 V, 2.2x at the kp_pass-limited rail (298 uA), 1.34x at rail 1.40 V.
-* The wake-up stretch (10 us from PD falling) leaves 0.1 us of release, 6 us of ramp and about
-* 3 us for the loop's tail.
-* Over corners the slope is I_ss/C_ss with I_ss = (VDD - V_GS)/R_B: slowest at slow_cold (low VDD,
-* high R and C), fastest at fast_hot, where the pump has twice the current; ss_tran prints it.
-* At ss, 1.62 V, -40 C with R and C low the slope rises by the passives' spread while the pump
-* gives its least (196 uA at 1.45 V, 267 uA from kp_pass at its floor): the crossing that bounds
-* the top of the slope.
+* The pump's available current (kp_pump without its bleed, with kp_clkdrv, VOUT held at 3.30 V,
+* cycle average 2-3 us; the rail from a source, or from kp_pass with its gate at the amplifier's
+* floor, 0.57 V at slow_cold, 0.40 V at tt and fast_hot):
+*   rail (V)                              1.35   1.40   1.45   1.50 | kp_pass at its gate floor
+*   slow_cold (uA)                         138    181    225    270 |  298 at rail 1.52 V
+*   tt (uA)                                174    215    256    298 |  496 at rail 1.71 V
+*   fast_hot (uA)                          179    218    258    297 |  634 at rail 1.88 V
+*   ss, 1.62 V, -40 C, R and C low (uA)    122    159    196    234 |  267 at rail 1.53 V
+* The demand at VOUT = 3.30 V: 130 pF x (11/3) dREFSS/dt + 50 uA + the bleed (kp_pump, 11-13 uA).
+* At slow_cold, with the pass-limited rail taken as 1.45 V (225 uA) and 1.5x margin, dREFSS/dt
+* <= (150 - 61 uA)/(130 pF x 11/3) = 0.187 V/us. The wake-up stretch (10 us from PD falling)
+* asks for the ramp done by about 8 us, so dREFSS/dt >= 0.12 V/us there.
+* ss_tran slopes (V/us) and the demand they make, against the table:
+*   slow_cold 0.133: 63 + 50 + 11 = 124 uA; 1.81x at rail 1.45 V, 2.40x from kp_pass, 1.46x at 1.40 V
+*   tt        0.259: 124 + 50 + 12 = 186 uA; 1.38x at rail 1.45 V, 2.67x from kp_pass
+*   fast_hot  0.436: 208 + 50 + 13 = 271 uA; 0.95x at rail 1.45 V, 2.34x from kp_pass
+*   ss, 1.62 V, -40 C, R and C low  0.230: 110 + 50 + 13 = 173 uA; 1.13x at rail 1.45 V, 1.54x
+*             from kp_pass: the crossing that bounds the slope from above
+* The slope is 2 I_U/C_ss with I_U = (VDD - V_GS)/R_B: slowest at slow_cold (low VDD, R and C
+* high), 3.3x faster at fast_hot (VDD 1.98 V, R and C low, V_GS lower hot). A V_GS-referenced
+* I_U (V_GS/R_B) turned the spread over (0.126 / 0.063 V/us at slow_cold / fast_hot): see the
+* failures log.
+* Whole-circuit wake-up with this block and kp_pump's bleed (a run outside the benches: kp_seq
+* replaced by sources, the pump clock from 0.11 us and SSDONE at 12.876 us after PD falls, core
+* schematic, 50 uA): PD falling to VOUT within 1% of its final value 5.9 / 9.15 / 8.15 us,
+* overshoot 0.44 / 0.06 / 1.41% at tt / slow_cold / fast_hot; 9.1 us and 2.24% at ss, 1.62 V,
+* -40 C, R and C low.
 *
-* REFSS's load: kp_core's Z_m (218 kohm with 13 pF across) and R_in (220 kohm) into INM: a current
-* (REFSS - INM)/~440 kohm. In PD INM is preset to REF, so at release up to 0.9 V / 440 kohm
-* = 2 uA flows into REFSS, decaying as C_f (9.75 pF) discharges; in the ramp, the network carries
-* about C_f dREFSS/dt = 1.5 uA out of REFSS. Against it I_ss is set at about 3 uA and C_ss at
-* 19.6 pF, so the slope moves by under a half of it (ss_tran ss_iload_ua prints the load).
+* REFSS's load: kp_core's Z_m (218 kohm with 13 pF across) and R_in (220 kohm) into INM, a current
+* (REFSS - INM)/~440 kohm. It is not small here: in PD INM is preset to REF, so at release up to
+* 3.2-4.3 uA flows into REFSS (ss_tran ss_iload_in_ua), decaying as C_f (9.75 pF) discharges;
+* in the ramp the network takes about C_f dREFSS/dt, up to 0.6-1.5 uA out of REFSS
+* (ss_iload_out_ua), still ~0.1 uA when the ramp ends. The sink's unit takes the first; the
+* second bends the ramp's top. A one-stage OTA follower, whose G_m is tied to its slew current,
+* left REFSS 4-16 mV short of REF under that 0.1 uA; two stages bring it to 1.4-2.9 mV.
 .subckt kp_ss VDD VSS PD SSDONE REF REFSS
 
 * local logic: SSDONEB; RUN = NOR(PD, SSDONE), RUNB; DONE = NOR(PD, SSDONEB) = SSDONE and not
@@ -54,8 +62,10 @@ XD1NB DONE SSDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 XI3P DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI3N DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias, on only in RUN: header (hvt, as kp_bias's: nA off), R_B into an lvt diode.
-* I_B = (VDD - V_GS)/R_B, V_GS ~0.5 V (lvt, L 2 um, a few uA): ~3 uA at slow_cold
+* bias, on only in RUN: header (hvt, as kp_bias's: nA off), R_B into an lvt diode, the unit I_U.
+* I_U = (VDD - V_GS)/R_B, V_GS ~0.5 V (lvt 4/4, a few uA): ~1.4 uA at slow_cold, ~2.5 uA at tt
+* (from the slope, 2 I_U/C_ss). In RUN kp_ss draws 9.7 / 12.1 / 14.9 uA at slow_cold / tt /
+* fast_hot (ss_tran ss_irun_ua), for about 12 us a wake-up
 XMH nh RUNB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * R_B: 4 res_high_po units 0.69 x 240 um (~113 kohm each at tt), each its own instance
 XRB1 nh nb1 VSS sky130_fd_pr__res_high_po w=0.69 l=240
@@ -70,11 +80,12 @@ XMBC NBS RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * REFSS against a sink of one unit I_U; M5's source is fed through a limiter MPL of three units,
 * so while REFSS is well below REF (M5 fully on) REFSS charges at (3 - 1) I_U less the network's
 * current, a slope of about 2 I_U/C_ss. Near REF the loop takes over with a transconductance
-* A1 g_m5 of a few hundred uS, so kp_core's current (C_f charging, about 0.1 uA after the ramp)
-* costs well under 1 mV at REFSS, where a single-stage OTA at this slope left 4-8 mV (its G_m is
-* tied to its slew current). REFSS with C_ss is the dominant pole; stage 1's output o1 is held
-* low-impedance by R_1 (to the diode's node d2) so that its pole stays several times above the
-* loop's unity gain: gm1 gm5 R_1^2 C_o1 < C_ss/2 gives R_1 < ~0.7 Mohm.
+* A1 g_m5 (A1 ~ 5 measured at tt), so kp_core's ~0.1 uA after the ramp costs little; REFSS ends
+* 1.4-2.9 mV below REF (ss_tran ss_step_mv), where a single-stage OTA at this slope left 4-16 mV
+* (its G_m is tied to its slew current). REFSS with C_ss is the dominant pole; stage 1's output
+* o1 is held low-impedance by R_1 (to the diode's node d2) so that its pole stays above the
+* loop's unity gain: gm1 gm5 R_1^2 C_o1 < C_ss/2 gives R_1 < ~0.7 Mohm (an estimate; no AC run:
+* the ramp ends without overshoot at the four corners run, ss_tran ss_over_mv < 0).
 * the follower's supply VA, through a header off out of RUN: with it off, the lvt pfets (40 um,
 * ~7 nA/um at V_GS = 0, fast_hot) leak nothing into REFSS, hence into REF, after SSDONE (without
 * it ss_idone_na read 160 nA at fast_hot). hvt 4/0.15: a few mV at ~10 uA

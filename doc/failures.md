@@ -372,3 +372,50 @@ needs no wake-up. Each attempt below is a `signoff sim signoff/kragen_pump.toml 
   the 6 minutes that the bench was meant to take. At fast_hot
   the drift left suggests about 2 mV of tail still to decay (0.41 mV per half microsecond with a
   2.7 µs time constant), inside the row's 10 mV.
+
+## kp_ss: a one-stage follower left REFSS short of REF
+Seen (`ss_tran`, tt / slow_cold): the soft start as a five-transistor OTA in unity gain (lvt pair
+5/4, pfet mirror 4/2, tail ~3 uA into C_ss 19.6 pF) ramped at 0.149 / 0.100 V/us but ended 7 /
+16.5 mV below REF before SSDONE (step 7.1 / 17 mV, REFSS within 1% of REF only 10.3 / 12.0 us
+after release). A symmetrical OTA with long L and a cascoded sink still left 3.7 / 8.3 mV.
+Cause: first the OTA's gain (about 130), then kp_core's current out of REFSS after the ramp
+(about 0.1 uA, C_f still charging through the network) over the OTA's G_m. For a given slope
+G_m = (g_m/I_D)/2 x slope x C_ss, so a one-stage OTA cannot hold REFSS without a larger C_ss.
+Fix: two stages: the OTA drives a pfet M5 into REFSS against a sink, and a limiter in M5's
+source sets the slope; the loop then holds REFSS with A1 g_m5.
+
+## kp_ss: the two-stage follower's systematic offset
+Seen (`ss_tran`, tt): REFSS 14 mV below REF, stage 1's output o1 78 mV below the diode's node d2;
+after the fix below, 4 mV, o1 still 23 mV below d2.
+Cause: the limiter in triode dropped ~50 mV before M5's source that the mirror did not see; then
+M5 as one 8/4 against the mirror's 4/4 needed 15 mV more V_SG at twice the current (the lvt pfet's
+width effect), and the sink and tail (lvt 2/2) differed by their V_DS.
+Fix: the mirror's source through MSR, a replica of the limiter; M5 as two separate 4/4; tail,
+sink and bias units 4/4. REFSS ends 1.9 / 2.8 / 1.4 mV below REF at tt / slow_cold / fast_hot.
+
+## kp_ss: leakage after SSDONE
+Seen (`ss_tran`, fast_hot): kp_ss drew 158 nA from VDD after SSDONE.
+Cause: the local gates at L = 0.15 um, three of them with an off nfet across 1.98 V in each
+state (about 57 nA each); pulling the follower's pfet gates to VDD also let the lvt nfets leak.
+Fix: the gates at 0.42/0.5; the follower's pfets on VA, behind an hvt header off out of RUN, and
+their gates pulled to VA: 1.7 nA after SSDONE and 0.10 nA in PD at fast_hot.
+
+## kp_ss: a V_GS-referenced bias turned the slope's spread over
+Seen (`ss_tran`): with I_U = (VDD - V_GS)/R_B the slope is 0.133 / 0.259 / 0.436 V/us at
+slow_cold / tt / fast_hot (3.3x). A V_GS/R_B source (lvt 4/4 diode, three 0.69 x 180 um units)
+gave 0.126 / 0.063 V/us at slow_cold / fast_hot: the lvt V_GS falls far more hot than R does.
+Adding (VDD - y)/R_2 into its diode (res_high_po 0.35 x 700 to 2100 um) gave 0.156 - 0.136 V/us
+at slow_cold and 0.46 - 0.32 V/us at fast_hot; a regular-V_T diode and mirrors left the tail
+without headroom at slow_cold (REFSS stuck at 0.47 V).
+Cause: neither V_GS nor VDD - V_GS tracks R and C over the corners; the resistors' and MIM's
+corners alone move the slope 1.74x (ss, 1.62 V, -40 C: 0.230 V/us with R and C low against
+0.133 V/us with them high).
+Not fixed: (VDD - V_GS)/R_B kept; the slope rows take the spread (0.12-0.5 V/us, 0.187 at
+slow_cold), and the low R and C crossing is the one that bounds the slope from above.
+
+## kp_pump: pump_rout's start with the bleed
+Seen (`pump_rout`, slow_cold): with the bleed in kp_pump, VOUT at RAIL 1.25 V still drifted
+-5.8 mV over the last 20 periods (-1.4 mV before), rail_for_3v3_v 1.2552 V.
+Cause: the .ic values assumed 53 uA and R_out 7 kohm; the pump now carries 53 uA plus ~11 uA at
+R_out ~9 kohm.
+Fix: .ic from 65 uA and 8 kohm at 1.62 V: drift -0.17 mV, rail_for_3v3_v 1.2582 V.

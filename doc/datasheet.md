@@ -40,9 +40,9 @@ far (run `ramp_nopd`, below).
 | PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL and VOUT are pulled to ground; C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.54 / 0.69 / 0.47 µs (load removed) | `top_pd`, extracted |
 | PD high | no node toggles | supply current 0.503 µA at fast_hot (limit 1 µA) | `pd`, extracted |
 | PD falls | bias settles within 1 µs; the reset synchroniser releases the pump clock two clock edges later | first CKPUMP edge 124 ns after PD | `seq_tran` at tt, schematic, commit 49cf58e |
-| soft start | REFSS ramps through R_ss (40 kΩ) on C_ss (9.8 pF) | τ 0.38 / 0.45 / 0.31 µs | `ss_tran`, schematic core, commit 49cf58e |
+| soft start | REFSS ramps linearly from 0 V to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current, 2 I_U/C_ss with I_U = (VDD − V_GS)/R_B | slope 0.259 / 0.133 / 0.436 V/µs; REFSS within 1% of REF 3.8 / 7.1 / 2.3 µs after PD falls | `ss_tran`, schematic, kp_core loading REFSS |
 | VOUT within 1% | | 6.15 / 9.1 / 7.5 µs after PD falls | `top`, extracted |
-| SSDONE | after 2 + 2^8 clock periods S_ss closes across R_ss | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
+| SSDONE | after 2 + 2^8 clock periods S_ss closes REF to REFSS and the follower and its bias turn off; REFSS steps up by the follower's residual error, 1.9 / 2.8 / 1.4 mV (`ss_tran`, schematic) | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
 
 PD is asynchronous to CLK. The figures above release PD while CLK is high; if PD falls while CLK
 is low, clk_n rises as the reset lets go, and whether the synchroniser's first flop takes that
@@ -170,12 +170,18 @@ later change of the preset switch does not move).
   back only by the load and the divider's 3 µA. The wake-up figures hold for loads of 5–50 µA at
   tt and slow_cold (recorded runs above; 2.95% at 5 µA at tt, little margin); with no load the
   overshoot at tt is 3.61%. Light loads were not run at fast_hot.
-- The last few mV of the wake-up settle only when SSDONE bypasses R_ss at 12.9 µs: until then the
-  network's common-mode current, which relaxes over several µs after the release, flows through
-  R_ss on the REF side only and holds REFSS 1–4 mV low (`top`'s waveforms in the sign-off run of
-  commit 50c1d1b: REFSS − REF −2.8 / −4.2 / −1.7 mV at 8 µs, −1.4 / −2.2 / −0.8 mV just before
-  SSDONE). VOUT is within 1% long
-  before; at slow_cold it steps up by about 7 mV at SSDONE.
+- The soft start's follower holds REFSS 1.4–2.9 mV below REF until SSDONE (`ss_tran`, schematic:
+  kp_core's network still draws about 0.1 µA from REFSS after the ramp); at SSDONE REFSS steps to
+  REF and VOUT by about 11/3 of that.
+- The slope of the soft start follows (VDD − V_GS)/(R_B C_ss): 3.3× from slow_cold to fast_hot,
+  and 0.230 V/µs at ss, 1.62 V, −40 °C with resistors and capacitors low (`ss_tran` on that
+  crossing), where the pump is weakest: kp_ss's header gives the pump's available current and the
+  margin at each.
+- kp_pump carries a standing bleed from VOUT to ground (275 kΩ of res_high_po, 11.0 / 12.0 / 13.4 µA
+  at 3.30 V at slow_cold / tt / fast_hot, `pump_rout`), so that VOUT falls at about 110 mV/µs after
+  a load release; it costs about three times its current from VDD and nothing in power-down. The
+  rows above from `top` and `top_pd` (wake-up, supply current) were run before the linear soft
+  start and the bleed.
 - The regulated VOUT keeps settling for tens of microseconds after a wake-up: `top` reads
   3.3046 V at tt 15–19 µs after PD falls, still coming down about 0.8 mV a microsecond, where
   `agree`, started from the state of regulation, reads 3.3009 V. In `agree`'s start at fast_hot

@@ -18,7 +18,7 @@ core (bias, error amplifier with its network, divider) is drawn by a short gdstk
 ```
  VDD ──┬───────────────────────────────────────────────┬────────── (every block)
        │                                          kp_pass: PD header (pfet hvt)
- REF ─ kp_ss: follower, S_ss ─── REFSS ─ Z_m ─ R_in ─ INM ┐  │
+ REF ─ kp_ss: follower, S_ss ──── REFSS ─ Z_m ─ R_in ─ INM ┐  │
                                       Z_f = R_f + C_f to OUT ┤(−)  pass pfet_01v8_lvt
                                                             │ op-amp ─ GATE ─┤
  VOUT ─ kp_div 8R/3R (C 3:8) ─ FB ─ R_in' ─────────── INP ┤(+)            └─ RAIL ─ C_rail

@@ -62,20 +62,21 @@ XCO3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCO4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCO5 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCO6 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* standing bleed VOUT -> VSS: 3 res_high_po units 0.69 x 194 um (~92 kohm each at tt, 275 kohm),
-* ~12 uA at 3.3 V, so that the loop can pull VOUT down and the pump works near its operating point
-* at no load. (a) After a 50 -> 0 uA load release, once the pump stops, VOUT falls at up to
-* (12 + 3 uA)/130 pF ~ 115 mV/us (the divider's 3 uA alone: 22 mV/us). (b) The pump at slow_cold must give 53 uA plus the bleed
-* with RAIL <= 1.3 V (pump_rout rail_for_3v3_v, the bleed inside). (c) Supply: ~3x the bleed
-* from the rail, ~40 uA at tt against the 1.0 mA limit (0.29 mA before; 0.326 mA in the
-* whole-circuit run below, which leaves kp_seq out). In PD VOUT is at ground: no cost. pump_rout: 11.0 / 12.0 / 13.4 uA at 3.30 V, rail_for_3v3_v 1.258 / 1.210 / 1.203 V at
-* slow_cold / tt / fast_hot (1.240 / 1.193 / 1.185 V without it). The bleed pulls VOUT down
-* only as far as the loop lets the pump stop: in a whole-circuit run outside the benches (tt,
-* core schematic, kp_seq replaced by sources) a 50 -> 0 uA step still peaked +5.8% and came back
-* at ~30 mV/us, the pace of the amplifier's integrator, not of the bleed; the over-voltage
-* comparator bounds that peak. No load, first wake-up: overshoot 3.1% at tt, 4.6% at fast_hot
-* (3.61% and 5.72% recorded before the bleed and the linear soft start). pump_reverse with the
-* bleed: 0.64 / 0.37 / 2.17% (1.11 / 0.53 / 3.37% without it: more charge delivered a period)
+* standing bleed VOUT -> VSS: 3 res_high_po units 0.69 x 194 um (~92 kohm each at tt, 275 kohm), ~12
+* uA at 3.3 V, so that the loop can pull VOUT down and the pump works near its operating point at no
+* load. (a) After a 50 -> 0 uA load release, once the pump stops, VOUT falls at up to (12 + 3
+* uA)/130 pF ~ 115 mV/us (the divider's 3 uA alone: 22 mV/us). (b) The pump at slow_cold must give
+* 53 uA plus the bleed with RAIL <= 1.3 V (pump_rout rail_for_3v3_v, the bleed inside). (c) Supply:
+* ~3x the bleed from the rail, ~40 uA at tt against the 1.0 mA limit (0.29 mA before; 0.326 mA in
+* the whole-circuit run below, which leaves kp_seq out). In PD VOUT is at ground: no cost.
+* pump_rout: 11.0 / 12.0 / 13.4 uA at 3.30 V, rail_for_3v3_v 1.258 / 1.210 / 1.203 V at slow_cold /
+* tt / fast_hot (1.240 / 1.193 / 1.185 V without it). The bleed pulls VOUT down only as far as the
+* loop lets the pump stop: in a whole-circuit run outside the benches (tt, core schematic, kp_seq
+* replaced by sources) a 50 -> 0 uA step still peaked +5.8% and came back at ~30 mV/us, the pace of
+* the amplifier's integrator, not of the bleed; the over-voltage comparator bounds that peak. No
+* load, first wake-up: overshoot 3.1% at tt, 4.6% at fast_hot (3.61% and 5.72% recorded before the
+* bleed and the linear soft start). pump_reverse with the bleed: 0.64 / 0.37 / 2.17% (1.11 / 0.53 /
+* 3.37% without it: more charge delivered a period)
 XRBL1 VOUT nbl1 VSS sky130_fd_pr__res_high_po w=0.69 l=194
 XRBL2 nbl1 nbl2 VSS sky130_fd_pr__res_high_po w=0.69 l=194
 XRBL3 nbl2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=194

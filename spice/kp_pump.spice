@@ -74,8 +74,8 @@ XCO6 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * loop lets the pump stop: in a whole-circuit run outside the benches (tt, core schematic, kp_seq
 * replaced by sources) a 50 -> 0 uA step still peaked +5.8% and came back at ~30 mV/us, the pace of
 * the amplifier's integrator, not of the bleed; the over-voltage comparator bounds that peak. No
-* load, first wake-up: overshoot 3.1% at tt, 4.6% at fast_hot (3.61% and 5.72% recorded before the
-* bleed and the linear soft start). pump_reverse with the bleed: 0.64 / 0.37 / 2.17% (1.11 / 0.53 /
+* load, first wake-up: overshoot 3.1% at tt, 4.6% at fast_hot (the design review's runs before the
+* bleed and the linear soft start, extracted core and kp_seq's cells: 3.61% and 5.72%). pump_reverse with the bleed: 0.64 / 0.37 / 2.17% (1.11 / 0.53 /
 * 3.37% without it: more charge delivered a period)
 XRBL1 VOUT nbl1 VSS sky130_fd_pr__res_high_po w=0.69 l=194
 XRBL2 nbl1 nbl2 VSS sky130_fd_pr__res_high_po w=0.69 l=194

@@ -18,6 +18,10 @@ set_timing_derate -late 1.05
 # Edges at the inputs: the benches drive CLK and PD with 1 ns ramps through 100 ohm, so 20-80%
 # takes about 0.6 ns; 1 ns is the bound.
 set_input_transition 1.0 [get_ports {CLK PD}]
+# OV comes from the core's comparator and LOST from the clock-loss timer, each a small analog
+# output stage inside the macro: 1 ns is taken as their bound too (their own benches print
+# their edges).
+set_input_transition 1.0 [get_ports {OV LOST}]
 
 # Loads at the outputs (pF).
 # CKPUMP drives only the input inverter of the pump's clock driver (1/0.15 um nfet and
@@ -26,6 +30,9 @@ set_load 0.010 [get_ports CKPUMP]
 # SSDONE drives the soft-start bypass switch: its 20/0.35 um nfet gate, about 60 fF at the
 # kit's 8.4 fF/um2, its 1.5 um inverter and the wire.
 set_load 0.080 [get_ports SSDONE]
+# PDI drives the analog blocks' power-down switches in place of PD (a few minimum gates and
+# switch gates across the macro, and the longest wire of the block's outputs): 0.050 pF.
+set_load 0.050 [get_ports PDI]
 
 # Electrical limits. Slew: the kit Liberty's own 1.5 ns, stated here so that the flow's report
 # counts it. Fanout: a net with more than 10 loads is buffered, so that no net of the block
@@ -45,7 +52,8 @@ set_output_delay -clock clk -clock_fall -min 0.0 [get_ports SSDONE]
 # has no output delay; its load and the slew limit above bound its edges. The gate's enable
 # (run, from a flop on the same edge) is timed by the gate's own setup and hold arcs.
 
-# PD is asynchronous to CLK. It clears every flop (RESET_B through one inverter) and holds clk_n
+# PD is asynchronous to CLK. It clears every flop (RESET_B through the kit NOR u_rst, with LOST)
+# and holds clk_n
 # low at the NOR, so that in power-down nothing toggles.
 # - Assertion is asynchronous: the clear needs no clock, and the NOR stops the clock with it.
 # - Release: if CLK is low when PD falls, clk_n rises with PD's own fall, so the release
@@ -68,3 +76,25 @@ set_false_path -hold -from [get_ports PD]
 # to CKPUMP: that is the clock stopping (at most one clipped pump pulse at power-down) and,
 # like CKPUMP itself, carries no bound.
 set_false_path -from [get_ports PD] -through [get_pins u_clkin/B]
+
+# OV is asynchronous to CLK (a comparator on VOUT). Its only flop is ovs, one synchronising
+# stage: a late or metastable capture moves one skipped pump pulse by one period, and the clock
+# gate's latch samples ovs half a period later. The input delay of 0 only gives OV an arrival,
+# so that its path to ovs's D is timed against clk_n with no phase claimed; that bound is met by
+# any real arrival as the flop resolves.
+set_input_delay 0.0 -clock clk [get_ports OV]
+
+# LOST is asynchronous too: it joins PD at the reset NOR u_rst (rst_n = !(PD | LOST)) and clears
+# every flop, as PD does. It rises only when the clock has been absent for about 1 us and falls
+# a few ns after the clock's first level change, so its release is a recovery race like PD's
+# (the synchroniser absorbs it; run's D and each counter bit's D keep their cleared values while
+# run is low). The same bounds as PD: recovery within one period, no removal (hold) check.
+set_input_delay 0.0 -clock clk [get_ports LOST]
+set_max_delay $period -from [get_ports LOST] -to [get_pins */RESET_B] -ignore_clock_latency
+set_false_path -hold -from [get_ports LOST]
+
+# PDI is !run through the kit inverter u_pdi: a level for the analog blocks' power-down
+# switches, which no register samples. It is launched by clk_n's rising edge (CLK falling), and
+# its bound, like SSDONE's, is the same cycle less 20% left to the switches.
+set_output_delay -clock clk -clock_fall -max [expr {0.2 * $period}] [get_ports PDI]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports PDI]

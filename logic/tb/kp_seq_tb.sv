@@ -6,18 +6,23 @@
 // either way: whether the clk_n edge made by PD falling while CLK is low is a synchroniser edge.
 // A model stays a candidate while the outputs match it; a mismatch is when they match no
 // candidate. Checks, each counted in `failures` and printed with its time and case:
-//   compare : CKPUMP and SSDONE against the candidates, every 1 ns (0.5 ns off the stimulus
+//   compare : CKPUMP, SSDONE and PDI against the candidates, every 1 ns (0.5 ns off the stimulus
 //             grid, longer than any delay of the cell models); a lasting mismatch counts once a case;
-//   unknown : reset test: any X or Z on CKPUMP or SSDONE from 0.5 ns after PD first rises, at
-//             any event (the flops start unknown at time 0, with the clock running and PD low);
+//   unknown : reset test: any X or Z on CKPUMP, SSDONE or PDI from 0.5 ns after PD first rises,
+//             at any event (the flops start unknown at time 0, with the clock running and PD low);
 //             a lasting unknown counts once a case;
-//   runt    : CKPUMP high or low for less than a clock phase, or rising while PD is high; a high
-//             pulse that PD ends is PD's clear, not a runt;
-//   SSDONE  : it rises only at a clk_n edge and falls only at PD rising (a pulse between samples).
+//   runt    : CKPUMP high or low for less than a clock phase, or rising while PD or LOST is high;
+//             a high pulse that PD ends is PD's clear, not a runt;
+//   SSDONE  : it rises only at a clk_n edge and falls only at PD or LOST rising (a pulse between
+//             samples);
+//   PDI     : it falls only at a clk_n edge and rises only at PD or LOST rising (a glitch between
+//             samples).
 // The reset test fails too if SSDONE is not unknown when PD first rises (it would prove nothing).
-// Stimulus: CLK on a 50 ns grid (20 MHz, 25 ns phases) that can be held high or low; PD moves on
-// whole ns, never at a CLK edge. The bench never waits on the design, and stops with $fatal past
-// MAX_CYCLES clock periods.
+// Stimulus: CLK on a 50 ns grid (20 MHz, 25 ns phases) that can be held high or low; PD, OV and
+// LOST move on whole ns, never at a CLK edge. LOST, which the clock-loss timer raises after about
+// 1 us without a clock edge, is raised here after 20 held periods (or as a pulse with the clock
+// running) and falls a few ns after the clock's first level change. The bench never waits on the
+// design, and stops with $fatal past MAX_CYCLES clock periods.
 `timescale 1ns / 1ps
 module kp_seq_tb;
     parameter int K = 8;                 // as built; a small K reaches the counter's end sooner
@@ -28,18 +33,22 @@ module kp_seq_tb;
 
     logic CLK = 1'b0;
     logic PD = 1'b0;
+    logic OV = 1'b0;
+    logic LOST = 1'b0;
     bit   clk_on = 1'b1;
-    wire  CKPUMP, SSDONE;
-    wire  ck_a, ss_a, ck_b, ss_b;
+    wire  CKPUMP, SSDONE, PDI;
+    wire  ck_a, ss_a, pdi_a, ck_b, ss_b, pdi_b;
 
 `ifdef GATE
-    kp_seq dut (.CLK, .PD, .CKPUMP, .SSDONE);
+    kp_seq dut (.CLK, .PD, .OV, .LOST, .CKPUMP, .SSDONE, .PDI);
     initial if (K != 8) $fatal(1, "the gate netlist is built with K = 8, not %0d", K);
 `else
-    kp_seq #(.K(K)) dut (.CLK, .PD, .CKPUMP, .SSDONE);
+    kp_seq #(.K(K)) dut (.CLK, .PD, .OV, .LOST, .CKPUMP, .SSDONE, .PDI);
 `endif
-    kp_seq_ref #(.K(K), .PD_EDGE(1'b0)) ref_a (.CLK, .PD, .CKPUMP(ck_a), .SSDONE(ss_a));
-    kp_seq_ref #(.K(K), .PD_EDGE(1'b1)) ref_b (.CLK, .PD, .CKPUMP(ck_b), .SSDONE(ss_b));
+    kp_seq_ref #(.K(K), .PD_EDGE(1'b0)) ref_a (.CLK, .PD, .OV, .LOST, .CKPUMP(ck_a),
+                                               .SSDONE(ss_a), .PDI(pdi_a));
+    kp_seq_ref #(.K(K), .PD_EDGE(1'b1)) ref_b (.CLK, .PD, .OV, .LOST, .CKPUMP(ck_b),
+                                               .SSDONE(ss_b), .PDI(pdi_b));
 
     // CLK toggles on a fixed grid; clk_on low holds it where it is (a stopped clock).
     always #TH if (clk_on) CLK = ~CLK;
@@ -62,9 +71,9 @@ module kp_seq_tb;
     bit    in_unknown = 1'b0;
     realtime ck_rose = 0.0, ck_fell = 0.0;
 
-    // X or Z on either output (a reduction, as Icarus's $isunknown of a concatenation reads 1)
+    // X or Z on any output (a reduction, as Icarus's $isunknown of a concatenation reads 1)
     function automatic bit unknown();
-        return (^{CKPUMP, SSDONE}) === 1'bx;
+        return (^{CKPUMP, SSDONE, PDI}) === 1'bx;
     endfunction
 
     task automatic fail(string what);
@@ -83,13 +92,14 @@ module kp_seq_tb;
         ck_fell = $realtime;
         in_unknown = unknown();
         if (in_unknown)
-            fail($sformatf("unknown output after PD: CKPUMP %b SSDONE %b", CKPUMP, SSDONE));
+            fail($sformatf("unknown output after PD: CKPUMP %b SSDONE %b PDI %b", CKPUMP, SSDONE,
+                           PDI));
     end
 
-    always @(CKPUMP or SSDONE)
+    always @(CKPUMP or SSDONE or PDI)
         if (armed) begin
             if (unknown() && !in_unknown)
-                fail($sformatf("unknown output: CKPUMP %b SSDONE %b", CKPUMP, SSDONE));
+                fail($sformatf("unknown output: CKPUMP %b SSDONE %b PDI %b", CKPUMP, SSDONE, PDI));
             in_unknown = unknown();
         end
 
@@ -98,6 +108,8 @@ module kp_seq_tb;
             if (CKPUMP === 1'b1) begin
                 if (PD !== 1'b0)
                     fail("CKPUMP rose while PD is high");
+                else if (LOST !== 1'b0)
+                    fail("CKPUMP rose while LOST is high");
                 else if ($realtime - ck_fell < TH)
                     fail($sformatf("runt: CKPUMP low for %0.1f ns", $realtime - ck_fell));
                 ck_rose = $realtime;
@@ -108,31 +120,46 @@ module kp_seq_tb;
             end
         end
 
-    // SSDONE moves only on a clk_n edge (rising) or on PD rising (falling), within the cell
-    // models' delay: a pulse between samples shows here.
-    realtime clk_fell = -1.0, pd_rose = -1.0;
+    // SSDONE moves only on a clk_n edge (rising) or on PD or LOST rising (falling), within the
+    // cell models' delay: a pulse between samples shows here. PDI likewise, the other way round.
+    realtime clk_fell = -1.0, clr_rose = -1.0;
     always @(negedge CLK) if (PD === 1'b0) clk_fell = $realtime;
-    always @(posedge PD) pd_rose = $realtime;
+    always @(posedge PD) clr_rose = $realtime;
+    always @(posedge LOST) clr_rose = $realtime;
+    function automatic bit at_edge();
+        return PD === 1'b0 && LOST === 1'b0 && $realtime - clk_fell <= 0.5;
+    endfunction
+    function automatic bit at_clear();
+        return (PD === 1'b1 || LOST === 1'b1) && $realtime - clr_rose <= 0.5;
+    endfunction
     always @(SSDONE)
         if (armed) begin
-            if (SSDONE === 1'b1 && !(PD === 1'b0 && $realtime - clk_fell <= 0.5))
+            if (SSDONE === 1'b1 && !at_edge())
                 fail("SSDONE rose off a clk_n edge");
-            else if (SSDONE === 1'b0 && !(PD === 1'b1 && $realtime - pd_rose <= 0.5))
-                fail("SSDONE fell with PD low");
+            else if (SSDONE === 1'b0 && !at_clear())
+                fail("SSDONE fell off PD or LOST rising");
+        end
+    always @(PDI)
+        if (armed) begin
+            if (PDI === 1'b0 && !at_edge())
+                fail("PDI fell off a clk_n edge");
+            else if (PDI === 1'b1 && !at_clear())
+                fail("PDI rose off PD or LOST rising");
         end
 
     task automatic compare();
         bit ma, mb, ok;
         if (!armed) return;
-        ma = CKPUMP === ck_a && SSDONE === ss_a;
-        mb = CKPUMP === ck_b && SSDONE === ss_b;
+        ma = CKPUMP === ck_a && SSDONE === ss_a && PDI === pdi_a;
+        mb = CKPUMP === ck_b && SSDONE === ss_b && PDI === pdi_b;
         ok = (alive_a && ma) || (alive_b && mb);
         if (ok) begin
             alive_a &= ma;
             alive_b &= mb;
         end else if (!in_mismatch)
-            fail($sformatf("CKPUMP %b SSDONE %b, reference %b %b", CKPUMP, SSDONE,
-                           alive_a ? ck_a : ck_b, alive_a ? ss_a : ss_b));
+            fail($sformatf("CKPUMP %b SSDONE %b PDI %b, reference %b %b %b", CKPUMP, SSDONE, PDI,
+                           alive_a ? ck_a : ck_b, alive_a ? ss_a : ss_b,
+                           alive_a ? pdi_a : pdi_b));
         in_mismatch = !ok;
     endtask
 
@@ -156,6 +183,11 @@ module kp_seq_tb;
     endtask
     always @(negedge PD) race = (CLK === 1'b0);
     always @(posedge PD) begin
+        tally_race();
+        alive_a = 1'b1;
+        alive_b = 1'b1;
+    end
+    always @(posedge LOST) if (PD === 1'b0) begin
         tally_race();
         alive_a = 1'b1;
         alive_b = 1'b1;
@@ -209,6 +241,42 @@ module kp_seq_tb;
 
     task automatic restart(int periods);
         #(periods * T + 7) clk_on = 1'b1;
+    endtask
+
+    // OV set to v ns into the next phase of CLK at the level `high`
+    task automatic ov_at(bit high, int ns, bit v);
+        into(high, ns);
+        OV = v;
+    endtask
+
+    // OV rising and falling across both phases of CLK, held 1 to 3 periods each time
+    task automatic ov_sweep();
+        for (int ns = 1; ns < TH; ns += 4) begin
+            ov_at(1, ns, 1); falls(3);
+            ov_at(0, ns, 0); falls(2);
+            ov_at(0, ns, 1); falls(1);
+            ov_at(1, ns, 0); falls(2);
+        end
+    endtask
+
+    // the clock held at a level for 20 periods (the timer's 1 us), LOST raised, the clock back
+    // 3 periods later, LOST falling ns after its first level change (ns off the 25 ns grid)
+    task automatic lose(bit high, int ns);
+        stop(high);
+        #(20 * T + 3) LOST = 1'b1;
+        restart(3);
+        @(CLK);
+        #ns LOST = 1'b0;
+    endtask
+
+    // LOST high with the clock running, from ns into a phase of CLK at `high`, for about n
+    // periods, falling ns2 after a level change of CLK
+    task automatic lost_pulse(bit high, int ns, int n, int ns2);
+        into(high, ns);
+        LOST = 1'b1;
+        #(n * T);
+        @(CLK);
+        #ns2 LOST = 1'b0;
     endtask
 
     initial begin
@@ -356,6 +424,110 @@ module kp_seq_tb;
         #(3 * T + 3) PD = 1'b1;
         restart(2);
         falls(3);
+
+        // ---- OV: pulse skipping -----------------------------------------------------------
+        start("ov_before_run");          // OV high through PD and the release: no pulse at all
+        OV = 1'b1;
+        sleep(1, 5, 2);
+        wake(1, 5, 12);
+        ov_at(1, 7, 0);                  // pulses from the second edge on; the count unmoved
+        falls(DONE);
+        ov_at(0, 9, 1);                  // OV high when PD rises, and when PD falls
+        sleep(1, 5, 3);
+        wake(0, 11, 6);
+        ov_at(0, 3, 0);
+        falls(DONE);
+        sleep(1, 5, 1);
+
+        start("ov_phases_counting");     // OV edges across both phases while the count runs
+        wake(1, 5, 4);
+        ov_sweep();
+        falls(DONE);
+        start("ov_phases_regulation");   // the same with SSDONE high
+        ov_sweep();
+        falls(3);
+
+        start("ov_short_pulses");        // shorter than a phase: skip only if a clk_n edge takes it
+        into(1, 3);  OV = 1'b1; #5 OV = 1'b0;  falls(2);   // inside a CLK-high phase
+        into(0, 3);  OV = 1'b1; #5 OV = 1'b0;  falls(2);   // inside a CLK-low phase
+        into(1, 20); OV = 1'b1; #10 OV = 1'b0; falls(2);   // across a CLK fall: one skip
+        into(0, 20); OV = 1'b1; #10 OV = 1'b0; falls(2);   // across a CLK rise: none
+        start("ov_long_and_toggling");   // 20 periods skipped, then every other pulse
+        ov_at(1, 6, 1); falls(20);
+        ov_at(1, 6, 0); falls(3);
+        repeat (12) begin
+            ov_at(1, 6, ~OV);
+        end
+        ov_at(0, 4, 0); falls(3);
+        sleep(0, 5, 1);
+
+        // ---- LOST: the clock-loss timer's reset ---------------------------------------------
+        start("lost_mid_count_clk_high");
+        wake(1, 5, 2 ** (K - 1));
+        lose(1, 3);
+        falls(DONE + 3);
+        start("lost_mid_count_clk_low"); // with CLK held low a pump pulse is passing when LOST rises
+        falls(2 ** (K - 1));
+        lose(0, 4);
+        falls(DONE + 3);
+        start("lost_regulation_clk_high");
+        lose(1, 6);
+        falls(DONE + 3);
+        start("lost_regulation_clk_low");
+        lose(0, 8);
+        falls(DONE + 3);
+        start("lost_release_late");      // the timer slow to release: LOST falls after a second edge
+        lose(1, 32);
+        falls(DONE + 3);
+        lose(0, 44);
+        falls(DONE + 3);
+        start("lost_before_release");    // between PD falling and the synchroniser's release
+        sleep(1, 5, 2);
+        wake(1, 5, 1);
+        lose(1, 5);
+        falls(DONE + 3);
+        start("lost_pulse_running");     // LOST with the clock running, at both phases
+        lost_pulse(1, 9, 3, 2);
+        falls(2 ** (K - 1));
+        lost_pulse(0, 9, 2, 13);
+        falls(DONE + 2);
+        lost_pulse(1, 1, 1, 21);
+        falls(3);
+        lost_pulse(0, 24, 1, 1);
+        falls(DONE + 2);
+        start("lost_with_ov");           // OV high when LOST rises: ovs cleared with the rest
+        ov_at(1, 5, 1); falls(2);
+        lose(1, 3);
+        falls(4);
+        ov_at(0, 5, 0);
+        falls(DONE);
+        start("lost_with_pd");           // PD rises while LOST is high, LOST falls in PD
+        stop(1);
+        #(20 * T + 3) LOST = 1'b1;
+        #(2 * T) PD = 1'b1;
+        restart(3);
+        @(CLK);
+        #3 LOST = 1'b0;
+        falls(3);
+        wake(1, 5, DONE + 2);
+        start("lost_pd_falls_under");    // PD falls while LOST is high: the count waits for LOST
+        sleep(1, 5, 2);
+        stop(0);
+        #(5 * T + 3) LOST = 1'b1;
+        #(3 * T) PD = 1'b0;
+        restart(3);
+        @(CLK);
+        #7 LOST = 1'b0;
+        falls(DONE + 3);
+        start("lost_and_pd_together");   // PD and LOST both high with the clock running; PD first down
+        into(1, 8); LOST = 1'b1;
+        #(T) PD = 1'b1;
+        falls(2);
+        into(0, 6); PD = 1'b0;
+        falls(3);
+        into(1, 6); LOST = 1'b0;
+        falls(DONE + 2);
+        sleep(1, 5, 1);
 
         start("final_wake");
         wake(1, 5, DONE + 2);

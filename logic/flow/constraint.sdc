@@ -79,9 +79,10 @@ set_false_path -from [get_ports PD] -through [get_pins u_clkin/B]
 
 # OV is asynchronous to CLK (a comparator on VOUT). Its only flop is ovs, one synchronising
 # stage: a late or metastable capture moves one skipped pump pulse by one period, and the clock
-# gate's latch samples ovs half a period later. The input delay of 0 only gives OV an arrival,
-# so that its path to ovs's D is timed against clk_n with no phase claimed; that bound is met by
-# any real arrival as the flop resolves.
+# gate's latch samples ovs half a period later. The input delay of 0 only gives OV an arrival
+# (at CLK's rising edge, so half a period to ovs's D at CLK's fall: in the flow run with these
+# ports, the worst setup path, 24.86 ns of slack at the fast corner); no phase to CLK is claimed,
+# and a real arrival anywhere is absorbed as the flop resolves.
 set_input_delay 0.0 -clock clk [get_ports OV]
 
 # LOST is asynchronous too: it joins PD at the reset NOR u_rst (rst_n = !(PD | LOST)) and clears

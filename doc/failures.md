@@ -372,3 +372,21 @@ needs no wake-up. Each attempt below is a `signoff sim signoff/kragen_pump.toml 
   the 6 minutes that the bench was meant to take. At fast_hot
   the drift left suggests about 2 mV of tail still to decay (0.41 mV per half microsecond with a
   2.7 µs time constant), inside the row's 10 mV.
+
+## kp_ckdet: the lvt current source's length
+Seen (first ckdet run at tt): ngspice stopped with "could not find a valid modelname" on the
+timers' pfet_01v8_lvt 0.42 x 50 um.
+Cause: the kit's combined models bin pfet_01v8_lvt only up to L = 20.2 um (the plain pfet_01v8
+goes to 100 um).
+Fix: each current source a stack of pfet_01v8_lvt 0.42 x 20 um in series (eight, for
+L = 160 um).
+
+## kp_ckdet: power-down and running current at fast_hot
+Seen (ckdet at fast_hot, five 20 um devices a stack, C 11.5 x 11.5 um): ckdet_ipd_na 68.7 nA
+(limit 20) and ckdet_irun_ua 1.22 uA (limit 1); tt and slow_cold passed.
+Cause: in PD the output inverter's pfet_01v8 0.84/0.15 is off with 1.98 V across it and leaks
+37 nA alone at ff, 85 C (an operating point of the block: 0.42/0.15 leaks 3.7 nA, 0.42/0.35
+1.4 pA, nfet_01v8 0.42/0.15 13 pA); the NAND's two pfets took most of the rest. Running, I_T at
+fast_hot (about 1.5 times tt's) on two timers plus the clock gates' switching passed 1 uA.
+Fix: every pfet of the block's logic at L = 0.35 um; the stacks eight devices long (I_T about
+0.12 uA) with C 9 x 9 um. ckdet then printed 0.14 nA and 0.73 uA at fast_hot.

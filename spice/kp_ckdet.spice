@@ -6,14 +6,17 @@
 * Two timers, one a level of CLK: C_A is held discharged while CLK is high, C_B while CLK is low;
 * each is charged by its own small current I_T from a long pfet stack whose gates are PD (off in
 * PD, so the timers draw nothing there). A clock that runs discharges each capacitor every
-* period, so neither gets past I_T * 25 ns / C (tens of mV); a clock held at one level lets one
+* period, so neither gets past I_T * 25 ns / C (about 20 mV); a clock held at one level lets one
 * of them ramp through its inverter's threshold in t = C * V_trip / I_T, about 1 us.
 * In PD the clock is blocked at the first gate (a NOR with PD), both capacitors are held at VSS
 * and no node of the block toggles.
 .subckt kp_ckdet VDD VSS PD CLK LOST
 
-* clock input: ckn = !(CLK | PD), ck = CLK | PD. Minimum devices (the input's load on the CLK
-* pin and the dynamic current at 20 MHz); the nor's pfets 0.84 wide against two in series
+* Every pfet of the logic is L = 0.35 um: at fast_hot a pfet_01v8 0.42/0.15 that is off with
+* VDD across it leaks 3.7 nA (0.84/0.15: 37 nA), 0.42/0.35 1.4 pA (an operating point of the
+* block in PD); nfet_01v8 0.42/0.15 leaks 13 pA, so the nfets stay at the minimum.
+* clock input: ckn = !(CLK | PD), ck = CLK | PD. Small devices (the load on the CLK pin and the
+* dynamic current at 20 MHz); the nor's pfets 0.84 wide, two in series
 XMN1P nn1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN2P ckn PD nn1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN1N ckn CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -47,13 +50,15 @@ XMBS6 nb6 PD nb5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 p
 XMBS7 nb7 PD nb6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBS8 tb PD nb7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* C_A, C_B: cap_mim_m3_1 CT x CT um each (about 2 fF/um^2 plus edge): the timeout's C
+* C_A, C_B: cap_mim_m3_1 9 x 9 um each (about 2 fF/um^2 plus edge, ~0.17 pF), set for a timeout
+* of about 0.9 us at tt so that slow_cold and fast_hot sit inside 0.4-2 us with margin at both ends
+* (ckdet: 0.92 / 1.66 / 0.59 us)
 XCA ta VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCB tb VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * discharge switches: C_A while ck is high (CLK high, or PD), C_B while ckn is high (CLK low),
-* and C_B by PD. Minimum nfets: 0.42/0.15 has R_on of a few kohm, so a capacitor of ~0.1 pF
-* empties in about a ns, well inside a 25 ns clock phase
+* and C_B by PD. Minimum nfets: 0.42/0.15 has R_on of a few kohm, so the capacitor empties in
+* about a ns, well inside a 25 ns clock phase (ckdet: LOST falls 1.2-3 ns after the clock's edge)
 XMDA ta ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMDB tb ckn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPB tb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -28,7 +28,7 @@ include logic/Makefile.inc
 layout:
 	$(PYTHON) layout/kp_core.py --out build/layout/kp_core.gds
 
-build: seq layout
+build: seq seq-rtl layout
 
 main: setup build
 	$(SIGNOFF) sim $(CONFIG) top --corner tt

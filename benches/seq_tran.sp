@@ -1,6 +1,7 @@
 * seq_tran: kp_seq transient
 * kp_seq as its kit cells' transistors, CKPUMP loaded by kp_clkdrv (1.2 V rail, 20 pF on each
-* output), SSDONE by kp_ss on its own supply, so the logic's current reads alone. PD high for the
+* output), SSDONE by kp_ss on its own supply, PDI by four kit inv_1 inputs on their own supply,
+* so the logic's current reads alone; OV and LOST tied low (bench seq_ov drives them). PD high for the
 * first 1.012 us with CLK running, low until 14.545 us, then high to the end (15.5 us). Prints
 * (times from VDD/2 crossings, VDD read at the pin):
 *   ckpump_start_ns      PD falling to the first CKPUMP rising edge
@@ -14,7 +15,8 @@
 *   ckpump_high_v, ckpump_low_v   CKPUMP levels while running (10-12 us)
 *   pd_ckpump_pp_v, pd_ckpump_max_v   CKPUMP over the PD window 0.2-0.95 us, CLK running
 *   pd_clkn_pp_v         the NOR output clk_n over that window
-*   pd_state_pp_max_v    largest peak-to-peak of any flop output (sync1, run, cnt[7:0], SSDONE)
+*   pd_state_pp_max_v    largest peak-to-peak of any flop output (sync1, run, ovs, cnt[7:0],
+*                        SSDONE) and of PDI
 *                        over that window. CLK reaches only the NOR: with clk_n and every flop
 *                        output static, every other net of the block, a function of them and
 *                        of PD, is static too
@@ -23,6 +25,11 @@
 *   pd2_ssdone_fall_ns, pd2_ckpump_fall_ns   PD rising at 14.545 us (CKPUMP high then) to SSDONE
 *                        and CKPUMP falling
 *   pd2_ckpump_pp_v, pd2_clkn_pp_v, pd2_state_pp_max_v   as above over 14.7-15.5 us, in PD again
+*   pdi_fall_ns          PD falling to PDI falling (the release, two clk_n edges later)
+*   pdi_fall_clk_ns      the clk_n edge that raises run to PDI falling (clk_n at VDD/2)
+*   pd_pdi_min_v         PDI's lowest level in the PD window (held high)
+*   run_pdi_max_v        PDI's highest level 2-14 us (held low while running)
+*   pd2_pdi_rise_ns      PD rising at 14.545 us to PDI rising
 *   ipd_logic_na         average VDD current, 0.5-0.9 us (PD high, CLK running: 8 clock periods)
 *   ipd2_logic_na        the same over 14.7-15.5 us (16 periods), after a run
 *   irun_logic_ua        average VDD current, 5-10 us (counting, CKPUMP running)
@@ -45,7 +52,14 @@ Rclk clks clk 100
 Vpd pds 0 pwl(0 {vdd} 1.012u {vdd} 1.013u 0 14.545u 0 14.546u {vdd})
 Rpd pds pd 100
 
-Xdut vdd 0 clk pd ckpump ssdone kp_seq
+Xdut vdd 0 clk pd 0 0 ckpump ssdone pdi kp_seq
+
+* PDI's load: four kit inv_1 inputs (the analog blocks' power-down gates), on their own supply
+Vpdi vdd3 0 {vdd}
+Xpl1 pdi 0 0 vdd3 vdd3 npl1 sky130_fd_sc_hd__inv_1
+Xpl2 pdi 0 0 vdd3 vdd3 npl2 sky130_fd_sc_hd__inv_1
+Xpl3 pdi 0 0 vdd3 vdd3 npl3 sky130_fd_sc_hd__inv_1
+Xpl4 pdi 0 0 vdd3 vdd3 npl4 sky130_fd_sc_hd__inv_1
 
 * CKPUMP's load: kp_clkdrv on a 1.2 V rail (the pump rail's middle), 20 pF on each output
 Vrail rail 0 1.2
@@ -64,8 +78,8 @@ Xss vdd2 0 pd ssdone ref refss kp_ss
 Rload refss nl 50k
 Cload nl 0 50p
 
-.save v(vdd) v(clk) v(pd) v(ckpump) v(ssdone) i(vsup)
-.save v(xdut.clk_n) v(xdut.sync1) v(xdut.run)
+.save v(vdd) v(clk) v(pd) v(ckpump) v(ssdone) v(pdi) i(vsup)
+.save v(xdut.clk_n) v(xdut.sync1) v(xdut.run) v(xdut.ovs)
 .save v(xdut.cnt_0) v(xdut.cnt_1) v(xdut.cnt_2) v(xdut.cnt_3)
 .save v(xdut.cnt_4) v(xdut.cnt_5) v(xdut.cnt_6) v(xdut.cnt_7)
 
@@ -99,6 +113,16 @@ let t_ssf = -1
 meas tran t_ssf when v(ssdone)=$&half fall=1 td=2u
 let t_ckf3 = -1
 meas tran t_ckf3 when v(ckpump)=$&half fall=1 td=14.54u
+let t_pdi = -1
+meas tran t_pdi when v(pdi)=$&half fall=1 td=1.0u
+let t_e2 = -1
+meas tran t_e2 when v(xdut.clk_n)=$&half rise=2 td=1.0u
+let t_pdir = -1
+meas tran t_pdir when v(pdi)=$&half rise=1 td=14.5u
+let pd_pdi = -1
+meas tran pd_pdi min v(pdi) from=0.2u to=0.95u
+let run_pdi = -1
+meas tran run_pdi max v(pdi) from=2u to=14u
 let ck_hi = -1
 meas tran ck_hi max v(ckpump) from=10u to=12u
 let ck_lo = -1
@@ -127,7 +151,7 @@ meas tran i_run avg i(vsup) from=5u to=10u
 let pd_st = 0
 let dn_st = 0
 let pd2_st = 0
-foreach n xdut.sync1 xdut.run xdut.cnt_0 xdut.cnt_1 xdut.cnt_2 xdut.cnt_3 xdut.cnt_4 xdut.cnt_5 xdut.cnt_6 xdut.cnt_7 ssdone
+foreach n xdut.sync1 xdut.run xdut.ovs pdi xdut.cnt_0 xdut.cnt_1 xdut.cnt_2 xdut.cnt_3 xdut.cnt_4 xdut.cnt_5 xdut.cnt_6 xdut.cnt_7 ssdone
   let pp1 = 1e3
   meas tran pp1 pp v($n) from=0.2u to=0.95u
   let pd_st = max(pd_st, pp1)
@@ -155,6 +179,30 @@ if t_e1 > 0
     let ssdone_clkq_ns = (t_ss - t_e1 - (ssdone_cycles - 1)*tck)*1e9
     echo "ssdone_cycles = $&ssdone_cycles"
     echo "ssdone_clkq_ns = $&ssdone_clkq_ns"
+  end
+end
+if t_pdf > 0
+  if t_pdi > t_pdf
+    let pdi_fall_ns = (t_pdi - t_pdf)*1e9
+    echo "pdi_fall_ns = $&pdi_fall_ns"
+  end
+end
+if t_e2 > 0
+  if t_pdi > t_e2
+    let pdi_fall_clk_ns = (t_pdi - t_e2)*1e9
+    echo "pdi_fall_clk_ns = $&pdi_fall_clk_ns"
+  end
+end
+if pd_pdi > -1
+  echo "pd_pdi_min_v = $&pd_pdi"
+end
+if run_pdi > -1
+  echo "run_pdi_max_v = $&run_pdi"
+end
+if t_pdr > 0
+  if t_pdir > t_pdr
+    let pd2_pdi_rise_ns = (t_pdir - t_pdr)*1e9
+    echo "pd2_pdi_rise_ns = $&pd2_pdi_rise_ns"
   end
 end
 if t_ckr > 0

@@ -21,3 +21,23 @@ logic-bench:
 .PHONY: logic-flow
 logic-flow:
 	bash logic/flow/run.sh
+
+# kp_seq's RTL compiled for ngspice's d_cosim (spice/kp_seq_rtl.spice): the drop-in that the
+# whole-circuit benches not about the sequencer may use. Two images: kp_seq_rtl.vvp starts with
+# its flops unknown, as the transistors; kp_seq_rtl_run.vvp starts at the end of the soft-start
+# count (for benches that start from regulation through .ic). Built, never committed.
+SEQ_KIT_V := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+SEQ_RTL_SRC := logic/cosim/kp_seq_cosim.sv rtl/kp_seq.sv
+SEQ_RTL_CMD = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s kp_seq_cosim -o $@ $(SEQ_RTL_SRC) \
+	$(SEQ_KIT_V)/primitives.v $(SEQ_KIT_V)/sky130_fd_sc_hd.v
+
+.PHONY: seq-rtl
+seq-rtl: build/seq/kp_seq_rtl.vvp build/seq/kp_seq_rtl_run.vvp
+
+build/seq/kp_seq_rtl.vvp: $(SEQ_RTL_SRC)
+	@mkdir -p build/seq
+	$(SEQ_RTL_CMD)
+
+build/seq/kp_seq_rtl_run.vvp: $(SEQ_RTL_SRC)
+	@mkdir -p build/seq
+	$(SEQ_RTL_CMD) -DSTART_RUN

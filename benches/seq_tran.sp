@@ -106,7 +106,7 @@ meas tran t_ckf when v(ckpump)=$&half fall=1 td=1.0u
 let t_ckr2 = -1
 meas tran t_ckr2 when v(ckpump)=$&half rise=1 td=10u
 let t_ckf2 = -1
-meas tran t_ckf2 when v(ckpump)=$&half fall=1 td=10u
+meas tran t_ckf2 when v(ckpump)=$&half fall=1 td=10.04u
 let t_ss = -1
 meas tran t_ss when v(ssdone)=$&half rise=1 td=1.0u
 let t_ssf = -1

@@ -41,3 +41,9 @@ build/seq/kp_seq_rtl.vvp: $(SEQ_RTL_SRC)
 build/seq/kp_seq_rtl_run.vvp: $(SEQ_RTL_SRC)
 	@mkdir -p build/seq
 	$(SEQ_RTL_CMD) -DSTART_RUN
+
+# the recorded comparison of the drop-in with the gate netlist's transistors, at tt (runs/seq_rtl)
+.PHONY: seq-rtl-compare
+seq-rtl-compare: seq-rtl
+	signoff sim runs/seq_rtl.toml seq_rtl_gate --corner tt
+	signoff sim runs/seq_rtl.toml seq_rtl_rtl --corner tt

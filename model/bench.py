@@ -109,7 +109,8 @@ def write_data(folder, data):
 
 def sequencer_ic(netlist, vdd):
     """.ic lines that put kp_seq at the end of its count: each reset flop's storage nodes at its
-    Q (high for SSDONE, run and sync1, low for the count), the clock gate's latch open.  The
+    Q (high for SSDONE, run and sync1, low for the count and for ovs, the over-voltage flop), the
+    clock gate's latch open.  The
     flops are found by the net on their Q pin in the sequencer's netlist."""
     text = Path(netlist).read_text()
     m = re.search(r"^\.subckt\s+kp_seq\b.*?^\.ends", text, re.M | re.S | re.I)
@@ -118,7 +119,7 @@ def sequencer_ic(netlist, vdd):
     high = {"SSDONE", "run", "sync1"}
     lines, seen = [], set()
     for name, q in re.findall(r"^(x\S+)\s+.*?\s(\S+)\s+sky130_fd_sc_hd__dfrtp_1\s*$", m.group(0), re.M):
-        level = vdd if q in high else 0.0 if re.fullmatch(r"cnt_\d+", q) else None
+        level = vdd if q in high else 0.0 if q == "ovs" or re.fullmatch(r"cnt_\d+", q) else None
         if level is None:
             raise BlockError(f"kp_seq: flop {name} drives {q}, whose state at the end of the count is not known")
         inv = vdd - level

@@ -390,3 +390,18 @@ Cause: in PD the output inverter's pfet_01v8 0.84/0.15 is off with 1.98 V across
 fast_hot (about 1.5 times tt's) on two timers plus the clock gates' switching passed 1 uA.
 Fix: every pfet of the block's logic at L = 0.35 um; the stacks eight devices long (I_T about
 0.12 uA) with C 9 x 9 um. ckdet then printed 0.14 nA and 0.73 uA at fast_hot.
+
+## kp_seq: the RTL drop-in's output delay
+Seen (runs/seq_rtl, rtl.sp at tt, first run): CKPUMP rose 1.53 ns after CLK's fall, against the
+0.40 ns that kp_seq_cosim.sv puts on it; every output of kp_seq_rtl was about 1 ns late.
+Cause: d_cosim has an output delay of its own, 1 ns unless set (as XSPICE's gates and bridges).
+Fix: delay=1p on both d_cosim models; CKPUMP then rose 0.57 ns after CLK's fall (the 0.40 ns,
+the input bridge's 10 ps, the output ramp and R_OUT into kp_clkdrv's input).
+
+## kp_seq: seq_tran's later pulse width never printed
+Seen (seq_tran at tt, with the new ports): ckpump_pw_ns and ckpump_first_pw_ratio were missing
+from the output; no earlier record holds them either.
+Cause: the pulse's fall was taken as the first after 10 us (10.011 us, the end of the pulse
+that started at 9.986 us), before the rise taken as the first after 10 us (10.036 us), so the
+width was never positive and the bench printed nothing.
+Fix: the fall taken after 10.04 us, inside the same pulse as the rise.

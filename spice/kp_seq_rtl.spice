@@ -15,12 +15,14 @@
 * nor2_1 input, 2.4 fF; PD two, 4.7 fF; OV a dfrtp_1 D, 2.0 fF; LOST one nor2_1 input, 2.4 fF).
 * Outputs: each a dac_bridge at 0/1 scaled by VDD's level (so the levels are the cells' 0/VDD),
 * then R_OUT to the pin. Times (ns) are at half the supply:
-*   - delay, CLK's edge to the output's edge (logic/cosim/kp_seq_cosim.sv): CKPUMP rising 0.40
-*     and falling 0.35, SSDONE 0.60, PDI 0.70 (close to what the gate netlist's transistors give
-*     at tt with kp_clkdrv on CKPUMP and kp_ss on SSDONE: see the comparison in doc/failures.md,
-*     kp_seq: the RTL drop-in);
-*   - ramp of the bridge, 0.08 ns 0-100%: the kit's dfrtp_1 Q and dlclkp_1 GCLK transitions near
-*     no load (0.03-0.06 ns 20-80% in the tt Liberty) over 0.6;
+*   - delay, CLK's edge to the output's edge: the input's 1 kohm and 0.1 pF copy (below), the
+*     bridge's 10 ps, d_cosim's own 0.25 ns (delay; at 1 ps its time steps ran backwards, see
+*     doc/failures.md) and a delay of each output's own in logic/cosim/kp_seq_cosim.sv, set so
+*     that the sum is what the gate netlist's transistors gave at tt in runs/seq_rtl (kp_clkdrv
+*     on CKPUMP, kp_ss on SSDONE, four inv_1 on PDI);
+*   - ramp of the bridge, 0.10 ns rising and 0.16 ns falling 0-100%: with R_OUT into kp_clkdrv's
+*     input these give CKPUMP about the 20-80% edges that the transistors gave there (0.08 and
+*     0.13 ns; the kit's tt Liberty has dlclkp_1 GCLK at 0.11 / 0.06 ns into 10 fF);
 *   - R_OUT 4.7 kohm: the slope of the same cells' delay against load in that Liberty
 *     (dfrtp_1 Q 6.0 kohm rising, 3.7 falling; inv_1 similar), so the load adds its own R C.
 * Not modelled: the cells' supply current (no VDD current is drawn), their leakage, glitches
@@ -28,13 +30,13 @@
 * unknown, half VDD, until clk_n's first fall if CLK starts low).
 
 .subckt kp_seq_rtl VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI
-.model kp_seq_rtl_vlog d_cosim delay=1p simulation="ivlng" sim_args=["$ROOT/build/seq/kp_seq_rtl.vvp"]
+.model kp_seq_rtl_vlog d_cosim delay=0.25n simulation="ivlng" sim_args=["$ROOT/build/seq/kp_seq_rtl.vvp"]
 Asim [cl pdl ovl lol] [ckd ssd pdid] kp_seq_rtl_vlog
 XIO VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI cl pdl ovl lol ckd ssd pdid kp_seq_rtl_io
 .ends kp_seq_rtl
 
 .subckt kp_seq_rtl_run VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI
-.model kp_seq_rtl_run_vlog d_cosim delay=1p simulation="ivlng" sim_args=["$ROOT/build/seq/kp_seq_rtl_run.vvp"]
+.model kp_seq_rtl_run_vlog d_cosim delay=0.25n simulation="ivlng" sim_args=["$ROOT/build/seq/kp_seq_rtl_run.vvp"]
 Asim [cl pdl ovl lol] [ckd ssd pdid] kp_seq_rtl_run_vlog
 XIO VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI cl pdl ovl lol ckd ssd pdid kp_seq_rtl_io
 .ends kp_seq_rtl_run
@@ -43,14 +45,30 @@ XIO VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI cl pdl ovl lol ckd ssd pdid kp_seq_
 .subckt kp_seq_rtl_io VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI cl pdl ovl lol ckd ssd pdid
 * half of VDD, the inputs' threshold
 BH half VSS V = 0.5*v(VDD, VSS)
+* each input copied (no load) into 1 kohm and 0.1 pF: the bridge sees a crossing only at the end
+* of the analog step that makes it, so a 1 ns edge taken in one step would be read up to 0.5 ns
+* late; this 0.1 ns lag makes the solver take short steps through each edge (and is part of
+* the delays below)
+BCI ci VSS V = v(CLK, VSS)
+BPI pi VSS V = v(PD, VSS)
+BOI oi VSS V = v(OV, VSS)
+BLI li VSS V = v(LOST, VSS)
+RCI ci cf 1k
+RPI pi pf 1k
+ROI oi of 1k
+RLI li lf 1k
+CCF cf VSS 0.1p
+CPF pf VSS 0.1p
+COF of VSS 0.1p
+CLF lf VSS 0.1p
 .model kp_seq_rtl_in adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
-AIN [%vd(CLK half) %vd(PD half) %vd(OV half) %vd(LOST half)] [cl pdl ovl lol] kp_seq_rtl_in
+AIN [%vd(cf half) %vd(pf half) %vd(of half) %vd(lf half)] [cl pdl ovl lol] kp_seq_rtl_in
 CCLK CLK VSS 2.4f
 CPD PD VSS 4.7f
 COV OV VSS 2.0f
 CLOST LOST VSS 2.4f
 * outputs 0/1 from the bridges (unknown: 0.5), times VDD's level, through R_OUT
-.model kp_seq_rtl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=80p t_fall=80p
+.model kp_seq_rtl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=160p
 AOUT [ckd ssd pdid] [cku ssu pdiu] kp_seq_rtl_out
 BCK ckv VSS V = v(cku)*v(VDD, VSS)
 BSS ssv VSS V = v(ssu)*v(VDD, VSS)

@@ -4,10 +4,7 @@
 // Ports as kp_seq's: inputs CLK PD OV LOST, then outputs CKPUMP SSDONE PDI, the order in which
 // d_cosim connects them. The kit cells that kp_seq instantiates (nor2_1, dlclkp_1, inv_1) come
 // from the kit's functional Verilog models, with no delay of their own; each output here carries
-// the delay of its path through the cells, from CLK's edge to the output's own edge at half the
-// supply, as the gate netlist's transistors give it at tt with the drop-in's loads (kp_clkdrv on
-// CKPUMP, kp_ss on SSDONE): the numbers are in spice/kp_seq_rtl.spice, where they were run.
-// The inputs' bridges add 10 ps, the outputs' bridges their edges.
+// what its path through the cells needs beyond the bridges' own delays (the parameters below).
 //
 // START_RUN (the image kp_seq_rtl_run.vvp): the flops start at t = 0 in the state at the end of
 // the soft-start count, as in regulation (sync1 and run high, ovs low, cnt = 2^K: SSDONE high,
@@ -17,10 +14,19 @@
 `timescale 1ns / 1ps
 module kp_seq_cosim #(
     parameter int K = 8,
-    parameter realtime T_CKPUMP_R = 0.40, // CLK falling to CKPUMP rising, ns
-    parameter realtime T_CKPUMP_F = 0.35, // CLK rising to CKPUMP falling
-    parameter realtime T_SSDONE = 0.60,   // CLK falling to SSDONE rising
-    parameter realtime T_PDI = 0.70       // CLK falling to PDI falling
+    // Each beyond what the drop-in's bridges add (spice/kp_seq_rtl.spice: the input's 0.1 ns lag
+    // and 10 ps, d_cosim's 0.25 ns, the output's ramp and R_OUT into its load), so that the sum
+    // is what the gate netlist's transistors gave at tt in runs/seq_rtl (gate.sp): CLK falling to
+    // CKPUMP rising 0.75 ns, to SSDONE rising 0.99 ns, to PDI falling 0.94 ns. The rest came out
+    // at or above the transistors' with no delay of their own here: CLK rising to CKPUMP falling
+    // 0.64 ns (transistors 0.39), LOST rising to PDI rising 0.60 ns (0.54) and to SSDONE falling
+    // 0.68 ns (0.58).
+    parameter realtime T_CKPUMP_R = 0.19, // CKPUMP rising (CLK falling)
+    parameter realtime T_CKPUMP_F = 0.0,  // CKPUMP falling (CLK rising)
+    parameter realtime T_SSDONE_R = 0.36, // SSDONE rising (CLK falling)
+    parameter realtime T_SSDONE_F = 0.0,  // SSDONE falling (PD or LOST rising)
+    parameter realtime T_PDI_R = 0.0,     // PDI rising (PD or LOST rising)
+    parameter realtime T_PDI_F = 0.31     // PDI falling (CLK falling: run rises)
 ) (
     input  logic CLK,
     input  logic PD,
@@ -35,8 +41,8 @@ module kp_seq_cosim #(
     kp_seq #(.K(K)) dut (.CLK, .PD, .OV, .LOST, .CKPUMP(ck), .SSDONE(ss), .PDI(pdi));
 
     assign #(T_CKPUMP_R, T_CKPUMP_F) CKPUMP = ck;
-    assign #(T_SSDONE, T_PDI) SSDONE = ss;
-    assign #(T_PDI, T_PDI) PDI = pdi;
+    assign #(T_SSDONE_R, T_SSDONE_F) SSDONE = ss;
+    assign #(T_PDI_R, T_PDI_F) PDI = pdi;
 
 `ifdef START_RUN
     initial begin

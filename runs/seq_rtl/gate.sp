@@ -58,7 +58,7 @@ Xpl4 pdi 0 0 vdd3 vdd3 npl4 sky130_fd_sc_hd__inv_1
 .save v(vdd) v(clk) v(pd) v(ov) v(lost) v(ckpump) v(ssdone) v(pdi)
 
 .control
-tran 0.1n 16.5u
+tran 1n 16.5u
 rusage totaltime
 let tck = 50n
 let vddm = -1

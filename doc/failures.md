@@ -391,12 +391,26 @@ fast_hot (about 1.5 times tt's) on two timers plus the clock gates' switching pa
 Fix: every pfet of the block's logic at L = 0.35 um; the stacks eight devices long (I_T about
 0.12 uA) with C 9 x 9 um. ckdet then printed 0.14 nA and 0.73 uA at fast_hot.
 
-## kp_seq: the RTL drop-in's output delay
-Seen (runs/seq_rtl, rtl.sp at tt, first run): CKPUMP rose 1.53 ns after CLK's fall, against the
-0.40 ns that kp_seq_cosim.sv puts on it; every output of kp_seq_rtl was about 1 ns late.
-Cause: d_cosim has an output delay of its own, 1 ns unless set (as XSPICE's gates and bridges).
-Fix: delay=1p on both d_cosim models; CKPUMP then rose 0.57 ns after CLK's fall (the 0.40 ns,
-the input bridge's 10 ps, the output ramp and R_OUT into kp_clkdrv's input).
+## kp_seq: the RTL drop-in's timing
+Each run below is runs/seq_rtl's rtl.sp at tt (`signoff sim runs/seq_rtl.toml seq_rtl_rtl`),
+against gate.sp, the same deck with the gate netlist's transistors (CLK falling to CKPUMP rising
+0.75 ns, CLK rising to CKPUMP falling 0.39 ns, to SSDONE 0.99 ns, to PDI 0.94 ns).
+- Seen first (tran step 0.1 ns, Verilog delays 0.40 ns on CKPUMP): CKPUMP rose 1.53 ns after
+  CLK's fall. Cause: d_cosim adds an output delay of its own, 1 ns unless set.
+- Seen next (d_cosim delay=1p): "Error: time reversal ... in Icarus Shim VPI!" near SSDONE's
+  rise, which voids a signoff run (the first run above had printed it once too). Cause: when
+  Icarus produces an output, d_cosim cuts the analog step to the output's time plus a third of
+  its delay; at 1 ps that margin is below the solver's time resolution, and a step accepted at
+  or before Icarus's time asks Icarus to go back.
+- Seen then (delay 0.35 ns, tran step 1 ns): no reversal, but CKPUMP rose 0.97 ns after CLK's
+  fall and PDI fell 1.20 ns after it. Cause: the input bridge reports a crossing at the end of
+  the analog step that makes it, and a 1 ns CLK edge was taken in one or two steps.
+- Fix: each input copied into 1 kohm and 0.1 pF before its bridge (the lag makes the solver
+  step through each edge), d_cosim's delay 0.25 ns, and a delay for each output in
+  kp_seq_cosim.sv set from gate.sp's figures. Then, same deck: CKPUMP rising 0.75 ns, falling
+  0.70 ns (0.39 on transistors: the bridges alone exceed it), width 24.95 ns (24.64), SSDONE
+  0.96 ns, PDI 0.89 ns, 12.874 us to SSDONE on both, no reversal in the three runs of
+  runs/seq_rtl.
 
 ## kp_seq: seq_tran's later pulse width never printed
 Seen (seq_tran at tt, with the new ports): ckpump_pw_ns and ckpump_first_pw_ratio were missing

@@ -7,6 +7,8 @@
 #   make plots   - the datasheet's plots (doc/plots/) from the sign-off run's folders (after
 #                  `make signoff`, or CI)
 #   make logic-bench, make logic-flow - kp_seq's Icarus bench and its stock OpenROAD flow alone
+#   make seq-rtl, make seq-rtl-compare - kp_seq's RTL for d_cosim, and its recorded comparison with
+#                  the gate netlist (runs/seq_rtl)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kragen_pump.toml

@@ -26,7 +26,8 @@ core (bias, error amplifier with its network, divider) is drawn by a short gdstk
         kp_core = kp_bias + kp_ea (op-amp and network) + kp_div      kp_clkdrv on RAIL: P1 P1B P2 P2B
         (drawn: layout/kp_core.py)                                              │
  VOUT ◄────────────────── kp_pump: two cross-coupled stages (g5v0d10v5), VOUT ≈ 3·RAIL − I·R_out
- CLK ─ kp_seq: NOR with PD, reset synchroniser, soft-start counter ─ CKPUMP, SSDONE (closes S_ss)
+ CLK ─ kp_seq: NOR with PD, reset synchroniser, soft-start counter ─ CKPUMP, SSDONE (closes S_ss), PDI
+        (OV skips pump pulses; LOST from kp_ckdet, the clock-loss timer, resets it as PD does)
  PD ─ bias cut, header off, RAIL and VOUT pulled down, C_ss discharged, integrator preset, kp_seq reset
 ```
 
@@ -91,6 +92,31 @@ on the wrong first-stage outputs (ea_phase_margin reads −119°), the divider's
 at the network's unit length (model_accuracy reads 6.9%), kp_seq's counter without its stop
 (logic_bench: 12 failures), and the divider's FB tap drawn one unit off (LVS of kp_core).
 
+**Since that run** (not yet a CI run): kp_seq has the ports CLK PD OV LOST CKPUMP SSDONE PDI
+(OV, from an over-voltage comparator, skips pump pulses; LOST, from the new clock-loss timer
+kp_ckdet, clears every flop as PD does; PDI = !run is the internal power-down that the analog
+blocks are to follow), and the top (spice/kragen_pump.spice) still wires the old four-signal
+kp_seq, so no whole-circuit bench runs on this tree until the top is rewired. Figures of the
+benches run since, each with `signoff sim signoff/kragen_pump.toml BENCH --corner C`:
+
+| figure | bench | tt / slow_cold / fast_hot |
+|---|---|---|
+| logic_bench: failures | logic | 0 of 105 cases (RTL at K = 8 and 3, gate netlist); the planted counter fault gives 42 |
+| flow setup / hold slack, violations | flow | 24.86 ns (OV to its flop, half a period) / 0.205 ns, 0 |
+| ckdet_timeout_low_us, _high_us (0.4–2 µs) | ckdet | 0.924 / 1.660 / 0.586, 0.926 / 1.665 / 0.588 µs |
+| ckdet_running_max_v (≤ 0.1 V) | ckdet | 0.26 / 0.09 / 0.31 mV |
+| ckdet_release_ns (≤ 100 ns) | ckdet | 1.99 / 3.00 / 1.49 ns |
+| ckdet_ipd_na (≤ 20 nA) | ckdet | 0.027 / 0.021 / 0.141 nA |
+| ckdet_irun_ua (≤ 1 µA) | ckdet | 0.533 / 0.374 / 0.733 µA |
+| seq_ov_skip: pulses skipped for ten periods of OV (10) | seq_ov | 10 / 10 / 10 |
+| seq_ov_no_runt: pulses beside the skip (≥ 20 ns) | seq_ov | 24.60 / 24.24 / 24.72 ns |
+| ssdone_us, ssdone_cycles; pdi_fall_ns | seq_tran | 12.874 µs, 258; 73.9 ns (tt) |
+
+The drop-in kp_seq_rtl against the transistors on one deck at tt (runs/seq_rtl, `make
+seq-rtl-compare`): SSDONE 12.874 µs on both, ten pulses skipped on both, CKPUMP's width 24.95 ns
+against 24.64 ns; the run took 18 s against 477 s for the transistors (one thread each, on a
+shared machine).
+
 The schematic column of `top` and `top_pd` was run before nx's preset switch (XMSX in kp_ea) was
 made an lvt 4/0.35 device (design review B2); that change speeds C_f's preset in power-down, so it
 moved the second wake-up (`top_pd`) and, through leakage at fast_hot, the first wake-up's entry
@@ -107,7 +133,8 @@ make test    # set up, build, and pass the project's tests
 ```
 
 Both install the Python packages the project imports (requirements.txt) and build from source:
-the gm/ID tables (`make tables`), the sequencer's gate netlist (`make seq`) and the core's GDS
+the gm/ID tables (`make tables`), the sequencer's gate netlist (`make seq`), its RTL compiled for d_cosim (`make seq-rtl`,
+build/seq/, never committed) and the core's GDS
 (`make layout`, build/layout/kp_core.gds, never committed). CI (`.ci/run`) does the same from an
 empty HOME, then runs `signoff run` whole on each configuration in signoff/ and prints every
 bench's time (on 8 cores, a clean clone of commit 00b1f7c with nothing beside it: 1560 s in all;
@@ -134,9 +161,9 @@ their best figure, and the parts not built yet.
 
 | path | what |
 |---|---|
-| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_seq (generated), top kragen_pump |
+| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_ckdet (clock-loss timer), kp_seq (generated), kp_seq_rtl (the sequencer's RTL through d_cosim, a drop-in for whole-circuit benches), top kragen_pump |
 | layout/ | the core's layout script (kp_core.py, with mos.py, res.py, mim.py, geom.py, layers.py) and its plot (plot.py) |
-| rtl/, logic/ | kp_seq in SystemVerilog; Yosys script, gate netlist (generated), `make seq`; logic/tb/ its self-checking Icarus bench and reference model, logic/flow/ its stock OpenROAD flow (config, SDC, report reader) |
+| rtl/, logic/ | kp_seq in SystemVerilog; Yosys script, gate netlist (generated), `make seq`; logic/tb/ its self-checking Icarus bench and reference model, logic/flow/ its stock OpenROAD flow (config, SDC, report reader), logic/cosim/ the wrapper that `make seq-rtl` compiles for kp_seq_rtl |
 | model/ | the VOUT model (vout.py: equations; blocks.py: its block runs; bench.py: benches `model` and `agree`; decks/: the agreement's whole-circuit deck) and the amplifier model (ea_model.py, the dual single-Miller equations) |
 | sizing/ | gm/ID sweep and its tables (generated) |
 | benches/ | plain ngspice decks, one per bench; benches/post/ the measurement code of `top` and `top_pd` |

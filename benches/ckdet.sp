@@ -10,7 +10,8 @@
 *   ckdet_release_ns        the clock back: its first edge (a rise at 10 us, a fall at 15 us) to
 *                           LOST falling, the larger of the two
 *   ckdet_release_rise_ns, ckdet_release_fall_ns   the two
-*   ckdet_ipd_na            VDD's average current in PD, the larger of 0.8-1.45 us (CLK running)
+*   ckdet_ipd_na            VDD's average current in PD (LOST's load cell is on VDD too), the
+*                           larger of 0.8-1.45 us (CLK running)
 *                           and 0.1-0.7 us (CLK held high, from the operating point);
 *                           ckdet_ipd_run_na, ckdet_ipd_held_na the two
 *   ckdet_pd_lost_max_v     LOST's highest level 16.1-20 us (PD high, CLK held high from 17 us)

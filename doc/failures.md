@@ -419,3 +419,50 @@ Seen (`pump_rout`, slow_cold): with the bleed in kp_pump, VOUT at RAIL 1.25 V st
 Cause: the .ic values assumed 53 uA and R_out 7 kohm; the pump now carries 53 uA plus ~11 uA at
 R_out ~9 kohm.
 Fix: .ic from 65 uA and 8 kohm at 1.62 V: drift -0.17 mV, rail_for_3v3_v 1.2582 V.
+
+## kp_ckdet: the lvt current source's length
+Seen (first ckdet run at tt): ngspice stopped with "could not find a valid modelname" on the
+timers' pfet_01v8_lvt 0.42 x 50 um.
+Cause: the kit's combined models bin pfet_01v8_lvt only up to L = 20.2 um (the plain pfet_01v8
+goes to 100 um).
+Fix: each current source a stack of pfet_01v8_lvt 0.42 x 20 um in series (eight, for
+L = 160 um).
+
+## kp_ckdet: power-down and running current at fast_hot
+Seen (ckdet at fast_hot, five 20 um devices a stack, C 11.5 x 11.5 um): ckdet_ipd_na 68.7 nA
+(limit 20) and ckdet_irun_ua 1.22 uA (limit 1); tt and slow_cold passed.
+Cause: in PD the output inverter's pfet_01v8 0.84/0.15 is off with 1.98 V across it and leaks
+37 nA alone at ff, 85 C (an operating point of the block: 0.42/0.15 leaks 3.7 nA, 0.42/0.35
+1.4 pA, nfet_01v8 0.42/0.15 13 pA); the NAND's two pfets took most of the rest. Running, I_T at
+fast_hot (about 1.5 times tt's) on two timers plus the clock gates' switching passed 1 uA.
+Fix: every pfet of the block's logic at L = 0.35 um; the stacks eight devices long (I_T about
+0.12 uA) with C 9 x 9 um. ckdet then printed 0.14 nA and 0.73 uA at fast_hot.
+
+## kp_seq: the RTL drop-in's timing
+Each run below is runs/seq_rtl's rtl.sp at tt (`signoff sim runs/seq_rtl.toml seq_rtl_rtl`),
+against gate.sp, the same deck with the gate netlist's transistors (CLK falling to CKPUMP rising
+0.75 ns, CLK rising to CKPUMP falling 0.39 ns, to SSDONE 0.99 ns, to PDI 0.94 ns).
+- Seen first (tran step 0.1 ns, Verilog delays 0.40 ns on CKPUMP): CKPUMP rose 1.53 ns after
+  CLK's fall. Cause: d_cosim adds an output delay of its own, 1 ns unless set.
+- Seen next (d_cosim delay=1p): "Error: time reversal ... in Icarus Shim VPI!" near SSDONE's
+  rise, which voids a signoff run (the first run above had printed it once too). Cause: when
+  Icarus produces an output, d_cosim cuts the analog step to the output's time plus a third of
+  its delay; at 1 ps that margin is below the solver's time resolution, and a step accepted at
+  or before Icarus's time asks Icarus to go back.
+- Seen then (delay 0.35 ns, tran step 1 ns): no reversal, but CKPUMP rose 0.97 ns after CLK's
+  fall and PDI fell 1.20 ns after it. Cause: the input bridge reports a crossing at the end of
+  the analog step that makes it, and a 1 ns CLK edge was taken in one or two steps.
+- Fix: each input copied into 1 kohm and 0.1 pF before its bridge (the lag makes the solver
+  step through each edge), d_cosim's delay 0.25 ns, and a delay for each output in
+  kp_seq_cosim.sv set from gate.sp's figures. Then, same deck: CKPUMP rising 0.75 ns, falling
+  0.70 ns (0.39 on transistors: the bridges alone exceed it), width 24.95 ns (24.64), SSDONE
+  0.96 ns, PDI 0.89 ns, 12.874 us to SSDONE on both, no reversal in the three runs of
+  runs/seq_rtl.
+
+## kp_seq: seq_tran's later pulse width never printed
+Seen (seq_tran at tt, with the new ports): ckpump_pw_ns and ckpump_first_pw_ratio were missing
+from the output; no earlier record holds them either.
+Cause: the pulse's fall was taken as the first after 10 us (10.011 us, the end of the pulse
+that started at 9.986 us), before the rise taken as the first after 10 us (10.036 us), so the
+width was never positive and the bench printed nothing.
+Fix: the fall taken after 10.04 us, inside the same pulse as the rise.

@@ -49,7 +49,7 @@ bovabs ovabs 0 v=abs(v(ov))
 
 .save v(ov) v(fb) v(refss) v(vout) v(half) v(ovabs) i(vsupc) v(pd)
 .control
-tran 2n 56u
+tran 10n 56u
 meas tran ovpd max v(ovabs) from=10n to=2.4u
 meas tran ovlow max v(ovabs) from=2.5u to=8.5u
 meas tran iq avg i(vsupc) from=11u to=12u
@@ -71,7 +71,7 @@ echo "ovc_low_cm_v = $&ovc_low_cm_v"
 let thr = ovc_thr_pct/100
 alterparam thr = $&thr
 reset
-tran 0.1n 56u 53u
+tran 1n 56u 54.9u
 meas tran t_ov when v(ov)=v(half) rise=1 from=55u
 let ovc_delay_ns = (t_ov - 55.0005e-6)*1e9
 echo "ovc_delay_ns = $&ovc_delay_ns"

@@ -32,8 +32,9 @@ x1 vdd 0 pd ssdone ref refss kp_ss
 .include ../spice/kp_bias.spice
 .include ../spice/kp_ea.spice
 .include ../spice/kp_div.spice
+.include ../spice/kp_ovc.spice
 vout vout 0 3.3
-xcore vdd 0 pd ref refss vout gate kp_core
+xcore vdd 0 pd ref refss vout gate ov kp_core
 cgate gate 0 1p
 
 * X2: REF to REFSS after the ramp, PD low, SSDONE high, 10 uA drawn from REFSS

@@ -245,7 +245,7 @@ def core_mismatch(run, rail, vg_reg, copies, seed):
              f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9", f"vrail rail 0 {rail}"]
     echo = []
     for i in range(copies):
-        lines += [f"xc{i} vdd 0 pd ref ref vo{i} g{i} kp_core",
+        lines += [f"xc{i} vdd 0 pd ref ref vo{i} g{i} ov{i} kp_core",
                   f"xp{i} vdd 0 pd g{i} rail kp_pass",
                   f"e{i} vo{i} 0 vol='3.3 - {SERVO_GAIN}*(v(g{i}) - {vg_reg})'"]
         echo += [f"let x = v(vo{i})", f'echo "vout_{i} = $&x"', f"let x = v(xc{i}.fb)",
@@ -292,7 +292,7 @@ vss_done ssdone 0 {vdd}
 vref refs 0 dc 0.9 ac 0
 rref refs ref 1k
 xss vdd 0 pd ssdone ref refss kp_ss
-xcore vdd 0 pd ref refss vout gate kp_core
+xcore vdd 0 pd ref refss vout gate ov kp_core
 xpass vdd 0 pd gate rail kp_pass
 vrail rail 0 {rail}
 rlp gate gl 1g

@@ -1,9 +1,12 @@
 * kp_core: the drawn core
-* Ports: VDD VSS PD REF REFSS VOUT GATE: bias branch, error amplifier in its type-II network and
-* feedback divider. REF is added to the architecture's ports: in PD the amplifier's integrator
-* preset takes its level from it (kp_ea).
-.subckt kp_core VDD VSS PD REF REFSS VOUT GATE
+* Ports: VDD VSS PD REF REFSS VOUT GATE OV: bias branch, error amplifier in its type-II network,
+* feedback divider and over-voltage comparator. REF is added to the architecture's ports: in PD
+* the amplifier's integrator preset takes its level from it (kp_ea). OV is added too: the
+* comparator's output (kp_ovc), high while FB exceeds REFSS by about 2%, low in PD, for the
+* sequencer's pulse skipping.
+.subckt kp_core VDD VSS PD REF REFSS VOUT GATE OV
 XB VDD VSS PD NBIAS kp_bias
 XEA VDD VSS NBIAS PD REF FB REFSS GATE kp_ea
 XDIV VOUT FB VSS kp_div
+XOVC VDD VSS NBIAS PD FB REFSS OV kp_ovc
 .ends kp_core

@@ -5,7 +5,7 @@
 .subckt kragen_pump VDD VSS REF CLK PD VOUT
 XSEQ VDD VSS CLK PD CKPUMP SSDONE kp_seq
 XSS VDD VSS PD SSDONE REF REFSS kp_ss
-XCORE VDD VSS PD REF REFSS VOUT GATE kp_core
+XCORE VDD VSS PD REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PD GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
 XPUMP RAIL VSS PD P1 P1B P2 P2B VOUT kp_pump

@@ -10,6 +10,8 @@ pair's two rows are mirror images about the line between them, and each has the 
 the same order (INP, VSS, INM from the gates), so both inputs and both drains see the same wiring.
 switches(): kp_bias's header and clamp and kp_ea's PD switches, PD inverter and preset devices:
 one row of nfets and two rows of pfets, each in its n-well.
+comparator(): kp_ovc's transistors: the offset input pair as one common-centroid row, the
+cross-coupled load, its mirror, the keeper, the sink and the PD logic.
 
 Each row has its gate contacts on one side and its source/drain straps on the other; met1 straps
 go into a channel of met2 tracks, one a net, and the tracks reach met1 spines beside the rows,
@@ -332,13 +334,45 @@ def switches():
                  bottom=['VSS', 'VDD', 'REF', 'NBIAS', 'INM', 'INP', 'rfp_o', 'ny', 'nre4'])
 
 
+def comparator():
+    """kp_ovc's MOSFETs.  The input pair is one row of two-finger units BABABAB (A = XM1 on FB, 3
+    units; B = XM2 on REFSS, 4 units; 2.5/2 fingers) sharing the tail node s, so that both
+    centroids fall on the middle unit, with a dummy finger at each end.  The pfet loads stand in
+    one row: the diodes XM3/XM4 on one diffusion, the cross-coupled XM5/XM6 on the next, each
+    dummied, then XM7 (two fingers, its mirror).  The tail, the sink and the logic nfets share a
+    row, the start-up keeper XMK has its own, the logic pfets another.  Pins: OV on the top edge, the rest on the bottom."""
+    lvn, lvp, n, p = 'nfet_01v8_lvt', 'pfet_01v8_lvt', 'nfet_01v8', 'pfet_01v8'
+    sd, g = ['s'], []
+    for k in range(7):
+        d, gate = ('d2', 'REFSS') if k % 2 == 0 else ('d1', 'FB')
+        sd += [d, 's']
+        g += [gate, gate]
+    pair = Row(dummied(seg(lvn, 2.5, 2, sd, g)))
+    nrow = Row([
+        seg(lvn, 4, 2, ['s', 'VSS'], ['NBIAS']),                           # XMT
+        seg(lvn, 1, 1, ['VSS', 'x'], ['NBIAS']),                           # XM8
+        seg(n, 0.42, 0.15, ['x', 'VSS', 'xb'], ['PD', 'x']),               # XMPD, XMIN
+        seg(n, 0.42, 0.15, ['OV', 'VSS', 'OV'], ['PD', 'xb']),             # XMNA, XMNB
+    ])
+    # XMK, 20 um long, in a row of its own so that its diffusion is within 15 um of a tap (LU.2)
+    krow = Row([seg(lvn, 0.42, 20, ['d2', 'VSS'], ['NBIAS'])])
+    loads = Row(dummied(seg(lvp, 2, 2, ['d1', 'VDD', 'd2'], ['d1', 'd2']))       # XM3, XM4
+                + dummied(seg(lvp, 2.5, 2, ['d2', 'VDD', 'd1'], ['d1', 'd2']))   # XM5, XM6
+                + [seg(lvp, 2, 2, ['x', 'VDD', 'x'], ['d1', 'd1'])], gate_up=False)  # XM7
+    logic = Row([seg(p, 0.84, 0.15, ['xb', 'VDD', 'nor', 'OV'], ['x', 'PD', 'xb'])])  # XMIP, XMPA, XMPB
+    return build('kp_mos_ovc', [pair, nrow, krow, loads, logic],
+                 top=['OV'],
+                 bottom=['VDD', 'VSS', 'NBIAS', 'PD', 'FB', 'REFSS'],
+                 pairs=[('FB', 'REFSS'), ('d1', 'd2')], full=(0,), order=['FB', 'REFSS', 's', 'd1', 'd2'])
+
+
 if __name__ == '__main__':
     import argparse
     ap = argparse.ArgumentParser()
     ap.add_argument('--out', default='build/mos')
     a = ap.parse_args()
     os.makedirs(a.out, exist_ok=True)
-    for f in (amplifier, switches):
+    for f in (amplifier, switches, comparator):
         b = f()
         lib = gdstk.Library()
         lib.add(b.cell)

@@ -10,8 +10,9 @@ network. While PD is high VOUT is pulled to ground, the bias is cut and the cloc
 Every block is a hand-written ngspice subcircuit on the kit's devices (spice/), sized from gm/ID
 tables that `sizing/gmid.py` sweeps from the kit; the sequencer is synthesisable SystemVerilog
 (rtl/kp_seq.sv) that Yosys maps to sky130_fd_sc_hd cells, simulated as the cells' transistors. The
-core (bias, error amplifier with its network, divider) is drawn by a short gdstk script
-(layout/), DRC and LVS clean, and the whole circuit is simulated with the core extracted.
+core (bias, error amplifier with its network, divider, over-voltage comparator) is drawn by a
+short gdstk script (layout/), DRC and LVS clean, and the whole circuit is simulated with the core
+extracted.
 
 ## Block diagram
 
@@ -134,7 +135,7 @@ their best figure, and the parts not built yet.
 
 | path | what |
 |---|---|
-| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_seq (generated), top kragen_pump |
+| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_ovc (over-voltage comparator), kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_seq (generated), top kragen_pump |
 | layout/ | the core's layout script (kp_core.py, with mos.py, res.py, mim.py, geom.py, layers.py) and its plot (plot.py) |
 | rtl/, logic/ | kp_seq in SystemVerilog; Yosys script, gate netlist (generated), `make seq`; logic/tb/ its self-checking Icarus bench and reference model, logic/flow/ its stock OpenROAD flow (config, SDC, report reader) |
 | model/ | the VOUT model (vout.py: equations; blocks.py: its block runs; bench.py: benches `model` and `agree`; decks/: the agreement's whole-circuit deck) and the amplifier model (ea_model.py, the dual single-Miller equations) |

@@ -372,3 +372,34 @@ needs no wake-up. Each attempt below is a `signoff sim signoff/kragen_pump.toml 
   the 6 minutes that the bench was meant to take. At fast_hot
   the drift left suggests about 2 mV of tail still to decay (0.41 mV per half microsecond with a
   2.7 µs time constant), inside the row's 10 mV.
+
+## kp_ovc: the hysteresis was a third of its design value
+Seen (`signoff sim signoff/kragen_pump.toml ovc --schematic`, tt): with the cross-coupled load
+devices 1.1 times the diodes (2.2/2 against 2/2), the hysteresis read 0.30% against the 1.1% of
+the weak-inversion estimate 2 (I_D/g_m) ln(alpha); at 1.3 (2.6/2) 1.56%, at 1.5 (3.0/2) 2.80%.
+At 1.2 it read 0.91% at tt but 0.57% at fast_hot, against the row's 0.5%.
+Cause: not found in the time given; the measured hysteresis behaves as if alpha were about 0.06
+smaller than drawn (the hand estimate takes the latch's devices as ideal saturated mirrors).
+Fix: the cross-coupled devices sized from the runs, 2.5/2 (alpha 1.25): 1.26 / 1.22 / 0.85% at
+tt / slow_cold / fast_hot.
+
+## kp_ovc: OV rose early in the soft start at slow_cold
+Seen (`ovc`, slow_cold): with REFSS and FB ramped together from 0 to 0.5 V, FB 2% above, OV
+went to VDD at REFSS = 0.48 V (ovc_low_cm_v 1.647 V); at tt and fast_hot it stayed low.
+Cause: with both inputs near 0 the pair carries nothing and both load nodes float high, so the
+latch takes whichever state the first current picks. The tail is starved there (its drain at
+0.02 V), the pair runs in weak inversion, where 2% of 0.48 V (9.6 mV) lies inside the
+hysteresis band, and the FB side, which carries the larger current at that input, won.
+Fix: a keeper XMK (nfet_01v8_lvt 0.42/20 on NBIAS, about 1% of the tail) that always draws a
+little current from d2, so that as soon as the bias is up the load holds d1 high (the OV-low
+state) before the pair conducts; it raised the rising threshold by 0.12% at tt. Low common-mode
+OV then 1.1 mV at slow_cold.
+
+## kp_ovc: OV's inner node jumped at PD's fall
+Seen (`ovc`, tt, by hand from the run's vectors): 10 ns after PD fell, the second stage's
+output x rose to 0.85 V for a few ns while NBIAS was still rising (OV itself stayed near 0 V in
+that run, 38 mV in another with a coarser step).
+Cause: the sink M8 was a 4/4 device; as NBIAS rose with x just released by the PD switch, its
+gate charge coupled into x's few fF.
+Fix: M8 made 1/1 (the same half-unit ratio, a sixteenth of the gate area): x then peaks at 65 mV
+at tt (a 9 µs run of the same deck, 1 ns steps), under the inverter's threshold.

@@ -188,8 +188,9 @@ later change of the preset switch does not move).
 
 ## Over-voltage comparator (kp_ovc, in the core; OV not yet wired)
 
-kp_core's new port OV is high while FB exceeds REFSS by about 2% and low in power-down, early in
-the soft start and whenever the comparator is unbiased; the sequencer is to skip pump clock
+kp_core's new port OV is high while FB exceeds REFSS by about 2%, and low in power-down (the only
+state in which the comparator is unbiased: kp_bias is cut by PD alone) and early in the soft
+start (REFSS and FB below about 0.5 V, run to 0.5 V); the sequencer is to skip pump clock
 cycles while it is high (architecture: Next: VOUT bounded in every state). In the top, OV is a
 net with no load yet. Figures from `signoff sim signoff/kragen_pump.toml ovc --corner C
 --schematic` (kp_ovc alone, biased from a kp_bias, FB from kp_div driven by a VOUT source,

@@ -200,7 +200,7 @@ REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic, not yet run in the who
 |---|---|---|---|---|
 | rising threshold, FB over REFSS (= VOUT over regulation) | 1.5–2.5% | 2.22% | 1.94% | 2.27% |
 | hysteresis | 0.5–1.5% | 1.26% | 1.22% | 0.85% |
-| delay, VOUT stepped from 1% below to 4% above the threshold, to OV = VDD/2 | ≤ 100 ns | 19.9 ns | 22.1 ns | 18.2 ns |
+| delay, VOUT stepped from 1% below to 4% above the threshold, to OV = VDD/2 | ≤ 100 ns | 19.8 ns | 22.4 ns | 18.3 ns |
 | supply current at regulation (OV low) | ≤ 10 µA | 5.73 µA | 4.24 µA | 7.64 µA |
 | largest \|OV\| with PD high, FB 5% over REFSS | ≤ 0.1 V | 54 µV | 49 µV | 55 µV |
 | largest \|OV\| while REFSS and FB ramp 0 → 0.5 V, FB 2% over | ≤ 0.1 V | 1.1 mV | 1.0 mV | 0.9 mV |

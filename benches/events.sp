@@ -6,10 +6,10 @@
 *   0.5 us            PD falls with no clock (C2)
 *   4.53 us           CLK starts: first rising edge at 4.5505 us; SSDONE at 17.4 us
 *   19 us             load 50 -> 0 uA over 10 ns (C3), judged against 18-19 us
-*   29 us             load 0 -> 50 uA
-*   39.03 - 42.03 us  CLK held low for 3 us (C1), first edge after it at 42.0505 us
-*   56.03 - 66.03 us  CLK held low for 10 us, first edge after it at 66.0505 us
-*   80 us             end
+*   29.5 us           load 0 -> 50 uA
+*   40.03 - 43.03 us  CLK held low for 3 us (C1), first edge after it at 43.0505 us
+*   57.03 - 67.03 us  CLK held low for 10 us, first edge after it at 67.0505 us
+*   81 us             end
 * The clock's enable moves only while the clock is low (26-50 ns of each period), so it cuts no
 * pulse. Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes).
 .include ../spice/kragen_pump.spice
@@ -24,18 +24,18 @@ rref refs ref 1k
 vclk clkraw 0 pwl(0 0 0.5n {0.5*vdd} 1n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8n {vdd} 2n {vdd}
 + 2.2n {vdd} 2.4n {vdd} 25n {vdd} 25.5n {0.5*vdd} 26n 0 26.2n 0 26.4n 0 26.6n 0 26.8n 0 27n 0
 + 27.2n 0 27.4n 0 50n 0) r=0
-vclken clken 0 pwl(0 0 4.53u 0 4.531u 1 39.03u 1 39.031u 0 42.03u 0 42.031u 1 56.03u 1 56.031u 0
-+ 66.03u 0 66.031u 1)
+vclken clken 0 pwl(0 0 4.53u 0 4.531u 1 40.03u 1 40.031u 0 43.03u 0 43.031u 1 57.03u 1 57.031u 0
++ 67.03u 0 67.031u 1)
 bclk clks 0 v = v(clkraw) * v(clken)
 rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rpd pds pd 100
 
-xdut vdd 0 ref clk pd vout kragen_pump seq_rtl=1
+xdut vdd 0 ref clk pd vout kragen_pump_rtl
 
-* the load: 100 pF, and 50 uA collapsing below 0.2 V, removed over 19-29 us
+* the load: 100 pF, and 50 uA collapsing below 0.2 V, removed over 19-29.5 us
 cload vout 0 100p
-vlen len 0 pwl(0 1 19u 1 19.01u 0 29u 0 29.01u 1)
+vlen len 0 pwl(0 1 19u 1 19.01u 0 29.5u 0 29.51u 1)
 bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 
 * soa_nodes: the order of benches/post/soa.py's NODES
@@ -43,7 +43,7 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
 .control
-tran 1n 80u 0 2n
+tran 1n 81u 0 2n
 linearize
 wrdata bounded.dat v(vout)
 wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)

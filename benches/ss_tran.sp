@@ -5,7 +5,8 @@
 * (11/3) REFSS, as a loop that tracks the ramp would hold it, so FB tracks REFSS and the network's
 * currents are those of the wake-up (INM preset to REF in PD, then C_f charged at the ramp's
 * slope). A second copy, ramp done, gives S_ss's resistance. Prints:
-*   ss_slope_v_per_us   REFSS's slope between 10% and 90% of REF
+*   ss_pedestal_v       REFSS 0.1-0.15 us after release: the pedestal (3/4 REF by kp_ss's MIM ratio)
+*   ss_slope_v_per_us   REFSS's slope between 80% and 95% of REF (the ramp above the pedestal)
 *   ss_ramp_us          release (PD falling) to REFSS within 1% of REF
 *   ss_over_mv          REFSS's highest value before SSDONE, less REF
 *   ss_step_mv          REFSS 0.5-1 us after SSDONE less REFSS over the 0.5 us before it
@@ -66,8 +67,9 @@ iron refss2 0 10u
 tran 2n 16u
 meas tran iref_pd avg i(vmref) from=0.2u to=0.9u
 meas tran refss_pd avg v(refss) from=0.2u to=0.9u
-meas tran t10 when v(refss)=0.09 rise=1
-meas tran t90 when v(refss)=0.81 rise=1
+meas tran ped avg v(refss) from=1.1u to=1.15u
+meas tran t80 when v(refss)=0.72 rise=1
+meas tran t95 when v(refss)=0.855 rise=1
 meas tran t99 when v(refss)=0.891 rise=1
 meas tran vmax max v(refss) from=1u to=12.99u
 meas tran vpre avg v(refss) from=12.5u to=13u
@@ -79,7 +81,8 @@ meas tran irefd avg i(vmref) from=14u to=16u
 meas tran ildmin min i(vmload) from=1u to=12u
 meas tran ildmax max i(vmload) from=1u to=12u
 meas tran vdrop avg v(refss2) from=14u to=16u
-let ss_slope_v_per_us = 0.72/(t90 - t10)/1e6
+let ss_slope_v_per_us = 0.135/(t95 - t80)/1e6
+let ss_pedestal_v = ped
 let ss_ramp_us = (t99 - 1.0e-6)*1e6
 let ss_over_mv = (vmax - 0.9)*1e3
 let ss_step_mv = (vpost - vpre)*1e3
@@ -93,6 +96,7 @@ let iref_pd_na = iref_pd*1e9
 let iref_done_na = irefd*1e9
 let refss_pd_mv = refss_pd*1e3
 echo "ss_slope_v_per_us = $&ss_slope_v_per_us"
+echo "ss_pedestal_v = $&ss_pedestal_v"
 echo "ss_ramp_us = $&ss_ramp_us"
 echo "ss_over_mv = $&ss_over_mv"
 echo "ss_step_mv = $&ss_step_mv"

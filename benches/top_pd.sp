@@ -1,7 +1,12 @@
 * top_pd: power-down and second wake-up
-* kragen_pump as in bench `top` (same bench conventions). After the first wake-up PD rises from
-* regulation for 1 us, the shortest power-down the datasheet allows (design review B1), with the
-* load removed so PD alone must pull VOUT to ground; then PD falls with the load back, and the
+* kragen_pump as in bench `top` (same bench conventions), but with the sequencer as its RTL in
+* Icarus (kragen_pump_rtl, d_cosim), for CI's time: its rows are about the analog power-down and
+* wake-up; the sequencer's transistors are shown at block level by `seq_tran` (its count, its reset
+* by PD) and `seq_ov` (pulse skipping, the reset by LOST), and in the whole circuit by `top`'s
+* count. The RTL's bridges give kp_seq's delays (spice/kp_seq_rtl.spice). After the first
+* wake-up PD rises from regulation for 1 us, the shortest power-down the datasheet allows (design
+* review B1), with the load removed so PD alone must pull VOUT to ground; then PD falls with the
+* load back, and the
 * second wake-up starts from what that power-down left (the preset only partly done).
 * Timeline (the post script takes the same times):
 *   0 - 1 us         PD high
@@ -14,6 +19,7 @@
 * with this clock's phase, as in `top`), vcf_reg_v (C_f's INM - nx just before PD rises),
 * vcf2_release_v and vcfp2_release_v (C_f's and C_f''s voltages at the second release).
 .include ../spice/kragen_pump.spice
+.include ../spice/kp_seq_rtl.spice
 
 * supply and REF
 vsup vsrc 0 {vdd}
@@ -34,7 +40,7 @@ vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 14.5u 0 14.501u {vdd} 15.5u {vdd} 15.501
 rpd pds pd 100
 
 * the circuit
-xdut vdd 0 ref clk pd vout kragen_pump
+xdut vdd 0 ref clk pd vout kragen_pump_rtl
 
 * the load: 100 pF, and 50 uA collapsing below 0.2 V, removed over 14.5-15.5 us
 cload vout 0 100p

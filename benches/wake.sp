@@ -25,7 +25,7 @@ rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 16u 0 16.001u {vdd} 17u {vdd} 17.001u 0)
 rpd pds pd 100
 
-xdut vdd 0 ref clk pd vout kragen_pump seq_rtl=1
+xdut vdd 0 ref clk pd vout kragen_pump_rtl
 
 * the load: 100 pF and iload, collapsing below 0.2 V
 .param iload=0

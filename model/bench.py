@@ -107,42 +107,18 @@ def write_data(folder, data):
                header=f"{head}\nt (s), VOUT's response to a unit REF step (V/V)")
 
 
-def sequencer_ic(netlist, vdd):
-    """.ic lines that put kp_seq at the end of its count: each reset flop's storage nodes at its
-    Q (high for SSDONE, run and sync1, low for the count and for ovs, the over-voltage flop), the
-    clock gate's latch open.  The
-    flops are found by the net on their Q pin in the sequencer's netlist."""
-    text = Path(netlist).read_text()
-    m = re.search(r"^\.subckt\s+kp_seq\b.*?^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise BlockError("kp_seq is not in the netlist")
-    high = {"SSDONE", "run", "sync1"}
-    lines, seen = [], set()
-    for name, q in re.findall(r"^(x\S+)\s+.*?\s(\S+)\s+sky130_fd_sc_hd__dfrtp_1\s*$", m.group(0), re.M):
-        level = vdd if q in high else 0.0 if q == "ovs" or re.fullmatch(r"cnt_\d+", q) else None
-        if level is None:
-            raise BlockError(f"kp_seq: flop {name} drives {q}, whose state at the end of the count is not known")
-        inv = vdd - level
-        node = f"xdut.xseq.{name}"
-        lines.append(f".ic v({node}.a_1108_47#)={level} v({node}.a_761_289#)={level} "
-                     f"v({node}.a_1283_21#)={inv} v({node}.a_543_47#)={inv}")
-        seen.add(q)
-    if not high <= seen or not any(q.startswith("cnt_") for q in seen):
-        raise BlockError(f"kp_seq: flops found for {sorted(seen)}, not SSDONE, run, sync1 and the count")
-    if not re.search(r"^xu_ckgate\s.*sky130_fd_sc_hd__dlclkp_1", m.group(0), re.M):
-        raise BlockError("kp_seq: the clock gate xu_ckgate is not in the netlist")
-    lines.append(f".ic v(xdut.xseq.xu_ckgate.a_642_307#)={vdd} v(xdut.xseq.xu_ckgate.a_476_413#)=0")
-    return lines
-
-
 def transistor_run(run, vout0, vinp0, rail0, vg0, pump_nodes):
-    """The whole circuit from the state of regulation (model/decks/agree_top.sp)."""
+    """The whole circuit from the state of regulation (model/decks/agree_top.sp), the sequencer as
+    its RTL started at the end of its count (kragen_pump_rtl_run; spice/kp_seq_rtl.spice, whose
+    Icarus image is named from the project's root, here written out)."""
     body = (HERE / "decks" / "agree_top.sp").read_text().splitlines()[1:]
-    at = next(i for i, l in enumerate(body) if l.startswith(".save"))
-    body = body[:at] + sequencer_ic(run.netlist, run.vdd) + body[at:]
     body = [l for l in body if not re.match(r"\s*\.end\s*$", l)]
+    seq_rtl = (ROOT / "spice" / "kp_seq_rtl.spice").read_text()
+    if "$ROOT/" not in seq_rtl:
+        raise BlockError("spice/kp_seq_rtl.spice names no image under $ROOT")
     text = run.deck("agree_top: the whole circuit from regulation, then a REF step",
                     f".include {ROOT / 'spice' / 'kragen_pump.spice'}\n"
+                    + seq_rtl.replace("$ROOT/", f"{ROOT}/") + "\n"
                     f".param vout0={vout0} vinp0={vinp0} rail0={rail0} vg0={vg0} tstep={TSTEP} tstop={TSTOP}\n"
                     + "".join(f".param pump_{n}={v}\n" for n, v in pump_nodes.items()) + "\n".join(body))
     blocks.ngspice(run, "agree_top", text, timeout=3000)

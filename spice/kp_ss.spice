@@ -1,7 +1,7 @@
 * kp_ss: reference soft start, a slew-limited follower
 * Ports: VDD VSS PD SSDONE REF REFSS. While PD is low and SSDONE low (RUN), a two-stage follower of
-* REF (REF on a gate only) charges C_ss at a limited current: REFSS ramps linearly from 0 V and
-* settles on REF. SSDONE high closes S_ss, REF straight to REFSS, and turns the follower and its
+* REF (REF on a gate only) charges C_ss at a limited current: REFSS starts from a pedestal of
+* 3/4 REF (charge shared from part of C_ss, below) and ramps linearly to REF, where it settles. SSDONE high closes S_ss, REF straight to REFSS, and turns the follower and its
 * bias off, so REFSS ends at REF exactly; the follower's residual error shows only as a small
 * step at SSDONE (ss_tran ss_step_mv). PD high: follower and bias off, S_ss open, C_ss
 * discharged. Nothing draws current from VDD in regulation or in PD but leakage.
@@ -138,15 +138,31 @@ XMP3 pb RUN VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMBN REF DONE REFSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMBP REF DONEB REFSS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* C_ss: 8 MIM 35 x 35 um, 2.45 pF each: 19.6 pF
+* C_ss: 8 MIM 35 x 35 um, 2.45 pF each, 19.6 pF in run, in two parts: C_a (2 units) on REFSS and
+* C_b (6 units) on nped. The pedestal: in PD C_a is discharged and C_b charged to REF; when PD
+* falls C_b joins REFSS, which starts at REF x 6/8 = 0.675 V (the MIM ratio) and ramps from there.
+* Why: the amplifier's nfet input pair has no current below a common mode of about 0.6 V (FB and
+* REFSS, through the network), so a ramp from 0 V left the loop open while VOUT was under 2.2 V:
+* the amplifier then held the pass device on, the rail went to VDD and the integrator wound up (a
+* no-load wake-up overshot 9% at tt, and the network's common mode took some 10 us to come back:
+* failures log). With the pedestal the pair keeps its common mode from the start, VOUT rises
+* at the pump's own pace to about 2.5 V, and the ramp, at the slope above, covers 2.5 -> 3.3 V.
+* REF gives C_b's charge (13 pC) at each power-down: a transient, no DC current.
 XC1 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XC2 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC3 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC4 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC5 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC6 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC7 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC8 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC3 nped VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC4 nped VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC5 nped VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC6 nped VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC7 nped VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC8 nped VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* C_b's switches, regular V_T (pA off, so REF gives no DC current in PD): to REF in PD (V_GS
+* 0.7-1.1 V: a few kohm, 14.7 pF charged in well under the 1 us shortest power-down); to REFSS
+* out of PD, on PDB (V_GS 0.7-1.3 V over the ramp)
+XMPC nped PD REF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN nped PDB REFSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI4P PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI4N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * C_ss discharge in PD: a few kohm on 20 pF; regular V_T, as an lvt would leak from REFSS in run
 XMD REFSS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -160,4 +176,5 @@ CS34 s34 VSS 5f
 CVA VA VSS 10f
 CTAIL tail VSS 5f
 CREFSS REFSS VSS 10f
+CNPED nped VSS 5f
 .ends kp_ss

@@ -8,18 +8,15 @@
 * soft start, the integrator's preset, the pass device's header and the rail's and VOUT's
 * pull-downs are released only with the pump clock (design review C1, C2). kp_core's comparator
 * kp_ovc raises OV when FB passes REFSS by about 2%; kp_seq then skips pump clock pulses.
-* seq_rtl selects the sequencer's view: 0, its kit cells' transistors (the product, and every
-* bench about the sequencer); 1, its RTL in Icarus through d_cosim (spice/kp_seq_rtl.spice, which
-* the deck includes), from reset; 2, the same RTL starting at the end of its count, for benches
-* that start from regulation through .ic.
-.subckt kragen_pump VDD VSS REF CLK PD VOUT seq_rtl=0
-.if (seq_rtl == 1)
-XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl
-.elseif (seq_rtl == 2)
-XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl_run
-.else
+* kragen_pump_rtl and kragen_pump_rtl_run are the same wiring with the sequencer as its RTL in
+* Icarus through d_cosim (spice/kp_seq_rtl.spice, which such a deck includes): from reset, and
+* starting at the end of its count (for benches that start from regulation through .ic). They serve
+* whole-circuit benches whose rows are not about the sequencer's transistors; kragen_pump, with the
+* sequencer's kit-cell transistors, is the product and serves `top`. The three differ in their
+* XSEQ line alone (tests/test_top_views.py). (ngspice's .if would choose the sequencer by a
+* parameter, but any .if in a deck leaves the kit's model parameters undefined.)
+.subckt kragen_pump VDD VSS REF CLK PD VOUT
 XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq
-.endif
 XCKD VDD VSS PD CLK LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
@@ -29,3 +26,27 @@ XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
 * GATE wire, core to pass device (estimate)
 CWG GATE VSS 20f
 .ends kragen_pump
+
+.subckt kragen_pump_rtl VDD VSS REF CLK PD VOUT
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl
+XCKD VDD VSS PD CLK LOST kp_ckdet
+XSS VDD VSS PDI SSDONE REF REFSS kp_ss
+XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
+XPASS VDD VSS PDI GATE RAIL kp_pass
+XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
+XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
+* GATE wire, core to pass device (estimate)
+CWG GATE VSS 20f
+.ends kragen_pump_rtl
+
+.subckt kragen_pump_rtl_run VDD VSS REF CLK PD VOUT
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl_run
+XCKD VDD VSS PD CLK LOST kp_ckdet
+XSS VDD VSS PDI SSDONE REF REFSS kp_ss
+XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
+XPASS VDD VSS PDI GATE RAIL kp_pass
+XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
+XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
+* GATE wire, core to pass device (estimate)
+CWG GATE VSS 20f
+.ends kragen_pump_rtl_run

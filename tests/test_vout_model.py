@@ -234,49 +234,6 @@ def test_complex_columns_garbled():
         blocks._complex(CASES / "garbled_wrdata.txt", 1)
 
 
-def test_sequencer_ic_sets_the_end_of_the_count(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(
-        ".subckt kp_seq VDD VSS CLK PD CKPUMP SSDONE\n"
-        "x_1_ clk_n d0 r VSS VSS VDD VDD cnt_0 sky130_fd_sc_hd__dfrtp_1\n"
-        "x_2_ clk_n d1 r VSS VSS VDD VDD SSDONE sky130_fd_sc_hd__dfrtp_1\n"
-        "x_3_ clk_n d2 r VSS VSS VDD VDD sync1 sky130_fd_sc_hd__dfrtp_1\n"
-        "x_4_ clk_n sync1 r VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_1\n"
-        "xu_ckgate clk_n run VSS VSS VDD VDD CKPUMP sky130_fd_sc_hd__dlclkp_1\n"
-        ".ends kp_seq\n")
-    lines = bench.sequencer_ic(netlist, 1.8)
-    assert ".ic v(xdut.xseq.x_1_.a_1108_47#)=0.0" in lines[0] and "a_1283_21#)=1.8" in lines[0]
-    assert ".ic v(xdut.xseq.x_2_.a_1108_47#)=1.8" in lines[1] and "a_1283_21#)=0.0" in lines[1]
-    assert lines[-1].startswith(".ic v(xdut.xseq.xu_ckgate.a_642_307#)=1.8")
-
-
-def test_sequencer_ic_sets_ovs_low(tmp_path):
-    # the over-voltage flop (OV taken on clk_n) starts low, as after a count with no skip
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(
-        ".subckt kp_seq VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI\n"
-        "x_1_ clk_n d0 r VSS VSS VDD VDD cnt_0 sky130_fd_sc_hd__dfrtp_1\n"
-        "x_2_ clk_n d1 r VSS VSS VDD VDD SSDONE sky130_fd_sc_hd__dfrtp_1\n"
-        "x_3_ clk_n d2 r VSS VSS VDD VDD sync1 sky130_fd_sc_hd__dfrtp_1\n"
-        "x_4_ clk_n sync1 r VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_1\n"
-        "x_5_ clk_n OV r VSS VSS VDD VDD ovs sky130_fd_sc_hd__dfrtp_1\n"
-        "xu_ckgate clk_n en VSS VSS VDD VDD CKPUMP sky130_fd_sc_hd__dlclkp_1\n"
-        ".ends kp_seq\n")
-    lines = bench.sequencer_ic(netlist, 1.8)
-    assert ".ic v(xdut.xseq.x_5_.a_1108_47#)=0.0" in lines[4] and "a_1283_21#)=1.8" in lines[4]
-
-
-def test_sequencer_ic_fails_on_an_unknown_flop(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt kp_seq VDD VSS CLK PD CKPUMP SSDONE\n"
-                       "x_1_ clk_n d0 r VSS VSS VDD VDD other sky130_fd_sc_hd__dfrtp_1\n.ends\n")
-    with pytest.raises(blocks.BlockError):
-        bench.sequencer_ic(netlist, 1.8)
-    netlist.write_text("* no sequencer here\n")
-    with pytest.raises(blocks.BlockError):
-        bench.sequencer_ic(netlist, 1.8)
-
-
 def test_bench_body_drops_title_includes_and_end(tmp_path):
     deck = tmp_path / "b.sp"
     deck.write_text("* title\n.include ../spice/kp_pump.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")

@@ -2,14 +2,14 @@
 
 Usage (the times are each deck's timeline, in seconds):
   python3 benches/post/bounded.py wake DIR --pd-fall 0.5e-6 --pd-rise 16e-6 --pd-fall2 17e-6
-  python3 benches/post/bounded.py events DIR --pd-fall 0.5e-6 --clk-start 4.5e-6 --release 19e-6
-      --back 29e-6 --stop1 39e-6 --start1 42e-6 --stop2 56e-6 --start2 66e-6
+  python3 benches/post/bounded.py events DIR --pd-fall 0.5e-6 --clk-start 4.5505e-6 --release 19e-6
+      --back 29.5e-6 --stop1 40.03e-6 --start1 43.0505e-6 --stop2 57.03e-6 --start2 67.0505e-6
 Each reads DIR/bounded.dat (VOUT) and DIR/soa.dat (the nodes of soa.NODES) and prints
 `name = number` lines; it exits non-zero when a figure can't be measured. Cycle averages are over
 whole 50 ns clock periods. A settling time is the time from its event until the cycle averages
 stay within 1% of the value they are judged against; if they are still outside at the end of the
-event's window, the figure is the window's length when that is at least the row's limit (`need`),
-so the row fails, and otherwise the bench fails.
+event's window, the figure is the window's length when that is longer than the row's limit
+(`need`), so the row fails, and otherwise the bench fails.
 """
 
 import argparse
@@ -30,8 +30,8 @@ REG = 1e-6       # the window of regulation before an event that gives the value
 def settle_within(ends, means, event, stop, final, need):
     """Time from event until the averages in (event, stop] stay within BAND of final.
 
-    Still outside at stop: the window's length if it is at least need (a figure that fails a row
-    whose limit is need), else MeasureError (the window can't decide it).
+    Still outside at stop: the window's length if it is longer than need (a figure that fails a
+    row whose limit is need), else MeasureError (the window can't decide it).
     """
     ends, means = np.asarray(ends, float), np.asarray(means, float)
     window = (ends > event) & (ends <= stop + PERIOD / 2)
@@ -41,7 +41,7 @@ def settle_within(ends, means, event, stop, final, need):
     outside = np.abs(m - final) > BAND * abs(final)
     if outside[-1]:
         length = stop - event
-        if length >= need:
+        if length > need:
             print(f"bounded.py: still outside 1% of {final:.4f} V at {stop:g} s", file=sys.stderr)
             return float(length)
         raise MeasureError(f"still outside 1% at {stop:g} s, and the window is shorter than {need:g} s")

@@ -30,7 +30,7 @@ rclk clks clk 100
 vpd pds 0 0
 rpd pds pd 100
 
-xdut vdd 0 ref clk pd vout kragen_pump
+xdut vdd 0 ref clk pd vout kragen_pump_rtl_run
 cload vout 0 100p
 bload vout 0 i = 50u * tanh(v(vout)/0.05)
 
@@ -41,8 +41,11 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 * has them at the end of a clock-high half, at this rail
 .ic v(xdut.xpump.a1)={pump_a1} v(xdut.xpump.b1)={pump_b1} v(xdut.xpump.mid)={pump_mid} v(xdut.xpump.a2)={pump_a2}
 + v(xdut.xpump.b2)={pump_b2}
-* the sequencer at the end of its count: .ic lines for its flops and clock gate follow, written
-* by the model script from the sequencer's netlist (their instance names come from synthesis)
+* the clock-loss timer's capacitors empty, as a running clock keeps them (an operating point with
+* CLK low and PD low would charge one to VDD and start the run with LOST high)
+.ic v(xdut.xckd.ta)=0 v(xdut.xckd.tb)=0
+* the sequencer: its RTL in Icarus (kragen_pump_rtl_run: the model script includes
+* spice/kp_seq_rtl.spice), whose flops start at the end of the count (SSDONE and run high, PDI low)
 
 .save v(vout) v(xdut.ssdone) v(xdut.rail) v(xdut.gate)
 .csparam tstop={tstop}

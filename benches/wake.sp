@@ -1,13 +1,14 @@
 * wake: first wake-up at a light load, a 1 us power-down, and the second wake-up (design review C4)
 * kragen_pump with every analog block as transistors (the drawn core extracted) and the sequencer
-* as its RTL in Icarus (d_cosim: no row here is about the sequencer's transistors; `top` and
-* `top_pd` keep them). Bench conventions of `top`. The load iload is a parameter (the rows run it at
-* 0 and 5 uA). Timeline (the post script takes the same times):
+* as its RTL in Icarus (d_cosim: no row here is about the sequencer's transistors; `top` keeps
+* them). Bench conventions of `top`. The load iload is a parameter (the rows run it at 0 and 5 uA;
+* the power-down and second wake-up at no load only, so a run with a load ends at 16 us).
+* Timeline (the post script takes the same times):
 *   0 - 0.5 us     PD high
 *   0.5 us         PD falls: first wake-up; regulation read over 14-16 us (SSDONE at 13.4 us)
 *   16 - 17 us     PD high: the datasheet's shortest power-down, from regulation
 *   17 us          PD falls: second wake-up, judged against the regulated VOUT before 16 us
-*   31 us          end
+*   31 us          end (16 us with a load)
 * Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes) for the post script.
 .include ../spice/kragen_pump.spice
 .include ../spice/kp_seq_rtl.spice
@@ -29,6 +30,7 @@ xdut vdd 0 ref clk pd vout kragen_pump_rtl
 
 * the load: 100 pF and iload, collapsing below 0.2 V
 .param iload=0
+.csparam tstop={iload > 0 ? 16u : 31u}
 cload vout 0 100p
 bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 
@@ -37,7 +39,7 @@ bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
 .control
-tran 1n 31u 0 2n
+tran 1n $&tstop 0 2n
 linearize
 wrdata bounded.dat v(vout)
 wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)

@@ -205,3 +205,64 @@ def test_main_fails_without_its_times(tmp_path):
     result = subprocess.run([sys.executable, POST, "events", str(tmp_path), "--stop1", "3e-6"],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_an_unsettled_wake_up_leaves_out_every_figure_judged_by_its_regulated_value():
+    # VOUT that never settles (a 3.45-3.6 V saw-tooth after the first wake-up): wake_us can't be
+    # decided inside its 15.5 us window, and the saw-tooth's mean is no regulated value, so the
+    # overshoots, judged against it, are left out too (a 1.8% "overshoot" of the second wake-up
+    # over that mean would read as met)
+    t = grid(31e-6)
+    v = wake_wave(t, 0.5e-6, 16e-6, 17e-6, 0.0, 1.5)
+    first = (t > 3e-6) & (t < 16e-6)
+    v[first] += 0.15 + 0.15 * (((t[first] - 3e-6) / 3e-6) % 1)
+    found = b.wake(t, v, 0.5e-6, 16e-6, 17e-6)
+    left = [w.split(":")[0] for w in found[b.UNDECIDED]]
+    assert set(left) == {"wake_us", "rewake_us", "vout_v", "wake_overshoot_pct", "rewake_overshoot_pct"}
+    assert set(found) == {b.UNDECIDED}
+
+
+def test_main_prints_what_it_can_and_says_what_it_left_out(tmp_path):
+    t = grid(31e-6, 2e-9)
+    v = wake_wave(t, 0.5e-6, 16e-6, 17e-6, 0.0, 1.5)
+    first = (t > 3e-6) & (t < 16e-6)
+    v[first] += 0.15 + 0.15 * (((t[first] - 3e-6) / 3e-6) % 1)
+    np.savetxt(tmp_path / "bounded.dat", np.column_stack((t, v)))
+    nodes = np.column_stack([c for _ in soa.NODES for c in (t, np.full_like(t, 1.0))])
+    np.savetxt(tmp_path / "soa.dat", nodes)
+    result = subprocess.run([sys.executable, POST, "wake", str(tmp_path), "--pd-fall", "0.5e-6",
+                             "--pd-rise", "16e-6", "--pd-fall2", "17e-6"], capture_output=True, text=True)
+    assert result.returncode == 0
+    printed = {line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line}
+    assert printed == {"soa_1v8_v", "soa_5v_v"}
+    assert "soa_1v8_v = 1\n" in result.stdout
+    assert "left out, wake_us" in result.stderr
+
+
+def test_wake_with_a_load_ends_at_pd_rise_and_gives_the_first_wake_up_only():
+    t = grid(16e-6)
+    v = wake_wave(t, 0.5e-6, 16e-6, 17e-6, 2.5, 0.0)
+    found = b.wake(t, v, 0.5e-6, 16e-6, 17e-6)
+    assert found["wake_overshoot_pct"] == pytest.approx(2.5, abs=0.03)
+    assert "rewake_overshoot_pct" not in found and "rewake_us" not in found
+
+
+def test_wake_record_cut_short_fails():
+    t = grid(19e-6)
+    v = wake_wave(t, 0.5e-6, 16e-6, 17e-6, 2.5, 0.0)
+    with pytest.raises(m.MeasureError):
+        b.wake(t, v, 0.5e-6, 16e-6, 17e-6)
+
+
+def test_events_unsettled_before_the_load_step_leaves_out_what_is_judged_by_it():
+    t = grid(80e-6)
+    v = events_wave(t)
+    late = (t > 10e-6) & (t < 19e-6)
+    v[late] += 0.3 * (((t[late] - 10e-6) / 3e-6) % 1)  # still saw-toothing when the load steps
+    found = b.events(t, v, 0.5e-6, 4.5e-6, 19e-6, 29e-6, 39e-6, 42e-6, 56e-6, 66e-6)
+    left = {w.split(":")[0] for w in found[b.UNDECIDED]}
+    assert {"late_wake_us", "late_overshoot_pct", "release_pct", "return_pct", "gap1_back_us"} <= left
+    assert "release_pct" not in found and "gap1_back_us" not in found
+    # the clock gaps' peaks are absolute, and the second gap has its own settled regulation
+    assert found["gap1_peak_v"] == pytest.approx(3.3 - 0.6 * np.exp(-6) + 0.05, abs=1e-3)
+    assert "gap2_back_us" in found

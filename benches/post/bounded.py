@@ -9,7 +9,8 @@ Each reads DIR/bounded.dat (VOUT) and DIR/soa.dat (the nodes of soa.NODES) and p
 whole 50 ns clock periods. A settling time is the time from its event until the cycle averages
 stay within 1% of the value they are judged against; if they are still outside at the end of the
 event's window, the figure is the window's length when that is longer than the row's limit
-(`need`), so the row fails, and otherwise the bench fails.
+(`need`), so the row fails; otherwise the window can't decide it, and the figure is left out (said
+on stderr), so its row reads as not measured and fails, while the bench's other figures stand.
 """
 
 import argparse
@@ -23,8 +24,34 @@ from measure import MeasureError, average, cycle_average, read_wrdata  # noqa: E
 from soa import read_soa, soa_figures  # noqa: E402
 
 PERIOD = 50e-9
+UNDECIDED = "undecided"  # a settling time that its window can't decide: the figure is left out
 BAND = 0.01      # "within 1%"
 REG = 1e-6       # the window of regulation before an event that gives the value it is judged against
+
+
+class Undecided(MeasureError):
+    """A settling time that its window can't decide (not settled, window not past the limit)."""
+
+
+def settled_or_left_out(out, name, *args):
+    """out[name] = 1e6 x settle_within(*args), or the name under out[UNDECIDED] when the window
+    can't decide it: the figure is then not printed, so its row reads as not measured. Returns
+    whether the figure was decided."""
+    try:
+        out[name] = 1e6 * settle_within(*args)
+        return True
+    except Undecided as why:
+        out.setdefault(UNDECIDED, []).append(f"{name}: {why}")
+        return False
+
+
+def leave_out(out, names, why):
+    """Take figures out (their rows then read as not measured) and say why under out[UNDECIDED]:
+    a figure judged against a value that VOUT never settled to is no figure."""
+    for name in names:
+        if name in out:
+            del out[name]
+            out.setdefault(UNDECIDED, []).append(f"{name}: {why}")
 
 
 def settle_within(ends, means, event, stop, final, need):
@@ -44,7 +71,7 @@ def settle_within(ends, means, event, stop, final, need):
         if length > need:
             print(f"bounded.py: still outside 1% of {final:.4f} V at {stop:g} s", file=sys.stderr)
             return float(length)
-        raise MeasureError(f"still outside 1% at {stop:g} s, and the window is shorter than {need:g} s")
+        raise Undecided(f"still outside 1% of {final:.4f} V at {stop:g} s, and the window is not longer than {need:g} s")
     if not np.any(outside):
         return float(e[0] - event)
     return float(e[np.nonzero(outside)[0][-1] + 1] - event)
@@ -75,19 +102,29 @@ def start_drift_mv(t, vout, event):
 
 
 def wake(t, vout, pd_fall, pd_rise, pd_fall2):
-    """First wake-up, regulation before PD rises, 1 us power-down, second wake-up to the end."""
+    """First wake-up and regulation before PD rises; when the record goes on past pd_fall2 (the
+    run at no load), the 1 us power-down and the second wake-up to the end too. A record that
+    ends anywhere else is not one of the deck's two."""
     end = t[-1]
-    if not (pd_fall + 4e-6 < pd_rise < pd_fall2 < end - 4e-6):
-        raise MeasureError("the record does not hold a wake-up, regulation, a power-down and a wake-up")
+    if not pd_fall + 4e-6 < pd_rise < pd_fall2:
+        raise MeasureError("the times are out of order")
+    second = end > pd_fall2 + 4e-6
+    if not (second or abs(end - pd_rise) <= PERIOD):
+        raise MeasureError(f"the record ends at {end:g} s: neither at PD's rise nor well after its second fall")
     final = average(t, vout, pd_rise - 2 * REG, pd_rise)
     ends, means = cycle_average(t, vout, PERIOD, pd_fall, end)
-    return {
+    out = {
         "vout_v": final,
-        "wake_us": 1e6 * settle_within(ends, means, pd_fall, pd_rise, final, 20e-6),
         "wake_overshoot_pct": excursion_pct(ends, means, pd_fall, pd_rise, final, +1),
-        "rewake_us": 1e6 * settle_within(ends, means, pd_fall2, end, final, 20e-6),
-        "rewake_overshoot_pct": excursion_pct(ends, means, pd_fall2, end, final, +1),
     }
+    settled = settled_or_left_out(out, "wake_us", ends, means, pd_fall, pd_rise, final, 20e-6)
+    if second:
+        out["rewake_overshoot_pct"] = excursion_pct(ends, means, pd_fall2, end, final, +1)
+        settled_or_left_out(out, "rewake_us", ends, means, pd_fall2, end, final, 20e-6)
+    if not settled:
+        leave_out(out, ("vout_v", "wake_overshoot_pct", "rewake_overshoot_pct", "rewake_us"),
+                  "VOUT had not settled before PD rose, so there is no regulated value to judge it by")
+    return out
 
 
 def events(t, vout, pd_fall, clk_start, release, back, stop1, start1, stop2, start2):
@@ -104,20 +141,29 @@ def events(t, vout, pd_fall, clk_start, release, back, stop1, start1, stop2, sta
     out = {
         "vout_v": ref,
         "late_noclk_v": float(np.max(vout[(t >= pd_fall) & (t <= clk_start)])),
-        "late_wake_us": 1e6 * settle_within(ends, means, clk_start, release, ref, 20e-6),
         "late_overshoot_pct": excursion_pct(ends, means, pd_fall, release, ref, +1),
         "release_drift_mv": start_drift_mv(t, vout, release),
         "release_pct": excursion_pct(ends, means, release, back, ref, +1),
-        "release_back_us": 1e6 * settle_within(ends, means, release, back, ref, 10e-6),
         "return_pct": excursion_pct(ends, means, back, stop1, ref, -1),
-        "return_back_us": 1e6 * settle_within(ends, means, back, stop1, ref, 10e-6),
     }
+    late = settled_or_left_out(out, "late_wake_us", ends, means, clk_start, release, ref, 20e-6)
+    settled_or_left_out(out, "release_back_us", ends, means, release, back, ref, 10e-6)
+    returned = settled_or_left_out(out, "return_back_us", ends, means, back, stop1, ref, 10e-6)
+    if not late:
+        leave_out(out, ("vout_v", "late_overshoot_pct", "release_pct", "release_back_us", "return_pct",
+                        "return_back_us"),
+                  "VOUT had not settled before the load step, so there is no regulated value to judge it by")
+    settled = late and returned
     for name, stop, start, nxt in (("gap1", stop1, start1, stop2), ("gap2", stop2, start2, end)):
         before = average(t, vout, stop - REG, stop)
         out[f"{name}_ref_v"] = before
         out[f"{name}_min_v"] = float(np.min(vout[(t >= stop) & (t <= start)]))
         out[f"{name}_peak_v"] = raw_peak(t, vout, stop, nxt)
-        out[f"{name}_back_us"] = 1e6 * settle_within(ends, means, start, nxt, before, 20e-6)
+        back = settled_or_left_out(out, f"{name}_back_us", ends, means, start, nxt, before, 20e-6)
+        if not settled:
+            leave_out(out, (f"{name}_ref_v", f"{name}_back_us"),
+                      f"VOUT had not settled before the clock stopped, so there is no regulated value to judge it by")
+        settled = back
     return out
 
 
@@ -142,6 +188,8 @@ def main(argv=None):
     except MeasureError as error:
         print(f"bounded.py: {error}", file=sys.stderr)
         return 1
+    for why in found.pop(UNDECIDED, []):
+        print(f"bounded.py: left out, {why}", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     for name, (volts, device, a, b) in sorted(soa.items()):

@@ -19,17 +19,21 @@ extracted.
 ```
  VDD ──┬───────────────────────────────────────────────┬────────── (every block)
        │                                          kp_pass: PD header (pfet hvt)
- REF ─ kp_ss: follower, S_ss ──── REFSS ─ Z_m ─ R_in ─ INM ┐  │
+ REF ─ kp_ss: pedestal, follower, S_ss ─ REFSS ─ Z_m ─ R_in ─ INM ┐  │
                                       Z_f = R_f + C_f to OUT ┤(−)  pass pfet_01v8_lvt
                                                             │ op-amp ─ GATE ─┤
  VOUT ─ kp_div 8R/3R (C 3:8) ─ FB ─ R_in' ─────────── INP ┤(+)            └─ RAIL ─ C_rail
-                                      Z_f' = R_f + C_f to VSS                   │
-        kp_core = kp_bias + kp_ea (op-amp and network) + kp_div      kp_clkdrv on RAIL: P1 P1B P2 P2B
+            │                         Z_f' = R_f + C_f to VSS                   │
+            └─ kp_ovc: FB > REFSS + 2% ─ OV                      kp_clkdrv on RAIL: P1 P1B P2 P2B
+        kp_core = kp_bias + kp_ea (op-amp and network) + kp_div + kp_ovc         │
         (drawn: layout/kp_core.py)                                              │
- VOUT ◄────────────────── kp_pump: two cross-coupled stages (g5v0d10v5), VOUT ≈ 3·RAIL − I·R_out
- CLK ─ kp_seq: NOR with PD, reset synchroniser, soft-start counter ─ CKPUMP, SSDONE (closes S_ss), PDI
-        (OV skips pump pulses; LOST from kp_ckdet, the clock-loss timer, resets it as PD does)
- PD ─ bias cut, header off, RAIL and VOUT pulled down, C_ss discharged, integrator preset, kp_seq reset
+ VOUT ◄────────────────── kp_pump: two cross-coupled stages (g5v0d10v5), VOUT ≈ 3·RAIL − I·R_out;
+                          a 275 kΩ bleed to ground
+ CLK ─ kp_seq: NOR with PD, reset synchroniser, soft-start counter ─ CKPUMP, SSDONE, PDI
+        OV (synchronised) skips CKPUMP pulses; LOST resets it as PD does
+ CLK ─ kp_ckdet: CLK stuck low or high for about 1 µs with PD low ─ LOST
+ PD ─ kp_seq and kp_ckdet only. PDI (PD, or the clock not yet seen, or lost) ─ every analog block:
+      bias cut, header off, RAIL and VOUT pulled down, C_ss discharged, integrator preset
 ```
 
 Pins: VDD, VSS, REF (0.900 V, no DC current), CLK (20 MHz, 0/VDD), PD (high: off; held high

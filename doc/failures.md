@@ -497,3 +497,59 @@ Cause: the sink M8 was a 4/4 device; as NBIAS rose with x just released by the P
 gate charge coupled into x's few fF.
 Fix: M8 made 1/1 (the same half-unit ratio, a sixteenth of the gate area): x then peaks at 65 mV
 at tt (a 9 µs run of the same deck, 1 ns steps), under the inverter's threshold.
+
+## CI's CPU: where a whole-circuit run spends its time
+Measured on the deck that `signoff sim signoff/kragen_pump.toml top --corner tt` wrote (the circuit
+of commit 0b25132), cut to its first 6 us, one thread each, three runs side by side on this
+8-core machine with other simulations running (so each took longer than it would alone; their
+ratio is the figure): kp_seq as its 482 kit-cell transistors, 253.9 s, 18693 time points; kp_seq
+replaced by two behavioural sources (CKPUMP the inverted clock after 1.1 us, SSDONE low), 18.8 s,
+16126 points; kp_seq as its RTL in Icarus through d_cosim (spice/kp_seq_rtl.spice, OV and LOST
+held low), 35.0 s, 25108 points. VOUT at 5.9 us: 3.232501 / 3.232366 / 3.232468 V. ngspice's
+`rusage`: about 3 iterations a point in each. The sequencer's transistors cost about 13 ms a point
+against 1.1 ms for the rest of that circuit; d_cosim adds points (its events cut the steps) but
+costs 1.4 ms a point in all. A 10 ns largest step (in place of 2 ns) saved 5% of the points; a
+plain PULSE clock in place of the breakpointed PWL saved 17% of the points and 9% of the time:
+neither is the lever, and neither was kept.
+With the blocks added here (kp_ovc in the core, drawn as fingers; kp_ss's two-stage follower;
+kp_ckdet), the same cut of bench `wake` (the sequencer as RTL) took 48.3 s for 22781 points,
+2.1 ms a point: the analog part's devices went from about 133 to 234 in the simulated netlist.
+Choice: `top` keeps the sequencer's transistors (the locked function row, supply_current and
+ssdone_count); `top_pd`, `agree` and the new whole-circuit benches `wake` and `events` run the
+sequencer as its RTL (their rows are not about the sequencer's transistors); `seq_tran` and
+`seq_ov` keep the sequencer's transistors at block level.
+
+## The top: choosing the sequencer's view
+Seen: with the sequencer chosen by a subcircuit parameter and ngspice's `.if`/`.elseif` inside
+kragen_pump (a small deck of resistors did this right), every whole-circuit run stopped at once on
+"Undefined parameter [cm5f]" and some fifty more of the kit's model parameters; a `.if` at the top
+level of the deck did the same.
+Cause: any `.if` in a deck makes ngspice evaluate parameters before the kit's library sections
+define them.
+Fix: three subcircuits in spice/kragen_pump.spice, kragen_pump (the sequencer's transistors),
+kragen_pump_rtl and kragen_pump_rtl_run, that differ in their XSEQ line alone; a test
+(tests/test_top_views.py) fails when their wiring differs.
+
+## Bounded VOUT: the light-load wake-up and the load steps (design review C3, C4)
+Each attempt is a `signoff sim signoff/kragen_pump.toml wake --corner tt --at iload=0` and `events
+--corner tt` run on the tree as it stood (the core extracted, the sequencer as its RTL).
+- Attempt 1 (kp_ovc skipping pulses, the bleed, release on the clock, the linear soft start from
+  0 V). No load: VOUT rose to 1.44 V within 0.5 us of release with the gate at 0.60 V and the rail
+  at VDD, then, after the ramp's end, saw-toothed between 3.37 and 3.64 V (+9%) to the end of the
+  16 us window (not within 1%). 50 uA: the 50 -> 0 uA release rose to +5.3% and held near +4% for
+  9 us; the return to 50 uA dipped -6.8%. The late clock (50 uA) and both clock gaps came up
+  without overshoot.
+  Cause: (1) below a common mode of about 0.6 V (FB and REFSS both low early in a ramp from 0 V)
+  the amplifier's nfet input pair carries no current; its output then sits low, the pass device
+  is fully on, the rail goes to VDD and the integrator winds up; the network's common mode (INM,
+  INP) took some 10 us to come back, and while it did, FB was loaded 20-27 mV below 3/11 VOUT
+  through R_in', which moved kp_ovc's threshold up by the same share. (2) While kp_ovc skips
+  pulses the pass device goes on charging the rail, so the pulses let through after the skip
+  (up to four: kp_ovc's delay, the sequencer's synchroniser and the clock gate) each add
+  50-100 mV at a rail near VDD.
+- Attempt 2: kp_ovc's OV also pulled the pass gate to VDD through a pfet (a clamp block), so the
+  rail would not climb while pulses were skipped and the integrator would unwind through R_f. No
+  load: the same saw-tooth, 3.40-3.65 V. 50 uA: the release saw-toothed to +11% and the return
+  dipped to -27%. Cause: with OUT held at VDD, nx rises and drags INM up through C_f (INM's only
+  other path is 438 kohm to REFSS); when the clamp lets go the amplifier drives the gate back down
+  by the same amount, so C_f's charge, the wound-up state, is not undone. The clamp was removed.

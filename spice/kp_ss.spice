@@ -17,22 +17,20 @@
 * The demand at VOUT = 3.30 V: 130 pF x (11/3) dREFSS/dt + 50 uA + the bleed (kp_pump, 11-13 uA).
 * At slow_cold, with the pass-limited rail taken as 1.45 V (225 uA) and 1.5x margin, dREFSS/dt
 * <= (150 - 61 uA)/(130 pF x 11/3) = 0.187 V/us. The wake-up stretch (10 us from PD falling)
-* asks for the ramp done by about 8 us, so dREFSS/dt >= 0.12 V/us there.
-* ss_tran slopes (V/us) and the demand they make, against the table:
-*   slow_cold 0.133: 63 + 50 + 11 = 124 uA; 1.81x at rail 1.45 V, 2.40x from kp_pass, 1.46x at 1.40 V
-*   tt        0.259: 124 + 50 + 12 = 186 uA; 1.38x at rail 1.45 V, 2.67x from kp_pass
-*   fast_hot  0.436: 208 + 50 + 13 = 271 uA; 0.95x at rail 1.45 V, 2.34x from kp_pass
-*   ss, 1.62 V, -40 C, R and C low  0.230: 110 + 50 + 13 = 173 uA; 1.13x at rail 1.45 V, 1.54x
-*             from kp_pass: the crossing that bounds the slope from above
-* The slope is 2 I_U/C_ss with I_U = (VDD - V_GS)/R_B: slowest at slow_cold (low VDD, R and C
-* high), 3.3x faster at fast_hot (VDD 1.98 V, R and C low, V_GS lower hot). A V_GS-referenced
+* asks for the ramp done by about 8 us: 0.225 V above the pedestal, dREFSS/dt >= 0.03 V/us.
+* ss_tran slopes over the ramp above the pedestal (80-95% of REF, V/us) and the demand they make
+* at VOUT = 3.30 V, against the table (the pedestal's own rise, 0 -> about 2.5 V at VOUT, is the
+* pump's to pace: the loop asks for what the pump gives):
+*   slow_cold 0.071: 34 + 50 + 11 = 95 uA; 2.4x at rail 1.45 V, 3.1x from kp_pass
+*   tt        0.116: 55 + 50 + 12 = 117 uA; 2.2x at rail 1.45 V, 4.2x from kp_pass
+*   fast_hot  0.204: 97 + 50 + 13 = 160 uA; 1.6x at rail 1.45 V, 4.0x from kp_pass
+* (The first cut, a ramp from 0 V through a limiter of three units, ran at 0.133 / 0.259 /
+* 0.436 V/us over 10-90% of REF; the failures log has why it was changed.)
+* The slope is I_U/C_ss (the limiter, below) with I_U = (VDD - V_GS)/R_B: slowest at slow_cold
+* (low VDD, R and C high), 2.9x faster at fast_hot (VDD 1.98 V, R and C low, V_GS lower hot). A V_GS-referenced
 * I_U (V_GS/R_B) turned the spread over (0.126 / 0.063 V/us at slow_cold / fast_hot): see the
 * failures log.
-* Whole-circuit wake-up with this block and kp_pump's bleed (a run outside the benches: kp_seq
-* replaced by sources, the pump clock from 0.11 us and SSDONE at 12.876 us after PD falls, core
-* schematic, 50 uA): PD falling to VOUT within 1% of its final value 5.9 / 9.15 / 8.15 us,
-* overshoot 0.44 / 0.06 / 1.41% at tt / slow_cold / fast_hot; 9.1 us and 2.24% at ss, 1.62 V,
-* -40 C, R and C low.
+* The whole circuit's wake-up with this block: `top` and `events` (the datasheet).
 *
 * REFSS's load: kp_core's Z_m (218 kohm with 13 pF across) and R_in (220 kohm) into INM, a current
 * (REFSS - INM)/~440 kohm. It is not small here: in PD INM is preset to REF, so at release up to
@@ -64,7 +62,7 @@ XI3N DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 
 * bias, on only in RUN: header (hvt, as kp_bias's: nA off), R_B into an lvt diode, the unit I_U.
 * I_U = (VDD - V_GS)/R_B, V_GS ~0.5 V (lvt 4/4, a few uA): ~1.4 uA at slow_cold, ~2.5 uA at tt
-* (from the slope, 2 I_U/C_ss). In RUN kp_ss draws 9.7 / 12.1 / 14.9 uA at slow_cold / tt /
+* (from the slope, I_U/C_ss). In RUN kp_ss draws 9.7 / 12.1 / 14.9 uA at slow_cold / tt /
 * fast_hot (ss_tran ss_irun_ua), for about 12 us a wake-up
 XMH nh RUNB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * R_B: 4 res_high_po units 0.69 x 240 um (~113 kohm each at tt), each its own instance
@@ -77,9 +75,10 @@ XMB NBS NBS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMBC NBS RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower, two stages: a five-transistor OTA (nfet pair, pfet mirror) drives a pfet M5 into
-* REFSS against a sink of one unit I_U; M5's source is fed through a limiter MPL of three units,
-* so while REFSS is well below REF (M5 fully on) REFSS charges at (3 - 1) I_U less the network's
-* current, a slope of about 2 I_U/C_ss. Near REF the loop takes over with a transconductance
+* REFSS against a sink of one unit I_U; M5's source is fed through a limiter MPL of two units,
+* so while REFSS is well below REF (M5 fully on) REFSS charges at (2 - 1) I_U less the network's
+* current, a slope of about I_U/C_ss (three units, 2 I_U/C_ss, measured 0.20 V/us at slow_cold
+* over the ramp above the pedestal, over the pump's budget below). Near REF the loop takes over with a transconductance
 * A1 g_m5 (A1 ~ 5 measured at tt), so kp_core's ~0.1 uA after the ramp costs little; REFSS ends
 * 1.4-2.9 mV below REF (ss_tran ss_step_mv), where a single-stage OTA at this slope left 4-16 mV
 * (its G_m is tied to its slew current). REFSS with C_ss is the dominant pole; stage 1's output
@@ -102,7 +101,7 @@ XM2 d2 REFSS tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.
 * s34 is fed through MSR, a replica of the limiter MPL (same gate, one unit through it, as through
 * MPL at balance), so that s34 sits at s5 and o1 at d2 when REFSS is held (without it o1 sat
 * 78 mV below d2 at tt and REFSS 14 mV below REF)
-XMSR s34 pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSR s34 pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3 d2 d2 s34 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 o1 d2 s34 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * R_1, o1 to d2: 5 units 0.69 x 212 um (~0.5 Mohm); A1 = gm1 (R_1 + 1/gm3) ~ 20. At balance o1
@@ -116,11 +115,11 @@ XR15 r1_4 d2 VSS sky130_fd_pr__res_high_po w=0.69 l=212
 * at tt by the lvt pfet's width effect), g_m5 ~ 15 x I_U
 XM5A REFSS o1 s5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5B REFSS o1 s5 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* limiter: three units mirrored from MPB (one unit from MNB); in triode once the loop holds
+* limiter: two units mirrored from MPB (one unit from MNB); in triode once the loop holds
 * REFSS (M5 then carries the sink's unit and the network's current)
 XMNB pb NBS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB pb pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPL s5 pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPL s5 pb VA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sink: one unit; it also takes kp_core's current into REFSS at release (INM preset to REF).
 * Through a switch on RUN (lvt, ~1 kohm): two off devices in series leak little from REFSS, which
 * after SSDONE is REF

@@ -553,3 +553,25 @@ Each attempt is a `signoff sim signoff/kragen_pump.toml wake --corner tt --at il
   dipped to -27%. Cause: with OUT held at VDD, nx rises and drags INM up through C_f (INM's only
   other path is 438 kohm to REFSS); when the clamp lets go the amplifier drives the gate back down
   by the same amount, so C_f's charge, the wound-up state, is not undone. The clamp was removed.
+- Attempt 3: the soft start from a pedestal (kp_ss: part of C_ss precharged to REF in PD and
+  shared at release, so REFSS starts at 3/4 REF and the amplifier's pair keeps its common mode).
+  50 uA, late clock: VOUT within 1% 4.90 us after the first clock edge (about 9 us before), with
+  no overshoot (0.02%), and settled (0.36 mV of drift over the microsecond before the load step).
+  No load: still the saw-tooth, 3.35-3.68 V. The load steps: +4.96% and -5.96%, the release not
+  back within 1% in 10.5 us.
+- Seen then (`top_pd` at tt, the first wake-up with the clock running as PD falls, 50 uA): VOUT
+  saw-toothed between 3.34 and 3.51 V from 3 us to the power-down, both with the pedestal and with
+  the earlier RC soft start (R_ss C_ss 0.4 us) put back for the run; `top` at slow_cold, with the
+  pedestal, was clean (wake-up 9.2 us, 0.02%). A run saving OV, CKPUMP, FB and REFSS (tt, RC soft
+  start) showed why: at release the amplifier's output falls from VDD to its working level and
+  drags nx and INM down by about 0.45 V through R_f and C_f (INP and ny follow), so the pair starts
+  starved and the first rise is at the pump's full pace; kp_ovc then tripped at VOUT = 3.235 V,
+  below regulation (FB 0.901 V against REFSS 0.881 V, still ramping: during that rise FB ran 2%
+  above 3/11 VOUT, moved by the network's current through R_in' and the divider's 218 kohm).
+  Each skip let the pass device charge the rail to VDD, the pulses after it overshot, and the
+  integrator, fed only the small error that the skipping leaves, did not unwind.
+  Fix for now: kp_seq's OV input is held low in the top, and kp_ovc's OV is a net with no load.
+  The macro then keeps the wake-up that the rows hold; the light load and the load steps stay
+  unmet (the pending list). What the skipping needs first: an anti-windup path inside kp_ea (C_f's
+  charge moved while OV is high, not the gate held) and a comparator input that the network does
+  not load (a tap of its own on the divider).

@@ -126,7 +126,8 @@ def transistor_run(run, vout0, vinp0, rail0, vg0, pump_nodes):
         t, w = read_wrdata(run.folder / "agree_top.dat", ["vout", "rail", "gate", "ssdone"])
         if t[-1] < TSTOP * (1 - 1e-6):
             raise MeasureError(f"the record ends at {t[-1]:g} s")
-        if np.min(w["ssdone"]) < run.vdd / 2:
+        # the RTL's bridges give their outputs after its first event: judge SSDONE from 20 ns on
+        if np.min(w["ssdone"][t >= 20e-9]) < run.vdd / 2:
             raise MeasureError("SSDONE fell: the sequencer did not start at the end of its count")
         v = w["vout"]
         before = average(t, v, TSTEP - 1e-6, TSTEP)

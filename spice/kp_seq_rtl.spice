@@ -72,7 +72,13 @@ CLOST LOST VSS 2.4f
 AOUT [ckd ssd pdid] [cku ssu pdiu] kp_seq_rtl_out
 BCK ckv VSS V = v(cku)*v(VDD, VSS)
 BSS ssv VSS V = v(ssu)*v(VDD, VSS)
-BPDI pdiv VSS V = v(pdiu)*v(VDD, VSS)
+* PDI is also held high by PD itself (a ramp over 30-70% of VDD on the pin): PD clears run, so
+* PD high means PDI high, and this changes nothing in the logic, but it gives PDI its level at
+* the operating point from which a run starts, where the bridges' outputs are still 0. Without
+* it a run started with PD high from PDI low: the analog blocks' operating point was the running
+* one and the integrator's preset, which takes microseconds, was left undone at the first release
+* (a 24% wake-up overshoot at no load, 2.2% with the sequencer's transistors: failures log)
+BPDI pdiv VSS V = max(v(pdiu), min(1, max(0, (v(PD, VSS)/max(v(VDD, VSS), 0.1) - 0.3)/0.4)))*v(VDD, VSS)
 RCK ckv CKPUMP 4.7k
 RSS ssv SSDONE 4.7k
 RPDI pdiv PDI 4.7k

@@ -266,3 +266,14 @@ def test_events_unsettled_before_the_load_step_leaves_out_what_is_judged_by_it()
     # the clock gaps' peaks are absolute, and the second gap has its own settled regulation
     assert found["gap1_peak_v"] == pytest.approx(3.3 - 0.6 * np.exp(-6) + 0.05, abs=1e-3)
     assert "gap2_back_us" in found
+
+
+def test_a_wake_up_that_settles_off_its_band_is_no_regulation():
+    # VOUT settled at 0.13 V (the pump never started): its vout_v is printed, so that the row on it
+    # fails, and nothing is judged against it
+    t = grid(16e-6)
+    v = np.where(t > 0.5e-6, 0.13, 0.0)
+    found = b.wake(t, v, 0.5e-6, 16e-6, 17e-6)
+    assert found["vout_v"] == pytest.approx(0.13, abs=1e-3)
+    assert "wake_overshoot_pct" not in found and "wake_us" not in found
+    assert b.in_band(3.30) and b.in_band(3.33) and not b.in_band(3.34) and not b.in_band(3.26)

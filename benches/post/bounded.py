@@ -25,6 +25,12 @@ from soa import read_soa, soa_figures  # noqa: E402
 
 PERIOD = 50e-9
 UNDECIDED = "undecided"  # a settling time that its window can't decide: the figure is left out
+VOUT_NOM, VOUT_TOL = 3.30, 0.01  # the specification: VOUT within 1.0% of 3.30 V
+
+
+def in_band(v):
+    """Whether a settled VOUT is regulation at all: within the specification's band."""
+    return abs(v - VOUT_NOM) <= VOUT_TOL * VOUT_NOM
 BAND = 0.01      # "within 1%"
 REG = 1e-6       # the window of regulation before an event that gives the value it is judged against
 
@@ -124,6 +130,9 @@ def wake(t, vout, pd_fall, pd_rise, pd_fall2):
     if not settled:
         leave_out(out, ("vout_v", "wake_overshoot_pct", "rewake_overshoot_pct", "rewake_us"),
                   "VOUT had not settled before PD rose, so there is no regulated value to judge it by")
+    elif not in_band(final):
+        leave_out(out, ("wake_us", "wake_overshoot_pct", "rewake_overshoot_pct", "rewake_us"),
+                  f"VOUT settled at {final:.4f} V, outside 3.30 V +- 1%: not regulation")
     return out
 
 
@@ -153,6 +162,11 @@ def events(t, vout, pd_fall, clk_start, release, back, stop1, start1, stop2, sta
         leave_out(out, ("vout_v", "late_overshoot_pct", "release_pct", "release_back_us", "return_pct",
                         "return_back_us"),
                   "VOUT had not settled before the load step, so there is no regulated value to judge it by")
+    elif not in_band(ref):
+        late = False
+        leave_out(out, ("late_wake_us", "late_overshoot_pct", "release_pct", "release_back_us", "return_pct",
+                        "return_back_us"),
+                  f"VOUT settled at {ref:.4f} V before the load step, outside 3.30 V +- 1%: not regulation")
     settled = late and returned
     for name, stop, start, nxt in (("gap1", stop1, start1, stop2), ("gap2", stop2, start2, end)):
         before = average(t, vout, stop - REG, stop)
@@ -160,9 +174,11 @@ def events(t, vout, pd_fall, clk_start, release, back, stop1, start1, stop2, sta
         out[f"{name}_min_v"] = float(np.min(vout[(t >= stop) & (t <= start)]))
         out[f"{name}_peak_v"] = raw_peak(t, vout, stop, nxt)
         back = settled_or_left_out(out, f"{name}_back_us", ends, means, start, nxt, before, 20e-6)
+        if settled and not in_band(before):
+            settled = False
         if not settled:
             leave_out(out, (f"{name}_ref_v", f"{name}_back_us"),
-                      f"VOUT had not settled before the clock stopped, so there is no regulated value to judge it by")
+                      "VOUT was not settled in its band before the clock stopped: no regulated value to judge it by")
         settled = back
     return out
 

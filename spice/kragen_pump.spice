@@ -7,10 +7,7 @@
 * falls), and whenever kp_ckdet finds the clock lost (LOST clears the sequencer). So the bias, the
 * soft start, the integrator's preset, the pass device's header and the rail's and VOUT's
 * pull-downs are released only with the pump clock (design review C1, C2). kp_core's comparator
-* kp_ovc raises OV when FB passes REFSS by about 2%. kp_seq's OV input, which would skip pump
-* clock pulses while OV is high, is held low here: in the whole circuit the skipping set up a
-* limit cycle at the wake-up (the failures log, "Bounded VOUT"), so OV is a net with no load until
-* the amplifier has an anti-windup path; the pending list holds it.
+* kp_ovc raises OV when FB passes REFSS by about 2%; kp_seq then skips pump clock pulses.
 * kragen_pump_rtl and kragen_pump_rtl_run are the same wiring with the sequencer as its RTL in
 * Icarus through d_cosim (spice/kp_seq_rtl.spice, which such a deck includes): from reset, and
 * starting at the end of its count (for benches that start from regulation through .ic). They serve
@@ -19,7 +16,7 @@
 * XSEQ line alone (tests/test_top_views.py). (ngspice's .if would choose the sequencer by a
 * parameter, but any .if in a deck leaves the kit's model parameters undefined.)
 .subckt kragen_pump VDD VSS REF CLK PD VOUT
-XSEQ VDD VSS CLK PD VSS LOST CKPUMP SSDONE PDI kp_seq
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq
 XCKD VDD VSS PD CLK LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
@@ -31,7 +28,7 @@ CWG GATE VSS 20f
 .ends kragen_pump
 
 .subckt kragen_pump_rtl VDD VSS REF CLK PD VOUT
-XSEQ VDD VSS CLK PD VSS LOST CKPUMP SSDONE PDI kp_seq_rtl
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl
 XCKD VDD VSS PD CLK LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
@@ -43,7 +40,7 @@ CWG GATE VSS 20f
 .ends kragen_pump_rtl
 
 .subckt kragen_pump_rtl_run VDD VSS REF CLK PD VOUT
-XSEQ VDD VSS CLK PD VSS LOST CKPUMP SSDONE PDI kp_seq_rtl_run
+XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl_run
 XCKD VDD VSS PD CLK LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core

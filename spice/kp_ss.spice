@@ -141,11 +141,11 @@ XMBP REF DONEB REFSS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6
 * C_b (6 units) on nped. The pedestal: in PD C_a is discharged and C_b charged to REF; when PD
 * falls C_b joins REFSS, which starts at REF x 6/8 = 0.675 V (the MIM ratio) and ramps from there.
 * Why: the amplifier's nfet input pair has no current below a common mode of about 0.6 V (FB and
-* REFSS, through the network), so a ramp from 0 V left the loop open while VOUT was under 2.2 V:
-* the amplifier then held the pass device on, the rail went to VDD and the integrator wound up (a
-* no-load wake-up overshot 9% at tt, and the network's common mode took some 10 us to come back:
-* failures log). With the pedestal the pair keeps its common mode from the start, VOUT rises
-* at the pump's own pace to about 2.5 V, and the ramp, at the slope above, covers 2.5 -> 3.3 V.
+* REFSS, through the network), so a ramp from 0 V left the loop open while VOUT was under 2.2 V
+* and the network's common mode was slow to come back: with the clock starting 4 us after PD
+* (`events`, tt, 50 uA) VOUT came within 1% about 9 us after the first clock edge, and 4.9 us with
+* the pedestal (failures log). With it VOUT rises at the pump's own pace to about 2.5 V, and the
+* ramp, at the slope above, covers 2.5 -> 3.3 V.
 * REF gives C_b's charge (13 pC) at each power-down: a transient, no DC current.
 XC1 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XC2 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35

@@ -531,47 +531,48 @@ kragen_pump_rtl and kragen_pump_rtl_run, that differ in their XSEQ line alone; a
 (tests/test_top_views.py) fails when their wiring differs.
 
 ## Bounded VOUT: the light-load wake-up and the load steps (design review C3, C4)
-Each attempt is a `signoff sim signoff/kragen_pump.toml wake --corner tt --at iload=0` and `events
---corner tt` run on the tree as it stood (the core extracted, the sequencer as its RTL).
+Each attempt is a `signoff sim signoff/kragen_pump.toml events --corner tt` run (and `wake` at no
+load) on the tree as it stood: the core extracted, the sequencer as its RTL through d_cosim. The
+`wake` and `top_pd` runs of attempts 1 to 3 started from a wrong operating point (the next entry,
+"the RTL drop-in's start"), so their light-load and power-down figures are left out here; the
+`events` runs start with 4 us of power-down before the clock comes, long enough for the
+integrator's preset, and stand.
 - Attempt 1 (kp_ovc skipping pulses, the bleed, release on the clock, the linear soft start from
-  0 V). No load: VOUT rose to 1.44 V within 0.5 us of release with the gate at 0.60 V and the rail
-  at VDD, then, after the ramp's end, saw-toothed between 3.37 and 3.64 V (+9%) to the end of the
-  16 us window (not within 1%). 50 uA: the 50 -> 0 uA release rose to +5.3% and held near +4% for
-  9 us; the return to 50 uA dipped -6.8%. The late clock (50 uA) and both clock gaps came up
-  without overshoot.
-  Cause: (1) below a common mode of about 0.6 V (FB and REFSS both low early in a ramp from 0 V)
-  the amplifier's nfet input pair carries no current; its output then sits low, the pass device
-  is fully on, the rail goes to VDD and the integrator winds up; the network's common mode (INM,
-  INP) took some 10 us to come back, and while it did, FB was loaded 20-27 mV below 3/11 VOUT
-  through R_in', which moved kp_ovc's threshold up by the same share. (2) While kp_ovc skips
-  pulses the pass device goes on charging the rail, so the pulses let through after the skip
-  (up to four: kp_ovc's delay, the sequencer's synchroniser and the clock gate) each add
-  50-100 mV at a rail near VDD.
+  0 V). 50 uA: the late clock and both clock gaps came up without overshoot; the 50 -> 0 uA
+  release rose to +5.3% and held near +4% for 9 us; the return to 50 uA dipped -6.8%.
+  Cause, seen in a run saving OV, CKPUMP, FB and REFSS: (1) while kp_ovc skips pulses the pass
+  device goes on charging the rail, so the pulses let through after a skip (up to four: kp_ovc's
+  delay, the sequencer's synchroniser and the clock gate) each add 50-100 mV at a rail near VDD;
+  (2) FB is loaded by the network's current through R_in' while the integrator moves, 20-27 mV
+  below 3/11 VOUT, which moved kp_ovc's threshold up by that share; (3) the integrator, fed only
+  the small error that the skipping leaves, unwinds at some 10-20 mV/us.
 - Attempt 2: kp_ovc's OV also pulled the pass gate to VDD through a pfet (a clamp block), so the
-  rail would not climb while pulses were skipped and the integrator would unwind through R_f. No
-  load: the same saw-tooth, 3.40-3.65 V. 50 uA: the release saw-toothed to +11% and the return
-  dipped to -27%. Cause: with OUT held at VDD, nx rises and drags INM up through C_f (INM's only
-  other path is 438 kohm to REFSS); when the clamp lets go the amplifier drives the gate back down
-  by the same amount, so C_f's charge, the wound-up state, is not undone. The clamp was removed.
+  rail would not climb while pulses were skipped and the integrator would unwind through R_f.
+  The release saw-toothed to +11% and the return dipped to -27%. Cause: with OUT held at VDD, nx
+  rises and drags INM up through C_f (INM's only other path is 438 kohm to REFSS); when the clamp
+  lets go the amplifier drives the gate back down by the same amount, so C_f's charge, the
+  wound-up state, is not undone. The clamp was removed.
 - Attempt 3: the soft start from a pedestal (kp_ss: part of C_ss precharged to REF in PD and
-  shared at release, so REFSS starts at 3/4 REF and the amplifier's pair keeps its common mode).
-  50 uA, late clock: VOUT within 1% 4.90 us after the first clock edge (about 9 us before), with
-  no overshoot (0.02%), and settled (0.36 mV of drift over the microsecond before the load step).
-  No load: still the saw-tooth, 3.35-3.68 V. The load steps: +4.96% and -5.96%, the release not
-  back within 1% in 10.5 us.
-- Seen then (`top_pd` at tt, the first wake-up with the clock running as PD falls, 50 uA): VOUT
-  saw-toothed between 3.34 and 3.51 V from 3 us to the power-down, both with the pedestal and with
-  the earlier RC soft start (R_ss C_ss 0.4 us) put back for the run; `top` at slow_cold, with the
-  pedestal, was clean (wake-up 9.2 us, 0.02%). A run saving OV, CKPUMP, FB and REFSS (tt, RC soft
-  start) showed why: at release the amplifier's output falls from VDD to its working level and
-  drags nx and INM down by about 0.45 V through R_f and C_f (INP and ny follow), so the pair starts
-  starved and the first rise is at the pump's full pace; kp_ovc then tripped at VOUT = 3.235 V,
-  below regulation (FB 0.901 V against REFSS 0.881 V, still ramping: during that rise FB ran 2%
-  above 3/11 VOUT, moved by the network's current through R_in' and the divider's 218 kohm).
-  Each skip let the pass device charge the rail to VDD, the pulses after it overshot, and the
-  integrator, fed only the small error that the skipping leaves, did not unwind.
-  Fix for now: kp_seq's OV input is held low in the top, and kp_ovc's OV is a net with no load.
-  The macro then keeps the wake-up that the rows hold; the light load and the load steps stay
-  unmet (the pending list). What the skipping needs first: an anti-windup path inside kp_ea (C_f's
-  charge moved while OV is high, not the gate held) and a comparator input that the network does
-  not load (a tap of its own on the divider).
+  shared at release, so REFSS starts at 3/4 REF and the amplifier's pair keeps its common mode
+  through the ramp). Late clock: VOUT within 1% 4.90 us after the first clock edge (about 9 us
+  before), with no overshoot (0.02%). The load steps: +4.96% and -5.96%, the release not back
+  within 1% in 10.5 us. With kp_seq's OV input held low (no skipping): +6.01% and -6.45%.
+- Not fixed: the load steps (C3) stay over 3% at every corner run (pending list). What they need
+  is an anti-windup path inside kp_ea (C_f's charge moved while OV is high, not the gate held)
+  and a comparator input that the network does not load (a tap of its own on the divider).
+
+## kp_seq_rtl: the RTL drop-in's start
+Seen: `wake` at tt, no load, with the sequencer as its RTL: VOUT rose to 4.1 V (24% over) with
+the gate at 0.55 V, the pass device fully on, for 0.7 us after release; the same deck with the
+sequencer's transistors (kragen_pump in place of kragen_pump_rtl): 2.24%, and `top_pd`'s first
+wake-up at tt saw-toothed between 3.34 and 3.51 V with the drop-in. Before release the two runs
+differed too: GATE 1.645 V (drop-in) against 1.800 V, the header's node 1.32 against 1.60 V.
+Cause: at the operating point from which ngspice starts the run, d_cosim's bridges give 0 on
+every output, so PDI was low there while PD was high: every analog block started in its running
+state (the op-amp's output at 0.42 V) and went into power-down only about 10 ns later, leaving
+the integrator's preset, which takes microseconds, undone at the first release.
+Fix: in the drop-in's bridge PDI is held high by PD itself (PD clears run, so this changes nothing
+in the logic): `wake` at tt then gives 2.25% and 3.52% (2.24% and 3.51% with the transistors).
+The limit cycle of `top_pd` seen with the drop-in, for which kp_seq's OV input had been held low
+for a while, was this start: with the mend, `top_pd` at tt gives the same figures with the
+skipping and without it.

@@ -3,7 +3,9 @@ Design review table
 
 Every finding of the reviews of kragen-pump, in one table: the plan's review (kragen-pump: design
 review of the plan, R1 to R9), the second review of the plan (P1, power-down from regulation), and
-the review of the as-built first cut (B1 to B4, and the offset bench's stand-in). For each: the
+the review of the as-built first cut (B1 to B4, and the offset bench's stand-in), and the review of
+the drawn and extracted design (C1 to C4; C5 and C6 are taken up with the crossings, the pins'
+requirements and the power path's layout, and are not in this table yet). For each: the
 case that fails, its severity, the fix or the reason for none, and the run that covers it, with
 its figures at tt / slow_cold / fast_hot.
 
@@ -103,9 +105,39 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - low
      - VOUT is a bench input swept over 3.30 V ± 1%; the offset is FB − REFSS where the gate passes its regulating level.
      - CI, ``offset`` (R8 above).
+   * - C1
+     - Losing the clock with PD low wound the loop up, and the restart drove VOUT to 5.59 V (fast_hot, 10 µs stop; 3.623 V, +9.7%, after 3 µs).
+     - high
+     - kp_ckdet, a clock-loss timer (two capacitors, one held empty while CLK is high, one while it is low, each charged by a long lvt stack that PD turns off): CLK stuck low or high for about 1 µs raises LOST, which clears kp_seq as PD does; PDI then returns every analog block to its power-down state, and when the clock comes back the macro starts again with its soft start. kp_ovc's pulse skipping stays as the second bound.
+     - ``events`` (CLK held low 3 µs and 10 µs from regulation, 50 µA), CI on commit 36462b0: VOUT's highest sample 3.311 / 3.308 / 3.337 V after the 3 µs gap and 3.307 / 3.308 / 3.322 V after the 10 µs gap (rows clock_gap3_peak, clock_gap10_peak, at most 3.40 V); back within 1% 11.05 / — / 8.75 µs and 6.85 / — / 3.85 µs (at most 20 µs; at slow_cold not judged, pending: VOUT was not back in its band before the gap). ``ckdet`` (block, schematic): timeout 0.92 / 1.66 / 0.59 µs. Extracted core, the sequencer as its RTL.
+   * - C2
+     - A clock that starts after PD falls gave a 45% wake-up overshoot (tt, CLK 4 µs late).
+     - high
+     - Release on the clock: kp_seq brings out PDI (high in PD and until two clk_n edges after PD falls, and while LOST), and the bias, the soft start, the integrator's preset, the pass device's header and the rail's and VOUT's pull-downs follow PDI, not PD. The soft start starts from a pedestal of 3/4 REF (kp_ss) so that the amplifier's input pair keeps its common mode.
+     - ``events`` (CLK from 4 µs after PD falls, 50 µA), CI on commit 36462b0: overshoot 0.017 / 0.058 / 0.64% (row late_clock_overshoot, at most 3%); VOUT within 1% 6.40 / 9.90 / 3.70 µs after the first clock edge (late_clock_wake, at most 20 µs); VOUT 3.3042 / 3.2970 / 3.3047 V before the load step (late_clock_vout). ``logic``: kp_seq's new states and edges (105 cases, RTL and gate netlist).
+   * - C3
+     - A load step in regulation moved VOUT +6.9% (50 → 0 µA) and −5.0% (0 → 50 µA) at tt, with nothing to pull VOUT down.
+     - high
+     - A standing bleed in kp_pump (275 kΩ, 11–13 µA at 3.30 V; no cost in PD, about 40 µA of supply at tt) and kp_ovc's pulse skipping. Not enough: three recorded attempts (failures log, "Bounded VOUT"), the last two a pass-gate clamp on OV (worse, removed) and the pedestal soft start. Left open, in the pending list: an anti-windup path inside kp_ea and a divider tap of kp_ovc's own, both in the drawn core.
+     - ``events``, CI on commit 36462b0: 50 → 0 µA +5.12 / +5.35 / +5.23%, not back within 1% in 10.5 µs; 0 → 50 µA −6.25 / −5.32 / −7.50%, back in 9.85 / 10.15 / 8.6 µs (rows load_release, load_release_back, load_return, load_return_back: at most 3% and 10 µs; missed, pending).
+   * - C4
+     - The wake-up failed at light loads and at a crossing: no load 5.72% at fast_hot, 7.69% at ss, 1.62 V, −40 °C, low R and C; 5.15% after a 1 µs power-down there.
+     - high
+     - kp_ovc's skipping, the bleed, the pedestal soft start whose slope the weakest pump follows (the ramp above the pedestal 0.071 / 0.116 / 0.204 V/µs, within the pump's current with 2.4 / 2.2 / 1.6× margin at a 1.45 V rail: kp_ss's header). The crossings were not rerun on this circuit.
+     - ``wake`` (first wake-up at 0 and 5 µA, and after a 1 µs power-down at no load), CI on commit 36462b0: overshoot 2.25 / 0.49 / — % at no load and 1.81 / 0.23 / 3.61% at 5 µA (row light_wake_overshoot, at most 3%; at fast_hot with no load VOUT settles at 3.226 V, outside its band, and is not judged); after the power-down 3.95 / 1.68 / — % (light_rewake_overshoot). Missed at fast_hot and, after the power-down, at tt: pending.
 
 Choices made against the reviews' words
 ---------------------------------------
+
+- C1: a timer on CLK itself, not on CKPUMP (the architecture's words): pulse skipping stops
+  CKPUMP on purpose, and a timer on it would read a skip as a lost clock. The timer returns the
+  macro to its power-down state rather than leaving kp_ovc alone to bound the restart: with the
+  integrator wound up over a 10 µs stop the rail sits near VDD, and each pulse let through after
+  a skip would add 50–100 mV (failures log).
+- C3: a standing bleed rather than a class-B sink: its cost is known (about three times its
+  current from VDD, 0.291 → 0.337 mA at tt in ``top``), it needs no threshold near the pass-off
+  level, which is within 0.3 V of VDD at fast_hot, and in power-down VOUT is at ground, so it
+  costs nothing there.
 
 - R2 asks for the REF step's settling "within 1%"; 1% of VOUT (33 mV) is the whole 9 mV step's
   effect on VOUT (9 mV · 11/3), so the project's row ``ref_step_settle`` settles the

@@ -42,93 +42,125 @@ through the supply ramp; at least 1 µs), VOUT (3.30 V; 100 pF and 50 µA extern
 
 ## Results
 
-`signoff run` on commit 00b1f7c (the run that CI makes, `.ci/run` on a clean clone) ends in
-**SIGNOFF PASS** for both configurations: signoff/kragen_pump.toml (every locked row and the
-project's rows at every corner, the three planted faults caught) and signoff/kp_core.toml (DRC
-zero errors in KLayout's deck and Magic's full rules, LVS match, extraction, the offset row on
-the extracted core alone, σ 0.669 mV, the planted layout fault caught by LVS). signoff/pending
-holds one item, outside CI: a wake-up overshoot missed at one crossing of the specification's
-ranges (doc/crossings.md).
+`.ci/run` on a clean clone of commit 36462b0 (an empty HOME, 8 cores): signoff/kp_core.toml ends
+in **SIGNOFF PASS** (DRC zero errors in KLayout's deck and Magic's full rules, LVS match with the
+over-voltage comparator drawn in, extraction, the offset row on the extracted core alone, the
+planted layout fault caught). signoff/kragen_pump.toml does **not** pass: the model bench
+(`model`) did not finish within its 30 minutes at tt and fast_hot, so the locked rows
+model_accuracy (and its stretch row, output_noise) and the project row loop_phase_margin are not
+measured there; at slow_cold it finished in 5 minutes (0.442%, 73.1°). Its deck solves the
+operating point of 60 copies of the extracted core at once, and with kp_ovc's latch in each copy
+ngspice fell to gmin and then source stepping at tt (a direct run of that deck, outside signoff:
+still in source stepping after 9 minutes, with `.nodeset` on the comparator's nodes and with
+`.option klu` alike). That is a failure of this circuit's evidence, not waived and not on the
+pending list. Every other row that gates is met at every corner or stands in signoff/pending,
+which CI prints: the load steps (design review C3), the light-load wake-ups at fast_hot and the
+second light-load wake-up at tt (C4), the clock gaps' return times at slow_cold, which the bench
+could not judge, the 1.8 V devices' safe-operating-area row at fast_hot (VDD rings above 1.98 V
+through the bench's 2 nH), the 10 µs wake-up stretch row at slow_cold (10.2 µs), and the
+crossings, not rerun on this circuit. Only SIGNOFF PASS is signed off.
 
 **Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
 only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire
-loads, the sequencer as its kit cells' transistors. `ea_ac`, `pair_offset` and `div_ratio`
-simulate blocks of the core from their schematic (`ea_ac` with the op-amp's extracted wiring
-added at its nodes). **Model**: the Python models of model/, whose parameters are block runs of
-the drawn core and the other blocks at the same corner. **Schematic** figures beside them are the
-same benches run with the core's schematic (`signoff sim signoff/kragen_pump.toml BENCH --corner C
---schematic`, on commit 0a23bd3's tree, whose core schematic no longer carries estimated wire
-loads), or, where marked, the sign-off run of commit 49cf58e. The circuit has not changed since
-commit 0a23bd3, and its transistor figures in this run equal that commit's.
+loads. In `top` the sequencer is its kit cells' transistors; in `top_pd`, `agree`, `events` and
+`wake` it is its RTL in Icarus through d_cosim (spice/kp_seq_rtl.spice: the rows there are not
+about the sequencer's transistors, and CI's time; the drop-in was set against the transistors,
+failures log). `ea_ac`, `pair_offset`, `div_ratio`, `ovc`, `ckdet`, `ss_tran`, `pump_*` and
+`seq_*` are block benches on schematics. **Model**: the Python models of model/. Each figure is
+that CI run's, at tt / slow_cold / fast_hot ("—": the row is not run at that corner; "not
+judged": the bench left the figure out because VOUT had not settled in its band, and the row
+fails); (0A) and (5uA) are the light loads of `wake`.
 
-| row (limit) | bench | tt / slow_cold / fast_hot | schematic tt / slow_cold / fast_hot |
-|---|---|---|---|
-| function_tt, vout: VOUT (3.267–3.333 V) | top | 3.3046 / 3.3009 / 3.3042 V, extracted | 3.3045 / 3.3023 / 3.3036 V |
-| ripple (≤ 20 mV p-p) | top | 2.56 / 1.61 / 2.40 mV, extracted | 2.67 / 2.29 / 2.11 mV |
-| supply_current (≤ 1 mA, tt) | top | 0.291 mA, extracted | 0.290 mA |
-| pd_current (≤ 1 µA, fast_hot) | pd | 0.503 µA, extracted | 0.503 µA (commit 49cf58e) |
-| wakeup (≤ 20 µs), wakeup_stretch (≤ 10 µs) | top | 6.15 / 9.1 / 7.5 µs, extracted | 5.35 / 8.2 / 7.95 µs |
-| wake_overshoot (≤ 3%) | top | 0.04 / 0.01 / 1.20%, extracted | 0.18 / 0.01 / 1.49% |
-| ref_step: 9 mV REF step overshoot (≤ 15%) | top | 1.40 / 2.18 / 1.22%, extracted | 1.53 / 2.90 / 1.58% |
-| ea_phase_margin (≥ 45°) | ea_ac | 59.8 / 62.6 / 57.2° (schematic op-amp, extracted wiring added) | 59.1 / 63.4 / 56.2° (commit 49cf58e) |
-| offset: σ of 40 samples (≤ 1.5 mV, tt) | offset | 0.669 mV, extracted | 0.867 mV (the core's estimated wire loads still in) |
-| model_accuracy: VOUT \|mean\| + 3σ, 2000 samples (≤ 1.5%; stretch ≤ 1.0%) | model | 0.406 / 0.409 / 0.464%, model | |
-| model_agreement: \|VOUT(model) − VOUT(transistors)\| (≤ 10 mV) | agree | 0.25 / 0.86 / 1.43 mV, model and extracted | |
-| output_noise (stretch, no limit; an estimate from .noise) | model | 375 / 368 / 381 µV rms, model | |
-| ea_model_pm: amplifier model's PM error (≤ 10°) | ea_model | 0.35 / 0.09 / 0.93°, model | |
-| ea_model_gbw: amplifier model's GBW error (≤ 25%) | ea_model | 3.0 / 3.6 / 3.6%, model | |
-| logic_bench: failures (0) | logic | 0 of 57 cases (RTL at K = 8 and 3, gate netlist; Icarus) | |
-| flow_setup_slack, flow_hold_slack (≥ 0 ns), flow_violations (0) | flow | 35.59 ns, 0.204 ns, 0 (stock OpenROAD flow, sky130hd, slow and fast, 5% derate) | |
-| loop_phase_margin: the loop with every pole (≥ 55°) | model | 79.0 / 76.0 / 80.2° (crossover 242 / 266 / 234 kHz), model | |
-| ref_step_settle: to 10% of the step (≤ 10 µs) | top | 1.6 / 1.3 / 1.75 µs, extracted | 1.6 / 1.25 / 1.75 µs |
-| ssdone_count, _pd, _rewake: PD to SSDONE (12.851–12.901 µs) | top, top_pd | 12.876 / 12.877 / 12.876 µs, extracted | 12.876 / 12.877 / 12.876 µs |
-| offset_corners: σ of 40 samples (≤ 1.5 mV) | offset | — / 0.667 / 0.674 mV, extracted | |
-| pd_pulldown: PD from regulation to VOUT < 0.1 V (≤ 2 µs) | top_pd | 0.54 / 0.69 / 0.47 µs, extracted | 0.54 / 0.69 / 0.47 µs |
-| rewake: after a 1 µs power-down (≤ 20 µs) | top_pd | 7.85 / 4.55 / 8.55 µs, extracted | 8.35 / 11.4 / 8.5 µs (the earlier preset switch) |
-| rewake_overshoot (≤ 3%) | top_pd | 1.12 / 0.66 / 2.42%, extracted | 1.38 / 2.34 / 2.59% (the earlier preset switch) |
-| div_phase: FB against VOUT at 1 MHz (±3°) | net_ac | −1.39 / −1.18 / −1.71°, extracted | −1.47 / −1.22 / −1.85° (commit 49cf58e) |
-| div_ratio: ratio error σ, 40 samples (≤ 0.1%) | div_ratio | 0.093 / 0.093 / 0.093%, schematic | |
-| pair_offset: pair σ, 200 samples (≤ 0.936 mV) | pair_offset | 0.910 mV, schematic | |
-| pump_rail: rail for 3.30 V at 53 µA (≤ 1.3 V) | pump_rout | 1.193 / 1.240 / 1.185 V, schematic | |
-| pump_reverse: reverse charge (≤ 5%) | pump_reverse | 1.11 / 0.53 / 3.37%, schematic | |
-
-Planted faults, each a slip that a designer could make, each caught in CI: the Miller capacitors
-on the wrong first-stage outputs (ea_phase_margin reads −119°), the divider's bottom units drawn
-at the network's unit length (model_accuracy reads 6.9%), kp_seq's counter without its stop
-(logic_bench: 12 failures), and the divider's FB tap drawn one unit off (LVS of kp_core).
-
-**Since that run** (not yet a CI run): kp_seq has the ports CLK PD OV LOST CKPUMP SSDONE PDI
-(OV, from an over-voltage comparator, skips pump pulses; LOST, from the new clock-loss timer
-kp_ckdet, clears every flop as PD does; PDI = !run is the internal power-down that the analog
-blocks are to follow), and the top (spice/kragen_pump.spice) still wires the old four-signal
-kp_seq, so no whole-circuit bench runs on this tree until the top is rewired. Figures of the
-benches run since, each with `signoff sim signoff/kragen_pump.toml BENCH --corner C`:
-
-| figure | bench | tt / slow_cold / fast_hot |
+| row (limit) | figure | tt / slow_cold / fast_hot |
 |---|---|---|
-| logic_bench: failures | logic | 0 of 105 cases (RTL at K = 8 and 3, gate netlist); the planted counter fault gives 42 |
-| flow setup / hold slack, violations | flow | 24.86 ns (OV to its flop, half a period) / 0.205 ns, 0 |
-| ckdet_timeout_low_us, _high_us (0.4–2 µs) | ckdet | 0.924 / 1.660 / 0.586, 0.926 / 1.665 / 0.588 µs |
-| ckdet_running_max_v (≤ 0.1 V) | ckdet | 0.26 / 0.09 / 0.31 mV |
-| ckdet_release_ns (≤ 100 ns) | ckdet | 1.99 / 3.00 / 1.49 ns |
-| ckdet_ipd_na (≤ 20 nA) | ckdet | 0.027 / 0.021 / 0.141 nA |
-| ckdet_irun_ua (≤ 1 µA) | ckdet | 0.533 / 0.374 / 0.733 µA |
-| seq_ov_skip: pulses skipped for ten periods of OV (10) | seq_ov | 10 / 10 / 10 |
-| seq_ov_no_runt: pulses beside the skip (≥ 20 ns) | seq_ov | 24.60 / 24.24 / 24.72 ns |
-| ssdone_us, ssdone_cycles; pdi_fall_ns | seq_tran | 12.874 µs, 258; 73.9 ns (tt) |
+| function_tt (3.267–3.333 V) | top.vout_v | 3.304 / — / — V |
+| vout (3.267–3.333 V) | top.vout_v | 3.304 / 3.3 / 3.304 V |
+| ripple (≤ 20 mV) | top.ripple_mv | 2.748 / 1.953 / 2.973 mV |
+| supply_current (≤ 1.0 mA) | top.idd_ma | 0.3374 / — / — mA |
+| pd_current (≤ 1.0 uA) | pd.ipd_ua | — / — / 0.4558 uA |
+| wakeup (≤ 20 us) | top.wake_us | 6.4 / 10.2 / 3.7 us |
+| wakeup_stretch (≤ 10 us) | top.wake_us | 6.4 / 10.2 / 3.7 us |
+| wake_overshoot (≤ 3 %) | top.wake_overshoot_pct | 0.02231 / 0.01574 / 0.6486 % |
+| ref_step (≤ 15 %) | top.step_overshoot_pct | 1.248 / 2.017 / 1.078 % |
+| ea_phase_margin (≥ 45 deg) | ea_ac.pm_deg | 59.83 / 62.64 / 57.15 deg |
+| offset (≤ 1.5 mV) | offset.vos_mv | 0.8146 / — / — mV |
+| model_agreement (≤ 10 mV) | agree.vout_diff_mv | 0.9947 / 1.092 / 1.182 mV |
+| ea_model_pm (≤ 10 deg) | ea_model.pm_err_deg | 0.3506 / 0.08616 / 0.9335 deg |
+| ea_model_gbw (≤ 25 %) | ea_model.gbw_err_pct | 3.033 / 3.575 / 3.649 % |
+| logic_bench (≤ 0) | logic.failures | 0 / — / —  |
+| flow_setup_slack (≥ 0 ns) | flow.setup_slack_ns | 24.86 / — / — ns |
+| flow_hold_slack (≥ 0 ns) | flow.hold_slack_ns | 0.2048 / — / — ns |
+| flow_violations (≤ 0) | flow.violations | 0 / — / —  |
+| late_clock_vout (3.267–3.333 V) | events.vout_v | 3.304 / 3.297 / 3.305 V |
+| light_wake_vout (3.267–3.333 V) | wake.vout_v | 3.315 (0A), 3.314 (5uA) / 3.322 (0A), 3.318 (5uA) / 3.226 (0A), 3.305 (5uA) V |
+| late_clock_overshoot (≤ 3 %) | events.late_overshoot_pct | 0.01743 / 0.05789 / 0.6379 % |
+| late_clock_wake (≤ 20 us) | events.late_wake_us | 6.399 / 9.899 / 3.7 us |
+| load_release (≤ 3 %) | events.release_pct | 5.123 / 5.351 / 5.229 % |
+| load_release_back (≤ 10 us) | events.release_back_us | 10.5 / 10.5 / 10.5 us |
+| load_return (≤ 3 %) | events.return_pct | 6.251 / 5.316 / 7.502 % |
+| load_return_back (≤ 10 us) | events.return_back_us | 9.85 / 10.15 / 8.6 us |
+| clock_gap3_peak (≤ 3.4 V) | events.gap1_peak_v | 3.311 / 3.308 / 3.337 V |
+| clock_gap10_peak (≤ 3.4 V) | events.gap2_peak_v | 3.307 / 3.308 / 3.322 V |
+| light_wake_overshoot (≤ 3 %) | wake.wake_overshoot_pct | 2.247 (0A), 1.81 (5uA) / 0.494 (0A), 0.2277 (5uA) / not judged (0A), 3.611 (5uA) % |
+| light_wake (≤ 20 us) | wake.wake_us | 10.5 (0A), 9.95 (5uA) / 6.25 (0A), 6.5 (5uA) / not judged (0A), 9.7 (5uA) us |
+| light_rewake_overshoot (≤ 3 %) | wake.rewake_overshoot_pct | 3.947 / 1.677 / not judged % |
+| clock_gap3_back (≤ 20 us) | events.gap1_back_us | 11.05 / not judged / 8.75 us |
+| clock_gap10_back (≤ 20 us) | events.gap2_back_us | 6.85 / not judged / 3.85 us |
+| soa_1v8_events (≤ 1.98 V) | events.soa_1v8_v | 1.822 / 1.639 / 2.012 V |
+| soa_5v_events (≤ 5.5 V) | events.soa_5v_v | 3.474 / 3.473 / 3.478 V |
+| soa_1v8_wake (≤ 1.98 V) | wake.soa_1v8_v | 1.822 (0A), 1.822 (5uA) / 1.639 (0A), 1.639 (5uA) / 2.03 (0A), 2.005 (5uA) V |
+| soa_5v_wake (≤ 5.5 V) | wake.soa_5v_v | 3.447 (0A), 3.374 (5uA) / 3.378 (0A), 3.326 (5uA) / 3.491 (0A), 3.424 (5uA) V |
+| ssdone_count_pd (12.851–12.901 us) | top_pd.ssdone_us | 12.88 / 12.88 / 12.88 us |
+| ssdone_count_rewake (12.851–12.901 us) | top_pd.ssdone2_us | 12.88 / 12.88 / 12.88 us |
+| pd_pulldown (≤ 2 us) | top_pd.pd_fall_us | 0.5419 / 0.684 / 0.4716 us |
+| rewake (≤ 20 us) | top_pd.rewake_us | 7.4 / 5.85 / 8 us |
+| rewake_overshoot (≤ 3 %) | top_pd.rewake_overshoot_pct | 1.052 / 0.7642 / 1.991 % |
+| ssdone_count (12.851–12.901 us) | top.ssdone_us | 12.88 / 12.88 / 12.88 us |
+| ref_step_settle (≤ 10 us) | top.step_settle_us | 1.45 / 1.15 / 1.6 us |
+| pair_offset (≤ 0.936 mV) | pair_offset.vos_mv | 0.9104 / — / — mV |
+| offset_corners (≤ 1.5 mV) | offset.vos_mv | — / 0.818 / 0.8175 mV |
+| div_ratio (≤ 0.1 %) | div_ratio.ratio_err_pct | 0.09314 / 0.09319 / 0.09312 % |
+| div_phase (-3–3 deg) | net_ac.div_ph_1mhz_deg | -1.324 / -1.136 / -1.629 deg |
+| pump_rail (≤ 1.3 V) | pump_rout.rail_for_3v3_v | 1.21 / 1.258 / 1.203 V |
+| pump_reverse (≤ 5 %) | pump_reverse.reverse_pct | 0.6379 / 0.3741 / 2.169 % |
+| pump_bleed (8–16 uA) | pump_rout.bleed_ua | 11.97 / 10.99 / 13.37 uA |
+| ss_pedestal (0.62–0.75 V) | ss_tran.ss_pedestal_v | 0.66 / 0.6584 / 0.6774 V |
+| ss_slope (0.05–0.5 V/us) | ss_tran.ss_slope_v_per_us | 0.116 / 0.07147 / 0.2039 V/us |
+| ss_slope_slow_cold (≤ 0.187 V/us) | ss_tran.ss_slope_v_per_us | — / 0.07147 / — V/us |
+| ss_ramp (≤ 8 us) | ss_tran.ss_ramp_us | 2.463 / 4.17 / 1.438 us |
+| ss_step (-5–5 mV) | ss_tran.ss_step_mv | 1.893 / 3.214 / 1.475 mV |
+| ss_idone (≤ 20 nA) | ss_tran.ss_idone_na | 1.481 / 1.581 / 1.783 nA |
+| ss_ipd (≤ 20 nA) | ss_tran.ss_ipd_na | 0.03086 / 0.02496 / 0.107 nA |
+| seq_ov_skip (10–10) | seq_ov.ov_skipped | 10 / 10 / 10  |
+| seq_ov_no_runt (≥ 20 ns) | seq_ov.ov_pw_min_ns | 24.6 / 24.24 / 24.72 ns |
+| ckdet_timeout_low (0.4–2 us) | ckdet.ckdet_timeout_low_us | 0.9244 / 1.66 / 0.5863 us |
+| ckdet_timeout_high (0.4–2 us) | ckdet.ckdet_timeout_high_us | 0.9262 / 1.665 / 0.5877 us |
+| ckdet_running (≤ 0.1 V) | ckdet.ckdet_running_max_v | 0.0002586 / 8.821e-05 / 0.0003086 V |
+| ckdet_release (≤ 100 ns) | ckdet.ckdet_release_ns | 1.99 / 3 / 1.49 ns |
+| ovc_threshold (1.5–2.5 %) | ovc.ovc_thr_pct | 2.217 / 1.944 / 2.271 % |
+| ovc_hysteresis (0.5–1.5 %) | ovc.ovc_hyst_pct | 1.262 / 1.225 / 0.8464 % |
+| ovc_delay (≤ 100 ns) | ovc.ovc_delay_ns | 19.78 / 22.37 / 18.25 ns |
+| ckdet_ipd (≤ 20 nA) | ckdet.ckdet_ipd_na | 0.02748 / 0.0206 / 0.1413 nA |
+| ckdet_irun (≤ 1 uA) | ckdet.ckdet_irun_ua | 0.5333 / 0.3737 / 0.733 uA |
+| ovc_current (≤ 10 uA) | ovc.ovc_iq_ua | 5.731 / 4.239 / 7.637 uA |
+| ovc_pd_low (≤ 0.1 V) | ovc.ovc_pd_low_v | 5.361e-05 / 4.936e-05 / 5.472e-05 V |
+| ovc_low_cm (≤ 0.1 V) | ovc.ovc_low_cm_v | 0.001058 / 0.001042 / 0.000938 V |
+| ovc_thr_spread (≤ 0.5 %) | ovc.ovc_thr_pct | 0.1871 / 0.2007 / 0.1867 % |
 
-The drop-in kp_seq_rtl against the transistors on one deck at tt (runs/seq_rtl, `make
-seq-rtl-compare`): SSDONE 12.874 µs on both, ten pulses skipped on both, CKPUMP's width 24.95 ns
-against 24.64 ns; the run took 18 s against 477 s for the transistors (one thread each, on a
-shared machine).
+Planted faults: the Miller capacitors on the wrong first-stage outputs
+(ea_phase_margin), the divider's bottom units drawn at the network's unit length
+(model_accuracy), kp_seq's counter without its stop (logic_bench), kp_ovc's input pair drawn
+matched (ovc_threshold), and, in kp_core.toml, the divider's FB tap drawn one unit off (LVS,
+caught in this run). The run was still re-running the model for the divider fault when this was
+written; the other three were not read from it.
 
-The schematic column of `top` and `top_pd` was run before nx's preset switch (XMSX in kp_ea) was
-made an lvt 4/0.35 device (design review B2); that change speeds C_f's preset in power-down, so it
-moved the second wake-up (`top_pd`) and, through leakage at fast_hot, the first wake-up's entry
-into the 1% band there (3.7 µs before, 7.5 µs after, with its overshoot 1.0% → 1.2%). It touched
-no device of the amplifier's signal path, yet moved the offset σ of the same 40 seeds from 0.814
-to 0.669 mV: the extracted netlist's device order changed, and with it the draw that each device
-takes from the fixed seeds (an inference, not a run: 40 samples scatter by about ±11%).
+Design review C1 to C4 (the drawn and extracted design), before and after at the worst corner
+run: C1, a 10 µs clock stop in regulation: VOUT 5.59 V at fast_hot before, 3.322 V after (a 3 µs
+stop 3.337 V), the macro returning to power-down through the clock-loss timer; C2, CLK 4 µs late:
++45% at tt before, 0.64% at fast_hot after; C3, 50 → 0 µA: +6.9% at tt before, +5.35% at
+slow_cold after, and 0 → 50 µA −5.0% before, −7.50% at fast_hot after (unmet); C4, no load:
+5.72% at fast_hot before, VOUT settling at 3.226 V there after, and 3.61% at 5 µA (unmet).
+doc/design_review.rst has each case with its run.
 
 ## Two commands
 

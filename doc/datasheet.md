@@ -16,7 +16,7 @@ amplifier model), whose parameters are block runs of the same circuits at the sa
 | VDD | supply | 1.62–1.98 V | the only supply; the pump rail (about 1.2 V) is internal |
 | VSS | ground | 0 V | one substrate ground |
 | REF | input | 0.900 V | from a buffered reference; draws no DC current (only the charge of C_ss and the integrator preset, while they move) |
-| CLK | input | 0/VDD, 20 MHz | square; blocked by a NOR with PD before any other gate |
+| CLK | input | 0/VDD, 20 MHz | square; blocked by a NOR with PD before any other gate. The macro starts only on the clock (two clock edges after PD falls); CLK stuck low or high for about 1 µs (0.6–1.7 µs over the corners) with PD low returns the macro to its power-down state, and it starts again, soft start and all, when CLK comes back |
 | PD | input | 0/VDD | high: off, VOUT pulled to ground. Must be high while VDD ramps up; each power-down at least 1 µs |
 | VOUT | output | 3.30 V | for 100 pF and 50 µA external load; the wake-up figures hold for loads of 5–50 µA (below) |
 
@@ -39,10 +39,12 @@ far (run `ramp_nopd`, below).
 |---|---|---|---|
 | PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL and VOUT are pulled to ground; C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.54 / 0.69 / 0.47 µs (load removed) | `top_pd`, extracted |
 | PD high | no node toggles | supply current 0.503 µA at fast_hot (limit 1 µA) | `pd`, extracted |
-| PD falls | bias settles within 1 µs; the reset synchroniser releases the pump clock two clock edges later | first CKPUMP edge 124 ns after PD | `seq_tran` at tt, schematic, commit 49cf58e |
-| soft start | REFSS ramps linearly from 0 V to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current, 2 I_U/C_ss with I_U = (VDD − V_GS)/R_B | slope 0.259 / 0.133 / 0.436 V/µs; REFSS within 1% of REF 3.8 / 7.1 / 2.3 µs after PD falls | `ss_tran`, schematic, kp_core loading REFSS |
+| PD falls | nothing moves until the clock: the reset synchroniser takes two clock edges, then PDI, the internal power-down that every analog block follows, falls, and the pump clock starts | PDI falls 73.9 ns after PD at tt | `seq_tran`, kp_seq's transistors |
+| soft start | REFSS jumps to a pedestal of 3/4 REF (part of C_ss, charged to REF in power-down, shared with the rest), then ramps linearly to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current I_U/C_ss with I_U = (VDD − V_GS)/R_B | pedestal 0.660 / 0.658 / 0.677 V; slope 0.116 / 0.071 / 0.204 V/µs; REFSS within 1% of REF 2.5 / 4.2 / 1.4 µs after release | `ss_tran`, schematic, kp_core loading REFSS |
 | VOUT within 1% | | 6.15 / 9.1 / 7.5 µs after PD falls | `top`, extracted |
-| SSDONE | after 2 + 2^8 clock periods S_ss closes REF to REFSS and the follower and its bias turn off; REFSS steps up by the follower's residual error, 1.9 / 2.8 / 1.4 mV (`ss_tran`, schematic) | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
+| SSDONE | after 2 + 2^8 clock periods S_ss closes REF to REFSS and the follower and its bias turn off; REFSS steps up by the follower's residual error, 1.9 / 3.2 / 1.5 mV (`ss_tran`, schematic) | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
+| VOUT over its band | kp_ovc (in the core) raises OV when FB passes REFSS by 1.9–2.3%; kp_seq takes it on a clk_n edge and skips pump clock pulses while it is high (falls 0.8–1.3% lower) | delay 18–22 ns to OV, then one to two clock periods | `ovc` (schematic), `seq_ov` (kp_seq's transistors) |
+| CLK lost with PD low | kp_ckdet raises LOST after 0.92 / 1.66 / 0.59 µs (stuck low; the same stuck high); LOST clears kp_seq as PD does, so PDI rises and the macro is in its power-down state; the first clock edge clears LOST and the macro starts again | a 3 µs stop: VOUT's peak 3.311 / 3.308 / 3.337 V, back within 1% 11.05 / — / 8.75 µs after the clock returns | `ckdet` (schematic), `events` (extracted, the sequencer as RTL) |
 
 PD is asynchronous to CLK. The figures above release PD while CLK is high; if PD falls while CLK
 is low, clk_n rises as the reset lets go, and whether the synchroniser's first flop takes that
@@ -58,51 +60,61 @@ below).
 
 ## Figures
 
-From `signoff run signoff/kragen_pump.toml` on commit 00b1f7c (CI's run, `.ci/run` on a clean
-clone; verdict SIGNOFF PASS), with the bench conventions of the specification (VDD through 1 Ω and
-2 nH, REF through 1 kΩ, CLK and PD through 100 Ω with 1 ns edges, 100 pF and a 50 µA load that
-collapses below 0.2 V). "extracted": the core as drawn, inside the whole circuit; "schematic":
-the core's blocks alone from their schematic; "model": the Python models. The circuit is that of
-commit 0a23bd3, and every transistor figure below equals that commit's sign-off run.
+From `.ci/run` on a clean clone of commit 36462b0 (`signoff run signoff/kragen_pump.toml`; not
+signed off: the model bench timed out at tt and fast_hot, README), with the bench
+conventions of the specification (VDD through 1 Ω and 2 nH, REF through 1 kΩ, CLK and PD through
+100 Ω with 1 ns edges, 100 pF and a 50 µA load that collapses below 0.2 V). "extracted": the core
+as drawn, inside the whole circuit; "schematic": the blocks alone from their schematic; "model":
+the Python models. In `top` the sequencer is its kit cells' transistors; in `top_pd`, `agree`,
+`events` and `wake` it is its RTL through d_cosim.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|
-| VOUT, cycle-averaged, 15–19 µs after the first wake-up | 3.267–3.333 V | 3.3046 V | 3.3009 V | 3.3042 V | top, extracted |
-| VOUT, cycle-averaged, 9–10 µs after a start from regulation | | 3.3009 V | 3.2982 V | 3.3043 V | agree, extracted |
-| ripple, peak to peak | ≤ 20 mV | 2.56 mV | 1.61 mV | 2.40 mV | top, extracted |
-| supply current, 50 µA load | ≤ 1 mA (tt) | 0.291 mA | | | top, extracted |
-| supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.503 µA | pd, extracted |
-| wake-up, PD falling to VOUT within 1% | ≤ 20 µs (stretch 10) | 6.15 µs | 9.1 µs | 7.5 µs | top, extracted |
-| wake-up overshoot, cycle-averaged | ≤ 3% | 0.04% | 0.01% | 1.20% | top, extracted |
-| REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 1.40% | 2.18% | 1.22% | top, extracted |
-| REF step: settling to 10% of the step | ≤ 10 µs | 1.6 µs | 1.3 µs | 1.75 µs | top, extracted |
-| PD falling to SSDONE (2 + 2^8 periods) | 12.851–12.901 µs | 12.876 µs | 12.877 µs | 12.876 µs | top, top_pd, extracted |
-| power-down from regulation (1 µs, no load): VOUT below 0.1 V | ≤ 2 µs | 0.54 µs | 0.69 µs | 0.47 µs | top_pd, extracted |
-| wake-up after it | ≤ 20 µs | 7.85 µs | 4.55 µs | 8.55 µs | top_pd, extracted |
-| overshoot of that wake-up | ≤ 3% | 1.12% | 0.66% | 2.42% | top_pd, extracted |
-| pass gate in regulation | | 1.282 V | 0.878 V | 1.650 V | top, extracted |
-| pump rail in regulation | | 1.191 V | 1.238 V | 1.182 V | top, extracted |
-| pass device V_SD in regulation | | 0.603 V | 0.374 V | 0.792 V | top, extracted |
-| divider phase, FB against VOUT at 1 MHz | ±3° | −1.39° | −1.18° | −1.71° | net_ac, extracted |
+| VOUT, cycle-averaged, 15–19 µs after the first wake-up | 3.267–3.333 V | 3.3040 V | 3.3000 V | 3.3042 V | top, extracted |
+| VOUT, cycle-averaged, 9–10 µs after a start from regulation | | 3.3000 V | 3.2979 V | 3.3039 V | agree, extracted |
+| ripple, peak to peak | ≤ 20 mV | 2.75 mV | 1.95 mV | 2.97 mV | top, extracted |
+| supply current, 50 µA load (the bleed included) | ≤ 1 mA (tt) | 0.337 mA | 0.319 mA | 0.395 mA | top, extracted |
+| supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.456 µA | pd, extracted |
+| wake-up, PD falling to VOUT within 1% | ≤ 20 µs (stretch 10) | 6.4 µs | 10.2 µs | 3.7 µs | top, extracted |
+| wake-up overshoot, cycle-averaged | ≤ 3% | 0.02% | 0.02% | 0.65% | top, extracted |
+| REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 1.25% | 2.02% | 1.08% | top, extracted |
+| REF step: settling to 10% of the step | ≤ 10 µs | 1.45 µs | 1.15 µs | 1.6 µs | top, extracted |
+| PD falling to SSDONE (2 + 2^8 periods) | 12.851–12.901 µs | 12.876 µs | 12.877 µs | 12.876 µs | top (transistors), top_pd (RTL), extracted |
+| power-down from regulation (1 µs, no load): VOUT below 0.1 V | ≤ 2 µs | 0.54 µs | 0.68 µs | 0.47 µs | top_pd, extracted |
+| wake-up after it | ≤ 20 µs | 7.4 µs | 5.85 µs | 8.0 µs | top_pd, extracted |
+| overshoot of that wake-up | ≤ 3% | 1.05% | 0.76% | 1.99% | top_pd, extracted |
+| CLK 4 µs late: overshoot / first edge to VOUT within 1% | ≤ 3% / ≤ 20 µs | 0.02% / 6.40 µs | 0.06% / 9.90 µs | 0.64% / 3.70 µs | events, extracted |
+| CLK stopped 3 µs in regulation: VOUT's highest sample / back within 1% | ≤ 3.40 V / ≤ 20 µs | 3.311 V / 11.05 µs | 3.308 V / not judged | 3.337 V / 8.75 µs | events, extracted |
+| CLK stopped 10 µs: the same | ≤ 3.40 V / ≤ 20 µs | 3.307 V / 6.85 µs | 3.308 V / not judged | 3.322 V / 3.85 µs | events, extracted |
+| load 50 → 0 µA: rise / back within 1% | ≤ 3% / ≤ 10 µs | 5.12% / over 10.5 µs | 5.35% / over 10.5 µs | 5.23% / over 10.5 µs | events, extracted (missed) |
+| load 0 → 50 µA: dip / back within 1% | ≤ 3% / ≤ 10 µs | 6.25% / 9.85 µs | 5.32% / 10.15 µs | 7.50% / 8.6 µs | events, extracted (missed) |
+| first wake-up at no load / 5 µA: overshoot | ≤ 3% | 2.25% / 1.81% | 0.49% / 0.23% | VOUT settles at 3.226 V / 3.61% | wake, extracted |
+| the same: wake-up | ≤ 20 µs | 10.5 / 9.95 µs | 6.25 / 6.5 µs | — / 9.7 µs | wake, extracted |
+| wake-up after a 1 µs power-down at no load: overshoot | ≤ 3% | 3.95% | 1.68% | not judged | wake, extracted |
+| largest voltage across a 1.8 V device / a g5v0d10v5 device | ≤ 1.98 V / ≤ 5.5 V | 1.822 / 3.474 V | 1.639 / 3.473 V | 2.030 / 3.491 V | events and wake, extracted (the project's row) |
+| pass gate in regulation | | 1.267 V | 0.867 V | 1.633 V | top, extracted |
+| pump rail in regulation | | 1.207 V | 1.254 V | 1.200 V | top, extracted |
+| pass device V_SD in regulation | | 0.586 V | 0.357 V | 0.773 V | top, extracted |
+| divider phase, FB against VOUT at 1 MHz | ±3° | −1.32° | −1.14° | −1.63° | net_ac, extracted |
 | amplifier phase margin, unity gain, loaded, at the regulating gate level | ≥ 45° | 59.8° | 62.6° | 57.2° | ea_ac, schematic op-amp with its extracted wiring |
 | amplifier gain-bandwidth | | 2.56 MHz | 2.00 MHz | 3.10 MHz | ea_ac, same |
 | amplifier model against it: phase margin, error | ≤ 10° | 60.2°, 0.35° | 62.6°, 0.09° | 58.1°, 0.93° | ea_model, model (operating point of the same circuit) |
 | amplifier model: gain-bandwidth, error | ≤ 25% | 2.64 MHz, 3.0% | 2.07 MHz, 3.6% | 3.22 MHz, 3.6% | ea_model, model |
-| amplifier input offset σ, 40 samples | ≤ 1.5 mV | 0.669 mV | 0.667 mV | 0.674 mV | offset, extracted |
+| amplifier input offset σ, 40 samples | ≤ 1.5 mV | 0.815 mV | 0.818 mV | 0.818 mV | offset, extracted |
 | first-stage pair's V_GS difference σ, 200 samples | ≤ 0.936 mV (budget) | 0.910 mV | | | pair_offset, schematic |
 | divider ratio error σ, 40 samples | ≤ 0.1% (budget) | 0.093% | 0.093% | 0.093% | div_ratio, schematic |
-| pump rail for 3.30 V at 53 µA | ≤ 1.3 V | 1.193 V | 1.240 V | 1.185 V | pump_rout, schematic |
-| pump reverse charge per period | ≤ 5% | 1.11% | 0.53% | 3.37% | pump_reverse, schematic |
-| VOUT error, \|mean\| + 3σ of 2000 samples, untrimmed | ≤ 1.5% (stretch 1.0%) | 0.406% | 0.409% | 0.464% | model, extracted core's block runs |
-| VOUT, model (no mismatch) | | 3.3011 V | 3.2991 V | 3.3029 V | model |
-| model against the transistors: \|VOUT(model) − VOUT(agree)\| | ≤ 10 mV | 0.25 mV | 0.86 mV | 1.43 mV | agree: model and extracted |
-| REF step overshoot, 2–3 µs after the step: model / transistors | | 1.41% / 2.18% | 0.89% / 1.25% | 1.67% / 2.28% | agree |
-| loop crossover | 200–700 kHz (budget) | 242 kHz | 266 kHz | 234 kHz | model |
-| loop phase margin, every pole of the loop | ≥ 55° | 79.0° | 76.0° | 80.2° | model |
-| output noise, 10 Hz–100 MHz (an estimate) | none (stretch row) | 375 µV rms | 368 µV rms | 381 µV rms | model (.noise of the extracted core) |
-| sequencer: failures of the self-checking bench and reset test | 0 | 0 of 57 cases | | | logic (Icarus: RTL at K = 8 and 3, gate netlist) |
-| sequencer, stock OpenROAD flow (sky130hd): worst setup / hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 35.59 / 0.204 ns | | | flow |
+| pump rail for 3.30 V at 53 µA (the bleed inside) | ≤ 1.3 V | 1.210 V | 1.258 V | 1.203 V | pump_rout, schematic |
+| pump reverse charge per period | ≤ 5% | 0.64% | 0.37% | 2.17% | pump_reverse, schematic |
+| model against the transistors: \|VOUT(model) − VOUT(agree)\| | ≤ 10 mV | 0.99 mV | 1.09 mV | 1.18 mV | agree: model and extracted |
+| REF step overshoot, 2–3 µs after the step: model / transistors | | 1.19% / 1.81% | 0.54% / 0.93% | 1.47% / 1.76% | agree |
+| sequencer: failures of the self-checking bench and reset test | 0 | 0 of 105 cases | | | logic (Icarus: RTL at K = 8 and 3, gate netlist) |
+| sequencer, stock OpenROAD flow (sky130hd): worst setup / hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 24.86 / 0.205 ns | | | flow |
 | sequencer, flow: routing DRC, antenna, max slew, cap, fanout violations | 0 | 0 | | | flow |
+
+The model's own figures (VOUT error over 2000 samples, the loop's crossover and phase margin,
+the noise estimate) are in the next section; in that run the model finished at slow_cold only
+(VOUT error 0.442%, crossover 291 kHz, loop phase margin 73.1°, noise 404 µV rms), so the next
+section's tables are still those of the run on commit 00b1f7c, before kp_ovc was in the core.
 
 The offset rows sample the kit's mismatch with fixed seeds, 40 runs (the 40 first seeds at each
 corner). The supply current was not run at slow_cold and fast_hot, the flow's slack only at the
@@ -146,7 +158,10 @@ the clock and the supply are not in the estimate.
 
 ## Supply ramp and light loads (recorded runs)
 
-From `make review-runs` (runs/review.sh) on the same circuit, extracted core, outside CI:
+From `make review-runs` (runs/review.sh), extracted core, outside CI, on the circuit before the
+bounded design (commit 0b25132 and earlier): not rerun on this circuit (kp_ovc, the release on
+the clock, the pedestal soft start and the bleed have since changed the light-load wake-up, which
+`wake` now covers at every corner, above):
 
 | run | what | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -160,28 +175,33 @@ From `make review-runs` (runs/review.sh) on the same circuit, extracted core, ou
 
 Commands: `signoff sim runs/review.toml ramp_pd --corner tt,slow_cold,fast_hot`, `signoff sim
 runs/review.toml ramp_nopd --corner tt`, `signoff sim runs/review.toml top --corner
-tt,slow_cold --at iload=0,5e-6,20e-6` (the light-load runs on the circuit of commit 50c1d1b, whose first
-wake-up is the same as this circuit's: it starts from the power-down operating point, which the
-later change of the preset switch does not move).
+tt,slow_cold --at iload=0,5e-6,20e-6` (the light-load runs on the circuit of commit 50c1d1b).
 
 ## Known behaviour outside the rows
 
-- Light loads: the pump only sources current, so a wake-up overshoot at a light load is taken
-  back only by the load and the divider's 3 µA. The wake-up figures hold for loads of 5–50 µA at
-  tt and slow_cold (recorded runs above; 2.95% at 5 µA at tt, little margin); with no load the
-  overshoot at tt is 3.61%. Light loads were not run at fast_hot.
-- The soft start's follower holds REFSS 1.4–2.9 mV below REF until SSDONE (`ss_tran`, schematic:
+- Light loads (`wake`, extracted core, the sequencer as its RTL): the first wake-up overshoots
+  2.25 / 0.49% at no load and 1.81 / 0.23 / 3.61% at 5 µA at tt / slow_cold / fast_hot (3%
+  missed at fast_hot, 5 µA); at fast_hot with no load VOUT settles at 3.226 V after the first
+  wake-up, below its band; after a 1 µs power-down at no load the second wake-up overshoots
+  3.95 / 1.68% at tt / slow_cold. The wake-up figures at 50 µA (above) are the ones the
+  specification holds; the light-load rows are on the pending list.
+- Load steps (`events`): from regulation, 50 → 0 µA raises VOUT 5.1–5.4% and it is not back
+  within 1% after 10.5 µs; 0 → 50 µA dips it 5.3–7.5%. kp_ovc's pulse skipping bounds the rise
+  but the loop, which only sources, unwinds slowly (failures log). Pending.
+- Supply ringing: at fast_hot (VDD 1.98 V) the clock edges ring VDD up to 2.01–2.03 V through the
+  bench's 1 Ω and 2 nH (`events`, `wake`: the project's safe-operating-area rows, at most 1.98 V
+  across a 1.8 V device); the macro's own nodes stay under VDD, and the g5v0d10v5 devices see at
+  most 3.49 V. A user's supply at the top of its range needs decoupling at the macro.
+- The soft start's follower holds REFSS 1.5–3.2 mV below REF until SSDONE (`ss_tran`, schematic:
   kp_core's network still draws about 0.1 µA from REFSS after the ramp); at SSDONE REFSS steps to
   REF and VOUT by about 11/3 of that.
-- The slope of the soft start follows (VDD − V_GS)/(R_B C_ss): 3.3× from slow_cold to fast_hot,
-  and 0.230 V/µs at ss, 1.62 V, −40 °C with resistors and capacitors low (`ss_tran` on that
-  crossing), where the pump is weakest: kp_ss's header gives the pump's available current and the
-  margin at each.
+- The slope of the soft start follows (VDD − V_GS)/(R_B C_ss): 2.9× from slow_cold to fast_hot;
+  kp_ss's header gives the pump's available current and the margin at each corner. The slower
+  slope at slow_cold puts the 50 µA wake-up there at 10.2 µs, past the 10 µs stretch row
+  (`top`; the 20 µs row holds).
 - kp_pump carries a standing bleed from VOUT to ground (275 kΩ of res_high_po, 11.0 / 12.0 / 13.4 µA
-  at 3.30 V at slow_cold / tt / fast_hot, `pump_rout`), so that VOUT falls at about 110 mV/µs after
-  a load release; it costs about three times its current from VDD and nothing in power-down. The
-  rows above from `top` and `top_pd` (wake-up, supply current) were run before the linear soft
-  start and the bleed.
+  at 3.30 V at slow_cold / tt / fast_hot, `pump_rout`), so that VOUT can fall after a load
+  release; it costs about three times its current from VDD and nothing in power-down.
 - The regulated VOUT keeps settling for tens of microseconds after a wake-up: `top` reads
   3.3046 V at tt 15–19 µs after PD falls, still coming down about 0.8 mV a microsecond, where
   `agree`, started from the state of regulation, reads 3.3009 V. In `agree`'s start at fast_hot
@@ -192,15 +212,14 @@ later change of the preset switch does not move).
 - The extracted MIM capacitors carry about 4% more than their drawn value (Magic adds the top
   plate's overlap of the bottom plate), in every capacitor alike, so the ratios hold.
 
-## Over-voltage comparator (kp_ovc, in the core; OV not yet wired)
+## Over-voltage comparator (kp_ovc, in the core)
 
-kp_core's new port OV is high while FB exceeds REFSS by about 2%, and low in power-down (the only
-state in which the comparator is unbiased: kp_bias is cut by PD alone) and early in the soft
-start (REFSS and FB below about 0.5 V, run to 0.5 V); the sequencer is to skip pump clock
-cycles while it is high (architecture: Next: VOUT bounded in every state). In the top, OV is a
-net with no load yet. Figures from `signoff sim signoff/kragen_pump.toml ovc --corner C
+kp_core's port OV is high while FB exceeds REFSS by about 2%, and low in power-down (the only
+state in which the comparator is unbiased: kp_bias is cut by PDI) and early in the soft start
+(REFSS and FB below about 0.5 V, run to 0.5 V); the sequencer skips pump clock pulses while it
+is high. Figures from `signoff sim signoff/kragen_pump.toml ovc --corner C
 --schematic` (kp_ovc alone, biased from a kp_bias, FB from kp_div driven by a VOUT source,
-REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic, not yet run in the whole circuit:
+REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic; in the whole circuit it acts in `events`:
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

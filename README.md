@@ -50,9 +50,9 @@ planted layout fault caught). signoff/kragen_pump.toml does **not** pass: the mo
 model_accuracy (and its stretch row, output_noise) and the project row loop_phase_margin are not
 measured there; at slow_cold it finished in 5 minutes (0.442%, 73.1°). Its deck solves the
 operating point of 60 copies of the extracted core at once, and with kp_ovc's latch in each copy
-ngspice fell to gmin and then source stepping at tt (a direct run of that deck, outside signoff:
-still in source stepping after 9 minutes, with `.nodeset` on the comparator's nodes and with
-`.option klu` alike). That is a failure of this circuit's evidence, not waived and not on the
+ngspice fell to gmin and then source stepping at tt (direct runs of that deck, outside signoff:
+none had finished after 9 minutes, as it stood, with `.nodeset` on the comparator's nodes, or with
+`.option klu`). That is a failure of this circuit's evidence, not waived and not on the
 pending list. Every other row that gates is met at every corner or stands in signoff/pending,
 which CI prints: the load steps (design review C3), the light-load wake-ups at fast_hot and the
 second light-load wake-up at tt (C4), the clock gaps' return times at slow_cold, which the bench

@@ -576,3 +576,18 @@ in the logic): `wake` at tt then gives 2.25% and 3.52% (2.24% and 3.51% with the
 The limit cycle of `top_pd` seen with the drop-in, for which kp_seq's OV input had been held low
 for a while, was this start: with the mend, `top_pd` at tt gives the same figures with the
 skipping and without it.
+
+## model: the mismatch deck's operating point with kp_ovc in the core
+Seen (CI on a clean clone of commit 36462b0): bench `model` finished at slow_cold in 5 minutes and
+had not finished after its 30 minutes at tt and fast_hot (the locked row model_accuracy not
+measured there); before kp_ovc was in the core it took a few minutes a corner. Its deck
+(core_mismatch) solves one operating point of 60 copies of the extracted core, each held by a
+servo. Run directly outside signoff at tt: ngspice gave up on Newton, then on dynamic and true
+gmin stepping, and was in source stepping after 9 minutes; with `.nodeset` on each copy's
+comparator output and latch nodes it had not finished after 9 minutes either, nor with
+`.option klu`.
+Cause (inferred, not shown): kp_ovc's cross-coupled load in each of the 60 copies, which makes
+the operating point hard to find from ngspice's start.
+Not fixed in this work: the next step is to find the operating point of one copy first and give
+it to the others as `.ic`/`.nodeset` (or a short transient to the operating point), and to run
+that at every corner before CI.

@@ -173,11 +173,13 @@ Both install the Python packages the project imports (requirements.txt) and buil
 the gm/ID tables (`make tables`), the sequencer's gate netlist (`make seq`), its RTL compiled for d_cosim (`make seq-rtl`,
 build/seq/, never committed) and the core's GDS
 (`make layout`, build/layout/kp_core.gds, never committed). CI (`.ci/run`) does the same from an
-empty HOME, then runs `signoff run` whole on each configuration in signoff/ and prints every
-bench's time (on 8 cores, a clean clone of commit 00b1f7c with nothing beside it: 1560 s in all;
-the longest runs `top` at 800 s and `top_pd` at 781 s, `agree` 370–392 s a corner; a clean clone
-of commit 111532c, whose model code was tidied with its figures unchanged: 1415 s, every figure
-the same to the last digit, `agree` 329–354 s a corner). Recorded runs outside CI: `make crossings` (the specification's range crossings,
+empty HOME, then runs `signoff run` whole on each configuration in signoff/, prints every bench's
+time, its own wall time and its CPU time (bash's `times` over its children, in CPU-minutes
+against a budget of 160, so that a 2-core machine ends inside 120 minutes). On a clean clone of
+commit 36462b0, 8 cores, nothing beside it: 3148 s of wall time and 231.4 CPU-minutes, over the
+budget (kragen_pump.toml 3101 s, of which the model bench's two 30-minute time-outs and the
+divider fault's reruns of it were a large share; kp_core.toml 170 s). Before the bounded design
+the same run took 1560 s (commit 00b1f7c) and about 140 CPU-minutes. Recorded runs outside CI: `make crossings` (the specification's range crossings,
 doc/crossings.md) and `make review-runs` (the design review's supply-ramp and light-load runs,
 doc/design_review.rst).
 

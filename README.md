@@ -147,12 +147,12 @@ fails); (0A) and (5uA) are the light loads of `wake`.
 | ovc_low_cm (≤ 0.1 V) | ovc.ovc_low_cm_v | 0.001058 / 0.001042 / 0.000938 V |
 | ovc_thr_spread (≤ 0.5 %) | ovc.ovc_thr_pct | 0.1871 / 0.2007 / 0.1867 % |
 
-Planted faults: the Miller capacitors on the wrong first-stage outputs
-(ea_phase_margin), the divider's bottom units drawn at the network's unit length
-(model_accuracy), kp_seq's counter without its stop (logic_bench), kp_ovc's input pair drawn
-matched (ovc_threshold), and, in kp_core.toml, the divider's FB tap drawn one unit off (LVS,
-caught in this run). The run was still re-running the model for the divider fault when this was
-written; the other three were not read from it.
+Planted faults, in that run: the Miller capacitors on the wrong first-stage outputs
+(ea_phase_margin), kp_seq's counter without its stop (logic_bench) and kp_ovc's input pair drawn
+matched (ovc_threshold, new) were caught; in kp_core.toml the divider's FB tap drawn one unit off
+was caught by LVS. The divider's bottom units drawn at the network's unit length (model_accuracy)
+could not be judged, since that row was not measured without the fault either (the model's
+time-outs above), and signoff fails it.
 
 Design review C1 to C4 (the drawn and extracted design), before and after at the worst corner
 run: C1, a 10 µs clock stop in regulation: VOUT 5.59 V at fast_hot before, 3.322 V after (a 3 µs

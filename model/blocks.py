@@ -250,6 +250,27 @@ def core_mismatch(run, rail, vg_reg, copies, seed):
                   f"e{i} vo{i} 0 vol='3.3 - {SERVO_GAIN}*(v(g{i}) - {vg_reg})'"]
         echo += [f"let x = v(vo{i})", f'echo "vout_{i} = $&x"', f"let x = v(xc{i}.fb)",
                  f'echo "fb_{i} = $&x"', f"let x = v(g{i})", f'echo "gate_{i} = $&x"']
+    # One copy without mismatch first: its operating point, every node, is the start (.nodeset)
+    # of each of the copies, so that ngspice's Newton solve starts near the answer. With kp_ovc's
+    # cross-coupled latch in each copy, a cold start of the whole deck fell to gmin and then source
+    # stepping and did not finish in 30 minutes at tt and fast_hot (failures log).
+    one = [".param MC_MM_SWITCH=0", ".option rshunt=1e12", f"vsup vdd 0 {run.vdd}", "vpd pd 0 0",
+           "vref ref 0 0.9", f"vrail rail 0 {rail}", "xc0 vdd 0 pd ref ref vo0 g0 ov0 kp_core",
+           "xp0 vdd 0 pd g0 rail kp_pass", f"e0 vo0 0 vol='3.3 - {SERVO_GAIN}*(v(g0) - {vg_reg})'"]
+    first = ngspice(run, "core_start", run.deck("core_start: one drawn core without mismatch, the start of "
+                                                "core_mismatch", "\n".join(one + [".control", "op", "print all", ".endc"])))
+    start = {}
+    for name, value in re.findall(r"^\s*(xc0\.\S+|xp0\.\S+|vo0|g0|ov0)\s*=\s*(\S+)\s*$", first, re.M):
+        try:
+            start[name] = float(value)
+        except ValueError:
+            raise BlockError(f"core_start: {name} = {value} is not a number") from None
+    if not {"vo0", "g0"} <= set(start) or len(start) < 20:
+        raise BlockError(f"core_start: {len(start)} node voltages read, not the copy's")
+    for i in range(copies):
+        lines.append(".nodeset " + " ".join(
+            f"v({re.sub(r'^(xc|xp|vo|g|ov)0', lambda m: m.group(1) + str(i), name)})={value:.6g}"
+            for name, value in start.items()))
     body = "\n".join(lines + [".control", "op"] + echo + [".endc"])
     out = ngspice(run, "core_mismatch", run.deck(f"core_mismatch: {copies} drawn cores, seed {seed}", body))
     names = [f"{k}_{i}" for i in range(copies) for k in ("vout", "fb", "gate")]

@@ -53,7 +53,10 @@ operating point of 60 copies of the extracted core at once, and with kp_ovc's la
 ngspice fell to gmin and then source stepping at tt (direct runs of that deck, outside signoff:
 none had finished after 9 minutes, as it stood, with `.nodeset` on the comparator's nodes, or with
 `.option klu`). That is a failure of this circuit's evidence, not waived and not on the
-pending list. Every other row that gates is met at every corner or stands in signoff/pending,
+pending list. The last commit seeds the deck from one copy's operating point (failures log):
+`signoff sim ... model` then finished at tt and fast_hot in 12 and 11 minutes (model_accuracy
+0.436 / 0.494%, loop_phase_margin 78.6 / 80.2°), but that commit has not been through a whole CI
+run. Every other row that gates is met at every corner or stands in signoff/pending,
 which CI prints: the load steps (design review C3), the light-load wake-ups at fast_hot and the
 second light-load wake-up at tt (C4), the clock gaps' return times at slow_cold, which the bench
 could not judge, the 1.8 V devices' safe-operating-area row at fast_hot (VDD rings above 1.98 V

@@ -588,6 +588,9 @@ comparator output and latch nodes it had not finished after 9 minutes either, no
 `.option klu`.
 Cause (inferred, not shown): kp_ovc's cross-coupled load in each of the 60 copies, which makes
 the operating point hard to find from ngspice's start.
-Not fixed in this work: the next step is to find the operating point of one copy first and give
-it to the others as `.ic`/`.nodeset` (or a short transient to the operating point), and to run
-that at every corner before CI.
+Fix (after that CI run): the bench first solves one copy without mismatch (core_start, which
+needs only dynamic gmin stepping) and gives every node of it to each of the 60 copies as
+`.nodeset`; the bench's limit is 60 minutes. `signoff sim signoff/kragen_pump.toml model --corner
+tt,fast_hot`, the two side by side on an otherwise quiet machine: finished in 12 and 11 minutes,
+model_accuracy 0.436 / 0.494%, loop_phase_margin 78.6 / 80.2 deg, output noise 394.7 / 396.3 uV.
+Not yet through a whole CI run.

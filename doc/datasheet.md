@@ -115,6 +115,9 @@ The model's own figures (VOUT error over 2000 samples, the loop's crossover and 
 the noise estimate) are in the next section; in that run the model finished at slow_cold only
 (VOUT error 0.442%, crossover 291 kHz, loop phase margin 73.1°, noise 404 µV rms), so the next
 section's tables are still those of the run on commit 00b1f7c, before kp_ovc was in the core.
+With the model's deck seeded from one copy's operating point (the last commit; `signoff sim
+signoff/kragen_pump.toml model --corner tt,fast_hot`, not yet a CI run): VOUT error 0.436 /
+0.494%, loop phase margin 78.6 / 80.2°, noise 394.7 / 396.3 µV rms at tt / fast_hot.
 
 The offset rows sample the kit's mismatch with fixed seeds, 40 runs (the 40 first seeds at each
 corner). The supply current was not run at slow_cold and fast_hot, the flow's slack only at the

@@ -241,22 +241,25 @@ def core_mismatch(run, rail, vg_reg, copies, seed):
     pump) so that GATE sits at V_G,reg: V_os = FB - REF and beta = FB/VOUT of each copy."""
     if copies < 10:
         raise BlockError("at least 10 copies")
-    lines = [".param MC_MM_SWITCH=1", f".option seed={seed}", ".option rshunt=1e12",
-             f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9", f"vrail rail 0 {rail}"]
+    supplies = [".option rshunt=1e12", f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9",
+                f"vrail rail 0 {rail}"]
+
+    def copy(i):
+        """Copy i: the core, the pass device on its gate, and its servo."""
+        return [f"xc{i} vdd 0 pd ref ref vo{i} g{i} ov{i} kp_core", f"xp{i} vdd 0 pd g{i} rail kp_pass",
+                f"e{i} vo{i} 0 vol='3.3 - {SERVO_GAIN}*(v(g{i}) - {vg_reg})'"]
+
+    lines = [".param MC_MM_SWITCH=1", f".option seed={seed}"] + supplies
     echo = []
     for i in range(copies):
-        lines += [f"xc{i} vdd 0 pd ref ref vo{i} g{i} ov{i} kp_core",
-                  f"xp{i} vdd 0 pd g{i} rail kp_pass",
-                  f"e{i} vo{i} 0 vol='3.3 - {SERVO_GAIN}*(v(g{i}) - {vg_reg})'"]
+        lines += copy(i)
         echo += [f"let x = v(vo{i})", f'echo "vout_{i} = $&x"', f"let x = v(xc{i}.fb)",
                  f'echo "fb_{i} = $&x"', f"let x = v(g{i})", f'echo "gate_{i} = $&x"']
     # One copy without mismatch first: its operating point, every node, is the start (.nodeset)
     # of each of the copies, so that ngspice's Newton solve starts near the answer. With kp_ovc's
     # cross-coupled latch in each copy, a cold start of the whole deck fell to gmin and then source
     # stepping and did not finish in 30 minutes at tt and fast_hot (failures log).
-    one = [".param MC_MM_SWITCH=0", ".option rshunt=1e12", f"vsup vdd 0 {run.vdd}", "vpd pd 0 0",
-           "vref ref 0 0.9", f"vrail rail 0 {rail}", "xc0 vdd 0 pd ref ref vo0 g0 ov0 kp_core",
-           "xp0 vdd 0 pd g0 rail kp_pass", f"e0 vo0 0 vol='3.3 - {SERVO_GAIN}*(v(g0) - {vg_reg})'"]
+    one = [".param MC_MM_SWITCH=0"] + supplies + copy(0)
     first = ngspice(run, "core_start", run.deck("core_start: one drawn core without mismatch, the start of "
                                                 "core_mismatch", "\n".join(one + [".control", "op", "print all", ".endc"])))
     start = {}

@@ -24,8 +24,8 @@ import vout  # noqa: E402
 from blocks import BlockError, ROOT  # noqa: E402
 from measure import MeasureError, average, cycle_average, read_wrdata, step_overshoot_pct  # noqa: E402
 
-COPIES = 60        # mismatch copies of the drawn core in one deck (sigma to about +-9%)
-SEED = 20261225    # their fixed seed (signoff's own samples start at 1)
+COPIES = 60        # mismatch copies of the drawn core, one run each (sigma to about +-9%)
+SEED = 20261225    # the first copy's fixed seed, then one more a copy (signoff's own samples start at 1)
 SAMPLES = 2000     # the model's Monte Carlo samples, and their numpy seed
 MC_SEED = 7
 C_LOAD = 100e-12   # F: the specification's load capacitance

@@ -13,7 +13,7 @@ these itself.  Any ngspice error, missing figure or figure out of its sense fail
   plant(run, ...)        kp_pass at that rail: the gate level for that current (V_G,reg), g_mp,
                          the rail's conductance and capacitance; the pump's own VOUT capacitance
   core_mismatch(run, ...) N copies of the drawn core, each with its own mismatch draw (fixed
-                         seed), each held by a bench servo at V_G,reg: V_os and beta of each
+                         seeds, one run a copy), each held by a bench servo at V_G,reg: V_os and beta of each
   core_nominal(run, ...) the drawn core with kp_ss and REF's 1 kohm, held at V_G,reg, no
                          mismatch: V_os,sys, beta, VOUT; AC of gate/VOUT and gate/REF; .noise
 """
@@ -35,6 +35,7 @@ LOAD = 53e-6       # A: the 50 uA load and the divider's 3 uA, as `pump_rout` dr
 PERIOD = 50e-9     # s: the 20 MHz clock
 SERVO_GAIN = 100.0  # V/V: the bench servo's VOUT per volt of gate error: loop gain ~1.6e4 with the op-amp,
                     # so the gate stays within 2 mV of V_G,reg for VOUT up to 0.2 V off 3.3 V
+                    # (core_mismatch's servo has this slope at its centre, bounded by a tanh)
 
 
 class BlockError(Exception):
@@ -63,9 +64,11 @@ class Run:
             raise BlockError("not run by signoff: " + ", ".join(missing) + " unset")
         return cls(*(os.environ[n] for n in names))
 
-    def deck(self, title, body):
-        """A deck: title, the corner's header, the cells, then the bench."""
-        return f"* {title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n"
+    def deck(self, title, body, seed=None):
+        """A deck: title, the corner's header, the cells, then the bench. A seed is set ahead of
+        the header, whose own .option seed it then overrides (ngspice keeps the first)."""
+        first = "" if seed is None else f".option seed={seed}\n"
+        return f"* {title}\n{first}.include {self.header}\n.include {self.netlist}\n{body}\n.end\n"
 
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -236,54 +239,34 @@ echo "c_pump = $&c_pump"
 # --- the drawn core: mismatch copies, and the nominal one with its AC and noise -------------
 
 def core_mismatch(run, rail, vg_reg, copies, seed):
-    """N copies of kp_core, each with its own mismatch draw, each loading a kp_pass and held by
-    its own bench servo (VOUT = 3.3 V - 4 (GATE - V_G,reg), the sense of the pass device and
-    pump) so that GATE sits at V_G,reg: V_os = FB - REF and beta = FB/VOUT of each copy."""
+    """N copies of kp_core, each with its own mismatch draw (seed + i), each loading a kp_pass and
+    held by its own bench servo so that GATE sits at V_G,reg: V_os = FB - REF and beta = FB/VOUT
+    of each copy. One ngspice run a copy: one operating point of all 60 in one deck fell to gmin
+    and source stepping and took 11-13 minutes a corner, against about a second a copy alone
+    (failures log, "CI's CPU")."""
     if copies < 10:
         raise BlockError("at least 10 copies")
-    supplies = [".option rshunt=1e12", f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9",
-                f"vrail rail 0 {rail}"]
-
-    def copy(i):
-        """Copy i: the core, the pass device on its gate, and its servo."""
-        return [f"xc{i} vdd 0 pd ref ref vo{i} g{i} ov{i} kp_core", f"xp{i} vdd 0 pd g{i} rail kp_pass",
-                f"e{i} vo{i} 0 vol='3.3 - {SERVO_GAIN}*(v(g{i}) - {vg_reg})'"]
-
-    lines = [".param MC_MM_SWITCH=1", f".option seed={seed}"] + supplies
-    echo = []
-    for i in range(copies):
-        lines += copy(i)
-        echo += [f"let x = v(vo{i})", f'echo "vout_{i} = $&x"', f"let x = v(xc{i}.fb)",
-                 f'echo "fb_{i} = $&x"', f"let x = v(g{i})", f'echo "gate_{i} = $&x"']
-    # One copy without mismatch first: its operating point, every node, is the start (.nodeset)
-    # of each of the copies, so that ngspice's Newton solve starts near the answer. With kp_ovc's
-    # cross-coupled latch in each copy, a cold start of the whole deck fell to gmin and then source
-    # stepping and did not finish in 30 minutes at tt and fast_hot (failures log).
-    one = [".param MC_MM_SWITCH=0"] + supplies + copy(0)
-    first = ngspice(run, "core_start", run.deck("core_start: one drawn core without mismatch, the start of "
-                                                "core_mismatch", "\n".join(one + [".control", "op", "print all", ".endc"])))
-    start = {}
-    for name, value in re.findall(r"^\s*(xc0\.\S+|xp0\.\S+|vo0|g0|ov0)\s*=\s*(\S+)\s*$", first, re.M):
-        try:
-            start[name] = float(value)
-        except ValueError:
-            raise BlockError(f"core_start: {name} = {value} is not a number") from None
-    if not {"vo0", "g0"} <= set(start) or len(start) < 20:
-        raise BlockError(f"core_start: {len(start)} node voltages read, not the copy's")
-    for i in range(copies):
-        lines.append(".nodeset " + " ".join(
-            f"v({re.sub(r'^(xc|xp|vo|g|ov)0', lambda m: m.group(1) + str(i), name)})={value:.6g}"
-            for name, value in start.items()))
-    body = "\n".join(lines + [".control", "op"] + echo + [".endc"])
-    out = ngspice(run, "core_mismatch", run.deck(f"core_mismatch: {copies} drawn cores, seed {seed}", body))
-    names = [f"{k}_{i}" for i in range(copies) for k in ("vout", "fb", "gate")]
-    fig = figures(out, names, "core_mismatch")
     vos, beta = [], []
     for i in range(copies):
-        if abs(fig[f"gate_{i}"] - vg_reg) > 0.02:
-            raise BlockError(f"core_mismatch: copy {i}'s gate {fig[f'gate_{i}']:.3f} V is not at V_G,reg")
-        vos.append(fig[f"fb_{i}"] - 0.9)
-        beta.append(fig[f"fb_{i}"] / fig[f"vout_{i}"])
+        # the servo: VOUT = 3.3 V - 50 mV tanh(GAIN (GATE - V_G,reg) / 50 mV), the sense of the pass
+        # device and pump, GAIN V/V at the centre; the tanh holds VOUT within 50 mV of 3.3 V, where
+        # the amplifier's input is small and its output monotonic in it, so the operating point is
+        # the one that regulates (unbounded, a copy can settle where the saturated amplifier's
+        # output comes back to V_G,reg: benches/offset.sp saw one at slow_cold)
+        body = "\n".join([
+            ".param MC_MM_SWITCH=1", ".option rshunt=1e12",
+            f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9", f"vrail rail 0 {rail}",
+            "xc vdd 0 pd ref ref vo g ov kp_core", "xp vdd 0 pd g rail kp_pass",
+            f"e1 vo 0 vol='3.3 - 0.05*tanh({SERVO_GAIN / 0.05:g}*(v(g) - {vg_reg}))'",
+            ".control", "op", "let x = v(vo)", 'echo "vout = $&x"', "let x = v(xc.fb)",
+            'echo "fb = $&x"', "let x = v(g)", 'echo "gate = $&x"', ".endc"])
+        name = f"core_mismatch_{i}"
+        out = ngspice(run, name, run.deck(f"{name}: one drawn core, mismatch seed {seed + i}", body, seed + i))
+        fig = figures(out, ["vout", "fb", "gate"], name)
+        if abs(fig["gate"] - vg_reg) > 0.02:
+            raise BlockError(f"{name}: the gate {fig['gate']:.3f} V is not at V_G,reg")
+        vos.append(fig["fb"] - 0.9)
+        beta.append(fig["fb"] / fig["vout"])
     return {"vos": np.array(vos), "beta": np.array(beta)}
 
 

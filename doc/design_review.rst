@@ -103,7 +103,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
    * - B5
      - The ``offset`` bench closed its DC loop through an ideal 3× source standing in for the pump.
      - low
-     - VOUT is a bench input swept over 3.30 V ± 1%; the offset is FB − REFSS where the gate passes its regulating level.
+     - VOUT is a bench input swept over 3.30 V ± 30 mV, then over ± 4 mV of the crossing in 0.5 mV steps (1 mV steps over ± 1% before, 0.2887 against 0.2878 mV for the same nominal core at tt); the offset is FB − REFSS where the gate passes its regulating level, which a servo on a second pass device gives (a sweep of it before).
      - CI, ``offset`` (R8 above).
    * - C1
      - Losing the clock with PD low wound the loop up, and the restart drove VOUT to 5.59 V (fast_hot, 10 µs stop; 3.623 V, +9.7%, after 3 µs).

@@ -241,25 +241,41 @@ echo "c_pump = $&c_pump"
 def core_mismatch(run, rail, vg_reg, copies, seed):
     """N copies of kp_core, each with its own mismatch draw (seed + i), each loading a kp_pass and
     held by its own bench servo so that GATE sits at V_G,reg: V_os = FB - REF and beta = FB/VOUT
-    of each copy. One ngspice run a copy: one operating point of all 60 in one deck fell to gmin
-    and source stepping and took 11-13 minutes a corner, against about a second a copy alone
-    (failures log, "CI's CPU")."""
+    of each copy. One ngspice run a copy, each started (.nodeset, every node) from the operating
+    point of one copy without mismatch: one operating point of all 60 in one deck took 11-13
+    minutes a corner; a copy alone, about a second (failures log, "CI's CPU")."""
     if copies < 10:
         raise BlockError("at least 10 copies")
+
+    def deck(mismatch, control):
+        # the servo: VOUT = 3.3 V - 0.5 V tanh(GAIN (GATE - V_G,reg) / 0.5 V), the sense of the pass
+        # device and pump, GAIN V/V at the centre, bounded within 0.5 V of 3.3 V
+        return [f".param MC_MM_SWITCH={mismatch}", ".option rshunt=1e12",
+                f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9", f"vrail rail 0 {rail}",
+                "xc vdd 0 pd ref ref vo g ov kp_core", "xp vdd 0 pd g rail kp_pass",
+                f"e1 vo 0 vol='3.3 - 0.5*tanh({SERVO_GAIN / 0.5:g}*(v(g) - {vg_reg}))'",
+                ".control", "op", *control, ".endc"]
+
+    # The copy without mismatch first: every node of its operating point starts each copy. From
+    # ngspice's own start (gmin stepping, under the kit's HSPICE-compatible mode at every point) a
+    # copy at slow_cold settled with C_f's far plate at 2.6 V, a state that is no operating point
+    # of the circuit (the same VOUT as a source gives the gate 0.51 V, not 0.92 V).
+    first = ngspice(run, "core_start", run.deck("core_start: one drawn core without mismatch, the start of "
+                                                "each mismatch copy", "\n".join(deck(0, ["print all"]))))
+    start = {}
+    for name, value in re.findall(r"^\s*(xc\.\S+|xp\.\S+|vo|g|ov)\s*=\s*(\S+)\s*$", first, re.M):
+        try:
+            start[name] = float(value)
+        except ValueError:
+            raise BlockError(f"core_start: {name} = {value} is not a number") from None
+    if not {"vo", "g"} <= set(start) or len(start) < 20:
+        raise BlockError(f"core_start: {len(start)} node voltages read, not the copy's")
+    nodeset = ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in start.items())
     vos, beta = [], []
     for i in range(copies):
-        # the servo: VOUT = 3.3 V - 50 mV tanh(GAIN (GATE - V_G,reg) / 50 mV), the sense of the pass
-        # device and pump, GAIN V/V at the centre; the tanh holds VOUT within 50 mV of 3.3 V, where
-        # the amplifier's input is small and its output monotonic in it, so the operating point is
-        # the one that regulates (unbounded, a copy can settle where the saturated amplifier's
-        # output comes back to V_G,reg: benches/offset.sp saw one at slow_cold)
-        body = "\n".join([
-            ".param MC_MM_SWITCH=1", ".option rshunt=1e12",
-            f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9", f"vrail rail 0 {rail}",
-            "xc vdd 0 pd ref ref vo g ov kp_core", "xp vdd 0 pd g rail kp_pass",
-            f"e1 vo 0 vol='3.3 - 0.05*tanh({SERVO_GAIN / 0.05:g}*(v(g) - {vg_reg}))'",
-            ".control", "op", "let x = v(vo)", 'echo "vout = $&x"', "let x = v(xc.fb)",
-            'echo "fb = $&x"', "let x = v(g)", 'echo "gate = $&x"', ".endc"])
+        control = ["let x = v(vo)", 'echo "vout = $&x"', "let x = v(xc.fb)", 'echo "fb = $&x"',
+                   "let x = v(g)", 'echo "gate = $&x"']
+        body = "\n".join([nodeset] + deck(1, control))
         name = f"core_mismatch_{i}"
         out = ngspice(run, name, run.deck(f"{name}: one drawn core, mismatch seed {seed + i}", body, seed + i))
         fig = figures(out, ["vout", "fb", "gate"], name)

@@ -594,3 +594,40 @@ needs only dynamic gmin stepping) and gives every node of it to each of the 60 c
 tt,fast_hot`, the two side by side on an otherwise quiet machine: finished in 12 and 11 minutes,
 model_accuracy 0.436 / 0.494%, loop_phase_margin 78.6 / 80.2 deg, output noise 394.7 / 396.3 uV.
 Not yet through a whole CI run.
+
+## CI's CPU: the offset and model benches under the kit's simulator mode
+Seen (CI on commit 704c7ef, 8 cores): 275 CPU-minutes against the budget of 160. Bench `offset`
+(40 mismatch runs at each of three corners here, and 40 at tt in kp_core.toml) took 2018 + 1288 s
+in all, about 17 s a run for two DC sweeps of one core; bench `model` 794 s at its longest corner,
+almost all of it in the one operating point of 60 mismatch copies of the extracted core.
+Run by hand on the deck that `signoff sim signoff/kragen_pump.toml offset --corner tt` wrote:
+1.2 s with ngspice's default start-up, 12.6 s with signoff's (the kit's `set ngbehavior=hsa`).
+Under hsa every swept point of the core fell to dynamic gmin stepping (209 of the 212 points,
+26878 iterations for the first sweep against 659), with the same answer to the last digit; more
+Newton iterations (`itl2`) did not converge either, and the core's operating point needs gmin
+stepping from a cold start in every mode. Removing blocks from the deck one at a time: kp_oa alone
+converges at each point, kp_ea (the network and its switches) does not; a sweep that starts where
+plain Newton converges keeps converging, one that starts with gmin stepping falls to it at every
+later point, with every node the same within 1 mV. Cause not found further. A transient run is
+not hit the same way (the same 27,800 iterations in both modes; each costs 45% more under hsa).
+First fix, not kept: `offset` as one operating point with two servos (the regulating gate level,
+and VOUT driven from the gate), 120 runs in 13.5 s of wall time; an unbounded VOUT servo let one
+slow_cold sample settle at a second solution (VOUT 2.03 V, FB 345 mV below REF), and with the
+servo bounded by a tanh within 0.5 V of 3.3 V the model's copy 59 at slow_cold settled with VOUT at
+the bound, 2.80 V, the gate at 0.92 V and C_f's far plate nx at 2.6 V: no operating point of the
+circuit (the same deck with VOUT a 2.80 V source gives the gate 0.51 V, in a sweep and in a cold
+operating point alike). Gmin stepping from ngspice's own start, which this mode forces at every
+point, can end where the servo's loop holds a wrong state.
+Fix: `offset` keeps VOUT a source and finds the regulating gate level with a servo on the second
+pass device alone (its current a single device's, so one solution); VOUT is swept over 3.30 V
++-30 mV in 5 mV steps and again over +-4 mV of that crossing in 0.5 mV steps, 30 points in place of
+212. `signoff sim signoff/kragen_pump.toml offset`: 120 runs, 7.0 CPU-minutes (about 3.5 s a run),
+offset sigma 0.814 / 0.817 / 0.818 mV at tt / slow_cold / fast_hot (0.815 at tt in the CI run of
+704c7ef); `signoff sim signoff/kp_core.toml offset`, 40 runs, 2.3 CPU-minutes. `model` runs one
+ngspice deck a copy (60 runs, seed 20261225 + i, set ahead of the header, whose `.option seed`
+ngspice would otherwise keep: the first one wins, so the single deck had drawn all 60 copies from
+seed 1 whatever it set), each started by `.nodeset` on every node of the copy without mismatch
+(core_start, as the single deck was): no copy needed gmin stepping, and copy 59 at slow_cold came
+to its operating point (VOUT 3.303 V, the gate 0.867 V). `signoff sim signoff/kragen_pump.toml
+model`: 65 s of wall time for the three corners (2.8 CPU-minutes) against 11-13 minutes a corner;
+model_accuracy 0.413-0.473%, loop phase margin 73.1-80.2 deg.

@@ -631,3 +631,30 @@ seed 1 whatever it set), each started by `.nodeset` on every node of the copy wi
 to its operating point (VOUT 3.303 V, the gate 0.867 V). `signoff sim signoff/kragen_pump.toml
 model`: 65 s of wall time for the three corners (2.8 CPU-minutes) against 11-13 minutes a corner;
 model_accuracy 0.413-0.473%, loop phase margin 73.1-80.2 deg.
+
+## CI's CPU: the charge tolerance
+Seen: after the offset and model benches were mended, `signoff run signoff/kragen_pump.toml` on a
+clone of commit e86f165 (8 cores, nothing else running) took 152 CPU-minutes by itself; the
+whole-circuit benches with the sequencer's RTL were 72 of them (`events` 2273 s, `wake` 1498 s,
+`top_pd` 951 s of run time over the three corners), `top` 42.
+Measured on the first 4 us of `wake` at tt, 5 uA (the deck that signoff wrote, one thread each,
+side by side): 20681 time points, 3111 rejected, 45.5 s; `trtol` 14 in place of 7 changed
+nothing; `method=gear` gave more points (26428, 61.5 s); `chgtol` 1e-13 gave 14143 points,
+36.1 s, and 1e-12 11087 points, 29.8 s, VOUT over 3-4 us moving by 0.06 and 0.21 mV
+(3.108137 V with the defaults). On `top` (the sequencer's transistors, its first 2.5 us)
+chgtol 1e-13 gave 6702 points against 8339 and 66.9 s against 79.4 s.
+Whole benches at tt, `signoff sim` on a clone with the option added, against that run's figures:
+- `events` with 1e-12: 490 s against 745 s; vout_v 3.3042 / 3.3042 V, late_overshoot_pct
+  0.0186 / 0.0174, late_wake_us 6.3995 both, release_pct 5.123 / 5.1228, return_pct 6.2408 /
+  6.2510, release_back_us 10.5 and return_back_us 9.85 both, gap peaks 3.3108 / 3.3110 and
+  3.3069 / 3.3068 V, soa_1v8_v 1.8225 / 1.8224 V, soa_5v_v 3.4739 / 3.4738 V;
+- `wake` with 1e-12: 202 and 111 s against 329 and 189 s (0 and 5 uA); vout_v 3.3153 and
+  3.3135 V both, soa within 0.6 mV;
+- `top_pd` with 1e-12: 192 s against 314 s; ssdone_us 12.876 both, pd_fall_us 0.5419 both,
+  rewake_us 7.35 / 7.4, rewake_overshoot_pct 1.0446 / 1.0524;
+- `top` with 1e-13: 712 s against 757 s, but supply current 0.3399 / 0.3374 mA (+0.7%),
+  ripple 2.769 / 2.748 mV, step_overshoot_pct 1.269 / 1.248.
+Choice: chgtol 1 pC in `events`, `wake` and `top_pd`, whose figures moved by less than their rows
+can tell; `top` keeps ngspice's default, since its locked supply-current row moved by 0.7% and
+the sequencer's transistors there are timed by the clock's breakpoints at the default; `agree`
+keeps it as well (the locked model_agreement row compares VOUT to tenths of a mV).

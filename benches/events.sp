@@ -6,12 +6,17 @@
 *   0.5 us            PD falls with no clock (C2)
 *   4.53 us           CLK starts: first rising edge at 4.5505 us; SSDONE at 17.4 us
 *   19 us             load 50 -> 0 uA over 10 ns (C3), judged against 18-19 us
-*   29.5 us           load 0 -> 50 uA
-*   40.03 - 43.03 us  CLK held low for 3 us (C1), first edge after it at 43.0505 us
-*   57.03 - 67.03 us  CLK held low for 10 us, first edge after it at 67.0505 us
-*   81 us             end
+*   29.5 us           load 0 -> 50 uA; 14 us for VOUT to settle (10.15 us at slow_cold, the
+*                     longest), so that the clock stops from regulation
+*   43.53 - 46.53 us  CLK held low for 3 us (C1), first edge after it at 46.5505 us
+*   60.53 - 70.53 us  CLK held low for 10 us, first edge after it at 70.5505 us
+*   84.5 us           end
 * The clock's enable moves only while the clock is low (26-50 ns of each period), so it cuts no
 * pulse. Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes).
+* One run in place of several started from regulation through .ic: the late clock's wake-up (C2)
+* brings the circuit to regulation in 19 us, and each case after it starts from the state that the
+* one before left; a start through .ic needs about 10 us to settle (`agree` waits that
+* long: model/bench.py), so three such runs would cost more than this one's wake-up.
 .include ../spice/kragen_pump.spice
 .include ../spice/kp_seq_rtl.spice
 
@@ -24,8 +29,8 @@ rref refs ref 1k
 vclk clkraw 0 pwl(0 0 0.5n {0.5*vdd} 1n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8n {vdd} 2n {vdd}
 + 2.2n {vdd} 2.4n {vdd} 25n {vdd} 25.5n {0.5*vdd} 26n 0 26.2n 0 26.4n 0 26.6n 0 26.8n 0 27n 0
 + 27.2n 0 27.4n 0 50n 0) r=0
-vclken clken 0 pwl(0 0 4.53u 0 4.531u 1 40.03u 1 40.031u 0 43.03u 0 43.031u 1 57.03u 1 57.031u 0
-+ 67.03u 0 67.031u 1)
+vclken clken 0 pwl(0 0 4.53u 0 4.531u 1 43.53u 1 43.531u 0 46.53u 0 46.531u 1 60.53u 1 60.531u 0
++ 70.53u 0 70.531u 1)
 bclk clks 0 v = v(clkraw) * v(clken)
 rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
@@ -42,15 +47,15 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 .save v(vout) v(vdd) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1) v(xdut.p1b)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
-* chgtol 1 pC (ngspice's default 10 fC): the charge below which a step's truncation error is not
-* judged. The nodes that only switch (clock phases, the bridges of the sequencer's RTL, the pump
-* switches' gates: tens of fF) held the step to tens of ps at every edge; with 1 pC the steps
-* follow VOUT, RAIL, GATE and the flying capacitors (pF to 100 pF) and the clock's breakpoints.
-* About 35% fewer time points; at tt every figure of this bench within a few tenths of a mV or
-* one 50 ns period of the default's (failures log, "CI's CPU: the charge tolerance").
-.option chgtol=1e-12
+* chgtol 0.1 pC (ngspice's default 10 fC): the charge below which a step's truncation error is
+* not judged. The nodes that only switch (clock phases, the bridges of the sequencer's RTL, the pump
+* switches' gates: tens of fF) held the step to tens of ps at every edge. About 20% fewer time
+* points. 1 pC saved 35% but moved the no-load regulation at fast_hot (3.305 V against 3.226 V
+* with the default, 1e-15 and reltol 1e-4 alike); 0.1 pC gives 3.2262 V there (failures log,
+* "CI's CPU: the charge tolerance").
+.option chgtol=1e-13
 .control
-tran 1n 81u 0 2n
+tran 1n 84.5u 0 2n
 linearize
 wrdata bounded.dat v(vout)
 wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)

@@ -654,7 +654,16 @@ Whole benches at tt, `signoff sim` on a clone with the option added, against tha
   rewake_us 7.35 / 7.4, rewake_overshoot_pct 1.0446 / 1.0524;
 - `top` with 1e-13: 712 s against 757 s, but supply current 0.3399 / 0.3374 mA (+0.7%),
   ripple 2.769 / 2.748 mV, step_overshoot_pct 1.269 / 1.248.
-Choice: chgtol 1 pC in `events`, `wake` and `top_pd`, whose figures moved by less than their rows
-can tell; `top` keeps ngspice's default, since its locked supply-current row moved by 0.7% and
-the sequencer's transistors there are timed by the clock's breakpoints at the default; `agree`
-keeps it as well (the locked model_agreement row compares VOUT to tenths of a mV).
+First choice, not kept: chgtol 1 pC in `events`, `wake` and `top_pd` (`top` keeps ngspice's
+default, since its locked supply-current row moved by 0.7% at 0.1 pC; `agree` too, since the
+locked model_agreement row compares VOUT to tenths of a mV). `.ci/run` on a clean clone of commit
+512c059 took 1171 s of wall time and 136.7 CPU-minutes, and every figure of events and top_pd at
+every corner stayed within a few hundredths of a percent of the default's, but `wake` at fast_hot
+with no load regulated at 3.305 V, where the default had VOUT at 3.226 V: the skipping limit cycle
+at no load follows the small nodes (kp_ovc's latch, the clock gate) that 1 pC no longer times.
+The first 16 us of that run, one thread each: the default (10 fC) 3.2260 V over 14-16 us, 69320
+points, 156 s; 1 fC 3.2263 V; reltol 1e-4 3.2263 V, 142468 points; 0.1 pC 3.2262 V, 54584
+points, 117 s; 1 pC 3.3047 V, 45761 points.
+Fix: chgtol 0.1 pC in `events`, `wake` and `top_pd`: the no-load case as with the tightest
+settings, about 20-25% of the time saved.
+

@@ -74,7 +74,7 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - The check would not fit the CI aim (one whole-circuit run of about 50 µs at each corner).
      - medium
      - ``top`` split in two benches that run side by side (``top`` 26 µs, ``top_pd`` 29 µs); the clock written as a PWL whose breakpoints hold the step to 0.2 ns only at its edges (the sequencer's flops), 2 ns elsewhere; every whole-circuit bench prints PD falling to SSDONE rising, held by a project row within half a period, so that a step that miscounts fails; the model runs block benches only.
-     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 00b1f7c (8 cores, nothing beside it), with the model, ``agree``, the amplifier model, the logic bench and the flow added: 1560 s in all, ``signoff/kragen_pump.toml`` 1514 s, ``signoff/kp_core.toml`` 135 s beside it; longest runs ``top`` 800 s, ``top_pd`` 781 s, ``agree`` 392 s (370–392 s a corner, over the 6 minutes it was meant to take: the failures log, agree), ``model`` 135 s, ``flow`` 59 s, an ``offset`` sample 38 s. On a clean clone of 111532c (the same benches, the model's code tidied): 1415 s, ``top_pd`` 697 s, ``top`` 681 s, ``agree`` 354 s at most, the same figures to the last digit. On a clean clone of 2e19694, before those benches: 884 s, ``top`` 708 s. Under the 30-minute aim on 8 cores; not run on 2 cores.
+     - CI's log prints every bench run's wall time (scripts/bench_times.py) and the whole run's time. ``.ci/run`` on a clean clone of 00b1f7c (8 cores, nothing beside it), with the model, ``agree``, the amplifier model, the logic bench and the flow added: 1560 s in all, ``signoff/kragen_pump.toml`` 1514 s, ``signoff/kp_core.toml`` 135 s beside it; longest runs ``top`` 800 s, ``top_pd`` 781 s, ``agree`` 392 s (370–392 s a corner, over the 6 minutes it was meant to take: the failures log, agree), ``model`` 135 s, ``flow`` 59 s, an ``offset`` sample 38 s. On a clean clone of 111532c (the same benches, the model's code tidied): 1415 s, ``top_pd`` 697 s, ``top`` 681 s, ``agree`` 354 s at most, the same figures to the last digit. On a clean clone of 2e19694, before those benches: 884 s, ``top`` 708 s. Under the 30-minute aim on 8 cores; not run on 2 cores. With the bounded design (CI's CPU budget, 160 CPU-minutes): 3227 s and 275.2 CPU-minutes on 704c7ef; 1219 s and 142.3 CPU-minutes on 943b8d6 (failures log, "CI's CPU"); not run on 2 cores.
    * - P1
      - Power-down from regulation was never exercised: a missing VOUT pull-down would pass every row.
      - high
@@ -109,22 +109,22 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - Losing the clock with PD low wound the loop up, and the restart drove VOUT to 5.59 V (fast_hot, 10 µs stop; 3.623 V, +9.7%, after 3 µs).
      - high
      - kp_ckdet, a clock-loss timer (two capacitors, one held empty while CLK is high, one while it is low, each charged by a long lvt stack that PD turns off): CLK stuck low or high for about 1 µs raises LOST, which clears kp_seq as PD does; PDI then returns every analog block to its power-down state, and when the clock comes back the macro starts again with its soft start. kp_ovc's pulse skipping stays as the second bound.
-     - ``events`` (CLK held low 3 µs and 10 µs from regulation, 50 µA), CI on commit 36462b0: VOUT's highest sample 3.311 / 3.308 / 3.337 V after the 3 µs gap and 3.307 / 3.308 / 3.322 V after the 10 µs gap (rows clock_gap3_peak, clock_gap10_peak, at most 3.40 V); back within 1% 11.05 / — / 8.75 µs and 6.85 / — / 3.85 µs (at most 20 µs; at slow_cold not judged, pending: VOUT was not back in its band before the gap). ``ckdet`` (block, schematic): timeout 0.92 / 1.66 / 0.59 µs. Extracted core, the sequencer as its RTL.
+     - ``events`` (CLK held low 3 µs and 10 µs from regulation, 50 µA, the first gap 14 µs after the load's return), CI on commit 943b8d6: VOUT's highest sample 3.312 / 3.308 / 3.338 V after the 3 µs gap and 3.307 / 3.308 / 3.322 V after the 10 µs gap (rows clock_gap3_peak, clock_gap10_peak, at most 3.40 V); back within 1% 4.60 / 5.85 / 6.70 µs and 6.85 / 11.5 / 3.85 µs (clock_gap3_back, clock_gap10_back, at most 20 µs). On 36462b0, with the first gap 10.5 µs after the load's return, slow_cold was not judged (VOUT not yet back in its band before the gap). ``ckdet`` (block, schematic): timeout 0.92 / 1.66 / 0.59 µs. Extracted core, the sequencer as its RTL.
    * - C2
      - A clock that starts after PD falls gave a 45% wake-up overshoot (tt, CLK 4 µs late).
      - high
      - Release on the clock: kp_seq brings out PDI (high in PD and until two clk_n edges after PD falls, and while LOST), and the bias, the soft start, the integrator's preset, the pass device's header and the rail's and VOUT's pull-downs follow PDI, not PD. The soft start starts from a pedestal of 3/4 REF (kp_ss) so that the amplifier's input pair keeps its common mode.
-     - ``events`` (CLK from 4 µs after PD falls, 50 µA), CI on commit 36462b0: overshoot 0.017 / 0.058 / 0.64% (row late_clock_overshoot, at most 3%); VOUT within 1% 6.40 / 9.90 / 3.70 µs after the first clock edge (late_clock_wake, at most 20 µs); VOUT 3.3042 / 3.2970 / 3.3047 V before the load step (late_clock_vout). ``logic``: kp_seq's new states and edges (105 cases, RTL and gate netlist).
+     - ``events`` (CLK from 4 µs after PD falls, 50 µA), CI on commit 943b8d6: overshoot 0.017 / 0.058 / 0.64% (row late_clock_overshoot, at most 3%); VOUT within 1% 6.40 / 9.90 / 3.70 µs after the first clock edge (late_clock_wake, at most 20 µs); VOUT 3.3042 / 3.2970 / 3.3047 V before the load step (late_clock_vout). ``logic``: kp_seq's new states and edges (105 cases, RTL and gate netlist).
    * - C3
      - A load step in regulation moved VOUT +6.9% (50 → 0 µA) and −5.0% (0 → 50 µA) at tt, with nothing to pull VOUT down.
      - high
      - A standing bleed in kp_pump (275 kΩ, 11–13 µA at 3.30 V; no cost in PD, about 40 µA of supply at tt) and kp_ovc's pulse skipping. Not enough: three recorded attempts (failures log, "Bounded VOUT"), the last two a pass-gate clamp on OV (worse, removed) and the pedestal soft start. Left open, in the pending list: an anti-windup path inside kp_ea and a divider tap of kp_ovc's own, both in the drawn core.
-     - ``events``, CI on commit 36462b0: 50 → 0 µA +5.12 / +5.35 / +5.23%, not back within 1% in 10.5 µs; 0 → 50 µA −6.25 / −5.32 / −7.50%, back in 9.85 / 10.15 / 8.6 µs (rows load_release, load_release_back, load_return, load_return_back: at most 3% and 10 µs; missed, pending).
+     - ``events``, CI on commit 943b8d6: 50 → 0 µA +5.12 / +5.35 / +5.23%, not back within 1% in 10.5 µs; 0 → 50 µA −6.25 / −5.32 / −7.50%, back in 9.85 / 10.15 / 8.6 µs (rows load_release, load_release_back, load_return, load_return_back: at most 3% and 10 µs; missed, pending).
    * - C4
      - The wake-up failed at light loads and at a crossing: no load 5.72% at fast_hot, 7.69% at ss, 1.62 V, −40 °C, low R and C; 5.15% after a 1 µs power-down there.
      - high
      - kp_ovc's skipping, the bleed, the pedestal soft start whose slope the weakest pump follows (the ramp above the pedestal 0.071 / 0.116 / 0.204 V/µs, within the pump's current with 2.4 / 2.2 / 1.6× margin at a 1.45 V rail: kp_ss's header). The crossings were not rerun on this circuit.
-     - ``wake`` (first wake-up at 0 and 5 µA, and after a 1 µs power-down at no load), CI on commit 36462b0: overshoot 2.25 / 0.49 / — % at no load and 1.81 / 0.23 / 3.61% at 5 µA (row light_wake_overshoot, at most 3%; at fast_hot with no load VOUT settles at 3.226 V, outside its band, and is not judged); after the power-down 3.95 / 1.68 / — % (light_rewake_overshoot). Missed at fast_hot and, after the power-down, at tt: pending.
+     - ``wake`` (first wake-up at 0 and 5 µA, and after a 1 µs power-down at no load), CI on commit 943b8d6: overshoot 2.25 / 0.50 / — % at no load and 1.81 / 0.23 / 3.60% at 5 µA (row light_wake_overshoot, at most 3%; at fast_hot with no load VOUT settles at 3.226 V, outside its band, and is not judged); after the power-down 3.94 / 1.68 / — % (light_rewake_overshoot). Missed at fast_hot and, after the power-down, at tt: pending.
 
 Choices made against the reviews' words
 ---------------------------------------

@@ -42,33 +42,29 @@ through the supply ramp; at least 1 µs), VOUT (3.30 V; 100 pF and 50 µA extern
 
 ## Results
 
-`.ci/run` on a clean clone of commit 36462b0 (an empty HOME, 8 cores): signoff/kp_core.toml ends
+`.ci/run` on a clean clone of commit 943b8d6 (an empty HOME, 8 cores): signoff/kp_core.toml ends
 in **SIGNOFF PASS** (DRC zero errors in KLayout's deck and Magic's full rules, LVS match with the
 over-voltage comparator drawn in, extraction, the offset row on the extracted core alone, the
-planted layout fault caught). signoff/kragen_pump.toml does **not** pass: the model bench
-(`model`) did not finish within its 30 minutes at tt and fast_hot, so the locked rows
-model_accuracy (and its stretch row, output_noise) and the project row loop_phase_margin are not
-measured there; at slow_cold it finished in 5 minutes (0.442%, 73.1°). Its deck solves the
-operating point of 60 copies of the extracted core at once, and with kp_ovc's latch in each copy
-ngspice fell to gmin and then source stepping at tt (direct runs of that deck, outside signoff:
-none had finished after 9 minutes, as it stood, with `.nodeset` on the comparator's nodes, or with
-`.option klu`). That is a failure of this circuit's evidence, not waived and not on the
-pending list. The last commit seeds the deck from one copy's operating point (failures log):
-`signoff sim ... model` then finished at tt and fast_hot in 12 and 11 minutes (model_accuracy
-0.436 / 0.494%, loop_phase_margin 78.6 / 80.2°), but that commit has not been through a whole CI
-run. Every other row that gates is met at every corner or stands in signoff/pending,
-which CI prints: the load steps (design review C3), the light-load wake-ups at fast_hot and the
-second light-load wake-up at tt (C4), the clock gaps' return times at slow_cold, which the bench
-could not judge, the 1.8 V devices' safe-operating-area row at fast_hot (VDD rings above 1.98 V
-through the bench's 2 nH), the 10 µs wake-up stretch row at slow_cold (10.2 µs), and the
-crossings, not rerun on this circuit. Only SIGNOFF PASS is signed off.
+planted layout fault caught). signoff/kragen_pump.toml is **not signed off**: every locked row is
+met at every corner, and every row that is missed stands in signoff/pending, which CI prints: the
+load steps (design review C3: the 50 → 0 µA rise and its return time at every corner, the 0 → 50
+µA dip at every corner and its return time at slow_cold), the light-load wake-ups at fast_hot
+(VOUT settling at 3.226 V with no load there, 3.60% overshoot at 5 µA) and the second no-load
+wake-up at tt (3.94%) (C4), the 1.8 V devices' safe-operating-area row at fast_hot (VDD rings
+above 1.98 V through the bench's 2 nH), and the crossings, not rerun on this circuit. In that run
+the two clock-gap return rows, met at every corner for the first time, were still on the pending
+list, which signoff fails ("nothing fails under the pending row"); commit 8804f12 takes them off,
+and nothing else changed after it but documents. The 10 µs wake-up stretch row is missed at
+slow_cold (10.2 µs); a stretch row gates nothing, and signoff prints it as a note. With the open
+rows on the list the verdict is SIGNOFF OPEN; only SIGNOFF PASS is signed off.
 
 **Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
 only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire
 loads. In `top` the sequencer is its kit cells' transistors; in `top_pd`, `agree`, `events` and
 `wake` it is its RTL in Icarus through d_cosim (spice/kp_seq_rtl.spice: the rows there are not
 about the sequencer's transistors, and CI's time; the drop-in was set against the transistors,
-failures log). `ea_ac`, `pair_offset`, `div_ratio`, `ovc`, `ckdet`, `ss_tran`, `pump_*` and
+failures log), and `events`, `wake` and `top_pd` run with ngspice's charge tolerance at 0.1 pC
+(failures log, "CI's CPU: the charge tolerance"). `ea_ac`, `pair_offset`, `div_ratio`, `ovc`, `ckdet`, `ss_tran`, `pump_*` and
 `seq_*` are block benches on schematics. **Model**: the Python models of model/. Each figure is
 that CI run's, at tt / slow_cold / fast_hot ("—": the row is not run at that corner; "not
 judged": the bench left the figure out because VOUT had not settled in its band, and the row
@@ -79,15 +75,18 @@ fails); (0A) and (5uA) are the light loads of `wake`.
 | function_tt (3.267–3.333 V) | top.vout_v | 3.304 / — / — V |
 | vout (3.267–3.333 V) | top.vout_v | 3.304 / 3.3 / 3.304 V |
 | ripple (≤ 20 mV) | top.ripple_mv | 2.748 / 1.953 / 2.973 mV |
-| supply_current (≤ 1.0 mA) | top.idd_ma | 0.3374 / — / — mA |
-| pd_current (≤ 1.0 uA) | pd.ipd_ua | — / — / 0.4558 uA |
+| supply_current (≤ 1 mA) | top.idd_ma | 0.3374 / — / — mA |
+| pd_current (≤ 1 uA) | pd.ipd_ua | — / — / 0.4558 uA |
 | wakeup (≤ 20 us) | top.wake_us | 6.4 / 10.2 / 3.7 us |
 | wakeup_stretch (≤ 10 us) | top.wake_us | 6.4 / 10.2 / 3.7 us |
 | wake_overshoot (≤ 3 %) | top.wake_overshoot_pct | 0.02231 / 0.01574 / 0.6486 % |
 | ref_step (≤ 15 %) | top.step_overshoot_pct | 1.248 / 2.017 / 1.078 % |
 | ea_phase_margin (≥ 45 deg) | ea_ac.pm_deg | 59.83 / 62.64 / 57.15 deg |
-| offset (≤ 1.5 mV) | offset.vos_mv | 0.8146 / — / — mV |
+| offset (≤ 1.5 mV) | offset.vos_mv | 0.8145 / — / — mV |
+| model_accuracy (≤ 1.5 %) | model.vout_err_pct | 0.4126 / 0.4189 / 0.4734 % |
+| model_accuracy_stretch (≤ 1 %) | model.vout_err_pct | 0.4126 / 0.4189 / 0.4734 % |
 | model_agreement (≤ 10 mV) | agree.vout_diff_mv | 0.9947 / 1.092 / 1.182 mV |
+| output_noise (no limit) | model.noise_uvrms | 394.7 / 404.4 / 396.3 uV |
 | ea_model_pm (≤ 10 deg) | ea_model.pm_err_deg | 0.3506 / 0.08616 / 0.9335 deg |
 | ea_model_gbw (≤ 25 %) | ea_model.gbw_err_pct | 3.033 / 3.575 / 3.649 % |
 | logic_bench (≤ 0) | logic.failures | 0 / — / —  |
@@ -96,32 +95,32 @@ fails); (0A) and (5uA) are the light loads of `wake`.
 | flow_violations (≤ 0) | flow.violations | 0 / — / —  |
 | late_clock_vout (3.267–3.333 V) | events.vout_v | 3.304 / 3.297 / 3.305 V |
 | light_wake_vout (3.267–3.333 V) | wake.vout_v | 3.315 (0A), 3.314 (5uA) / 3.322 (0A), 3.318 (5uA) / 3.226 (0A), 3.305 (5uA) V |
-| late_clock_overshoot (≤ 3 %) | events.late_overshoot_pct | 0.01743 / 0.05789 / 0.6379 % |
+| late_clock_overshoot (≤ 3 %) | events.late_overshoot_pct | 0.01728 / 0.05809 / 0.635 % |
 | late_clock_wake (≤ 20 us) | events.late_wake_us | 6.399 / 9.899 / 3.7 us |
-| load_release (≤ 3 %) | events.release_pct | 5.123 / 5.351 / 5.229 % |
+| load_release (≤ 3 %) | events.release_pct | 5.123 / 5.35 / 5.227 % |
 | load_release_back (≤ 10 us) | events.release_back_us | 10.5 / 10.5 / 10.5 us |
-| load_return (≤ 3 %) | events.return_pct | 6.251 / 5.316 / 7.502 % |
+| load_return (≤ 3 %) | events.return_pct | 6.247 / 5.317 / 7.499 % |
 | load_return_back (≤ 10 us) | events.return_back_us | 9.85 / 10.15 / 8.6 us |
-| clock_gap3_peak (≤ 3.4 V) | events.gap1_peak_v | 3.311 / 3.308 / 3.337 V |
+| clock_gap3_peak (≤ 3.4 V) | events.gap1_peak_v | 3.312 / 3.308 / 3.338 V |
+| clock_gap3_back (≤ 20 us) | events.gap1_back_us | 4.599 / 5.849 / 6.699 us |
 | clock_gap10_peak (≤ 3.4 V) | events.gap2_peak_v | 3.307 / 3.308 / 3.322 V |
-| light_wake_overshoot (≤ 3 %) | wake.wake_overshoot_pct | 2.247 (0A), 1.81 (5uA) / 0.494 (0A), 0.2277 (5uA) / not judged (0A), 3.611 (5uA) % |
+| clock_gap10_back (≤ 20 us) | events.gap2_back_us | 6.849 / 11.5 / 3.849 us |
+| light_wake_overshoot (≤ 3 %) | wake.wake_overshoot_pct | 2.246 (0A), 1.808 (5uA) / 0.4959 (0A), 0.2274 (5uA) / not judged (0A), 3.603 (5uA) % |
 | light_wake (≤ 20 us) | wake.wake_us | 10.5 (0A), 9.95 (5uA) / 6.25 (0A), 6.5 (5uA) / not judged (0A), 9.7 (5uA) us |
-| light_rewake_overshoot (≤ 3 %) | wake.rewake_overshoot_pct | 3.947 / 1.677 / not judged % |
-| clock_gap3_back (≤ 20 us) | events.gap1_back_us | 11.05 / not judged / 8.75 us |
-| clock_gap10_back (≤ 20 us) | events.gap2_back_us | 6.85 / not judged / 3.85 us |
+| light_rewake_overshoot (≤ 3 %) | wake.rewake_overshoot_pct | 3.942 (0A) / 1.677 (0A) / not judged (0A) % |
 | soa_1v8_events (≤ 1.98 V) | events.soa_1v8_v | 1.822 / 1.639 / 2.012 V |
 | soa_5v_events (≤ 5.5 V) | events.soa_5v_v | 3.474 / 3.473 / 3.478 V |
-| soa_1v8_wake (≤ 1.98 V) | wake.soa_1v8_v | 1.822 (0A), 1.822 (5uA) / 1.639 (0A), 1.639 (5uA) / 2.03 (0A), 2.005 (5uA) V |
-| soa_5v_wake (≤ 5.5 V) | wake.soa_5v_v | 3.447 (0A), 3.374 (5uA) / 3.378 (0A), 3.326 (5uA) / 3.491 (0A), 3.424 (5uA) V |
+| soa_1v8_wake (≤ 1.98 V) | wake.soa_1v8_v | 1.822 (0A), 1.822 (5uA) / 1.639 (0A), 1.639 (5uA) / 2.031 (0A), 2.005 (5uA) V |
+| soa_5v_wake (≤ 5.5 V) | wake.soa_5v_v | 3.447 (0A), 3.374 (5uA) / 3.378 (0A), 3.326 (5uA) / 3.492 (0A), 3.424 (5uA) V |
 | ssdone_count_pd (12.851–12.901 us) | top_pd.ssdone_us | 12.88 / 12.88 / 12.88 us |
 | ssdone_count_rewake (12.851–12.901 us) | top_pd.ssdone2_us | 12.88 / 12.88 / 12.88 us |
 | pd_pulldown (≤ 2 us) | top_pd.pd_fall_us | 0.5419 / 0.684 / 0.4716 us |
 | rewake (≤ 20 us) | top_pd.rewake_us | 7.4 / 5.85 / 8 us |
-| rewake_overshoot (≤ 3 %) | top_pd.rewake_overshoot_pct | 1.052 / 0.7642 / 1.991 % |
+| rewake_overshoot (≤ 3 %) | top_pd.rewake_overshoot_pct | 1.051 / 0.7636 / 1.989 % |
 | ssdone_count (12.851–12.901 us) | top.ssdone_us | 12.88 / 12.88 / 12.88 us |
 | ref_step_settle (≤ 10 us) | top.step_settle_us | 1.45 / 1.15 / 1.6 us |
 | pair_offset (≤ 0.936 mV) | pair_offset.vos_mv | 0.9104 / — / — mV |
-| offset_corners (≤ 1.5 mV) | offset.vos_mv | — / 0.818 / 0.8175 mV |
+| offset_corners (≤ 1.5 mV) | offset.vos_mv | — / 0.8173 / 0.8178 mV |
 | div_ratio (≤ 0.1 %) | div_ratio.ratio_err_pct | 0.09314 / 0.09319 / 0.09312 % |
 | div_phase (-3–3 deg) | net_ac.div_ph_1mhz_deg | -1.324 / -1.136 / -1.629 deg |
 | pump_rail (≤ 1.3 V) | pump_rout.rail_for_3v3_v | 1.21 / 1.258 / 1.203 V |
@@ -134,6 +133,7 @@ fails); (0A) and (5uA) are the light loads of `wake`.
 | ss_step (-5–5 mV) | ss_tran.ss_step_mv | 1.893 / 3.214 / 1.475 mV |
 | ss_idone (≤ 20 nA) | ss_tran.ss_idone_na | 1.481 / 1.581 / 1.783 nA |
 | ss_ipd (≤ 20 nA) | ss_tran.ss_ipd_na | 0.03086 / 0.02496 / 0.107 nA |
+| loop_phase_margin (≥ 55 deg) | model.loop_pm_deg | 78.55 / 73.08 / 80.19 deg |
 | seq_ov_skip (10–10) | seq_ov.ov_skipped | 10 / 10 / 10  |
 | seq_ov_no_runt (≥ 20 ns) | seq_ov.ov_pw_min_ns | 24.6 / 24.24 / 24.72 ns |
 | ckdet_timeout_low (0.4–2 us) | ckdet.ckdet_timeout_low_us | 0.9244 / 1.66 / 0.5863 us |
@@ -151,18 +151,18 @@ fails); (0A) and (5uA) are the light loads of `wake`.
 | ovc_thr_spread (≤ 0.5 %) | ovc.ovc_thr_pct | 0.1871 / 0.2007 / 0.1867 % |
 
 Planted faults, in that run: the Miller capacitors on the wrong first-stage outputs
-(ea_phase_margin), kp_seq's counter without its stop (logic_bench) and kp_ovc's input pair drawn
-matched (ovc_threshold, new) were caught; in kp_core.toml the divider's FB tap drawn one unit off
-was caught by LVS. The divider's bottom units drawn at the network's unit length (model_accuracy)
-could not be judged, since that row was not measured without the fault either (the model's
-time-outs above), and signoff fails it.
+(ea_phase_margin), the divider's bottom units drawn at the network's unit length
+(model_accuracy), kp_seq's counter without its stop (logic_bench) and kp_ovc's input pair drawn
+matched (ovc_threshold) were caught; in kp_core.toml the divider's FB tap drawn one unit off was
+caught by LVS.
 
 Design review C1 to C4 (the drawn and extracted design), before and after at the worst corner
 run: C1, a 10 µs clock stop in regulation: VOUT 5.59 V at fast_hot before, 3.322 V after (a 3 µs
-stop 3.337 V), the macro returning to power-down through the clock-loss timer; C2, CLK 4 µs late:
-+45% at tt before, 0.64% at fast_hot after; C3, 50 → 0 µA: +6.9% at tt before, +5.35% at
-slow_cold after, and 0 → 50 µA −5.0% before, −7.50% at fast_hot after (unmet); C4, no load:
-5.72% at fast_hot before, VOUT settling at 3.226 V there after, and 3.61% at 5 µA (unmet).
+stop 3.338 V), back within 1% in 3.85–11.5 µs, the macro returning to power-down through the
+clock-loss timer; C2, CLK 4 µs late: +45% at tt before, 0.64% at fast_hot after; C3, 50 → 0 µA:
++6.9% at tt before, +5.35% at slow_cold after, and 0 → 50 µA −5.0% before, −7.50% at fast_hot
+after (unmet); C4, no load: 5.72% at fast_hot before, VOUT settling at 3.226 V there after, and
+3.60% at 5 µA (unmet).
 doc/design_review.rst has each case with its run.
 
 ## Two commands
@@ -179,10 +179,11 @@ build/seq/, never committed) and the core's GDS
 empty HOME, then runs `signoff run` whole on each configuration in signoff/, prints every bench's
 time, its own wall time and its CPU time (bash's `times` over its children, in CPU-minutes
 against a budget of 160, so that a 2-core machine ends inside 120 minutes). On a clean clone of
-commit 36462b0, 8 cores, nothing beside it: 3148 s of wall time and 231.4 CPU-minutes, over the
-budget (kragen_pump.toml 3101 s, of which the model bench's two 30-minute time-outs and the
-divider fault's reruns of it were a large share; kp_core.toml 170 s). Before the bounded design
-the same run took 1560 s (commit 00b1f7c) and about 140 CPU-minutes. Recorded runs outside CI: `make crossings` (the specification's range crossings,
+commit 943b8d6, 8 cores, nothing beside it: 1219 s of wall time and 142.3 CPU-minutes
+(kragen_pump.toml 1169 s; its longest run, `top` at slow_cold, 825 s). Commit 704c7ef took 3227 s
+and 275.2 CPU-minutes: the offset bench's sweeps and the model's 60-copy operating point fell to
+gmin stepping at every point under the kit's simulator mode, and the whole-circuit benches with
+the sequencer's RTL now run with a looser charge tolerance (failures log, "CI's CPU"). Recorded runs outside CI: `make crossings` (the specification's range crossings,
 doc/crossings.md) and `make review-runs` (the design review's supply-ramp and light-load runs,
 doc/design_review.rst).
 

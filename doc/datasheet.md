@@ -60,8 +60,8 @@ below).
 
 ## Figures
 
-From `.ci/run` on a clean clone of commit 36462b0 (`signoff run signoff/kragen_pump.toml`; not
-signed off: the model bench timed out at tt and fast_hot, README), with the bench
+From `.ci/run` on a clean clone of commit 943b8d6 (`signoff run signoff/kragen_pump.toml`; not
+signed off: the rows on signoff/pending are missed, README), with the bench
 conventions of the specification (VDD through 1 Ω and 2 nH, REF through 1 kΩ, CLK and PD through
 100 Ω with 1 ns edges, 100 pF and a 50 µA load that collapses below 0.2 V). "extracted": the core
 as drawn, inside the whole circuit; "schematic": the blocks alone from their schematic; "model":
@@ -84,14 +84,14 @@ the Python models. In `top` the sequencer is its kit cells' transistors; in `top
 | wake-up after it | ≤ 20 µs | 7.4 µs | 5.85 µs | 8.0 µs | top_pd, extracted |
 | overshoot of that wake-up | ≤ 3% | 1.05% | 0.76% | 1.99% | top_pd, extracted |
 | CLK 4 µs late: overshoot / first edge to VOUT within 1% | ≤ 3% / ≤ 20 µs | 0.02% / 6.40 µs | 0.06% / 9.90 µs | 0.64% / 3.70 µs | events, extracted |
-| CLK stopped 3 µs in regulation: VOUT's highest sample / back within 1% | ≤ 3.40 V / ≤ 20 µs | 3.311 V / 11.05 µs | 3.308 V / not judged | 3.337 V / 8.75 µs | events, extracted |
-| CLK stopped 10 µs: the same | ≤ 3.40 V / ≤ 20 µs | 3.307 V / 6.85 µs | 3.308 V / not judged | 3.322 V / 3.85 µs | events, extracted |
+| CLK stopped 3 µs in regulation: VOUT's highest sample / back within 1% | ≤ 3.40 V / ≤ 20 µs | 3.312 V / 4.60 µs | 3.308 V / 5.85 µs | 3.338 V / 6.70 µs | events, extracted |
+| CLK stopped 10 µs: the same | ≤ 3.40 V / ≤ 20 µs | 3.307 V / 6.85 µs | 3.308 V / 11.5 µs | 3.322 V / 3.85 µs | events, extracted |
 | load 50 → 0 µA: rise / back within 1% | ≤ 3% / ≤ 10 µs | 5.12% / over 10.5 µs | 5.35% / over 10.5 µs | 5.23% / over 10.5 µs | events, extracted (missed) |
 | load 0 → 50 µA: dip / back within 1% | ≤ 3% / ≤ 10 µs | 6.25% / 9.85 µs | 5.32% / 10.15 µs | 7.50% / 8.6 µs | events, extracted (missed) |
-| first wake-up at no load / 5 µA: overshoot | ≤ 3% | 2.25% / 1.81% | 0.49% / 0.23% | VOUT settles at 3.226 V / 3.61% | wake, extracted |
+| first wake-up at no load / 5 µA: overshoot | ≤ 3% | 2.25% / 1.81% | 0.50% / 0.23% | VOUT settles at 3.226 V / 3.60% | wake, extracted |
 | the same: wake-up | ≤ 20 µs | 10.5 / 9.95 µs | 6.25 / 6.5 µs | — / 9.7 µs | wake, extracted |
-| wake-up after a 1 µs power-down at no load: overshoot | ≤ 3% | 3.95% | 1.68% | not judged | wake, extracted |
-| largest voltage across a 1.8 V device / a g5v0d10v5 device | ≤ 1.98 V / ≤ 5.5 V | 1.822 / 3.474 V | 1.639 / 3.473 V | 2.030 / 3.491 V | events and wake, extracted (the project's row) |
+| wake-up after a 1 µs power-down at no load: overshoot | ≤ 3% | 3.94% | 1.68% | not judged | wake, extracted |
+| largest voltage across a 1.8 V device / a g5v0d10v5 device | ≤ 1.98 V / ≤ 5.5 V | 1.822 / 3.474 V | 1.639 / 3.474 V | 2.031 / 3.492 V | events and wake, extracted (the project's row) |
 | pass gate in regulation | | 1.267 V | 0.867 V | 1.633 V | top, extracted |
 | pump rail in regulation | | 1.207 V | 1.254 V | 1.200 V | top, extracted |
 | pass device V_SD in regulation | | 0.586 V | 0.357 V | 0.773 V | top, extracted |
@@ -112,12 +112,7 @@ the Python models. In `top` the sequencer is its kit cells' transistors; in `top
 | sequencer, flow: routing DRC, antenna, max slew, cap, fanout violations | 0 | 0 | | | flow |
 
 The model's own figures (VOUT error over 2000 samples, the loop's crossover and phase margin,
-the noise estimate) are in the next section; in that run the model finished at slow_cold only
-(VOUT error 0.442%, crossover 291 kHz, loop phase margin 73.1°, noise 404 µV rms), so the next
-section's tables are still those of the run on commit 00b1f7c, before kp_ovc was in the core.
-With the model's deck seeded from one copy's operating point (the last commit; `signoff sim
-signoff/kragen_pump.toml model --corner tt,fast_hot`, not yet a CI run): VOUT error 0.436 /
-0.494%, loop phase margin 78.6 / 80.2°, noise 394.7 / 396.3 µV rms at tt / fast_hot.
+the noise estimate) are in the next section, from the same run.
 
 The offset rows sample the kit's mismatch with fixed seeds, 40 runs (the 40 first seeds at each
 corner). The supply current was not run at slow_cold and fast_hot, the flow's slack only at the
@@ -129,7 +124,7 @@ model/vout.py holds the equations, model/blocks.py the block runs that give thei
 the corner, both run by bench `model` (`python3 model/bench.py model`). VOUT = (REF + V_os)/β: at
 DC the type-II network's C_f is open, so FB settles at REF plus the op-amp's input offset, and
 the divider's ratio β = FB/VOUT sets VOUT. Its parameters, all from the drawn core as extracted:
-60 copies of the core in one deck, each with its own mismatch draw (fixed seed), each holding
+60 copies of the core, one ngspice run each with its own mismatch draw (fixed seeds), each holding
 its gate at the regulating level by a bench servo on VOUT, give the offset's and the ratio's
 spreads; the core without mismatch gives the systematic offset, which is the finite loop gain's
 term (the input difference that holds the gate at the level the pass device and pump need); the
@@ -138,24 +133,24 @@ pump's block run gives the ripple, taken at a random instant in each sample. 200
 
 | at VOUT | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| systematic offset (finite loop gain), at FB | +0.295 mV | −0.258 mV | +0.781 mV |
-| mean error | +0.98 mV | −1.05 mV | +2.75 mV |
-| offset: σ at FB of 60 copies; 3σ at VOUT | 0.851 mV; 9.21 mV | 0.853 mV; 9.24 mV | 0.853 mV; 9.24 mV |
-| divider ratio: σ of 60 copies; 3σ at VOUT | 0.083%; 8.21 mV | 0.083%; 8.22 mV | 0.083%; 8.21 mV |
-| ripple at a random instant: 3σ (peak to peak) | 1.84 mV (2.22 mV) | 1.67 mV (2.05 mV) | 2.47 mV (2.95 mV) |
-| VOUT σ, all terms | 4.14 mV | 4.14 mV | 4.18 mV |
-| \|mean\| + 3σ, % of 3.30 V | 0.406% | 0.409% | 0.464% |
+| systematic offset (finite loop gain), at FB | +0.272 mV | −0.283 mV | +0.747 mV |
+| mean error | +0.89 mV | −1.14 mV | +2.63 mV |
+| offset: σ at FB of 60 copies; 3σ at VOUT | 0.833 mV; 9.02 mV | 0.828 mV; 8.97 mV | 0.846 mV; 9.17 mV |
+| divider ratio: σ of 60 copies; 3σ at VOUT | 0.088%; 8.73 mV | 0.088%; 8.73 mV | 0.088%; 8.73 mV |
+| ripple at a random instant: 3σ (peak to peak) | 2.35 mV (2.83 mV) | 2.30 mV (2.74 mV) | 3.13 mV (3.73 mV) |
+| VOUT σ, all terms | 4.24 mV | 4.23 mV | 4.33 mV |
+| \|mean\| + 3σ, % of 3.30 V | 0.413% | 0.419% | 0.473% |
 
 The loop (model, same run): the core's AC from VOUT to the gate (op-amp, network, divider
 doublet, every node of the extracted core) times the plant of the pass device, rail and averaged
-pump (g_mp 2.63 / 3.05 / 2.53 mS, C_rail 65 pF, the pump's gain dVOUT/dRAIL 3.98 / 7.12 / 3.37 and
-R_out 5.2 / 7.9 / 4.8 kΩ, 130–137 pF at VOUT): DC loop gain 77 / 76 / 73 dB, crossover and phase
-margin as in the table above.
+pump (g_mp 2.90 / 3.37 / 2.78 mS, C_rail 65 pF, the pump's gain dVOUT/dRAIL 3.75 / 6.08 / 3.31 and
+R_out 6.2 / 9.0 / 5.8 kΩ, 130–137 pF at VOUT): DC loop gain 76 / 77 / 72 dB, crossover 254 / 291 /
+243 kHz, phase margin 78.6 / 73.1 / 80.2°.
 
 Output noise (an estimate): ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise of this clocked circuit is estimated from .noise of the extracted core
 at its operating point (REF's 1 kΩ included), referred to VOUT and shaped by the model's closed
-loop, from 10 Hz to 100 MHz: 375 / 368 / 381 µV rms. The core's resistors give 8.9 / 8.7 / 11.9%
+loop, from 10 Hz to 100 MHz: 395 / 404 / 396 µV rms. The core's resistors give 8.9 / 8.8 / 11.6%
 of the noise power at the gate (the bench fails if they give none). The pump, the pass device,
 the clock and the supply are not in the estimate.
 
@@ -183,10 +178,10 @@ tt,slow_cold --at iload=0,5e-6,20e-6` (the light-load runs on the circuit of com
 ## Known behaviour outside the rows
 
 - Light loads (`wake`, extracted core, the sequencer as its RTL): the first wake-up overshoots
-  2.25 / 0.49% at no load and 1.81 / 0.23 / 3.61% at 5 µA at tt / slow_cold / fast_hot (3%
+  2.25 / 0.50% at no load and 1.81 / 0.23 / 3.60% at 5 µA at tt / slow_cold / fast_hot (3%
   missed at fast_hot, 5 µA); at fast_hot with no load VOUT settles at 3.226 V after the first
   wake-up, below its band; after a 1 µs power-down at no load the second wake-up overshoots
-  3.95 / 1.68% at tt / slow_cold. The wake-up figures at 50 µA (above) are the ones the
+  3.94 / 1.68% at tt / slow_cold. The wake-up figures at 50 µA (above) are the ones the
   specification holds; the light-load rows are on the pending list.
 - Load steps (`events`): from regulation, 50 → 0 µA raises VOUT 5.1–5.4% and it is not back
   within 1% after 10.5 µs; 0 → 50 µA dips it 5.3–7.5%. kp_ovc's pulse skipping bounds the rise
@@ -241,7 +236,7 @@ the threshold and 0.77–1.52% for the hysteresis.
 ## Curves
 
 Generated by scripts/plot_datasheet.py (`make plots`) from the run folders of the sign-off run
-above (commit 00b1f7c).
+above (commit 943b8d6).
 
 VOUT through the first wake-up and the 9 mV REF step at each corner, cycle-averaged over the
 50 ns clock periods (`top`, extracted):

@@ -54,7 +54,9 @@ wake-up at tt (3.94%) (C4), the 1.8 V devices' safe-operating-area row at fast_h
 above 1.98 V through the bench's 2 nH), and the crossings, not rerun on this circuit. In that run
 the two clock-gap return rows, met at every corner for the first time, were still on the pending
 list, which signoff fails ("nothing fails under the pending row"); commit 8804f12 takes them off,
-and nothing else changed after it but documents. The 10 µs wake-up stretch row is missed at
+and nothing else changed after it but documents. `.ci/run` on a clean clone of 602f5b3 (the documents of that
+run): green, kp_core.toml SIGNOFF PASS, kragen_pump.toml SIGNOFF OPEN (every failure on the list),
+1260 s and 145.8 CPU-minutes, the same figures. The 10 µs wake-up stretch row is missed at
 slow_cold (10.2 µs); a stretch row gates nothing, and signoff prints it as a note. With the open
 rows on the list the verdict is SIGNOFF OPEN; only SIGNOFF PASS is signed off.
 

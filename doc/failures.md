@@ -594,6 +594,8 @@ needs only dynamic gmin stepping) and gives every node of it to each of the 60 c
 tt,fast_hot`, the two side by side on an otherwise quiet machine: finished in 12 and 11 minutes,
 model_accuracy 0.436 / 0.494%, loop_phase_margin 78.6 / 80.2 deg, output noise 394.7 / 396.3 uV.
 Not yet through a whole CI run.
+Later: replaced by one ngspice run a copy, each started from the copy without mismatch
+("CI's CPU: the offset and model benches", below); CI on 943b8d6 measured the model at every corner.
 
 ## CI's CPU: the offset and model benches under the kit's simulator mode
 Seen (CI on commit 704c7ef, 8 cores): 275 CPU-minutes against the budget of 160. Bench `offset`

@@ -4,8 +4,8 @@ Design review table
 Every finding of the reviews of kragen-pump, in one table: the plan's review (kragen-pump: design
 review of the plan, R1 to R9), the second review of the plan (P1, power-down from regulation), and
 the review of the as-built first cut (B1 to B4, and the offset bench's stand-in), and the review of
-the drawn and extracted design (C1 to C4; C5 and C6 are taken up with the crossings, the pins'
-requirements and the power path's layout, and are not in this table yet). For each: the
+the drawn and extracted design (C1 to C5; C6 waits for the power path's layout and is not in
+this table yet). For each: the
 case that fails, its severity, the fix or the reason for none, and the run that covers it, with
 its figures at tt / slow_cold / fast_hot.
 
@@ -125,6 +125,12 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - high
      - kp_ovc's skipping, the bleed, the pedestal soft start whose slope the weakest pump follows (the ramp above the pedestal 0.071 / 0.116 / 0.204 V/µs, within the pump's current with 2.4 / 2.2 / 1.6× margin at a 1.45 V rail: kp_ss's header). The crossings were not rerun on this circuit.
      - ``wake`` (first wake-up at 0 and 5 µA, and after a 1 µs power-down at no load), CI on commit 943b8d6: overshoot 2.25 / 0.50 / — % at no load and 1.81 / 0.23 / 3.60% at 5 µA (row light_wake_overshoot, at most 3%; at fast_hot with no load VOUT settles at 3.226 V, outside its band, and is not judged); after the power-down 3.94 / 1.68 / — % (light_rewake_overshoot). Missed at fast_hot and, after the power-down, at tt: pending.
+
+   * - C5
+     - REF must be valid through power-down, and live pins back-power VDD.
+     - medium
+     - No circuit change: the datasheet requires REF at its value while PD is high and before PD falls, and says what a live REF or CLK does to an unpowered macro. The REF-late run shows why: with REF rising over the microsecond after PD falls (50 µA), VOUT is 3.143 V (4.8% low) 11.9 µs after PD falls at tt and within 1% only after 14.25 µs (6.4 µs with REF valid); at slow_cold VOUT stays below 0.1 V until SSDONE (13.4 µs) and then rises to 3.98 V (+20%) by 18 µs, 3.86 V at 20 µs, past kp_ovc's bound. Its cause in the circuit was not traced (the pedestal and C_ss charged to a REF of 0 V in power-down, and kp_ovc's latch with REFSS near 0, are the candidates). Unpowered (VDD held only by 1 MΩ, REF 0.900 V through 1 kΩ, CLK high): REF lifts VDD to 0.30 V at tt and 0.43 V at fast_hot through the p+ diffusions of kp_ss's XMBP and kp_ea's preset switches in VDD's n-well, delivering 2.3 / 2.75 µA; CLK delivers none (gates only); VOUT 28 mV; PD low or high alike.
+     - Recorded runs, extracted core, the sequencer as RTL (``ref_late``) and as transistors (``unpowered``): ``signoff sim runs/review.toml ref_late --corner tt,slow_cold`` (tt: vout_12us_v 3.1428 V, wake_us 14.25, overshoot 0.011%; slow_cold: vout_12us_v 1.4 mV, not settled by 20 µs) and ``signoff sim runs/review.toml unpowered --corner tt,fast_hot --at pd_level=0,1``, on the circuit of commit 6c1e11d; both in ``make review-runs``.
 
 Choices made against the reviews' words
 ---------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The design review's recorded whole-circuit runs (B2: supply ramp; B4: wake-up at no load, 5 and
-# 20 uA), run outside CI; each bench's printed output goes to build/review/NAME.txt.
+# 20 uA; C5: REF rising after PD falls, REF and CLK live on an unpowered macro), run outside CI; each bench's printed output goes to build/review/NAME.txt.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/review
@@ -17,6 +17,8 @@ run() {  # name, then the arguments of signoff sim
 run ramp_pd ramp_pd --corner tt,slow_cold,fast_hot &
 run ramp_nopd ramp_nopd --corner tt &
 run light_load top --corner tt,slow_cold --at iload=0,5e-6,20e-6 &
+run ref_late ref_late --corner tt,slow_cold &
+run unpowered unpowered --corner tt,fast_hot --at pd_level=0,1 &
 fail=0
 for job in $(jobs -p); do wait "$job" || fail=1; done
 echo "results in build/review/"

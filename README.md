@@ -186,7 +186,7 @@ commit 943b8d6, 8 cores, nothing beside it: 1219 s of wall time and 142.3 CPU-mi
 and 275.2 CPU-minutes: the offset bench's sweeps and the model's 60-copy operating point fell to
 gmin stepping at every point under the kit's simulator mode, and the whole-circuit benches with
 the sequencer's RTL now run with a looser charge tolerance (failures log, "CI's CPU"). Recorded runs outside CI: `make crossings` (the specification's range crossings,
-doc/crossings.md) and `make review-runs` (the design review's supply-ramp and light-load runs,
+doc/crossings.md) and `make review-runs` (the design review's supply-ramp, light-load, REF-late and unpowered runs,
 doc/design_review.rst).
 
 ## Tools the project needs

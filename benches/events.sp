@@ -47,12 +47,8 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 .save v(vout) v(vdd) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1) v(xdut.p1b)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
-* chgtol 0.1 pC (ngspice's default 10 fC): the charge below which a step's truncation error is
-* not judged. The nodes that only switch (clock phases, the bridges of the sequencer's RTL, the pump
-* switches' gates: tens of fF) held the step to tens of ps at every edge. About 20% fewer time
-* points. 1 pC saved 35% but moved the no-load regulation at fast_hot (3.305 V against 3.226 V
-* with the default, 1e-15 and reltol 1e-4 alike); 0.1 pC gives 3.2262 V there (failures log,
-* "CI's CPU: the charge tolerance").
+* chgtol 0.1 pC, as in `wake`, whose no-load case at fast_hot set it (failures log, "CI's CPU:
+* the charge tolerance")
 .option chgtol=1e-13
 .control
 tran 1n 84.5u 0 2n

@@ -51,12 +51,8 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 .save v(vout) i(vsup) v(vdd) v(pd) v(xdut.rail) v(xdut.gate) v(xdut.ssdone)
 + v(xdut.xcore.xea_nx) v(xdut.xcore.xea_ny) v(xdut.xcore.xea_inm) v(xdut.xcore.xea_inp)
 * largest step 2 ns (the clock's breakpoints set it at the edges); records on a 1 ns grid
-* chgtol 0.1 pC (ngspice's default 10 fC): the charge below which a step's truncation error is
-* not judged. The nodes that only switch (clock phases, the bridges of the sequencer's RTL, the pump
-* switches' gates: tens of fF) held the step to tens of ps at every edge. About 20% fewer time
-* points. 1 pC saved 35% but moved the no-load regulation at fast_hot (3.305 V against 3.226 V
-* with the default, 1e-15 and reltol 1e-4 alike); 0.1 pC gives 3.2262 V there (failures log,
-* "CI's CPU: the charge tolerance").
+* chgtol 0.1 pC, as in `wake`, whose no-load case at fast_hot set it (failures log, "CI's CPU:
+* the charge tolerance")
 .option chgtol=1e-13
 .control
 tran 1n 29u 0 2n

@@ -4,11 +4,10 @@
 * rvdd (1 Mohm, the leakage of whatever else sits on that supply: an assumption), REF at 0.900 V
 * through the bench's 1 kohm, CLK held high ({vdd}, the corner's supply for the user's powered
 * logic, through 100 ohm: its worst static level), PD low or high (pd_level 0 or 1 times {vdd}).
-* One operating point. Prints vdd_v (what
-* VDD rises to), iref_ua (current that REF delivers), iclk_ua (current that CLK delivers) and
-* vout_v. REF reaches p+ diffusions in VDD's n-well (kp_ss's bypass switch XMBP, kp_ea's preset
-* switches XMSMP and XMSPP); CLK reaches gates only (kp_seq's NOR, kp_ckdet's inverter). Run by
-* `make review-runs`, not in CI.
+* One operating point. Prints vdd_v (what VDD rises to), iref_ua (current that REF delivers),
+* iclk_ua (current that CLK delivers) and vout_v. REF reaches p+ diffusions in VDD's n-well
+* (kp_ss's bypass switch XMBP, kp_ea's preset switches XMSMP and XMSPP); CLK reaches gates only
+* (kp_seq's NOR, kp_ckdet's inverter). Run by `make review-runs`, not in CI.
 .include ../spice/kragen_pump.spice
 
 .param pd_level=0

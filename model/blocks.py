@@ -13,7 +13,8 @@ these itself.  Any ngspice error, missing figure or figure out of its sense fail
   plant(run, ...)        kp_pass at that rail: the gate level for that current (V_G,reg), g_mp,
                          the rail's conductance and capacitance; the pump's own VOUT capacitance
   core_mismatch(run, ...) N copies of the drawn core, each with its own mismatch draw (fixed
-                         seeds, one run a copy), each held by a bench servo at V_G,reg: V_os and beta of each
+                         seeds, one run a copy), each held by a bench servo at V_G,reg: V_os and
+                         beta of each
   core_nominal(run, ...) the drawn core with kp_ss and REF's 1 kohm, held at V_G,reg, no
                          mismatch: V_os,sys, beta, VOUT; AC of gate/VOUT and gate/REF; .noise
 """

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # The design review's recorded whole-circuit runs (B2: supply ramp; B4: wake-up at no load, 5 and
-# 20 uA; C5: REF rising after PD falls, REF and CLK live on an unpowered macro), run outside CI; each bench's printed output goes to build/review/NAME.txt.
+# 20 uA; C5: REF rising after PD falls, REF and CLK live on an unpowered macro), run outside CI;
+# each bench's printed output goes to build/review/NAME.txt.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/review

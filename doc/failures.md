@@ -669,3 +669,23 @@ points, 117 s; 1 pC 3.3047 V, 45761 points.
 Fix: chgtol 0.1 pC in `events`, `wake` and `top_pd`: the no-load case as with the tightest
 settings, about 20-25% of the time saved.
 
+## REF rising after PD falls (design review C5)
+Seen (recorded run `ref_late`, `signoff sim runs/review.toml ref_late --corner tt,slow_cold`,
+extracted core, the sequencer as RTL, 50 uA): with REF rising over the microsecond after PD falls,
+VOUT reached 1% of its value 14.25 us after PD falls at tt (6.4 us with REF valid); at slow_cold
+it stayed below 0.1 V until SSDONE (13.4 us) and then rose to 3.98 V (+20%) by 18 us, 3.86 V at
+20 us, past kp_ovc's bound.
+Cause: not traced. Candidates: the pedestal and C_ss precharged to a REF of 0 V in power-down,
+and kp_ovc's latch with REFSS near 0.
+Fix: none in the circuit yet; the datasheet requires REF at its value while PD is high and
+before PD falls. To look at again with the core's redraw.
+
+## The pending list after a tolerance change
+Seen: CI on 512c059 and on 943b8d6 failed on pending rows under which nothing failed any more
+(the no-load rows at fast_hot with chgtol 1 pC; the clock gaps' return times once the first gap
+started from regulation), and the CI of 704c7ef on the stretch row's entry.
+Cause: a bench change that moves a marginal figure flips a row between missed and met; signoff
+fails an entry under which nothing fails, and a stretch row, which gates nothing, may have none.
+Fix: the entries follow each CI run's figures (8804f12 took the clock-gap rows off), and a
+change of a bench's tolerance or windows is followed by a whole CI run before the list is final.
+

@@ -4,9 +4,9 @@
 * the amplifier's integrator preset takes its level from it (kp_ea). OV is added too: the
 * comparator's output (kp_ovc), high while FB exceeds REFSS by about 2%, low in PD, for the
 * sequencer's pulse skipping.
-.subckt kp_core VDD VSS PD REF REFSS VOUT GATE OV
+.subckt kp_core VDD VSS PD HOLD REF REFSS VOUT GATE OV
 XB VDD VSS PD NBIAS kp_bias
-XEA VDD VSS NBIAS PD REF FB REFSS GATE kp_ea
+XEA VDD VSS NBIAS PD HOLD REF FB REFSS GATE kp_ea
 XDIV VOUT FB VSS kp_div
 XOVC VDD VSS NBIAS PD FB REFSS OV kp_ovc
 .ends kp_core

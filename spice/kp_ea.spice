@@ -4,7 +4,7 @@
 * Sections II and III) in the matched difference type-II network (architecture: The loop):
 * OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS). PD high: tails off, OUT at VDD, the integrator
 * preset. REF is added to the architecture's ports as the preset's source; it draws no DC current.
-.subckt kp_ea VDD VSS NBIAS PD REF FB REFSS OUT
+.subckt kp_ea VDD VSS NBIAS PD HOLD REF FB REFSS OUT
 * the op-amp: non-inverting input INP, inverting INM
 XOA VDD VSS NBIAS INP INM OUT kp_oa
 
@@ -34,12 +34,12 @@ XCM11 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 * (438 -> 220 kohm) across the Z_th doublet at 55-110 kHz
 XRIN1 rm_o rin_m VSS kp_rn
 XRIN2 rin_m rin_o VSS kp_rn
-* R_in's PD switch at INM, open in PD so INM's preset draws nothing from REFSS. It passes
+* R_in's switch at INM, open on HOLD (PD, or pulses skipped: no integration). It passes
 * 0.9 V: at slow_cold (VDD 1.62 V, -40 C) a regular nfet's V_GS 0.72 V is under its V_T, so the
 * pfet is lvt 20/0.35 (1-2 kohm there, 1% of R_in); the nfet 4/0.15 helps at the other corners
 * and leaks little in PD. R_in' has the same switch (matched)
-XMRN rin_o PDB INM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRP rin_o PD INM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRN rin_o HOLDB INM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP rin_o HOLD INM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * C_f = 9.75 pF (69.8 um square), R_f = R_in: zero 1/(2 pi R_f C_f) ~ 74 kHz ~ f_c/4, the loop
 * crossing at f_c ~ (R_f/R_in) f_P ~ 0.3 MHz for g_mp ~ 2.5 mS. At f_c/4 (not the loop budget's
 * f_c/8) the doublet's tail (tau ~ R_f C_f) is short: `top` wakes in about 5 us at tt with the
@@ -59,9 +59,9 @@ XMFP3 rf_o PD OUT VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.5
 * R_in', FB side
 XRINP1 FB rinp_m VSS kp_rn
 XRINP2 rinp_m rinp_o VSS kp_rn
-* R_in''s PD switch at INP, as R_in's: INP's preset draws nothing from the divider
-XMRPN rinp_o PDB INP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRPP rinp_o PD INP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* R_in''s switch at INP, as R_in's
+XMRPN rinp_o HOLDB INP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRPP rinp_o HOLD INP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * C_f' and R_f', matched to C_f and R_f
 XCFP INP ny sky130_fd_pr__cap_mim_m3_1 w=69.8 l=69.8
 XRFP1 ny rfp_m VSS kp_rn
@@ -80,6 +80,9 @@ XMFPN rfp_o PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * PDB
 XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* HOLDB: R_in, R_in' switches
+XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * INM and INP to REF: they pass 0.9 V, so the pfet is lvt 4/0.35 (its shortest L), a few kohm
 * at slow_cold; in run its gate (PDB) is at VDD, above both its ends
 XMSMN INM PD REF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

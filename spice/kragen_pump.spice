@@ -19,7 +19,7 @@
 XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq
 XCKD VDD VSS PD CLK LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
-XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
+XCORE VDD VSS PDI PDI REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
 XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
@@ -31,7 +31,7 @@ CWG GATE VSS 20f
 XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl
 XCKD VDD VSS PD CLK LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
-XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
+XCORE VDD VSS PDI PDI REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
 XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
@@ -43,7 +43,7 @@ CWG GATE VSS 20f
 XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl_run
 XCKD VDD VSS PD CLK LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
-XCORE VDD VSS PDI REF REFSS VOUT GATE OV kp_core
+XCORE VDD VSS PDI PDI REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
 XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump

@@ -1,4 +1,4 @@
-* ckdet: clock-loss timer kp_ckdet
+* ckdet: clock-loss timer and REF watch kp_ckdet
 * kp_ckdet from {vdd} through 1 ohm and 2 nH; CLK (20 MHz, high for the first half of each period)
 * and PD through 100 ohm, 1 ns edges. LOST loads one kit nor2_1 input (kp_seq's reset gate).
 * Timeline: PD high 0-1.5 us, CLK held high until 0.725 us and running from 0.75 us; PD low from
@@ -14,8 +14,14 @@
 *                           larger of 0.8-1.45 us (CLK running)
 *                           and 0.1-0.7 us (CLK held high, from the operating point);
 *                           ckdet_ipd_run_na, ckdet_ipd_held_na the two
-*   ckdet_pd_lost_max_v     LOST's highest level 16.1-20 us (PD high, CLK held high from 17 us)
+*   ckdet_pd_lost_min_v     LOST's lowest level 16.1-20 us (PD high, CLK held high from 17 us):
+*                           high, the REF watch's start state
 *   ckdet_irun_ua           VDD's average current 2-6.9 us (PD low, CLK running)
+* A second copy X2, on a supply of its own, shares PD and CLK; its REF is 0 V until 2 us, then
+* rises at 0.225 V/us to 0.9 V at 6 us (the first copy's REF is 0.9 V throughout):
+*   ckdet_ref_pd_lost_v     X2's LOST 0.4 us after PD falls (1.9 us), REF low: high
+*   ckdet_ref_release_ns    PD falling (1.5 us) to the first copy's LOST falling, REF valid
+*   ckdet_ref_trip_v        X2's REF where its LOST falls: the REF watch's trip
 .include ../spice/kp_ckdet.spice
 
 * supply: {vdd} through 1 ohm and 2 nH
@@ -136,11 +142,21 @@ Vclk clks 0 pwl(
 + )
 Rclk clks clk 100
 
-Xdut vdd 0 pd clk lost kp_ckdet
+Vrefd refd 0 0.9
+Xdut vdd 0 pd clk refd lost kp_ckdet
 * LOST's load: the B input of kp_seq's reset gate, a kit nor2_1 (A tied low)
 Xld 0 lost 0 0 vdd vdd nld sky130_fd_sc_hd__nor2_1
 
-.save v(vdd) v(clk) v(pd) v(lost) i(vsup) v(xdut.ta) v(xdut.tb)
+* X2: REF late, its own supply
+Vsup2 vsrc2 0 {vdd}
+Rsup2 vsrc2 vl2 1
+Lsup2 vl2 vdd2 2n
+Vref2 ref2s 0 pwl(0 0 2u 0 6u 0.9)
+Rref2 ref2s ref2 1k
+X2 vdd2 0 pd clk ref2 lost2 kp_ckdet
+Xld2 0 lost2 0 0 vdd2 vdd2 nld2 sky130_fd_sc_hd__nor2_1
+
+.save v(vdd) v(clk) v(pd) v(lost) i(vsup) v(xdut.ta) v(xdut.tb) v(lost2) v(ref2)
 
 .control
 * analysis inside .control: a .tran line beside the block would run twice
@@ -169,13 +185,19 @@ meas tran t_f2 when v(lost)=$&half fall=1 td=14.99u
 let lrun = -1
 meas tran lrun max v(lost) from=1.9u to=6.95u
 let lpd = -1
-meas tran lpd max v(lost) from=16.1u to=20u
+meas tran lpd min v(lost) from=16.1u to=20u
 let i_pdr = 1
 meas tran i_pdr avg i(vsup) from=0.8u to=1.45u
 let i_pdh = 1
 meas tran i_pdh avg i(vsup) from=0.1u to=0.7u
 let i_run = 1
 meas tran i_run avg i(vsup) from=2u to=6.9u
+let l2pd = -1
+meas tran l2pd find v(lost2) at=1.9u
+let t_l1f = -1
+meas tran t_l1f when v(lost)=$&half fall=1 td=1.45u
+let t_rf = -1
+meas tran t_rf when v(lost2)=$&half fall=1 td=1.9u
 
 if t_sl > 0
   if t_l1 > t_sl
@@ -211,7 +233,7 @@ if t_r1 > 0
   end
 end
 if lpd > -1
-  echo "ckdet_pd_lost_max_v = $&lpd"
+  echo "ckdet_pd_lost_min_v = $&lpd"
 end
 if i_pdr < 1
   if i_pdh < 1
@@ -226,6 +248,19 @@ end
 if i_run < 1
   let ckdet_irun_ua = -i_run*1e6
   echo "ckdet_irun_ua = $&ckdet_irun_ua"
+end
+if l2pd > -1
+  echo "ckdet_ref_pd_lost_v = $&l2pd"
+end
+if t_l1f > 1.5e-6
+  let ckdet_ref_release_ns = (t_l1f - 1.5e-6)*1e9
+  echo "ckdet_ref_release_ns = $&ckdet_ref_release_ns"
+end
+if t_rf > 2e-6
+  if t_rf < 6e-6
+    let ckdet_ref_trip_v = 0.9*(t_rf - 2e-6)/4e-6
+    echo "ckdet_ref_trip_v = $&ckdet_ref_trip_v"
+  end
 end
 .endc
 .end

@@ -1,14 +1,14 @@
-* ref_late: REF rising over 1 us after PD falls, 50 uA (design review C5), a recorded run
+* ref_late: REF rising over 1 us after PD falls, 50 uA (design review C5, D5)
 * kragen_pump with every analog block as transistors (the drawn core extracted) and the sequencer
 * as its RTL in Icarus, as `wake`; bench conventions of `top` but REF, which is 0 V while PD is
 * high and rises linearly to 0.900 V over the microsecond after PD falls (a reference that the
-* user's chip enables with the macro). Timeline (the post script takes the same times):
+* user's chip enables with the macro). Timeline:
 *   0 - 0.5 us     PD high, REF 0 V
 *   0.5 - 1.5 us   PD low, REF rising 0 -> 0.900 V
-*   20 us          end; regulation read over 18-20 us
-* Prints vout_12us_v, VOUT averaged over 12.2-12.6 us (11.9 us after PD falls, where the circuit
-* before the release on the clock was 1.9% low: design review C5); the post script (`bounded.py
-* wake`) the wake-up and its overshoot against 18-20 us. Run by `make review-runs`, not in CI.
+*   20.5 us        end: 20 us after PD falls
+* Prints ref_late_peak_v (VOUT's highest sample after PD falls), ref_late_vout_v (VOUT averaged
+* over the last 0.5 us, ten clock periods, 19.5-20 us after PD falls) and vout_12us_v (12.2-12.6
+* us, where the circuit before the release on the clock was 1.9% low: design review C5).
 .include ../spice/kragen_pump.spice
 .include ../spice/kp_seq_rtl.spice
 
@@ -39,8 +39,10 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 * the charge tolerance")
 .option chgtol=1e-13
 .control
-tran 1n 20u 0 2n
+tran 1n 20.5u 0 2n
 meas tran vout_12us_v avg v(vout) from=12.2u to=12.6u
+meas tran ref_late_peak_v max v(vout) from=0.5u to=20.5u
+meas tran ref_late_vout_v avg v(vout) from=20u to=20.5u
 linearize
 wrdata bounded.dat v(vout)
 wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)

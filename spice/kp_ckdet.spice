@@ -1,16 +1,7 @@
-* kp_ckdet: clock-loss timer
-* Ports: VDD VSS PD CLK LOST. With PD low, LOST rises when CLK has held one level (low or high)
-* for about 1 us, and falls again at the first level change of CLK. LOST is low in PD. It resets
-* kp_seq (rst_n = !(PD | LOST)), so a lost clock returns the macro to its power-down state
-* (architecture: Next: VOUT bounded in every state).
-* Two timers, one a level of CLK: C_A is held discharged while CLK is high, C_B while CLK is low;
-* each is charged by its own small current I_T from a long pfet stack whose gates are PD (off in
-* PD, so the timers draw nothing there). A clock that runs discharges each capacitor every
-* period, so neither gets past I_T * 25 ns / C (about 20 mV); a clock held at one level lets one
-* of them ramp through its inverter's threshold in t = C * V_trip / I_T, about 1 us.
-* In PD the clock is blocked at the first gate (a NOR with PD), both capacitors are held at VSS
-* and no node of the block toggles.
-.subckt kp_ckdet VDD VSS PD CLK LOST
+* kp_ckdet: clock-loss timer and REF watch
+* LOST high: CLK held at one level for about 1 us, or REF below about V_T,lvt (and in PD);
+* it resets kp_seq, so the analog blocks stay in power-down (design review C1, D5)
+.subckt kp_ckdet VDD VSS PD CLK REF LOST
 
 * Every pfet of the logic is L = 0.35 um: at fast_hot a pfet_01v8 0.42/0.15 that is off with
 * VDD across it leaks 3.7 nA (0.84/0.15: 37 nA), 0.42/0.35 1.4 pA (an operating point of the
@@ -71,13 +62,41 @@ XMRBP xb tb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1
 XMRBN xb tb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGAP lo xa VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGBP lo xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMGRP lo rok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGAN lo xa ng VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMGBN ng xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMGBN ng xb ng2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMGRN ng2 rok VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMO1P lon lo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMO1N lon lo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMO2P LOST lon VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMO2N LOST lon VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* REF watch: rl high while REF is under the trip (and in PD), rok = not rl;
+* LOST = nand(xa, xb, rok): LOST is high in PD and until REF is seen
+* PDB
+XMWBP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWBN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* rl to VDD in PD: the watch starts from "REF low", no race with the synchroniser
+XMWP rl pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-up in run: a PD switch, then eight lvt 0.42/20 in series as a timer's, ~0.1 uA; their
+* gates on VSS, so that in PD their inner nodes sit at VDD with rl (no charge shared at PD's fall)
+XMWSW nw0 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS1 nw1 VSS nw0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS2 nw2 VSS nw1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS3 nw3 VSS nw2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS4 nw4 VSS nw3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS5 nw5 VSS nw4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS6 nw6 VSS nw5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS7 nw7 VSS nw6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS8 rl VSS nw7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* detector: lvt 0.42/4, the amplifier pair's device type, trips where it sinks the pull-up:
+* its V_GS there tracks the pair's common-mode floor (highest at slow_cold); REF at 0.9 V
+* sinks ~10x the pull-up. Cut in PD by XMWC
+XMWD rl REF nwd VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWC nwd pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rok
+XMWIP rok rl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWIN rok rl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wire loads (estimate)
 CTA ta VSS 2f
 CTB tb VSS 2f

@@ -41,24 +41,28 @@
 * left REFSS 4-16 mV short of REF under that 0.1 uA; two stages bring it to 1.4-2.9 mV.
 .subckt kp_ss VDD VSS PD SSDONE REF REFSS
 
-* local logic: SSDONEB; RUN = NOR(PD, SSDONE), RUNB; DONE = NOR(PD, SSDONEB) = SSDONE and not
-* PD, DONEB. Devices 0.42/0.5, not minimum L: three gates sit with an off nfet at 1.98 V in each
-* state, and at L 0.15 each leaked ~57 nA at fast_hot (ss_tran ss_idone_na 158 nA); speed is
-* of no account (edges a few us apart)
-XI1P SSDONEB SSDONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI1N SSDONEB SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* local logic, 0.42/0.5 (not minimum L: leakage at fast_hot, failures log); edges us apart
+* DONE latch: set by SSDONE and RCH (REFSS has reached REF), cleared by PD
+*   DONE = NOR(PD, DONEB); DONEB = AOI21(SSDONE.RCH, DONE); RUN = NOR(PD, DONE), RUNB
+* so a REF late after PD (design review D5) keeps the ramp on past the count
+XD1PA nd1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1PB DONE DONEB nd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1NA DONE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1NB DONE DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* AOI21: pull-ups (SSDONE || RCH) then DONE; pull-downs SSDONE.RCH || DONE
+XA1PA na1 SSDONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA1PB na1 RCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA1PC DONEB DONE na1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA1NA DONEB SSDONE na2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA1NB na2 RCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA1NC DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RUN, RUNB
 XR1PA nr1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR1PB RUN SSDONE nr1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1PB RUN DONE nr1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XR1NA RUN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR1NB RUN SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1NB RUN DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2N RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD1PA nd1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD1PB DONE SSDONEB nd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD1NA DONE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD1NB DONE SSDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI3P DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI3N DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias, on only in RUN: header (hvt, as kp_bias's: nA off), R_B into an lvt diode, the unit I_U.
 * I_U = (VDD - V_GS)/R_B, V_GS ~0.5 V (lvt 4/4, a few uA): ~1.4 uA at slow_cold, ~2.5 uA at tt
@@ -132,6 +136,21 @@ XMP1 o1 RUN VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMP2 d2 RUN VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP3 pb RUN VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* RCH: REFSS within delta of REF, biased in RUN only (off with VA after DONE)
+* delta = n kT/q ln 2 ~ 20 mV at tt (REFSS pair twice REF's): above the follower's 1.4-2.9 mV
+* residual with its 3 sigma; a REF late by 1 us closes S_ss ~20 mV short (VOUT +2%, from below)
+XMRT rt NBS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair, lvt 4/4 units; REFSS side two units
+XMRA ra REF rt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRB1 rb REFSS rt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRB2 rb REFSS rt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load, lvt 4/4, from VA
+XMRC ra ra VA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD rb ra VA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RCH = not rb, on VA
+XMRIP RCH rb VA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRIN RCH rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * S_ss, closed on DONE: lvt and wide, as at 0.9 V, slow_cold (VDD 1.62 V) both devices have only
 * 0.2-0.3 V of overdrive; under 1 kohm against R_in (ss_tran ron_kohm)
 XMBN REF DONE REFSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -176,4 +195,6 @@ CVA VA VSS 10f
 CTAIL tail VSS 5f
 CREFSS REFSS VSS 10f
 CNPED nped VSS 5f
+CRB rb VSS 5f
+CRT rt VSS 5f
 .ends kp_ss

@@ -17,7 +17,7 @@
 * parameter, but any .if in a deck leaves the kit's model parameters undefined.)
 .subckt kragen_pump VDD VSS REF CLK PD VOUT
 XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq
-XCKD VDD VSS PD CLK LOST kp_ckdet
+XCKD VDD VSS PD CLK REF LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI PDI REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI GATE RAIL kp_pass
@@ -29,7 +29,7 @@ CWG GATE VSS 20f
 
 .subckt kragen_pump_rtl VDD VSS REF CLK PD VOUT
 XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl
-XCKD VDD VSS PD CLK LOST kp_ckdet
+XCKD VDD VSS PD CLK REF LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI PDI REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI GATE RAIL kp_pass
@@ -41,7 +41,7 @@ CWG GATE VSS 20f
 
 .subckt kragen_pump_rtl_run VDD VSS REF CLK PD VOUT
 XSEQ VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI kp_seq_rtl_run
-XCKD VDD VSS PD CLK LOST kp_ckdet
+XCKD VDD VSS PD CLK REF LOST kp_ckdet
 XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI PDI REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI GATE RAIL kp_pass

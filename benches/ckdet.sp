@@ -21,7 +21,8 @@
 * rises at 0.225 V/us to 0.9 V at 6 us (the first copy's REF is 0.9 V throughout):
 *   ckdet_ref_pd_lost_v     X2's LOST 0.4 us after PD falls (1.9 us), REF low: high
 *   ckdet_ref_release_ns    PD falling (1.5 us) to the first copy's LOST falling, REF valid
-*   ckdet_ref_trip_v        X2's REF where its LOST falls: the REF watch's trip
+*   ckdet_ref_trip_v        X2's REF where its watch node rl falls: the REF watch's trip
+*   ckdet_ref_late_us       X2's watch node rl falling to its LOST falling: the late-REF delay
 .include ../spice/kp_ckdet.spice
 
 * supply: {vdd} through 1 ohm and 2 nH
@@ -156,7 +157,7 @@ Rref2 ref2s ref2 1k
 X2 vdd2 0 pd clk ref2 lost2 kp_ckdet
 Xld2 0 lost2 0 0 vdd2 vdd2 nld2 sky130_fd_sc_hd__nor2_1
 
-.save v(vdd) v(clk) v(pd) v(lost) i(vsup) v(xdut.ta) v(xdut.tb) v(lost2) v(ref2)
+.save v(vdd) v(clk) v(pd) v(lost) i(vsup) v(xdut.ta) v(xdut.tb) v(lost2) v(ref2) v(x2.rl)
 
 .control
 * analysis inside .control: a .tran line beside the block would run twice
@@ -197,7 +198,9 @@ meas tran l2pd find v(lost2) at=1.9u
 let t_l1f = -1
 meas tran t_l1f when v(lost)=$&half fall=1 td=1.45u
 let t_rf = -1
-meas tran t_rf when v(lost2)=$&half fall=1 td=1.9u
+meas tran t_rf when v(x2.rl)=$&half fall=1 td=1.9u
+let t_lf = -1
+meas tran t_lf when v(lost2)=$&half fall=1 td=1.9u
 
 if t_sl > 0
   if t_l1 > t_sl
@@ -260,6 +263,10 @@ if t_rf > 2e-6
   if t_rf < 6e-6
     let ckdet_ref_trip_v = 0.9*(t_rf - 2e-6)/4e-6
     echo "ckdet_ref_trip_v = $&ckdet_ref_trip_v"
+    if t_lf > t_rf
+      let ckdet_ref_late_us = (t_lf - t_rf)*1e6
+      echo "ckdet_ref_late_us = $&ckdet_ref_late_us"
+    end
   end
 end
 .endc

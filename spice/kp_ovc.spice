@@ -1,52 +1,85 @@
 * kp_ovc: over-voltage comparator
 * Ports: VDD, VSS supplies; NBIAS, kp_bias's diode (the tail unit, ~6 uA at tt; clamped to VSS
-* in PD); PD, power-down (high: OV low); FB, the divider's tap (3/11 VOUT, gate input only);
-* REFSS, the soft-started reference (gate input only); OV, 0/VDD logic, high while FB exceeds
-* REFSS by about 2% (falls about 1% lower), into a kit flop's D input in the sequencer.
-* Architecture: Next: VOUT bounded in every state. An nfet pair with a built-in offset (M1 on FB
-* is 3/4 of M2 on REFSS, so FB must exceed REFSS by ID/gm ln(4/3)) into a pfet load with
-* positive feedback (cross-coupled devices alpha = 1.25 times the diodes: the side that holds
-* the current lets go only when the other draws about alpha times as much, hysteresis
-* 2 (ID/gm) ln(alpha)); a pfet mirror of the FB side's diode against a half-unit sink makes x,
-* an inverter and a NOR with PD make OV. In weak and moderate inversion ID/gm ~ n kT/q, so the
-* threshold and hysteresis were estimated nearly PTAT, about 0.85x at -40 C and 1.15x at 85 C
-* of the value at 27 C (sizing tables: gm/ID 21.4 / 18.4 / 16.5 at slow_cold / tt / fast_hot at
-* the pair's current density), and free of VDD and of the bias current's spread to first order.
-* `ovc` reads threshold 2.22 / 1.94 / 2.27% and hysteresis 1.26 / 1.22 / 0.85% at tt /
-* slow_cold / fast_hot: the threshold rises with temperature less than estimated and the
-* hysteresis falls at fast_hot, and alpha was sized from those runs (2 (ID/gm) ln 1.25 would be
-* 2.5%). Early in the soft start (REFSS and FB below ~0.5 V, the pair starved) the keeper XMK
-* has set the latch to its OV-low state before the pair conducts; in PD NBIAS is clamped, MPD
-* holds x low and the NOR holds OV low.
-.subckt kp_ovc VDD VSS NBIAS PD FB REFSS OV
-* input pair, nfet_01v8_lvt L = 2: M1 (FB) 6 fingers of 2.5/2, M2 (REFSS) 8 fingers, drawn as a
-* one-row common centroid of two-finger units BABABAB. 30 and 40 um^2: sigma = 5.456 mV um x
-* sqrt(1/30 + 1/40) = 1.3 mV at FB, 0.15% of VOUT (budget 0.5%). At ~3 uA a side (0.15-0.2
-* uA/um) gm/ID ~ 20 (tables, tt): ID/gm ~ 50 mV, offset 50 mV x ln(4/3) = 14 mV (1.6%), the
-* middle of the hysteresis band (1.5-1.6% in `ovc`). 40 mismatch samples: threshold sigma
-* 0.19 / 0.20 / 0.19% of VOUT at tt / slow_cold / fast_hot
-XM1 d1 FB s VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=2.55 as=2.55 pd=21.0 ps=21.0
-XM2 d2 REFSS s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=3.4 as=3.4 pd=28.0 ps=28.0
+* in PD); PD, power-down (high: OV low); VOUT, the output, sensed by a string of its own (tap
+* FBS = (3/11) VOUT, which nothing else loads: design review D2); REFSS, the soft-started
+* reference (gate input only); OV, 0/VDD logic, high while FBS exceeds REFSS by about 1.8%
+* (falls about 1.3% lower), into a kit flop's D input in the sequencer.
+* Architecture: Next: light load as a designed state. An nfet pair with a built-in offset (M1 on
+* FBS is 4/5 of M2 on REFSS, so FBS must exceed REFSS by ID/gm ln(5/4)) into a pfet load with
+* positive feedback (cross-coupled devices alpha = 1.25 times the diodes, hysteresis about
+* 2 (ID/gm) ln(alpha)); a pfet mirror of the FBS side's diode against a half-unit sink makes x,
+* an inverter and a NOR with PD make OV. In weak inversion ID/gm ~ n kT/q: the threshold is
+* nearly PTAT, free of VDD and of the bias current's spread to first order. The skip's bound
+* (architecture: Next: light load as a designed state): rising threshold + 3 sigma + ~0.3% for
+* the pulses in flight under 2.8% of VOUT at every corner. `ovc` (schematic): threshold 1.86 /
+* 1.72 / 1.88%, 40 mismatch runs sigma 0.11 / 0.12 / 0.10% (the string's ratio included), so
+* 2.49 / 2.38 / 2.49% at tt / slow_cold / fast_hot. Early in the soft start (REFSS and FBS
+* below ~0.5 V, the pair starved) the keeper XMK has set the latch to its OV-low state before the
+* pair conducts; in PD NBIAS is clamped, MPD holds x low and the NOR holds OV low.
+.subckt kp_ovc VDD VSS NBIAS PD VOUT REFSS OV
+* sense string: eleven equal res_high_po units, eight over three, as kp_div's; 0.69 x 360 um,
+* 165 kohm at tt (148 at fast_hot, res low): 1.82 Mohm, 1.76 / 1.62 / 1.97 uA at 3.3 V at tt /
+* slow_cold / fast_hot (`ovc`), the budget 2 uA. W L = 248 um^2: unit sigma 2.06% / sqrt(W L) =
+* 0.13%, ratio sigma 0.13% x (8/11) x sqrt(1/3 + 1/8) = 0.064% (`ovc`, 40 runs: 0.06%)
+XRS1 VOUT sa1 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS2 sa1 sa2 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS3 sa2 sa3 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS4 sa3 sa4 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS5 sa4 sa5 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS6 sa5 sa6 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS7 sa6 sa7 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS8 sa7 FBS VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS9 FBS sb1 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS10 sb1 sb2 VSS sky130_fd_pr__res_high_po w=0.69 l=360
+XRS11 sb2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=360
+* C_top: 3 x 0.81 pF (20 um square), FBS on every top plate (the bottom plates' parasitics on
+* VOUT and VSS). tau = R_th (C_top + C_bot) = 361 kohm x 8.9 pF = 3.2 us. AC run (tt): the tap
+* 2.4% low above 10 MHz (M1's gate, ~0.2 pF), 4.9% low near 1 MHz (the units' own capacitance,
+* ~28 fF each); 0.40 pF units: 4.8% and 9.6%. Estimate: a load release (3% of VOUT in ~0.3 us)
+* reads about 0.15% of VOUT low. A 0 -> 3.3 V ramp in 5 us leaves FBS 2.2% of VOUT low at its end,
+* 0.5% 5 us later (tran, tt): that error is R_th x (gate + units) x dV/dt, whatever the caps
+XCST1 FBS VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCST2 FBS VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCST3 FBS VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* C_bot: 8 x 0.81 pF = 6.5 pF, about 30 times M1's gate
+XCSB1 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSB2 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSB3 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSB4 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSB5 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSB6 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSB7 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSB8 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* input pair, nfet_01v8_lvt L = 2: M1 (FBS) 8 fingers of 4/2, M2 (REFSS) 10, drawn as a one-row
+* common centroid of two-finger units BABABABAB. 64 and 80 um^2: sigma = 5.456 mV um x
+* sqrt(1/64 + 1/80) = 0.92 mV at FBS, 0.10% of VOUT. At ~3 uA a side (0.085 uA/um) gm/ID 23.6 /
+* 26.2 / 20.9 (tables, tt / slow_cold / fast_hot): offset ID/gm ln(5/4) = 9.5 / 8.5 / 10.7 mV,
+* 1.05 / 0.94 / 1.19%, plus the keeper's 0.1%: the middle of the hysteresis band (`ovc`: 1.18 /
+* 1.04 / 1.34%). The 3:4 pair of 2.5 um fingers read 2.26% at tt with the string, 0.18% sigma
+XM1 d1 FBS s VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=5.44 as=5.44 pd=40.0 ps=40.0
+XM2 d2 REFSS s VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=6.8 as=6.8 pd=50.0 ps=50.0
 * tail: one unit of the bias diode's 4/2, ~6 uA at tt
 XMT s NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * start-up keeper: ~1% of the tail unit (0.42/20 against 4/2, ~60 nA) always drawn from d2, so
-* that once NBIAS is up and before the pair conducts (REFSS and FB near 0 early in the soft
+* that once NBIAS is up and before the pair conducts (REFSS and FBS near 0 early in the soft
 * start) M4 and M6 hold d1 high: the latch starts in the OV-low state. It raises both
-* thresholds by about (60 nA / 3 uA) x 50 mV = 1 mV (0.1%; `ovc` read 0.12% at tt)
+* thresholds by about (60 nA / 3 uA) x 42 mV = 0.8 mV (0.1%)
 XMK d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* load, pfet_01v8_lvt L = 2 (strong inversion at 1.5-3 uA/um, gm/ID ~ 7: its mismatch counts
-* at 7/20 of its V_T at the input): diodes M3 (d1), M4 (d2) 2/2; cross-coupled M5 (gate d1,
-* drain d2), M6 (gate d2, drain d1) 2.5/2, alpha = 1.25, sized from `ovc` runs (1.1 gave 0.30%
-* of hysteresis at tt, 1.2 gave 0.57% at fast_hot; 1.25 gives 0.85-1.26%); each its own instance
-XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 d2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM5 d2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XM6 d1 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* second stage: M7 mirrors M3 twice (two fingers of 2/2): with d1 low it passes 2 x i1, 6 uA
+* load, pfet_01v8_lvt L = 3: ~1 uA/um, gm/ID ~ 6 (tables, between L = 2 and 4 at tt), so its
+* mismatch counts at 6/24 of its V_T at the input; 2.25 times the area of the 2/2 load, which
+* took the threshold sigma from 0.17 to 0.14% at tt (`ovc`) and the delay from 21 to 38 ns.
+* Diodes M3 (d1), M4 (d2) 3/3; cross-coupled M5 (gate d1, drain d2), M6 (gate d2, drain d1)
+* 3.75/3, alpha = 1.25 (the hysteresis's runs: 1.1 gave 0.30%, 1.2 0.57% at fast_hot); each
+* its own instance
+XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4 d2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5 d2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XM6 d1 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 ad=1.09 as=1.09 pd=8.08 ps=8.08
+* second stage: M7 mirrors M3 twice (two fingers of 3/3): with d1 low it passes 2 x i1, 6 uA
 * or more past the trip, against M8's ~3 uA, so x rises; with d1 high (M3 off) it is off and
 * x is low. M8: nfet_01v8_lvt 1/1, about half the 4/2 unit, small so that NBIAS rising at PD's
 * fall couples little charge into x (a 4/4 lifted x to 0.85 V for a few ns)
-XM7 x d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=0.68 as=1.16 pd=4.68 ps=8.58
+XM7 x d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.02 as=1.74 pd=7.02 ps=12.58
 XM8 x NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PD: x to VSS (the bias is cut, so nothing else defines it and the inverter would conduct)
 XMPD x PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

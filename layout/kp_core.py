@@ -4,14 +4,14 @@ Usage: python3 layout/kp_core.py --out build/layout/kp_core.gds
 
 The blocks of mim.py, res.py and mos.py stand in columns, each a stack of blocks with channels
 between them, every column hung from one top channel over one bottom channel: from the left, the
-divider's capacitors under the integrator's, a channel of met4 trunks, the long resistor rows
-(divider, network, replica), and the op-amp's column (Miller capacitors, loads, amplifier,
+divider's capacitors, kp_ovc's sense capacitors and the integrator's, a channel of met4 trunks, the
+long resistor rows (kp_ovc's sense string, divider, network, replica), and the op-amp's column (Miller capacitors, loads, amplifier,
 switches, and the over-voltage comparator kp_ovc at its top) with its own trunks.  Some blocks stand upside down so that their pins face their
 partners' across one channel.  Every pin's met2 stub runs into the channel at its edge, to a met3
 track of its net there; a net found in more than one channel has a met4 trunk that each of its
 tracks reaches, beside the op-amp's column if the net stays in it, else after the first column.
 No met3 or met4 of the assembly runs over a MIM block, no met2 into a block.  The top cell labels
-the ports VDD VSS PD REF REFSS VOUT GATE OV, and FB.
+the ports VDD VSS PD HOLD REF REFSS VOUT GATE OV, and FB.
 """
 import argparse
 import datetime
@@ -35,8 +35,8 @@ APART = 3.0     # between columns
 SPACE = {MET2: 0.14, MET3: 0.3, MET4: 0.3}
 
 # columns, left to right, each a stack of blocks from the bottom up, hung from one top channel
-COLUMNS = [["div_caps", "integrator"],
-           ["divider"], ["network"], ["replica"],
+COLUMNS = [["div_caps", "sense_caps", "integrator"],
+           ["sense"], ["divider"], ["network"], ["replica"],
            ["miller", "loads", "amplifier", "switches", "ovc"]]
 # drawn upside down, so that their pins face their partners' (nx, ny up to R_f and R_f'; the
 # op-amp's inputs up to the switches, its outputs down to the loads and Miller capacitors)
@@ -44,15 +44,16 @@ FLIP = {"integrator", "amplifier", "loads", "miller"}
 # trunk order, left to right: each Miller node beside its own capacitor's other node (o1a by GATE,
 # aux by o1b), the inputs either side of VSS
 TRUNKS = ["NBIAS", "o1a", "GATE", "VDD", "aux", "o1b", "nh",
-          "INM", "VSS", "INP", "nx", "ny", "FB", "rm_o", "REFSS", "VOUT", "o2a", "o2b", "rin_o",
-          "rinp_o", "rf_o", "rfp_o", "npre", "nre4", "PD", "REF", "OV"]
+          "INM", "VSS", "INP", "nx", "ny", "FB", "rm_o", "REFSS", "VOUT", "FBS", "o2a", "o2b", "rin_o",
+          "rinp_o", "rf_o", "rfp_o", "npre", "nre4", "PD", "HOLD", "REF", "OV"]
 RENAME = {"OUT": "GATE"}    # kp_oa's and kp_ea's OUT is kp_core's GATE
-PORTS = ["VDD", "VSS", "PD", "REF", "REFSS", "VOUT", "GATE", "FB", "OV"]
+PORTS = ["VDD", "VSS", "PD", "HOLD", "REF", "REFSS", "VOUT", "GATE", "FB", "OV"]
 
 
 def blocks():
     made = {"div_caps": mim.div_caps(), "integrator": mim.integrator(), "miller": mim.miller(),
             "divider": res.divider(), "network": res.network(), "replica": res.replica(),
+            "sense_caps": mim.sense_caps(), "sense": res.sense(),
             "switches": mos.switches(), "amplifier": mos.amplifier(), "loads": res.loads(),
             "ovc": mos.comparator()}
     for b in made.values():     # the blocks' own labels go: the top cell names the nets
@@ -139,6 +140,7 @@ def core():
         cuts(top, cut, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     span = {}   # (channel, net): x range of its track
+    landed = {}     # (channel, net): x of its via2s
     for c, col in enumerate(COLUMNS):
         for k, name in enumerate(col):
             b, (bx, by) = made[name], place[name]
@@ -151,7 +153,10 @@ def core():
                 cx, ty = bx + (r[0] + r[2]) / 2, track_y[key, n]
                 ey = by + made[name].outline[3] * edge      # from the edge that the pin touches
                 wire(MET2, n, cx - WIRE / 2, ey, cx + WIRE / 2, ty + (WIRE / 2 if edge else -WIRE / 2))
-                via(VIA2, cx, ty)
+                # one via2 where two stubs of the net meet the track overlapping (via2.2)
+                if all(abs(cx - x2) >= 0.4 for x2 in landed.setdefault((key, n), [])):
+                    via(VIA2, cx, ty)
+                    landed[key, n].append(cx)
                 lo, hi = span.get((key, n), (cx, cx))
                 span[key, n] = (min(lo, cx - WIRE / 2), max(hi, cx + WIRE / 2))
     for (key, n), (lo, hi) in span.items():
@@ -183,7 +188,7 @@ def check(wires, made, place):
     for name, (bx, by) in place.items():
         o = made[name].outline
         for la, n, a in wires:
-            if (la == MET2 or name in ("div_caps", "integrator", "miller")) and \
+            if (la == MET2 or name in ("div_caps", "integrator", "miller", "sense_caps")) and \
                     a[0] < bx + o[2] - 1e-6 and bx + 1e-6 < a[2] and a[1] < by + o[3] - 1e-6 and by + 1e-6 < a[3]:
                 raise SystemExit(f"{n} on {la} runs into {name}: {a}")
 

@@ -162,3 +162,56 @@ def div_caps():
         for p in pins[net]:
             rect(cell, MET2, *p)
     return Block(cell, _box(0, 0, xr + EDGE, top), pins)
+
+
+# sense_caps columns: (bottom net, units); four places each, the spare place a dummy
+_SENSE = [("VSS", 4), ("VOUT", 3), ("VSS", 4)]   # C_bot 8, C_top 3, FBS on every top plate
+
+
+def sense_caps():
+    """kp_ovc's C_top (XCST1-3, FBS over VOUT) and C_bot (XCSB1-8, FBS over VSS): 20 x 20 um units
+    (0.81 pF), three columns of four, C_top's column between C_bot's two, so that the ratio 3:8
+    is a count of one unit in one array; the spare place holds a shorted dummy.  FBS is on every
+    top plate, so the bottom plates' own capacitance loads VOUT and VSS, not the tap."""
+    cell = gdstk.Cell("kp_mim_sense")
+    w = 20.0
+    pitch = w + GAP
+    y0 = EDGE + 3.1 + FOOT     # below the plates: VOUT bus, VSS bus and their edge room
+    ytop = y0 + ROWS * pitch - GAP
+    xl = [EDGE + c * pitch for c in range(len(_SENSE))]
+    xr = xl[-1] + w
+    vout_bus = (xl[0] - SUR, y0 - 2.6, xr + SUR, y0 - 1.6)
+    vss_bus = (xl[0] - SUR, y0 - 4.0, xr + SUR, y0 - 3.0)
+    fbs_bus = (xl[0] - SUR, ytop + KEEP, xr + SUR, ytop + KEEP + 1.0)
+    for b in (vout_bus, vss_bus, fbs_bus):
+        rect(cell, MET3, *b)
+    top = fbs_bus[3] + 0.6
+    pins = {"VSS": [], "VOUT": [], "FBS": []}
+    for x, (b, n) in zip(xl, _SENSE):
+        cx = x + w / 2
+        rect(cell, MET3, x - SUR, y0 - FOOT, x + w + SUR, ytop + SUR)       # the column's bottom plate
+        dummy = n < ROWS
+        for r in range(ROWS):
+            _unit(cell, x, y0 + r * pitch, w)
+            if r > 1 or (r == 1 and not dummy):   # met4 strap from the place below
+                rect(cell, MET4, cx - 1.5, y0 + r * pitch - GAP - IN4, cx + 1.5, y0 + r * pitch + IN4)
+        if dummy:
+            rect(cell, MET4, x + 1.0, y0 - 0.815, x + w - 1.0, y0 + 1.0)
+            cuts(cell, VIA3, x + 1.065, y0 - 0.75, x + w - 1.065, y0 - 0.55)
+        if b == "VOUT":
+            rect(cell, MET3, x - SUR, vout_bus[3], x + w + SUR, y0 - FOOT)
+        else:
+            _via2_row(cell, x + 0.5, x + w - 0.5, y0 - 0.6)
+            cuts(cell, VIA2, cx - 0.3, vss_bus[1] + 0.3, cx + 0.3, vss_bus[3] - 0.3)
+            pins["VSS"].append(_box(cx - PINW / 2, 0, cx + PINW / 2, y0 - 0.415))
+        # top plate: met4 tab up to the FBS bus, via3 onto it
+        rect(cell, MET4, cx - 1.5, ytop - IN4, cx + 1.5, fbs_bus[3])
+        cuts(cell, VIA3, cx - 1.3, fbs_bus[1] + 0.15, cx + 1.3, fbs_bus[3] - 0.15)
+    for net, bus, x in (("VOUT", vout_bus, xl[1] + w / 2), ("FBS", fbs_bus, xl[0] + w / 2 + 3.0)):
+        cuts(cell, VIA2, x - 0.3, bus[1] + 0.3, x + 0.3, bus[3] - 0.3)
+        y0p, y1p = (0.0, bus[3] - 0.2) if net == "VOUT" else (bus[1] + 0.2, top)
+        pins[net].append(_box(x - PINW / 2, y0p, x + PINW / 2, y1p))
+    for net in pins:
+        for p in pins[net]:
+            rect(cell, MET2, *p)
+    return Block(cell, _box(0, 0, xr + EDGE, top), pins)

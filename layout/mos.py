@@ -8,8 +8,8 @@ that every mirror unit sits in the same surroundings.  Each of these diffusions 
 at both ends, on its own diffusion 0.3 um away, with gate, source and drain on the supply.  The
 pair's two rows are mirror images about the line between them, and each has the same tracks in
 the same order (INP, VSS, INM from the gates), so both inputs and both drains see the same wiring.
-switches(): kp_bias's header and clamp and kp_ea's PD switches, PD inverter and preset devices:
-one row of nfets and two rows of pfets, each in its n-well.
+switches(): kp_bias's header and clamp and kp_ea's PD and HOLD switches, PD and HOLD inverters
+and preset devices: one row of nfets and two rows of pfets, each in its n-well.
 comparator(): kp_ovc's transistors: the offset input pair as one common-centroid row, the
 cross-coupled load, its mirror, the keeper, the sink and the PD logic.
 
@@ -41,6 +41,7 @@ TRKP = 0.60    # track pitch
 CHM = 0.45     # channel margin, row edge to first track centre
 SPP = 0.70     # spine pitch: 0.5 um pins 0.2 apart
 PINH = 0.60    # pin pad height
+PAD_SW = 0.4   # switches' right-edge room: their bottom pins clear the amplifier's (kp_core.py)
 VT = {'nfet_01v8': None, 'nfet_01v8_lvt': LVTN, 'pfet_01v8': None, 'pfet_01v8_lvt': LVTN,
       'pfet_01v8_hvt': HVTP}
 
@@ -189,10 +190,11 @@ def pack(intervals, order=()):
     return out, len(lanes)
 
 
-def build(name, rows, top, bottom, pairs=(), full=(), order=()):
+def build(name, rows, top, bottom, pairs=(), full=(), order=(), pad=0.0):
     """Stacks rows (bottom first) between their channels, with met1 spines left and right of
     them and met2 pins on the top and bottom edges.  pairs: nets given mirrored spines (left,
-    right); full: rows whose tracks span the whole row (matched wiring), in lanes by order."""
+    right); full: rows whose tracks span the whole row (matched wiring), in lanes by order; pad:
+    room added at the right edge, so that the pins meet their partners' across a channel."""
     cell = gdstk.Cell(name)
     core_w = max(r.width for r in rows)
     cols = []  # (row index, side, x in core coordinates, net)
@@ -221,7 +223,7 @@ def build(name, rows, top, bottom, pairs=(), full=(), order=()):
         spine[n] = xl - 0.5 - k * SPP
     for k, n in enumerate(right):
         spine[n] = xl + core_w + 0.5 + k * SPP
-    width = xl + core_w + 0.5 + len(right) * SPP + margin - 0.5 + 0.2
+    width = xl + core_w + 0.5 + len(right) * SPP + margin - 0.5 + 0.2 + pad
     # channels: below and above each row
     y = PINH + 0.6
     tracks = {}
@@ -305,49 +307,52 @@ def amplifier():
 
 
 def switches():
-    """kp_bias's header XMH and clamp XMC; kp_ea's PD switches, PD inverter and preset devices."""
+    """kp_bias's header XMH and clamp XMC; kp_ea's PD and HOLD switches, PD and HOLD inverters and
+    preset devices."""
     n, lv, p, hv = 'nfet_01v8', 'pfet_01v8_lvt', 'pfet_01v8', 'pfet_01v8_hvt'
     nrow = Row([
         seg(n, 0.42, 0.5, ['NBIAS', 'VSS'], ['PD']),                      # XMC
         seg(n, 0.42, 0.15, ['PDB', 'VSS'], ['PD']),                       # XMIN
+        seg(n, 0.42, 0.15, ['HOLDB', 'VSS'], ['HOLD']),                   # XMHN
         seg(n, 0.42, 0.15, ['nre4', 'VSS'], ['PD']),                      # XMRS
         seg(n, 1, 0.15, ['ny', 'VSS'], ['PD']),                           # XMSY
         seg(n, 1, 0.15, ['INM', 'REF', 'INP'], ['PD', 'PD']),             # XMSMN, XMSPN
-        seg(n, 2, 0.15, ['rin_o', 'INM', 'rin_o'], ['PDB', 'PDB']),       # XMRN
-        seg(n, 2, 0.15, ['rinp_o', 'INP', 'rinp_o'], ['PDB', 'PDB']),     # XMRPN
+        seg(n, 2, 0.15, ['rin_o', 'INM', 'rin_o'], ['HOLDB', 'HOLDB']),   # XMRN
+        seg(n, 2, 0.15, ['rinp_o', 'INP', 'rinp_o'], ['HOLDB', 'HOLDB']),  # XMRPN
         seg(n, 2, 0.15, ['rf_o', 'OUT', 'rf_o'], ['PDB', 'PDB']),         # XMFN
         seg(n, 2, 0.15, ['rfp_o', 'VSS'], ['PDB']),                       # XMFPN
     ])
     prow = Row([
         seg(hv, 2, 0.5, ['nh', 'VDD'], ['PD']),                           # XMH
         seg(p, 0.84, 0.15, ['PDB', 'VDD'], ['PD']),                       # XMIP
+        seg(p, 0.84, 0.15, ['HOLDB', 'VDD'], ['HOLD']),                   # XMHP
         seg(lv, 4, 0.35, ['nx', 'npre'], ['PDB']),                        # XMSX
         seg(lv, 1, 0.5, ['npre', 'VDD'], ['npre']),                       # XMRE
         seg(lv, 4, 0.35, ['INM', 'REF', 'INP'], ['PDB', 'PDB']),          # XMSMP, XMSPP
-        seg(lv, 5, 0.35, ['rin_o', 'INM'] * 2 + ['rin_o'], ['PD'] * 4),   # XMRP
-        seg(lv, 5, 0.35, ['rinp_o', 'INP'] * 2 + ['rinp_o'], ['PD'] * 4),  # XMRPP
+        seg(lv, 5, 0.35, ['rin_o', 'INM'] * 2 + ['rin_o'], ['HOLD'] * 4),   # XMRP
+        seg(lv, 5, 0.35, ['rinp_o', 'INP'] * 2 + ['rinp_o'], ['HOLD'] * 4),  # XMRPP
     ], gate_up=False)
     # XMFP1-3: 12 fingers of 5/1, four a device
     frow = Row([seg(lv, 5, 1, ['rf_o', 'OUT'] * 6 + ['rf_o'], ['PD'] * 12)])
     return build('kp_mos_sw', [nrow, prow, frow],
-                 top=['VDD', 'VSS', 'PD', 'nh', 'npre', 'nx', 'rf_o', 'OUT', 'rin_o', 'rinp_o'],
-                 bottom=['VSS', 'VDD', 'REF', 'NBIAS', 'INM', 'INP', 'rfp_o', 'ny', 'nre4'])
+                 top=['VDD', 'VSS', 'PD', 'HOLD', 'nh', 'npre', 'nx', 'rf_o', 'OUT', 'rin_o', 'rinp_o'],
+                 bottom=['VSS', 'VDD', 'REF', 'NBIAS', 'INM', 'INP', 'rfp_o', 'ny', 'nre4'], pad=PAD_SW)
 
 
 def comparator():
-    """kp_ovc's MOSFETs.  The input pair is one row of two-finger units BABABAB (A = XM1 on FB, 3
-    units; B = XM2 on REFSS, 4 units; 2.5/2 fingers) sharing the tail node s, so that both
+    """kp_ovc's MOSFETs.  The input pair is one row of two-finger units BABABABAB (A = XM1 on FBS,
+    4 units; B = XM2 on REFSS, 5 units; 4/2 fingers) sharing the tail node s, so that both
     centroids fall on the middle unit, with a dummy finger at each end.  The pfet loads stand in
-    one row: the diodes XM3/XM4 on one diffusion, the cross-coupled XM5/XM6 on the next, each
-    dummied, then XM7 (two fingers, its mirror).  The tail, the sink and the logic nfets share a
+    two rows: the diodes XM3/XM4 (3/3) on one diffusion, dummied; above them the cross-coupled
+    XM5/XM6 (3.75/3), dummied, then XM7 (two fingers of 3/3, its mirror).  The tail, the sink and the logic nfets share a
     row, the start-up keeper XMK has its own, the logic pfets another.  Pins: OV on the top edge, the rest on the bottom."""
     lvn, lvp, n, p = 'nfet_01v8_lvt', 'pfet_01v8_lvt', 'nfet_01v8', 'pfet_01v8'
     sd, g = ['s'], []
-    for k in range(7):
-        d, gate = ('d2', 'REFSS') if k % 2 == 0 else ('d1', 'FB')
+    for k in range(9):
+        d, gate = ('d2', 'REFSS') if k % 2 == 0 else ('d1', 'FBS')
         sd += [d, 's']
         g += [gate, gate]
-    pair = Row(dummied(seg(lvn, 2.5, 2, sd, g)))
+    pair = Row(dummied(seg(lvn, 4, 2, sd, g)))
     nrow = Row([
         seg(lvn, 4, 2, ['s', 'VSS'], ['NBIAS']),                           # XMT
         seg(lvn, 1, 1, ['VSS', 'x'], ['NBIAS']),                           # XM8
@@ -356,14 +361,15 @@ def comparator():
     ])
     # XMK, 20 um long, in a row of its own so that its diffusion is within 15 um of a tap (LU.2)
     krow = Row([seg(lvn, 0.42, 20, ['d2', 'VSS'], ['NBIAS'])])
-    loads = Row(dummied(seg(lvp, 2, 2, ['d1', 'VDD', 'd2'], ['d1', 'd2']))       # XM3, XM4
-                + dummied(seg(lvp, 2.5, 2, ['d2', 'VDD', 'd1'], ['d1', 'd2']))   # XM5, XM6
-                + [seg(lvp, 2, 2, ['x', 'VDD', 'x'], ['d1', 'd1'])], gate_up=False)  # XM7
+    # two rows, so that every p-diffusion is within 15 um of an n-tap (LU.3)
+    diodes = Row(dummied(seg(lvp, 3, 3, ['d1', 'VDD', 'd2'], ['d1', 'd2'])), gate_up=False)  # XM3, XM4
+    cross = Row(dummied(seg(lvp, 3.75, 3, ['d2', 'VDD', 'd1'], ['d1', 'd2']))    # XM5, XM6
+                + [seg(lvp, 3, 3, ['x', 'VDD', 'x'], ['d1', 'd1'])], gate_up=False)  # XM7
     logic = Row([seg(p, 0.84, 0.15, ['xb', 'VDD', 'nor', 'OV'], ['x', 'PD', 'xb'])])  # XMIP, XMPA, XMPB
-    return build('kp_mos_ovc', [pair, nrow, krow, loads, logic],
+    return build('kp_mos_ovc', [pair, nrow, krow, diodes, cross, logic],
                  top=['OV'],
-                 bottom=['VDD', 'VSS', 'NBIAS', 'PD', 'FB', 'REFSS'],
-                 pairs=[('FB', 'REFSS'), ('d1', 'd2')], full=(0,), order=['FB', 'REFSS', 's', 'd1', 'd2'])
+                 bottom=['VDD', 'VSS', 'NBIAS', 'PD', 'FBS', 'REFSS'],
+                 pairs=[('FBS', 'REFSS'), ('d1', 'd2')], full=(0,), order=['FBS', 'REFSS', 's', 'd1', 'd2'])
 
 
 if __name__ == '__main__':

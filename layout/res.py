@@ -1,4 +1,4 @@
-"""Resistors of kragen-pump's core: four rows of unit poly strips.
+"""Resistors of kragen-pump's core: five rows of unit poly strips.
 
 Each schematic resistor is one straight strip drawn as the kit's device: a body of the schematic's
 w and l under the poly-resistor marker, and at each end a 2.08 um poly head with its 0.19 x 2.0 um
@@ -17,6 +17,8 @@ every net that leaves a block ends in a met2 pin on its top or bottom edge.
              four columns and R_f/R_f' on the inner four, each pair ABBA, so that all four share
              one centroid.
   replica(): npre's feed, four res_xhigh_po_0p35 units (kp_ea).
+  sense():   kp_ovc's own string (VOUT, FBS, VSS), eleven units as the divider's eight over
+             three, one centroid.
 """
 import gdstk
 
@@ -231,3 +233,19 @@ def replica():
     """npre's feed, npre to nre4 (pins on top), VSS on both edges."""
     strings = {"R": String(chain("npre", "nre", "nre4", 4), [175.0] * 4, "t")}
     return _row("kp_res_replica", XHIGH, "DRRRRD", strings, ["npre", "nre4", "VSS"])
+
+
+RS = 360.0   # kp_ovc's sense unit
+
+
+def sense():
+    """kp_ovc's sense string (VOUT, FBS, VSS): eleven units, the three bottom ones (B) between two
+    groups of four top ones (T), so that both share one centroid.  Pins: VOUT, FBS on top; VSS on
+    both edges."""
+    pattern = "D" + "TTTTBBBTTTT" + "D"
+    top, bottom = pattern.count("T"), pattern.count("B")
+    strings = {
+        "T": String(chain("VOUT", "sa", "FBS", top), [RS] * top, "t"),
+        "B": String(chain("FBS", "sb", "VSS", bottom), [RS] * bottom, "tb"[top % 2]),  # from FBS's band
+    }
+    return _row("kp_res_sense", HIGH, pattern, strings, ["VOUT", "FBS", "VSS"])

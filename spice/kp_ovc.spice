@@ -67,10 +67,10 @@ XMT s NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 XMK d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * load, pfet_01v8_lvt L = 3: ~1 uA/um, gm/ID ~ 6 (tables, between L = 2 and 4 at tt), so its
 * mismatch counts at 6/24 of its V_T at the input; 2.25 times the area of the 2/2 load, which
-* took the threshold sigma from 0.17 to 0.14% at tt (`ovc`) and the delay from 21 to 38 ns.
-* Diodes M3 (d1), M4 (d2) 3/3; cross-coupled M5 (gate d1, drain d2), M6 (gate d2, drain d1)
-* 3.75/3, alpha = 1.25 (the hysteresis's runs: 1.1 gave 0.30%, 1.2 0.57% at fast_hot); each
-* its own instance
+* took the threshold sigma from 0.17 to 0.14% and the delay from 21 to 39 ns (`ovc`, tt, a 4:5
+* pair of 2.5 um fingers). Diodes M3 (d1), M4 (d2) 3/3; cross-coupled M5 (gate d1, drain d2),
+* M6 (gate d2, drain d1) 3.75/3, alpha = 1.25 (earlier runs with 2/2 diodes: 1.1 gave 0.30% of
+* hysteresis at tt, 1.2 gave 0.57% at fast_hot); each its own instance
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM4 d2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM5 d2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 ad=1.09 as=1.09 pd=8.08 ps=8.08

@@ -74,7 +74,7 @@ XMO2P LOST lon VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 p
 XMO2N LOST lon VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * REF watch: rl high while REF is under the trip (and in PD); LOST = nand(xa, xb, rlb, crok):
-* LOST is high in PD and until REF is seen (after a late REF, ~1 us more: C_R below)
+* LOST is high in PD and until REF is seen (after a late REF, C_R's delay more)
 * PDB
 XMWBP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMWBN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -96,10 +96,10 @@ XMWS8 rl VSS nw7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 p
 * sinks ~10x the pull-up. Cut in PD by XMWC
 XMWD rl REF nwd VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWC nwd pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* late-REF timer C_R: precharged high in PD; discharged while rl is high (REF low) for more than
-* ~50 ns, then recharged by its own stack for ~1 us (as C_A) once REF is seen, so that REF is
-* at its value before the presets release. REF valid at PD's fall: rl high for ~10 ns only,
-* C_R dips ~0.2 V and holds
+* late-REF timer C_R (6 x 6 MIM): precharged high in PD; discharged while rl is high (REF low)
+* for more than ~50 ns, then recharged by its own stack once REF is seen: 0.49 / 0.71 / 1.19 us
+* at fast_hot / tt / slow_cold (ckdet ckdet_ref_late_us), so that a REF rising over 1 us is at
+* its value before the presets release. REF valid at PD's fall: rl high ~12 ns only, C_R holds
 XMRP cr pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRSW nr0 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRS1 nr1 VSS nr0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -110,7 +110,7 @@ XMRS5 nr5 VSS nr4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 
 XMRS6 nr6 VSS nr5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRS7 nr7 VSS nr6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRS8 cr VSS nr7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCR cr VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCR cr VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * discharge: a few uA (lvt 0.42/20: the regular bin fails at ss), cut in PD; its gate on rl2,
 * a buffer of rl, so that rl carries small gates only
 XMRD cr rl2 nrd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -35,6 +35,7 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 .save v(vout) v(vdd) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1) v(xdut.p1b)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
++ v(xdut.xcore.xovc_fbs) v(xdut.hold)
 * chgtol 0.1 pC, as in `wake`, whose no-load case at fast_hot set it (failures log, "CI's CPU:
 * the charge tolerance")
 .option chgtol=1e-13
@@ -48,5 +49,6 @@ wrdata bounded.dat v(vout)
 wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)
 + v(xdut.p1b) v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
 + v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xcore.fb)
++ v(xdut.xcore.xovc_fbs) v(xdut.hold)
 .endc
 .end

@@ -38,6 +38,7 @@ bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 .save v(vout) v(vdd) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1) v(xdut.p1b)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
++ v(xdut.xcore.xovc_fbs) v(xdut.hold)
 * chgtol 0.1 pC (ngspice's default 10 fC): the charge below which a step's truncation error is
 * not judged. The nodes that only switch (clock phases, the bridges of the sequencer's RTL, the pump
 * switches' gates: tens of fF) held the step to tens of ps at every edge. About 20% fewer time
@@ -52,5 +53,6 @@ wrdata bounded.dat v(vout)
 wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)
 + v(xdut.p1b) v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid)
 + v(xdut.xpump.a2) v(xdut.xpump.b2) v(xdut.xcore.fb)
++ v(xdut.xcore.xovc_fbs) v(xdut.hold)
 .endc
 .end

@@ -37,8 +37,8 @@ DIVIDER = 3 / 11  # kp_div: FB = 3R / (8R + 3R) of VOUT
 NOTES = "notes"   # out[NOTES]: what the figures alone don't say, printed on stderr
 
 # sense nodes of soa.dat whose error against DIVIDER x VOUT is printed through the load release:
-# (column of soa.NODES, figure); a sense of kp_ovc's own is one more entry, its node one more column
-SENSES = (("fb", "release_fb_err_mv"),)
+# (column of soa.NODES, figure): the divider's tap FB and kp_ovc's own FBS
+SENSES = (("fb", "release_fb_err_mv"), ("fbs", "release_fbs_err_mv"))
 
 
 def _window(ends, means, start, stop):

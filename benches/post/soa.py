@@ -6,8 +6,8 @@ judges it writes soa.dat with `wrdata soa.dat` and the vectors of NODES in that 
 every device that can see the pump's voltages or the supply's, with its terminals as nodes of
 that list ("0" is ground): the pump's g5v0d10v5 switches and VOUT's pull-down; of the 1.8 V
 devices, the pass device and its header, the rail's pull-down, the clock driver's finals (their
-outputs P1..P2B between RAIL and ground), the logic and bias on VDD, and the comparator's and
-amplifier's input on FB, which follows VOUT.
+outputs P1..P2B between RAIL and ground), the logic and bias on VDD, and the amplifier's input on FB
+and the comparator's on FBS, which follow VOUT.
 Limits: 1.8 V devices at most 1.98 V (1.8 V + 10%), g5v0d10v5 at most 5.5 V.
 """
 
@@ -28,6 +28,8 @@ NODES = [
     "p1", "p1b", "p2", "p2b",          # v(xdut.p1) ...: the clock driver's outputs
     "a1", "b1", "mid", "a2", "b2",     # v(xdut.xpump.a1) ...: the pump's flying-cap tops and MID
     "fb",    # v(xdut.xcore.fb): the divider's tap
+    "fbs",   # v(xdut.xcore.xovc_fbs): kp_ovc's own tap (its extracted name)
+    "hold",  # v(xdut.hold): the header's gate from kp_seq
 ]
 
 # class, device (instance in its block), terminals (drain, gate, source, body or the two ends)
@@ -41,15 +43,17 @@ DEVICES = [
     ("5v", "kp_pump XMP2A", ("a2", "b2", "vout", "vout")),
     ("5v", "kp_pump XMP2B", ("b2", "a2", "vout", "vout")),
     ("5v", "kp_pump XMPD", ("vout", "pdi", "0", "0")),
+    ("5v", "kp_pump XMPM", ("mid", "pdi", "0", "0")),
     ("1v8", "kp_pass XMP", ("rail", "gate", "ns", "vdd")),
-    ("1v8", "kp_pass XMH", ("ns", "pdi", "vdd", "vdd")),
+    ("1v8", "kp_pass XMH", ("ns", "hold", "vdd", "vdd")),
     ("1v8", "kp_pass XMD", ("rail", "pdi", "0", "0")),
     ("1v8", "kp_clkdrv XF1N/XF1P", ("p1", "rail", "0")),
     ("1v8", "kp_clkdrv XF3N/XF3P", ("p1b", "rail", "0")),
     ("1v8", "kp_clkdrv XF2N/XF2P", ("p2", "rail", "0")),
     ("1v8", "kp_clkdrv XF4N/XF4P", ("p2b", "rail", "0")),
     ("1v8", "logic, bias and amplifier on VDD", ("vdd", "0")),
-    ("1v8", "kp_ea and kp_ovc inputs on FB", ("fb", "0", "vdd")),
+    ("1v8", "kp_ea's input on FB", ("fb", "0", "vdd")),
+    ("1v8", "kp_ovc's input on FBS", ("fbs", "0", "vdd")),
 ]
 
 CLASSES = {"1v8": "soa_1v8_v", "5v": "soa_5v_v"}

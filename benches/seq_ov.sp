@@ -1,6 +1,7 @@
 * seq_ov: kp_seq's pulse skipping (OV) and its lost-clock reset (LOST)
 * kp_seq as its kit cells' transistors, loaded as in seq_tran (CKPUMP by kp_clkdrv on a 1.2 V
-* rail with 20 pF on each output, PDI by four kit inv_1 inputs; SSDONE by 80 fF). CLK 20 MHz (high
+* rail with 20 pF on each output, PDI by four kit inv_1 inputs; SSDONE by 80 fF; HOLD by 160 fF,
+* the header's gate (pass_pd hold_cgate_ff, tt), and one inv_1 input, kp_ea's). CLK 20 MHz (high
 * 11-35 ns of each period), PD, OV and LOST through 100 ohm with 1 ns edges. PD falls at
 * 0.112 us; OV high 0.413-0.913 us; LOST high 1.013-1.264 us with the clock running (LOST falls
 * 3.5 ns after a CLK rise, as the clock-loss timer releases on a level change). End 1.45 us.
@@ -15,6 +16,14 @@
 *   lost_ssdone_max_v   SSDONE's highest level 1.02-1.26 us (cleared; it was low already, K = 8)
 *   lost_ckpump_max_v   CKPUMP's highest level 1.02-1.26 us (no pulse while LOST is high)
 *   lost_release_ns     LOST falling to PDI falling (two clk_n edges: about 71 ns here)
+*   ov_hold_rise_ns     CLK falling at 0.435 us (the edge that takes OV) to HOLD rising
+*   ov_hold_fall_ns     CLK falling at 0.935 us (the edge that takes OV low) to HOLD falling
+*   ov_hold_periods     HOLD's high time in clock periods (ten: as many as the pulses skipped)
+*   ov_hold_lead_ns     HOLD rising ahead of the first skipped pulse's slot (t_ov0 + one period)
+*   ov_hold_back_ns     HOLD falling ahead of the first pulse let through (both about a period
+*                       less the delay: HOLD moves one period before the skip does, either end)
+*   run_hold_max_v      HOLD's highest level 0.2-0.4 us (running, OV low)
+*   lost_hold_ns        LOST rising to HOLD rising (OV low then: HOLD follows PDI)
 .include ../spice/kp_seq.spice
 .include ../spice/kp_clkdrv.spice
 
@@ -32,7 +41,7 @@ Rov ovs ov 100
 Vlost losts 0 pwl(0 0 1.013u 0 1.014u {vdd} 1.264u {vdd} 1.265u 0)
 Rlost losts lost 100
 
-Xdut vdd 0 clk pd ov lost ckpump ssdone pdi kp_seq
+Xdut vdd 0 clk pd ov lost ckpump ssdone pdi hold kp_seq
 
 Vrail rail 0 1.2
 Xck rail 0 ckpump p1 p1b p2 p2b kp_clkdrv
@@ -46,8 +55,11 @@ Xpl1 pdi 0 0 vdd3 vdd3 npl1 sky130_fd_sc_hd__inv_1
 Xpl2 pdi 0 0 vdd3 vdd3 npl2 sky130_fd_sc_hd__inv_1
 Xpl3 pdi 0 0 vdd3 vdd3 npl3 sky130_fd_sc_hd__inv_1
 Xpl4 pdi 0 0 vdd3 vdd3 npl4 sky130_fd_sc_hd__inv_1
+* HOLD's load: the header's gate and kp_ea's HOLDB inverter
+Chold hold 0 160f
+Xhl1 hold 0 0 vdd3 vdd3 nhl1 sky130_fd_sc_hd__inv_1
 
-.save v(vdd) v(clk) v(pd) v(ov) v(lost) v(ckpump) v(ssdone) v(pdi)
+.save v(vdd) v(clk) v(pd) v(ov) v(lost) v(ckpump) v(ssdone) v(pdi) v(hold)
 
 .control
 * analysis inside .control: a .tran line beside the block would run twice
@@ -80,6 +92,18 @@ let lss = -1
 meas tran lss max v(ssdone) from=1.02u to=1.26u
 let lck = -1
 meas tran lck max v(ckpump) from=1.02u to=1.26u
+let t_c0 = -1
+meas tran t_c0 when v(clk)=$&half fall=1 td=0.43u
+let t_c1 = -1
+meas tran t_c1 when v(clk)=$&half fall=1 td=0.93u
+let t_hr = -1
+meas tran t_hr when v(hold)=$&half rise=1 td=0.42u
+let t_hf = -1
+meas tran t_hf when v(hold)=$&half fall=1 td=0.5u
+let hrun = -1
+meas tran hrun max v(hold) from=0.2u to=0.4u
+let t_lhr = -1
+meas tran t_lhr when v(hold)=$&half rise=1 td=1.0u
 
 if t_ov0 > 0
   if t_ov1 > t_ov0
@@ -113,6 +137,43 @@ if lss > -1
 end
 if lck > -1
   echo "lost_ckpump_max_v = $&lck"
+end
+if t_c0 > 0
+  if t_hr > t_c0
+    let ov_hold_rise_ns = (t_hr - t_c0)*1e9
+    echo "ov_hold_rise_ns = $&ov_hold_rise_ns"
+  end
+end
+if t_c1 > 0
+  if t_hf > t_c1
+    let ov_hold_fall_ns = (t_hf - t_c1)*1e9
+    echo "ov_hold_fall_ns = $&ov_hold_fall_ns"
+  end
+end
+if t_hr > 0
+  if t_hf > t_hr
+    let ov_hold_periods = (t_hf - t_hr)/tck
+    echo "ov_hold_periods = $&ov_hold_periods"
+  end
+  if t_ov0 > 0
+    let ov_hold_lead_ns = (t_ov0 + tck - t_hr)*1e9
+    echo "ov_hold_lead_ns = $&ov_hold_lead_ns"
+  end
+end
+if t_hf > 0
+  if t_ov1 > 0
+    let ov_hold_back_ns = (t_ov1 - t_hf)*1e9
+    echo "ov_hold_back_ns = $&ov_hold_back_ns"
+  end
+end
+if hrun > -1
+  echo "run_hold_max_v = $&hrun"
+end
+if t_lr > 0
+  if t_lhr > t_lr
+    let lost_hold_ns = (t_lhr - t_lr)*1e9
+    echo "lost_hold_ns = $&lost_hold_ns"
+  end
 end
 .endc
 .end

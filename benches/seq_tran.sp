@@ -16,7 +16,7 @@
 *   pd_ckpump_pp_v, pd_ckpump_max_v   CKPUMP over the PD window 0.2-0.95 us, CLK running
 *   pd_clkn_pp_v         the NOR output clk_n over that window
 *   pd_state_pp_max_v    largest peak-to-peak of any flop output (sync1, run, ovs, cnt[7:0],
-*                        SSDONE) and of PDI
+*                        SSDONE) and of PDI and HOLD
 *                        over that window. CLK reaches only the NOR: with clk_n and every flop
 *                        output static, every other net of the block, a function of them and
 *                        of PD, is static too
@@ -30,6 +30,9 @@
 *   pd_pdi_min_v         PDI's lowest level in the PD window (held high)
 *   run_pdi_max_v        PDI's highest level 2-14 us (held low while running)
 *   pd2_pdi_rise_ns      PD rising at 14.545 us to PDI rising
+*   pd_hold_min_v, run_hold_max_v, hold_fall_clk_ns, pd2_hold_rise_ns   HOLD as PDI (OV low:
+*                        HOLD = PDI): held high in PD, low 2-14 us, the release edge to its
+*                        fall, PD rising to its rise
 *   ipd_logic_na         average VDD current, 0.5-0.9 us (PD high, CLK running: 8 clock periods)
 *   ipd2_logic_na        the same over 14.7-15.5 us (16 periods), after a run
 *   irun_logic_ua        average VDD current, 5-10 us (counting, CKPUMP running)
@@ -52,7 +55,7 @@ Rclk clks clk 100
 Vpd pds 0 pwl(0 {vdd} 1.012u {vdd} 1.013u 0 14.545u 0 14.546u {vdd})
 Rpd pds pd 100
 
-Xdut vdd 0 clk pd 0 0 ckpump ssdone pdi kp_seq
+Xdut vdd 0 clk pd 0 0 ckpump ssdone pdi hold kp_seq
 
 * PDI's load: four kit inv_1 inputs (the analog blocks' power-down gates), on their own supply
 Vpdi vdd3 0 {vdd}
@@ -60,6 +63,9 @@ Xpl1 pdi 0 0 vdd3 vdd3 npl1 sky130_fd_sc_hd__inv_1
 Xpl2 pdi 0 0 vdd3 vdd3 npl2 sky130_fd_sc_hd__inv_1
 Xpl3 pdi 0 0 vdd3 vdd3 npl3 sky130_fd_sc_hd__inv_1
 Xpl4 pdi 0 0 vdd3 vdd3 npl4 sky130_fd_sc_hd__inv_1
+* HOLD's load: the header's gate (pass_pd hold_cgate_ff, tt) and kp_ea's HOLDB inverter
+Chold hold 0 160f
+Xhl1 hold 0 0 vdd3 vdd3 nhl1 sky130_fd_sc_hd__inv_1
 
 * CKPUMP's load: kp_clkdrv on a 1.2 V rail (the pump rail's middle), 20 pF on each output
 Vrail rail 0 1.2
@@ -78,7 +84,7 @@ Xss vdd2 0 pd ssdone ref refss kp_ss
 Rload refss nl 50k
 Cload nl 0 50p
 
-.save v(vdd) v(clk) v(pd) v(ckpump) v(ssdone) v(pdi) i(vsup)
+.save v(vdd) v(clk) v(pd) v(ckpump) v(ssdone) v(pdi) v(hold) i(vsup)
 .save v(xdut.clk_n) v(xdut.sync1) v(xdut.run) v(xdut.ovs)
 .save v(xdut.cnt_0) v(xdut.cnt_1) v(xdut.cnt_2) v(xdut.cnt_3)
 .save v(xdut.cnt_4) v(xdut.cnt_5) v(xdut.cnt_6) v(xdut.cnt_7)
@@ -121,6 +127,14 @@ let t_pdir = -1
 meas tran t_pdir when v(pdi)=$&half rise=1 td=14.5u
 let pd_pdi = -1
 meas tran pd_pdi min v(pdi) from=0.2u to=0.95u
+let pd_hold = -1
+meas tran pd_hold min v(hold) from=0.2u to=0.95u
+let run_hold = -1
+meas tran run_hold max v(hold) from=2u to=14u
+let t_hof = -1
+meas tran t_hof when v(hold)=$&half fall=1 td=1.0u
+let t_hor = -1
+meas tran t_hor when v(hold)=$&half rise=1 td=14.5u
 let run_pdi = -1
 meas tran run_pdi max v(pdi) from=2u to=14u
 let ck_hi = -1
@@ -151,7 +165,7 @@ meas tran i_run avg i(vsup) from=5u to=10u
 let pd_st = 0
 let dn_st = 0
 let pd2_st = 0
-foreach n xdut.sync1 xdut.run xdut.ovs pdi xdut.cnt_0 xdut.cnt_1 xdut.cnt_2 xdut.cnt_3 xdut.cnt_4 xdut.cnt_5 xdut.cnt_6 xdut.cnt_7 ssdone
+foreach n xdut.sync1 xdut.run xdut.ovs pdi hold xdut.cnt_0 xdut.cnt_1 xdut.cnt_2 xdut.cnt_3 xdut.cnt_4 xdut.cnt_5 xdut.cnt_6 xdut.cnt_7 ssdone
   let pp1 = 1e3
   meas tran pp1 pp v($n) from=0.2u to=0.95u
   let pd_st = max(pd_st, pp1)
@@ -195,6 +209,24 @@ if t_e2 > 0
 end
 if pd_pdi > -1
   echo "pd_pdi_min_v = $&pd_pdi"
+end
+if pd_hold > -1
+  echo "pd_hold_min_v = $&pd_hold"
+end
+if run_hold > -1
+  echo "run_hold_max_v = $&run_hold"
+end
+if t_e2 > 0
+  if t_hof > t_e2
+    let hold_fall_clk_ns = (t_hof - t_e2)*1e9
+    echo "hold_fall_clk_ns = $&hold_fall_clk_ns"
+  end
+end
+if t_pdr > 0
+  if t_hor > t_pdr
+    let pd2_hold_rise_ns = (t_hor - t_pdr)*1e9
+    echo "pd2_hold_rise_ns = $&pd2_hold_rise_ns"
+  end
 end
 if run_pdi > -1
   echo "run_pdi_max_v = $&run_pdi"

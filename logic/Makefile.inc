@@ -1,5 +1,5 @@
 # kp_seq: RTL to kit-cell gate netlist to SPICE. Included by the project's Makefile (run from the root).
-SEQ_PORTS := CLK PD OV LOST CKPUMP SSDONE PDI
+SEQ_PORTS := CLK PD OV LOST CKPUMP SSDONE PDI HOLD
 
 .PHONY: seq
 seq: spice/kp_seq.spice

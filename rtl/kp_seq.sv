@@ -22,6 +22,12 @@
 //          low: no runt pulse; a skipped pulse keeps CKPUMP low for the whole period. CKPUMP is
 //          a static 0 in PD and before release. If LOST rises with CLK stopped low (clk_n high
 //          and a pulse passing), the closed latch holds that pulse until CLK rises again.
+// HOLD   : PDI | ovs, high in power-down as PDI and while the skip holds CKPUMP low: the pass
+//          device's header off and the integrator's input switches open, so a skip stores
+//          nothing. An explicit kit nand2 of run and !ovs (the clock gate's enable, inverted),
+//          not an or2 of PDI and ovs: the clear drops run and ovs together, and run's fall
+//          reaches the nand2 directly while !ovs rises one inverter later, so HOLD stays high;
+//          the or2 would see ovs fall one inverter before PDI rises, a low glitch.
 // cnt    : K+1 bits; counts clk_n edges (not CKPUMP's: skipped pulses must not move SSDONE)
 //          while run is high and cnt[K] is low. cnt[K] is SSDONE: it rises 2^K edges after run
 //          and holds (the counter stops) until PD or LOST. SSDONE therefore rises (2 + 2^K)
@@ -35,7 +41,8 @@ module kp_seq #(
     input  logic LOST,
     output logic CKPUMP,
     output logic SSDONE,
-    output logic PDI
+    output logic PDI,
+    output logic HOLD
 );
     logic clk_n;
     logic rst_n;
@@ -48,6 +55,7 @@ module kp_seq #(
     sky130_fd_sc_hd__nor2_1 u_rst (.A(PD), .B(LOST), .Y(rst_n));
     sky130_fd_sc_hd__dlclkp_1 u_ckgate (.CLK(clk_n), .GATE(run & ~ovs), .GCLK(CKPUMP));
     sky130_fd_sc_hd__inv_1 u_pdi (.A(run), .Y(PDI));
+    sky130_fd_sc_hd__nand2_1 u_hold (.A(run), .B(~ovs), .Y(HOLD));
 
     always_ff @(posedge clk_n or negedge rst_n) begin
         if (!rst_n) begin

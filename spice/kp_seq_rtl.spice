@@ -1,6 +1,6 @@
 * kp_seq_rtl, kp_seq_rtl_run: the sequencer as its RTL, a drop-in for kp_seq in whole-circuit
 * benches whose rows are not about the sequencer
-* Ports as the generated kp_seq: VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI. rtl/kp_seq.sv runs in
+* Ports as the generated kp_seq: VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI HOLD. rtl/kp_seq.sv runs in
 * Icarus inside ngspice's d_cosim (simulation "ivlng"), compiled by `make seq-rtl` (part of `make
 * build`) with the kit's functional cell models into build/seq/kp_seq_rtl.vvp; the deck must be
 * run by signoff (which gives $ROOT, the project's root) or have ROOT replaced by hand.
@@ -19,7 +19,7 @@
 *     bridge's 10 ps, d_cosim's own 0.25 ns (delay; at 1 ps its time steps ran backwards, see
 *     doc/failures.md) and a delay of each output's own in logic/cosim/kp_seq_cosim.sv, set so
 *     that the sum is what the gate netlist's transistors gave at tt in runs/seq_rtl (kp_clkdrv
-*     on CKPUMP, kp_ss on SSDONE, four inv_1 on PDI);
+*     on CKPUMP, kp_ss on SSDONE, four inv_1 on PDI; HOLD estimated from seq_ov, see the wrapper);
 *   - ramp of the bridge, 0.10 ns rising and 0.16 ns falling 0-100%: with R_OUT into kp_clkdrv's
 *     input these give CKPUMP about the 20-80% edges that the transistors gave there (0.08 and
 *     0.13 ns; the kit's tt Liberty has dlclkp_1 GCLK at 0.11 / 0.06 ns into 10 fF);
@@ -29,20 +29,20 @@
 * inside the logic, and the state of the clock gate's latch at t = 0 in kp_seq_rtl_run (CKPUMP is
 * unknown, half VDD, until clk_n's first fall if CLK starts low).
 
-.subckt kp_seq_rtl VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI
+.subckt kp_seq_rtl VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI HOLD
 .model kp_seq_rtl_vlog d_cosim delay=0.25n simulation="ivlng" sim_args=["$ROOT/build/seq/kp_seq_rtl.vvp"]
-Asim [cl pdl ovl lol] [ckd ssd pdid] kp_seq_rtl_vlog
-XIO VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI cl pdl ovl lol ckd ssd pdid kp_seq_rtl_io
+Asim [cl pdl ovl lol] [ckd ssd pdid hod] kp_seq_rtl_vlog
+XIO VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI HOLD cl pdl ovl lol ckd ssd pdid hod kp_seq_rtl_io
 .ends kp_seq_rtl
 
-.subckt kp_seq_rtl_run VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI
+.subckt kp_seq_rtl_run VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI HOLD
 .model kp_seq_rtl_run_vlog d_cosim delay=0.25n simulation="ivlng" sim_args=["$ROOT/build/seq/kp_seq_rtl_run.vvp"]
-Asim [cl pdl ovl lol] [ckd ssd pdid] kp_seq_rtl_run_vlog
-XIO VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI cl pdl ovl lol ckd ssd pdid kp_seq_rtl_io
+Asim [cl pdl ovl lol] [ckd ssd pdid hod] kp_seq_rtl_run_vlog
+XIO VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI HOLD cl pdl ovl lol ckd ssd pdid hod kp_seq_rtl_io
 .ends kp_seq_rtl_run
 
 * the bridges of both: analog pins to the digital nodes of d_cosim and back
-.subckt kp_seq_rtl_io VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI cl pdl ovl lol ckd ssd pdid
+.subckt kp_seq_rtl_io VDD VSS CLK PD OV LOST CKPUMP SSDONE PDI HOLD cl pdl ovl lol ckd ssd pdid hod
 * half of VDD, the inputs' threshold
 BH half VSS V = 0.5*v(VDD, VSS)
 * each input copied (no load) into 1 kohm and 0.1 pF: the bridge sees a crossing only at the end
@@ -69,7 +69,7 @@ COV OV VSS 2.0f
 CLOST LOST VSS 2.4f
 * outputs 0/1 from the bridges (unknown: 0.5), times VDD's level, through R_OUT
 .model kp_seq_rtl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=160p
-AOUT [ckd ssd pdid] [cku ssu pdiu] kp_seq_rtl_out
+AOUT [ckd ssd pdid hod] [cku ssu pdiu hou] kp_seq_rtl_out
 BCK ckv VSS V = v(cku)*v(VDD, VSS)
 BSS ssv VSS V = v(ssu)*v(VDD, VSS)
 * PDI is also held high by PD itself (a ramp over 30-70% of VDD on the pin): PD clears run, so
@@ -79,7 +79,10 @@ BSS ssv VSS V = v(ssu)*v(VDD, VSS)
 * one and the integrator's preset, which takes microseconds, was left undone at the first release
 * (a 24% wake-up overshoot at no load, 2.2% with the sequencer's transistors: failures log)
 BPDI pdiv VSS V = max(v(pdiu), min(1, max(0, (v(PD, VSS)/max(v(VDD, VSS), 0.1) - 0.3)/0.4)))*v(VDD, VSS)
+* HOLD likewise (PD high means HOLD high)
+BHO hov VSS V = max(v(hou), min(1, max(0, (v(PD, VSS)/max(v(VDD, VSS), 0.1) - 0.3)/0.4)))*v(VDD, VSS)
 RCK ckv CKPUMP 4.7k
 RSS ssv SSDONE 4.7k
 RPDI pdiv PDI 4.7k
+RHO hov HOLD 4.7k
 .ends kp_seq_rtl_io

@@ -81,7 +81,7 @@ def test_rtl_passes_small_k(monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
     r = bench.run_one("rtl_k3", ["-Pkp_seq_tb.K=3"], ["rtl/kp_seq.sv"], str(tmp_path),
                       bench.kit_models())
-    assert r == {"failures": 0, "cases": 35}
+    assert r == {"failures": 0, "cases": 39}
 
 
 @needs_icarus
@@ -93,4 +93,4 @@ def test_early_release_fails(monkeypatch, tmp_path):
     bad.write_text(src.replace(line, "run   <= 1'b1;"))
     monkeypatch.chdir(ROOT)
     r = bench.run_one("early", ["-Pkp_seq_tb.K=3"], [str(bad)], str(tmp_path), bench.kit_models())
-    assert r["failures"] > 0 and r["cases"] == 35
+    assert r["failures"] > 0 and r["cases"] == 39

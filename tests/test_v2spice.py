@@ -94,7 +94,7 @@ def test_empty_input_fails(tmp_path):
 def test_kp_seq_is_up_to_date(tmp_path):
     """The committed spice/kp_seq.spice is what the generator makes from the committed gate netlist."""
     out = tmp_path / "kp_seq.spice"
-    r = run(ROOT / "logic" / "kp_seq.gate.v", out, "--ports", "CLK PD OV LOST CKPUMP SSDONE PDI",
+    r = run(ROOT / "logic" / "kp_seq.gate.v", out, "--ports", "CLK PD OV LOST CKPUMP SSDONE PDI HOLD",
             "--command", "make seq")
     assert r.returncode == 0, r.stderr
     committed = (ROOT / "spice" / "kp_seq.spice").read_text().splitlines()

@@ -1,7 +1,7 @@
 // kp_seq_cosim: rtl/kp_seq.sv as the whole circuit's sequencer in ngspice's d_cosim (Icarus),
 // for the benches whose rows are not about the sequencer (spice/kp_seq_rtl.spice; make seq-rtl).
 //
-// Ports as kp_seq's: inputs CLK PD OV LOST, then outputs CKPUMP SSDONE PDI, the order in which
+// Ports as kp_seq's: inputs CLK PD OV LOST, then outputs CKPUMP SSDONE PDI HOLD, the order in which
 // d_cosim connects them. The kit cells that kp_seq instantiates (nor2_1, dlclkp_1, inv_1) come
 // from the kit's functional Verilog models, with no delay of their own; each output here carries
 // what its path through the cells needs beyond the bridges' own delays (the parameters below).
@@ -26,7 +26,13 @@ module kp_seq_cosim #(
     parameter realtime T_SSDONE_R = 0.36, // SSDONE rising (CLK falling)
     parameter realtime T_SSDONE_F = 0.0,  // SSDONE falling (PD or LOST rising)
     parameter realtime T_PDI_R = 0.0,     // PDI rising (PD or LOST rising)
-    parameter realtime T_PDI_F = 0.31     // PDI falling (CLK falling: run rises)
+    parameter realtime T_PDI_F = 0.31,    // PDI falling (CLK falling: run rises)
+    // HOLD: seq_ov at tt (the gate netlist's transistors, HOLD into the header's 160 fF and an
+    // inv_1) gave CLK falling to HOLD rising 2.09 ns, falling 1.78 ns; less the bridges' 0.63 ns
+    // (as PDI's) and R_OUT into that load, about 0.55 ns. An estimate: runs/seq_rtl does not
+    // compare HOLD.
+    parameter realtime T_HOLD_R = 0.9,    // HOLD rising (CLK falling: ovs rises)
+    parameter realtime T_HOLD_F = 0.6     // HOLD falling (CLK falling: run rises or ovs falls)
 ) (
     input  logic CLK,
     input  logic PD,
@@ -34,15 +40,17 @@ module kp_seq_cosim #(
     input  logic LOST,
     output logic CKPUMP,
     output logic SSDONE,
-    output logic PDI
+    output logic PDI,
+    output logic HOLD
 );
-    wire ck, ss, pdi;
+    wire ck, ss, pdi, hold;
 
-    kp_seq #(.K(K)) dut (.CLK, .PD, .OV, .LOST, .CKPUMP(ck), .SSDONE(ss), .PDI(pdi));
+    kp_seq #(.K(K)) dut (.CLK, .PD, .OV, .LOST, .CKPUMP(ck), .SSDONE(ss), .PDI(pdi), .HOLD(hold));
 
     assign #(T_CKPUMP_R, T_CKPUMP_F) CKPUMP = ck;
     assign #(T_SSDONE_R, T_SSDONE_F) SSDONE = ss;
     assign #(T_PDI_R, T_PDI_F) PDI = pdi;
+    assign #(T_HOLD_R, T_HOLD_F) HOLD = hold;
 
 `ifdef START_RUN
     initial begin

@@ -33,6 +33,10 @@ set_load 0.080 [get_ports SSDONE]
 # PDI drives the analog blocks' power-down switches in place of PD (a few minimum gates and
 # switch gates across the macro, and the longest wire of the block's outputs): 0.050 pF.
 set_load 0.050 [get_ports PDI]
+# HOLD drives the pass device's header gate directly (16 x 10/0.15 um pfet_01v8_hvt: 0.16 pF,
+# pass_pd hold_cgate_ff at tt), kp_ea's HOLDB inverter (a minimum gate) and the wire across the
+# macro: 0.200 pF.
+set_load 0.200 [get_ports HOLD]
 
 # Electrical limits. Slew: the kit Liberty's own 1.5 ns, stated here so that the flow's report
 # counts it. Fanout: a net with more than 10 loads is buffered, so that no net of the block
@@ -99,3 +103,8 @@ set_false_path -hold -from [get_ports LOST]
 # its bound, like SSDONE's, is the same cycle less 20% left to the switches.
 set_output_delay -clock clk -clock_fall -max [expr {0.2 * $period}] [get_ports PDI]
 set_output_delay -clock clk -clock_fall -min 0.0 [get_ports PDI]
+# HOLD is !(run & !ovs) through the kit nand2 u_hold: a level for the header and the
+# integrator's input switches, which no register samples. Launched by clk_n's rising edge as
+# PDI, with the same bound.
+set_output_delay -clock clk -clock_fall -max [expr {0.2 * $period}] [get_ports HOLD]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports HOLD]

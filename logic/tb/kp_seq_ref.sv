@@ -18,6 +18,10 @@
 // released: whether the synchroniser takes that edge is a recovery race, and either way is
 // correct. PD_EDGE says whether this model takes it; the bench runs one model of each. LOST
 // falls a few ns after a CLK edge (the timer releases on a level change), never at one: no race.
+//
+// HOLD is PDI or ovs: high in reset and before the release, and from the clk_n edge that takes OV
+// high to the one that takes it low (so it rises half a period before the first skipped pulse
+// would have begun, and falls half a period before the first pulse let through).
 `timescale 1ns / 1ps
 module kp_seq_ref #(
     parameter int K = 8,
@@ -29,7 +33,8 @@ module kp_seq_ref #(
     input  logic LOST,
     output logic CKPUMP,
     output logic SSDONE,
-    output logic PDI
+    output logic PDI,
+    output logic HOLD
 );
     localparam int RELEASE = 2;                // clk_n edges from the reset's end to the release
     localparam int DONE    = RELEASE + 2 ** K; // clk_n edges from the reset's end to SSDONE
@@ -65,4 +70,5 @@ module kp_seq_ref #(
     assign CKPUMP = clk_n && en;
     assign SSDONE = edges >= DONE;
     assign PDI = !run;
+    assign HOLD = !run || ovs;
 endmodule

@@ -6,9 +6,9 @@
 // either way: whether the clk_n edge made by PD falling while CLK is low is a synchroniser edge.
 // A model stays a candidate while the outputs match it; a mismatch is when they match no
 // candidate. Checks, each counted in `failures` and printed with its time and case:
-//   compare : CKPUMP, SSDONE and PDI against the candidates, every 1 ns (0.5 ns off the stimulus
+//   compare : CKPUMP, SSDONE, PDI and HOLD against the candidates, every 1 ns (0.5 ns off the stimulus
 //             grid, longer than any delay of the cell models); a lasting mismatch counts once a case;
-//   unknown : reset test: any X or Z on CKPUMP, SSDONE or PDI from 0.5 ns after PD first rises,
+//   unknown : reset test: any X or Z on CKPUMP, SSDONE, PDI or HOLD from 0.5 ns after PD first rises,
 //             at any event (the flops start unknown at time 0, with the clock running and PD low);
 //             a lasting unknown counts once a case;
 //   runt    : CKPUMP high or low for less than a clock phase, or rising while PD or LOST is high;
@@ -16,7 +16,9 @@
 //   SSDONE  : it rises only at a clk_n edge and falls only at PD or LOST rising (a pulse between
 //             samples);
 //   PDI     : it falls only at a clk_n edge and rises only at PD or LOST rising (a glitch between
-//             samples).
+//             samples);
+//   HOLD    : it falls only at a clk_n edge (run rising, or ovs falling) and rises only at a clk_n
+//             edge (ovs rising) or at PD or LOST rising: a glitch at the clear shows here.
 // The reset test fails too if SSDONE is not unknown when PD first rises (it would prove nothing).
 // Stimulus: CLK on a 50 ns grid (20 MHz, 25 ns phases) that can be held high or low; PD, OV and
 // LOST move on whole ns, never at a CLK edge. LOST, which the clock-loss timer raises after about
@@ -29,26 +31,26 @@ module kp_seq_tb;
     localparam int T = 50;               // CLK period, ns
     localparam int TH = T / 2;           // one clock phase
     localparam int DONE = 2 + 2 ** K;    // clk_n edges from PD falling to SSDONE
-    localparam int MAX_CYCLES = 40 * 2 ** K + 2000;
+    localparam int MAX_CYCLES = 48 * 2 ** K + 2000;
 
     logic CLK = 1'b0;
     logic PD = 1'b0;
     logic OV = 1'b0;
     logic LOST = 1'b0;
     bit   clk_on = 1'b1;
-    wire  CKPUMP, SSDONE, PDI;
-    wire  ck_a, ss_a, pdi_a, ck_b, ss_b, pdi_b;
+    wire  CKPUMP, SSDONE, PDI, HOLD;
+    wire  ck_a, ss_a, pdi_a, hold_a, ck_b, ss_b, pdi_b, hold_b;
 
 `ifdef GATE
-    kp_seq dut (.CLK, .PD, .OV, .LOST, .CKPUMP, .SSDONE, .PDI);
+    kp_seq dut (.CLK, .PD, .OV, .LOST, .CKPUMP, .SSDONE, .PDI, .HOLD);
     initial if (K != 8) $fatal(1, "the gate netlist is built with K = 8, not %0d", K);
 `else
-    kp_seq #(.K(K)) dut (.CLK, .PD, .OV, .LOST, .CKPUMP, .SSDONE, .PDI);
+    kp_seq #(.K(K)) dut (.CLK, .PD, .OV, .LOST, .CKPUMP, .SSDONE, .PDI, .HOLD);
 `endif
     kp_seq_ref #(.K(K), .PD_EDGE(1'b0)) ref_a (.CLK, .PD, .OV, .LOST, .CKPUMP(ck_a),
-                                               .SSDONE(ss_a), .PDI(pdi_a));
+                                               .SSDONE(ss_a), .PDI(pdi_a), .HOLD(hold_a));
     kp_seq_ref #(.K(K), .PD_EDGE(1'b1)) ref_b (.CLK, .PD, .OV, .LOST, .CKPUMP(ck_b),
-                                               .SSDONE(ss_b), .PDI(pdi_b));
+                                               .SSDONE(ss_b), .PDI(pdi_b), .HOLD(hold_b));
 
     // CLK toggles on a fixed grid; clk_on low holds it where it is (a stopped clock).
     always #TH if (clk_on) CLK = ~CLK;
@@ -73,7 +75,7 @@ module kp_seq_tb;
 
     // X or Z on any output (a reduction, as Icarus's $isunknown of a concatenation reads 1)
     function automatic bit unknown();
-        return (^{CKPUMP, SSDONE, PDI}) === 1'bx;
+        return (^{CKPUMP, SSDONE, PDI, HOLD}) === 1'bx;
     endfunction
 
     task automatic fail(string what);
@@ -92,14 +94,15 @@ module kp_seq_tb;
         ck_fell = $realtime;
         in_unknown = unknown();
         if (in_unknown)
-            fail($sformatf("unknown output after PD: CKPUMP %b SSDONE %b PDI %b", CKPUMP, SSDONE,
-                           PDI));
+            fail($sformatf("unknown output after PD: CKPUMP %b SSDONE %b PDI %b HOLD %b", CKPUMP,
+                           SSDONE, PDI, HOLD));
     end
 
-    always @(CKPUMP or SSDONE or PDI)
+    always @(CKPUMP or SSDONE or PDI or HOLD)
         if (armed) begin
             if (unknown() && !in_unknown)
-                fail($sformatf("unknown output: CKPUMP %b SSDONE %b PDI %b", CKPUMP, SSDONE, PDI));
+                fail($sformatf("unknown output: CKPUMP %b SSDONE %b PDI %b HOLD %b", CKPUMP, SSDONE,
+                               PDI, HOLD));
             in_unknown = unknown();
         end
 
@@ -146,20 +149,27 @@ module kp_seq_tb;
             else if (PDI === 1'b1 && !at_clear())
                 fail("PDI rose off PD or LOST rising");
         end
+    always @(HOLD)
+        if (armed) begin
+            if (HOLD === 1'b0 && !at_edge())
+                fail("HOLD fell off a clk_n edge");
+            else if (HOLD === 1'b1 && !at_edge() && !at_clear())
+                fail("HOLD rose off a clk_n edge or PD or LOST rising");
+        end
 
     task automatic compare();
         bit ma, mb, ok;
         if (!armed) return;
-        ma = CKPUMP === ck_a && SSDONE === ss_a && PDI === pdi_a;
-        mb = CKPUMP === ck_b && SSDONE === ss_b && PDI === pdi_b;
+        ma = CKPUMP === ck_a && SSDONE === ss_a && PDI === pdi_a && HOLD === hold_a;
+        mb = CKPUMP === ck_b && SSDONE === ss_b && PDI === pdi_b && HOLD === hold_b;
         ok = (alive_a && ma) || (alive_b && mb);
         if (ok) begin
             alive_a &= ma;
             alive_b &= mb;
         end else if (!in_mismatch)
-            fail($sformatf("CKPUMP %b SSDONE %b PDI %b, reference %b %b %b", CKPUMP, SSDONE, PDI,
-                           alive_a ? ck_a : ck_b, alive_a ? ss_a : ss_b,
-                           alive_a ? pdi_a : pdi_b));
+            fail($sformatf("CKPUMP %b SSDONE %b PDI %b HOLD %b, reference %b %b %b %b", CKPUMP,
+                           SSDONE, PDI, HOLD, alive_a ? ck_a : ck_b, alive_a ? ss_a : ss_b,
+                           alive_a ? pdi_a : pdi_b, alive_a ? hold_a : hold_b));
         in_mismatch = !ok;
     endtask
 
@@ -527,6 +537,38 @@ module kp_seq_tb;
         falls(3);
         into(1, 6); LOST = 1'b0;
         falls(DONE + 2);
+        sleep(1, 5, 1);
+
+        // ---- HOLD: the skip and the clear together ------------------------------------------
+        start("hold_pd_in_skip");        // PD rises while pulses are skipped, at both phases:
+        wake(1, 5, DONE + 2);            // HOLD stays high through the clear, with no low glitch
+        ov_at(1, 4, 1); falls(3);
+        sleep(1, 9, 3);
+        wake(1, 9, 6);                   // OV still high at the release: HOLD never falls
+        ov_at(0, 7, 0); falls(3);
+        ov_at(0, 7, 1); falls(3);
+        sleep(0, 9, 3);
+        wake(0, 9, 6);
+        ov_at(1, 7, 0); falls(DONE);
+        start("hold_lost_in_skip");      // LOST rises while pulses are skipped, clock held either way
+        ov_at(1, 4, 1); falls(2);
+        lose(1, 3);
+        falls(4);
+        lose(0, 6);
+        falls(4);
+        ov_at(0, 5, 0);
+        falls(3);
+        start("hold_lost_pulse_in_skip"); // LOST with the clock running, OV high, at both phases
+        ov_at(0, 4, 1); falls(2);
+        lost_pulse(1, 9, 2, 2);
+        falls(3);
+        lost_pulse(0, 9, 2, 13);
+        falls(3);
+        ov_at(1, 5, 0);
+        falls(DONE + 2);
+        start("hold_one_period");        // OV taken at one edge only: HOLD high for one period
+        ov_at(1, 20, 1); #10 OV = 1'b0;
+        falls(3);
         sleep(1, 5, 1);
 
         start("final_wake");

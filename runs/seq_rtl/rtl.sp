@@ -35,7 +35,7 @@ Rov ovs ov 100
 Vlost losts 0 pwl(0 0 15.513u 0 15.514u {vdd} 15.764u {vdd} 15.765u 0)
 Rlost losts lost 100
 
-Xdut vdd 0 clk pd ov lost ckpump ssdone pdi kp_seq_rtl
+Xdut vdd 0 clk pd ov lost ckpump ssdone pdi hold kp_seq_rtl
 
 Vrail rail 0 1.2
 Xck rail 0 ckpump p1 p1b p2 p2b kp_clkdrv

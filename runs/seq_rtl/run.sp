@@ -22,7 +22,7 @@ Rclk clks clk 100
 Vpd pds 0 pwl(0 0 2.012u 0 2.013u {vdd} 2.512u {vdd} 2.513u 0)
 Rpd pds pd 100
 
-Xdut vdd 0 clk pd 0 0 ckpump ssdone pdi kp_seq_rtl_run
+Xdut vdd 0 clk pd 0 0 ckpump ssdone pdi hold kp_seq_rtl_run
 
 Vrail rail 0 1.2
 Xck rail 0 ckpump p1 p1b p2 p2b kp_clkdrv

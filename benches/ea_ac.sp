@@ -25,7 +25,7 @@ rdc inmdc inm 1
 cinj inm inj 1
 vinj inj 0 dc 0 ac 1
 * loads of OUT: pass gate, R_f + C_f to INM's AC ground
-xps vdd 0 pd out rail kp_pass
+xps vdd 0 pd pd out rail kp_pass
 vrail rail 0 1.2
 xrf out nfl 0 kp_rn
 xrf2 nfl nfm 0 kp_rn
@@ -44,7 +44,7 @@ cwo out 0 75f
 
 * regulating gate level: a second pass device, gate swept
 vgr gr 0 1.0
-xpref vdd 0 pd gr railr kp_pass
+xpref vdd 0 pd pd gr railr kp_pass
 vrailr railr 0 1.2
 
 .control

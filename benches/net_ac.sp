@@ -24,7 +24,7 @@ vref refs 0 0.9
 rref refs ref 1k
 xss vdd 0 pd ssdone ref refss kp_ss
 xcore vdd 0 pd pd ref refss vout out ov kp_core
-xpass vdd 0 pd out rail kp_pass
+xpass vdd 0 pd pd out rail kp_pass
 vrail rail 0 1.2
 
 * VOUT servo: OUT up -> VOUT down, as the pass device and pump do

@@ -22,12 +22,12 @@ vpd pd 0 0
 vref ref 0 0.9
 vvout vout 0 3.3
 xcore vdd 0 pd pd ref ref vout gate ov kp_core
-xpass vdd 0 pd gate rail kp_pass
+xpass vdd 0 pd pd gate rail kp_pass
 vrail rail 0 1.2
 
 * the regulating gate level: a second pass device held at 0.25 mA
 bgr gr 0 v = 1.3 + 1e6*(i(vrailr) - 0.25m)
-xpref vdd 0 pd gr railr kp_pass
+xpref vdd 0 pd pd gr railr kp_pass
 vrailr railr 0 1.2
 
 * rshunt 1 Tohm (pA here): a DC path for kp_ea's replica string, which floats while PD is

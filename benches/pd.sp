@@ -22,7 +22,7 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 
 * the pass branch alone
 vsup2 vdd2 0 {vdd}
-xpass vdd2 0 pd vdd2 rail2 kp_pass
+xpass vdd2 0 pd pd vdd2 rail2 kp_pass
 
 .save i(vsup) i(vsup2) v(vout) v(xdut.rail) v(xdut.gate)
 .tran 1n 5u

@@ -197,7 +197,7 @@ def plant(run, rail, irail):
 vsup vdd 0 {vdd}
 vpd pd 0 0
 vg g 0 1.0
-xp vdd 0 pd g rail kp_pass
+xp vdd 0 pd pd g rail kp_pass
 vrail rail 0 dc {rail} ac 0
 * kp_pump unpowered: rail, clock phases and PD at 0 V, VOUT driven for its admittance
 xq 0 0 0 0 0 0 0 qo kp_pump
@@ -253,7 +253,7 @@ def core_mismatch(run, rail, vg_reg, copies, seed):
         # device and pump, GAIN V/V at the centre, bounded within 0.5 V of 3.3 V
         return [f".param MC_MM_SWITCH={mismatch}", ".option rshunt=1e12",
                 f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9", f"vrail rail 0 {rail}",
-                "xc vdd 0 pd pd ref ref vo g ov kp_core", "xp vdd 0 pd g rail kp_pass",
+                "xc vdd 0 pd pd ref ref vo g ov kp_core", "xp vdd 0 pd pd g rail kp_pass",
                 f"e1 vo 0 vol='3.3 - 0.5*tanh({SERVO_GAIN / 0.5:g}*(v(g) - {vg_reg}))'",
                 ".control", "op", *control, ".endc"]
 
@@ -317,7 +317,7 @@ vref refs 0 dc 0.9 ac 0
 rref refs ref 1k
 xss vdd 0 pd ssdone ref refss kp_ss
 xcore vdd 0 pd pd ref refss vout gate ov kp_core
-xpass vdd 0 pd gate rail kp_pass
+xpass vdd 0 pd pd gate rail kp_pass
 vrail rail 0 {rail}
 rlp gate gl 1g
 clp gl 0 1

@@ -1,13 +1,15 @@
 * kp_pass: pass device and rail
-* Ports: VDD VSS PD GATE RAIL. GATE (about 0.3 V to VDD, from the error amplifier) sets the current
-* through a PD header and the pass pfet into RAIL (about 1.2 V, 0.2-0.5 mA to the clock driver and
-* pump), which C_rail holds. PD high: header off, RAIL pulled to VSS (GATE to VDD by the amplifier).
+* Ports: VDD VSS PD HOLD GATE RAIL. GATE (about 0.3 V to VDD, from the error amplifier) sets the
+* current through a header and the pass pfet into RAIL (about 1.2 V, 0.2-0.5 mA to the clock driver
+* and pump), which C_rail holds. HOLD high (PD, or pump pulses skipped): header off, so RAIL is not
+* charged while the pump is stopped. PD high: RAIL pulled to VSS (GATE to VDD by the amplifier).
 * Sizes from the pfet_01v8_lvt and pfet_01v8_hvt gm/ID tables and bench pass_pd.
-.subckt kp_pass VDD VSS PD GATE RAIL
+.subckt kp_pass VDD VSS PD HOLD GATE RAIL
 
-* PD header, hvt (nA at V_SG = 0): 16 x 10 um at minimum L drops 12-16 mV at 0.5 mA (pass_pd
-* vheader_mv: 12 tt, 16 slow_cold), leaving the pass V_SD >= 0.25 V at RAIL 1.3 V, VDD 1.62 V
-XMH NS PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* header on HOLD, hvt (nA at V_SG = 0): 16 x 10 um at minimum L drops 12-16 mV at 0.5 mA
+* (pass_pd vheader_mv: 12 tt, 16 slow_cold), leaving the pass V_SD >= 0.25 V at RAIL 1.3 V, VDD
+* 1.62 V. Gate ~0.3 pF on kp_seq's nand2_1: edges of a few ns (pass_pd hold_edge_ns)
+XMH NS HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * header-to-pass wire (estimate)
 CNS NS VSS 20f
 
@@ -23,7 +25,8 @@ CGATE GATE VSS 10f
 * (architecture: C_rail <= 200 pF); long L is fine at these frequencies and keeps the count low
 XMC VSS RAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 m=42 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* RAIL pull-down in PD, 4/0.15: a few hundred ohm, RAIL below 50 mV in well under 1 us; leaks pA in run
+* RAIL pull-down on PD (not HOLD), 4/0.15: a few hundred ohm, RAIL below 50 mV in well under
+* 1 us; leaks pA in run
 XMD RAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * rail wire (estimate)
 CRAIL RAIL VSS 50f

@@ -13,6 +13,7 @@
 *   edge_ns                  slowest 10-90 % edge of P1 and P1B
 *   cross_rise_v, cross_fall_v   P1 where P1 and P1B cross, on P1's rising and falling edges
 *   pd_pull_us, xmpd_leak_na     PD to VOUT < 0.1 V; the pull-down's off current at 3.95 us
+*   mid_pull_us, xmpm_leak_na    the same for MID's pull-down (PD to MID < 0.1 V)
 * Switch currents are the devices' @m...[id], which ngspice gives as a magnitude whichever way
 * the channel conducts; the direction is taken from drain and source voltages. Forward is
 * input -> cap for the NMOS, cap -> output for the PMOS.
@@ -32,6 +33,7 @@ bl vout 0 i = 53u*min(max(v(vout)/0.2, 0), 1)
 .ic v(vout)={3.6-53u*rout_guess} v(xdut.mid)={2.4-53u*rout_guess/2}
 .save v(vout) v(p1) v(p1b) v(p2) v(p2b) v(xdut.mid) v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2)
 + v(rail) i(vrail) @m.xdut.xmpd.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xmpm.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmn1b.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xmp1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp1b.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xmn2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmn2b.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -133,5 +135,17 @@ let tpd = (t01 - 4u)*1e6
 let il = ileak*1e9
 echo pd_pull_us = $&tpd
 echo xmpd_leak_na = $&il
+let ileakm = -1
+meas tran ileakm find @m.xdut.xmpm.msky130_fd_pr__nfet_g5v0d10v5[id] at=3.95u
+let t01m = -1
+meas tran t01m when v(xdut.mid)=0.1 fall=1 td=4u
+if t01m > 4u
+  let tpdm = (t01m - 4u)*1e6
+  echo mid_pull_us = $&tpdm
+end
+if ileakm > -1
+  let ilm = ileakm*1e9
+  echo xmpm_leak_na = $&ilm
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 * kp_pump: x3 charge pump
 * Ports: RAIL VSS PD P1 P1B P2 P2B VOUT. Two cross-coupled doubler stages on g5v0d10v5 devices:
 * RAIL -> MID ~ 2 RAIL (caps on A1, B1, bottoms P1, P1B) -> VOUT ~ 3 RAIL - I R_out (caps on A2,
-* B2, bottoms P2, P2B). PD high pulls VOUT to VSS.
+* B2, bottoms P2, P2B). PD high pulls VOUT and MID to VSS.
 .subckt kp_pump RAIL VSS PD P1 P1B P2 P2B VOUT
 * switches: L = 0.5 um (lowest V_T), no gate boost; NMOS body at the stage input (isolated
 * p-well), PMOS n-well at its output, so no switch sees body effect while it conducts. Each
@@ -84,4 +84,8 @@ XRBL3 nbl2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=194
 * for 20 um); on at slow_cold, V_GS 1.62 V: 3.5e-5 A/um, 0.7 mA, 130 pF from 3.3 V to 0.1 V in
 * ~0.7 us (aim ~1 us). pump_reverse prints pd_pull_us and xmpd_leak_na
 XMPD VOUT PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* MID pull-down in PD, as XMPD: every wake-up starts from MID at 0 V (design review D4). MID's
+* 10 pF and, through stage 1's PMOS drain junctions, the 40 pF of flying caps, from ~2.4 V; 10/1
+* um, half XMPD's leakage. pump_reverse mid_pull_us, xmpm_leak_na
+XMPM MID PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends kp_pump

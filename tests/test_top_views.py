@@ -54,7 +54,7 @@ def test_the_three_views_are_wired_alike():
 
 def test_a_view_wired_differently_is_found():
     text = open(TOP).read()
-    broken = text.replace("XPASS VDD VSS PDI GATE RAIL kp_pass", "XPASS VDD VSS PD GATE RAIL kp_pass", 1)
+    broken = text.replace("XPASS VDD VSS PDI HOLD GATE RAIL kp_pass", "XPASS VDD VSS PDI PDI GATE RAIL kp_pass", 1)
     assert broken != text
     with pytest.raises(ValueError):
         check(broken)
@@ -62,7 +62,7 @@ def test_a_view_wired_differently_is_found():
 
 def test_a_view_with_the_wrong_sequencer_is_found():
     text = open(TOP).read()
-    broken = text.replace("PDI kp_seq_rtl_run", "PDI kp_seq_rtl", 1)
+    broken = text.replace("PDI HOLD kp_seq_rtl_run", "PDI HOLD kp_seq_rtl", 1)
     assert broken != text
     with pytest.raises(ValueError):
         check(broken)

@@ -4,7 +4,7 @@
 * load. Prints ipass_pd_na (X1's leakage), ipass_noheader_na (a pass pfet with no header, gate at
 * VDD), trail_pd_ns (X3: PD to RAIL < 50 mV), gmp_ms and vgate_300ua_v at 0.3 mA, vgate_500ua_v and
 * vheader_mv at 0.5 mA, and at RAIL 1.3 V vgate_500ua_rail13_v and dvgate_rail13_mv. PD drives
-* HOLD in X1-X3 (HOLD = PD | skip). X4: PD low, GATE 0.5 V (a regulating level), RAIL held at
+* HOLD in X1-X3 (HOLD = PD | skip). X4: PD low, GATE at VDD - 0.6 V (0.5 mA at tt), RAIL held at
 * 1.2 V, HOLD from a kit nand2_1 (kp_seq's u_hold) whose input B toggles at 1.5 and 2.5 us: prints
 * hold_cgate_ff (charge into HOLD over its rise / VDD), hold_rise_ns and hold_fall_ns (10-90% at
 * HOLD), ipass_hold_na (X4's RAIL current, HOLD high, 2.2-2.4 us) and ipass_run_ua (HOLD low,
@@ -48,7 +48,7 @@ x3 vdd3 0 pd3 pd3 g3 rail3 kp_pass
 * X4: HOLD from a nand2_1 on its own supply (its current read apart), A high, B toggled
 vm4 vdd vdd4 0
 vpd4 pd4 0 0
-vg4 g4 0 1.2
+vg4 g4 0 {vdd-0.6}
 vr4 rail4 0 1.2
 vsc4 vdds4 0 {vdd}
 vb4s b4s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 2.5u 0 2.501u {vdd})

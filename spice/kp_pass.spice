@@ -6,9 +6,9 @@
 * Sizes from the pfet_01v8_lvt and pfet_01v8_hvt gm/ID tables and bench pass_pd.
 .subckt kp_pass VDD VSS PD HOLD GATE RAIL
 
-* header on HOLD, hvt (nA at V_SG = 0): 16 x 10 um at minimum L drops 12-16 mV at 0.5 mA
-* (pass_pd vheader_mv: 12 tt, 16 slow_cold), leaving the pass V_SD >= 0.25 V at RAIL 1.3 V, VDD
-* 1.62 V. Gate ~0.3 pF on kp_seq's nand2_1: edges of a few ns (pass_pd hold_edge_ns)
+* header on HOLD, hvt (nA at V_SG = 0), 16 x 10/0.15: 12-16 mV at 0.5 mA (pass_pd vheader_mv),
+* pass V_SD >= 0.25 V at RAIL 1.3 V, VDD 1.62 V; gate 0.14-0.18 pF, 2-3.4 ns edges from kp_seq's
+* nand2_1 (pass_pd hold_rise_ns); turn-on kicks GATE +2 mV (wake, tt, schematic core)
 XMH NS HOLD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * header-to-pass wire (estimate)
 CNS NS VSS 20f

@@ -689,3 +689,51 @@ fails an entry under which nothing fails, and a stretch row, which gates nothing
 Fix: the entries follow each CI run's figures (8804f12 took the clock-gap rows off), and a
 change of a bench's tolerance or windows is followed by a whole CI run before the list is final.
 
+
+## kp_seq: the logic bench's time-out with HOLD's cases
+Seen (`python3 logic/tb/run.py`, run rtl): "time-out: more than 12240 clock periods" once the four
+HOLD cases (PD, LOST and a one-period OV during a skip) were added.
+Cause: the bench's own bound, 40·2^K + 2000 periods, was set for the earlier cases; the new ones
+add about 1100 periods (four more soft-start counts).
+Fix: the bound raised to 48·2^K + 2000. Then 0 failures in 39 cases for rtl, rtl_k3 and gate.
+
+## pass_pd: HOLD's figures read as zero
+Seen (pass_pd at tt, schematic, the first run with X4, a nand2_1 driving HOLD): signoff stopped
+on "the measure vdd4 is exactly 0"; the HOLD edges came out with zero width, and X4's pass
+device carried 6.5 mA.
+Cause: the averaged supply was stored in a vector named vdd4, the name of the node it averaged,
+and ngspice then read the window's end as 0; the 10% and 90% levels were 0. The 6.5 mA: X4's
+gate at 0.5 V, far below a regulating level (1.20 V carries 0.5 mA at tt).
+Fix: the vector named vx4, the gate at 1.2 V. Then hold_rise_ns 2.26, hold_fall_ns 1.87,
+hold_cgate_ff 162, ipass_hold_na 8.7 against ipass_run_ua 522 (tt, schematic).
+
+## The skip with HOLD: what remains (design review D1, D4)
+Each run: `signoff sim signoff/kragen_pump.toml wake --at iload=0 -j 1 --schematic` (the core as
+its schematic, the sequencer as its RTL), with HOLD to the pass device's header and to kp_core,
+and MID's pull-down; "before" is the same bench on the parent tree (header on PD, integrator
+switches on PD, no MID pull-down), same options.
+- fast_hot: regulated VOUT 3.316 V (before 3.231 V, out of band); first wake-up 3.83% (peak 3.443
+  V; before 3.498 V, not judged); second 3.62% (peak 3.436 V; before 3.488 V). RAIL during
+  skips 1.05-1.12 V (before up to 1.95 V). MID at the second release 3 mV (before 1.18 V).
+- tt: first wake-up 2.74% (no skip, as before); second 3.38% (before 4.23%).
+- Seen in a copy of the deck saving OV, HOLD, INM, INP and REFSS (same figures): every skip
+  lasts 7-14 periods; when HOLD rises the gate falls 20-55 mV over about 200 ns, and it comes
+  back when HOLD falls. Cause: opening R_in and R_in' drops the network's proportional term,
+  (R_f/R_in)(FB - REFSS), from OUT: the current in R_f and R_f' stops, INP falls by it (60 mV at
+  tt). Harmless while the header is off; at HOLD's fall the header turns on at once, one period
+  before the first pulse let through, while that term is still coming back, so RAIL refills
+  above its level before the skip (1.106 to 1.234 V in 50 ns at tt) and the pulses let through
+  carry it to VOUT (+75 mV). And the integrator stands still 42-44% of the second wake-up, so
+  the pass-on excess that the soft start leaves (the gate 40-85 mV below its no-load level)
+  unwinds at about half its pace while kp_ovc, reading FB 17-20 mV low through the network's
+  current (design review D2), holds VOUT at +3.4-4%.
+- Fix tried, in kp_pass: the header's gate pulled up at once but pulled down by four 0.42/20 um
+  nfets in series (about 250 ns to VDD/2), so that the header conducts only once the term is
+  back. Worse: VOUT held at 3.380 V (fast_hot) and 3.414 V (tt), out of band, and the first
+  wake-up at tt skipping too: the pulses let through while the header is still off drain RAIL
+  (1.128 to 1.080 V), FB falls under REFSS and the integrator winds further towards pass-on
+  before the header conducts. Not kept.
+- Not fixed: the rows light_wake_overshoot (fast_hot) and light_rewake_overshoot (tt, fast_hot).
+  What they need is outside the sequencer and the pass device: kp_ovc's honest sense (D2), and
+  an anti-windup in kp_ea that keeps the proportional term and stops only the integration
+  towards pass-off, or a soft start that ends without the ramp's current stored in C_f.

@@ -733,6 +733,10 @@ switches on PD, no MID pull-down), same options.
   wake-up at tt skipping too: the pulses let through while the header is still off drain RAIL
   (1.128 to 1.080 V), FB falls under REFSS and the integrator winds further towards pass-on
   before the header conducts. Not kept.
+- Tried next, in kp_seq: HOLD from ovs delayed by one period (a second flop), so that it covers
+  the skipped pulses exactly and the last pulse before a skip is fed through the header. fast_hot
+  3.64% and 3.54%, VOUT 3.321 V; tt 2.74% and 3.55%: no clear gain over the figures above (the
+  second wake-up at tt worse), within what kp_ovc's millivolt decisions move. Not kept.
 - Not fixed: the rows light_wake_overshoot (fast_hot) and light_rewake_overshoot (tt, fast_hot).
   What they need is outside the sequencer and the pass device: kp_ovc's honest sense (D2), and
   an anti-windup in kp_ea that keeps the proportional term and stops only the integration

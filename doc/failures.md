@@ -716,6 +716,9 @@ switches on PD, no MID pull-down), same options.
   V; before 3.498 V, not judged); second 3.62% (peak 3.436 V; before 3.488 V). RAIL during
   skips 1.05-1.12 V (before up to 1.95 V). MID at the second release 3 mV (before 1.18 V).
 - tt: first wake-up 2.74% (no skip, as before); second 3.38% (before 4.23%).
+- The integrator (the gate, cycle-averaged, against its level at 15-15.9 us): at most 2.8 mV past
+  it at fast_hot (before 48.8 mV) and 2.1 mV at tt; after the second wake-up it stays under it
+  (29 mV short at fast_hot and 26 mV at tt by 31 us), where before it went 48 and 42 mV past.
 - Seen in a copy of the deck saving OV, HOLD, INM, INP and REFSS (same figures): every skip
   lasts 7-14 periods; when HOLD rises the gate falls 20-55 mV over about 200 ns, and it comes
   back when HOLD falls. Cause: opening R_in and R_in' drops the network's proportional term,

@@ -25,6 +25,7 @@ XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI HOLD REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI HOLD GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
+XDEC VDD VSS kp_decap
 XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
 * GATE wire, core to pass device (estimate)
 CWG GATE VSS 20f
@@ -37,6 +38,7 @@ XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI HOLD REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI HOLD GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
+XDEC VDD VSS kp_decap
 XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
 * GATE wire, core to pass device (estimate)
 CWG GATE VSS 20f
@@ -49,6 +51,7 @@ XSS VDD VSS PDI SSDONE REF REFSS kp_ss
 XCORE VDD VSS PDI HOLD REF REFSS VOUT GATE OV kp_core
 XPASS VDD VSS PDI HOLD GATE RAIL kp_pass
 XCK RAIL VSS CKPUMP P1 P1B P2 P2B kp_clkdrv
+XDEC VDD VSS kp_decap
 XPUMP RAIL VSS PDI P1 P1B P2 P2B VOUT kp_pump
 * GATE wire, core to pass device (estimate)
 CWG GATE VSS 20f

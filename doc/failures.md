@@ -744,3 +744,51 @@ switches on PD, no MID pull-down), same options.
   What they need is outside the sequencer and the pass device: kp_ovc's honest sense (D2), and
   an anti-windup in kp_ea that keeps the proportional term and stops only the integration
   towards pass-off, or a soft start that ends without the ramp's current stored in C_f.
+
+## REF late: the soft start ended on the count, then the pair starved (design review D5)
+Each run: `signoff sim signoff/kragen_pump.toml ref_late --corner C` (REF rising 0 -> 0.9 V over
+the microsecond after PD falls, 50 uA, the sequencer as its RTL; the core as its schematic until
+the core was redrawn with HOLD, then extracted).
+- Attempt 1, kp_ss: S_ss closed on SSDONE and on REFSS having reached REF (a comparator RCH with a
+  built-in offset of about 20 mV and a latch cleared by PD). tt 3.308 V at 20 us, peak 3.311 V;
+  slow_cold 3.103 V at 20 us (not in band). Seen (a copy of the deck saving REFSS, INM, INP, the
+  gate and RAIL): REF at 0 V in power-down presets INM, INP and the pedestal to 0 V; the op-amp's
+  nfet pair has no current below a common mode of about 0.6 V at slow_cold, its output sits near
+  1 V (the pass device almost off), RAIL stays at 0.8 V, the pump's switches stay off and VOUT is
+  0 until 9 us. Kept: the soft start now ends on REFSS, not on the count alone.
+- Attempt 2, kp_ckdet: a REF watch holds LOST (so PDI) until REF passes a detector's trip. With an
+  lvt 1/4 um detector the trip was 0.54 / 0.57 / 0.60 V (fast_hot / tt / slow_cold); at
+  slow_cold the presets released at about 0.6 V and the pair starved as before; VOUT peaked at
+  3.457 V at 17.5 us and was 3.399 V at 20 us. A regular-V_T detector: trip 0.65 / 0.68 / 0.72 V;
+  then the presets are at REF but REF is still rising when they release: 3.408 V peak.
+- Attempt 3: a late-REF timer C_R in the watch (0.49 / 0.71 / 1.19 us at fast_hot / tt / slow_cold
+  after the trip), so that a REF rising over 1 us is at its value before the presets release.
+  With the core extracted (kp_ovc on its own sense): tt 3.295 V, fast_hot 3.305 V, slow_cold 3.276
+  V at 20 us (a 9 x 9 um C_R, 2.05 us at slow_cold, left 3.258 V); peaks 3.296 / 3.306 / 3.279 V.
+- Failures met on the way, in kp_ckdet: (a) the watch's pull-up, a stack of long pfets off in PD,
+  shared its inner nodes' charge (at 0 V in PD) with rl at PD's fall: rl fell from 1.98 to 0.71 V
+  and LOST fell with REF at 0 V (fast_hot). Fix: the stack's gates on VSS and a PD switch at its
+  top, so its inner nodes sit at VDD with rl in power-down. (b) A watch started from "REF valid"
+  raced the synchroniser (LOST rising 200-240 ns after PD fell, after its first clock edge); it
+  now starts from "REF low" (rl precharged high in PD) and releases 12-13 ns after PD falls with
+  REF valid (ckdet_ref_release_ns), inside the 24 ns before the synchroniser's first edge in the
+  benches. (c) The regular nfet_01v8 0.42/20 um (C_R's discharge) stops ngspice at ss ("Pclm is
+  not positive"): lvt 0.42/20 in its place. (d) The discharge device's gate on rl slowed rl's fall
+  to 19 ns at slow_cold: it is driven by a buffer now.
+
+## VDD decoupling and the 1.8 V devices' rating at fast_hot
+Seen (`wake` at fast_hot, no load, extracted core): soa_1v8_v 2.036 V, read as the supply ringing
+in earlier notes. The post names the device: kp_pass XMP, gate to drain. The pass device's gate
+rises to 2.23 V, 0.25 V above VDD, 10 ns after PD rises (PDI, and with it HOLD, turning the
+header off); VDD itself reaches 1.9875 V at that edge and 1.9833 V in regulation.
+Seen in a copy of that deck saving the gate, NS, o1a and rf_o: at PD's rise the gate goes from
+1.69 to 2.21 V in 10 ns, with rf_o (R_f's end at OUT); o1a rises 0.5 V in the same 10 ns. Cause:
+charge injected into OUT as R_f's PD switches (three pfet_01v8_lvt 20/1 um, about 0.6 pC of
+channel charge) turn off together with the amplifier's tails, while OUT is held only by R5
+(60 kohm) and the pass device's gate; it decays over microseconds.
+Attempt: kp_decap, 200 pF of nfet_01v8 gate (24,000 um^2) on VDD: VDD 1.9832 V at the edge and
+1.9805 V in regulation; the gate's excursion is unchanged (2.230 V), so soa_1v8 stays 2.036 V.
+Kept, as the supply's decoupling. Not fixed: the gate's lift at power-down belongs to the core
+(R_f's switches with half-size dummies, or OUT pulled to VDD before they open), and VDD above its
+own 1.98 V source by the inductor's kick whenever the macro's current falls; the rows stay on the
+pending list.

@@ -2,7 +2,7 @@
 #   make main   - set up, build, and run the whole circuit at the typical corner (the `top` bench)
 #   make test   - set up, build, and run the project's tests
 #   make signoff - the sign-off run of every configuration in signoff/ (what CI runs)
-#   make crossings, make review-runs - the recorded runs outside CI (doc/crossings.md,
+#   make crossings, make review-runs, make seeds - the recorded runs outside CI (doc/crossings.md,
 #                  doc/design_review.rst)
 #   make plots   - the datasheet's plots (doc/plots/) from the sign-off run's folders (after
 #                  `make signoff`, or CI)
@@ -13,7 +13,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kragen_pump.toml
 
-.PHONY: all setup build tables seq layout main test signoff crossings review-runs plots pump-rout pump-reverse ea-ac clean
+.PHONY: all setup build tables seq layout main test signoff crossings review-runs seeds plots pump-rout pump-reverse ea-ac clean
 
 all: build
 
@@ -47,6 +47,10 @@ crossings: setup build
 
 review-runs: setup build
 	bash runs/review.sh
+
+# five fixed mismatch seeds of the no-load wake-up at fast_hot (design review D1)
+seeds: setup build
+	$(SIGNOFF) sim runs/seeds.toml wake --corner fast_hot --at iload=0 --samples 5 -j 5 --out build/seeds | tee build/seeds.txt
 
 # the datasheet's plots, from the run folders that the sign-off run of kragen_pump.toml leaves
 # (`top`, `model`, `ea_model` at each corner)

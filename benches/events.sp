@@ -9,8 +9,11 @@
 *   29.5 us           load 0 -> 50 uA; 14 us for VOUT to settle (10.15 us at slow_cold, the
 *                     longest), so that the clock stops from regulation
 *   43.53 - 46.53 us  CLK held low for 3 us (C1), first edge after it at 46.5505 us
-*   60.53 - 70.53 us  CLK held low for 10 us, first edge after it at 70.5505 us
-*   84.5 us           end
+*   65.03 - 75.03 us  CLK held low for 10 us, first edge after it at 75.0505 us
+*   93.55 us          end
+* Each clock gap's recovery window is 18.5 us: the restart reruns the soft start, whose end
+* (SSDONE, 13.4 us after the first edge) steps REFSS by a few mV, so VOUT's slope is judged
+* 4-5 us after it
 * The clock's enable moves only while the clock is low (26-50 ns of each period), so it cuts no
 * pulse. Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes).
 * One run in place of several started from regulation through .ic: the late clock's wake-up (C2)
@@ -29,8 +32,8 @@ rref refs ref 1k
 vclk clkraw 0 pwl(0 0 0.5n {0.5*vdd} 1n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8n {vdd} 2n {vdd}
 + 2.2n {vdd} 2.4n {vdd} 25n {vdd} 25.5n {0.5*vdd} 26n 0 26.2n 0 26.4n 0 26.6n 0 26.8n 0 27n 0
 + 27.2n 0 27.4n 0 50n 0) r=0
-vclken clken 0 pwl(0 0 4.53u 0 4.531u 1 43.53u 1 43.531u 0 46.53u 0 46.531u 1 60.53u 1 60.531u 0
-+ 70.53u 0 70.531u 1)
+vclken clken 0 pwl(0 0 4.53u 0 4.531u 1 43.53u 1 43.531u 0 46.53u 0 46.531u 1 65.03u 1 65.031u 0
++ 75.03u 0 75.031u 1)
 bclk clks 0 v = v(clkraw) * v(clken)
 rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
@@ -52,7 +55,7 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 * the charge tolerance")
 .option chgtol=1e-13
 .control
-tran 1n 84.5u 0 2n
+tran 1n 93.55u 0 2n
 linearize
 wrdata bounded.dat v(vout)
 wrdata soa.dat v(vdd) v(vout) v(xdut.rail) v(xdut.gate) v(xdut.xpass.ns) v(xdut.pdi) v(xdut.p1)

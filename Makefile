@@ -50,7 +50,11 @@ review-runs: setup build
 
 # five fixed mismatch seeds of the no-load wake-up at fast_hot (design review D1)
 seeds: setup build
-	$(SIGNOFF) sim runs/seeds.toml wake --corner fast_hot --at iload=0 --samples 5 -j 5 --out build/seeds | tee build/seeds.txt
+	@mkdir -p build
+	# a missed row is part of the record; a run that failed or printed nothing fails here
+	$(SIGNOFF) sim runs/seeds.toml wake --corner fast_hot --at iload=0 --samples 5 -j 5 --out build/seeds > build/seeds.txt 2>&1 || true
+	cat build/seeds.txt
+	! grep -Eq "runs failed: |no line 'name = number' was printed|had not finished" build/seeds.txt
 
 # the datasheet's plots, from the run folders that the sign-off run of kragen_pump.toml leaves
 # (`top`, `model`, `ea_model` at each corner)

@@ -792,3 +792,18 @@ Kept, as the supply's decoupling. Not fixed: the gate's lift at power-down belon
 (R_f's switches with half-size dummies, or OUT pulled to VDD before they open), and VDD above its
 own 1.98 V source by the inductor's kick whenever the macro's current falls; the rows stay on the
 pending list.
+
+## The integrator held through skips: the no-load tail
+Each run: `signoff sim signoff/kragen_pump.toml wake --at iload=0` (extracted core with kp_ovc on
+its own sense, the sequencer as RTL, the first wake-up judged over 18.5-20.5 us), HOLD to the
+pass device's header in both; "held" also opens R_in and R_in' while pulses are skipped.
+- tt: held 3.3072 V, slope -0.071 %/us, overshoot 2.15%, after the power-down 2.71%; not held
+  3.3069 V, -0.067 %/us, 2.16%, 2.73%.
+- fast_hot: held 3.3368 V, slope -0.215 %/us (not settled, outside its band), ripple 14.1 mV;
+  not held 3.3086 V, -0.089 %/us, ripple 6.2 mV, overshoot 3.25% and 3.18% after the power-down.
+- `events` at tt: held 50 -> 0 uA +3.28%, 0 -> 50 uA -2.10%, back in 2.45 us; not held +3.28%,
+  -2.47%, back in 6.5 us.
+Cause: with R_in and R_in' open the integrator stands still for about half of every skipping
+stretch, so the pass-on excess that the soft start leaves unwinds at about half its pace, while
+the skip holds VOUT near kp_ovc's threshold.
+Fix: kp_core's HOLD port is tied to PDI in the top; HOLD turns off the header only.

@@ -17,23 +17,27 @@ extracted.
 ## Block diagram
 
 ```
- VDD ──┬───────────────────────────────────────────────┬────────── (every block)
-       │                                          kp_pass: PD header (pfet hvt)
+ VDD ──┬──── kp_decap: 200 pF MOS ────────────────────┬────────── (every block)
+       │                                          kp_pass: header (pfet hvt) on HOLD
  REF ─ kp_ss: pedestal, follower, S_ss ─ REFSS ─ Z_m ─ R_in ─ INM ┐  │
-                                      Z_f = R_f + C_f to OUT ┤(−)  pass pfet_01v8_lvt
+       (S_ss closes on SSDONE once REFSS has reached REF)    (−)  pass pfet_01v8_lvt
+                                      Z_f = R_f + C_f to OUT ┤   │
                                                             │ op-amp ─ GATE ─┤
  VOUT ─ kp_div 8R/3R (C 3:8) ─ FB ─ R_in' ─────────── INP ┤(+)            └─ RAIL ─ C_rail
             │                         Z_f' = R_f + C_f to VSS                   │
-            └─ kp_ovc: FB > REFSS + 2% ─ OV                      kp_clkdrv on RAIL: P1 P1B P2 P2B
+            └─ kp_ovc: own string 8R/3R ─ FBS > REFSS + 1.9% ─ OV   kp_clkdrv on RAIL: P1 P1B P2 P2B
         kp_core = kp_bias + kp_ea (op-amp and network) + kp_div + kp_ovc         │
         (drawn: layout/kp_core.py)                                              │
  VOUT ◄────────────────── kp_pump: two cross-coupled stages (g5v0d10v5), VOUT ≈ 3·RAIL − I·R_out;
-                          a 275 kΩ bleed to ground
- CLK ─ kp_seq: NOR with PD, reset synchroniser, soft-start counter ─ CKPUMP, SSDONE, PDI
-        OV (synchronised) skips CKPUMP pulses; LOST resets it as PD does
- CLK ─ kp_ckdet: CLK stuck low or high for about 1 µs with PD low ─ LOST
- PD ─ kp_seq and kp_ckdet only. PDI (PD, or the clock not yet seen, or lost) ─ every analog block:
-      bias cut, header off, RAIL and VOUT pulled down, C_ss discharged, integrator preset
+                          a 275 kΩ bleed to ground; MID and VOUT pulled down in PD
+ CLK ─ kp_seq: NOR with PD, reset synchroniser, soft-start counter ─ CKPUMP, SSDONE, PDI, HOLD
+        OV (synchronised) skips CKPUMP pulses and raises HOLD (header off: RAIL not charged)
+        LOST resets it as PD does
+ CLK, REF ─ kp_ckdet: CLK stuck for about 1 µs, or REF not yet seen (and 0.5–1.2 µs after a late
+        REF) ─ LOST
+ PD ─ kp_seq and kp_ckdet only. PDI (PD, or the clock not yet seen, or lost, or REF not seen) ─
+      every analog block: bias cut, header off, RAIL, MID and VOUT pulled down, C_ss discharged,
+      integrator preset
 ```
 
 Pins: VDD, VSS, REF (0.900 V, no DC current), CLK (20 MHz, 0/VDD), PD (high: off; held high

@@ -14,11 +14,17 @@
 * A second run (mode 1: PD low, REFSS 0.9 V): VOUT 1% low for 1 us, then 1% below the rising
 * threshold that the first run measured, and at 2 us a step (1 ns) to 4% above it: delay to
 * OV = VDD/2.
+* A third run (mode 2: PD low, REFSS 0.9 V, VOUT 3.30 V, FBS = REFSS as in regulation): AC from
+* VOUT, the tap's gain against the string's ratio, |FBS/VOUT| / (3/11) - 1 in %, 1 kHz-10 MHz.
+* A fourth (mode 3: PD low, REFSS 0.9 V): VOUT ramped 0 -> 3.30 V in 5 us, held 5 us.
 * Prints ovc_thr_pct (((3/11) VOUT/REFSS - 1) 100 where OV rises), ovc_hyst_pct (rising minus
 * falling, % of REFSS), ovc_delay_ns, ovc_iq_ua (VDD), ovc_pd_low_v and ovc_low_cm_v (the
 * largest |OV| while PD is high, and during the low common-mode ramp), ovc_sense_err_pct (FBS
 * against (3/11) VOUT at the operating point, % of VOUT) and ovc_sense_ua (the string's current
-* from VOUT at regulation).
+* from VOUT at regulation); ovc_sense_10k_pct, _100k, _1m, _10m (the tap's AC gain error at
+* those frequencies, signed), ovc_sense_ac_pct (its largest magnitude over 1 kHz-10 MHz) and
+* ovc_sense_ramp_pct (the largest |FBS - (3/11) VOUT| over the ramp and the 5 us after it, % of
+* 3.30 V).
 .include ../spice/kp_ovc.spice
 .include ../spice/kp_bias.spice
 
@@ -46,15 +52,17 @@ rrefss refs refss 2k
 vvr vr 0 pwl(0 {vreg*1.05} 2.3u {vreg*1.05} 2.301u 0 2.5u 0 8.5u {0.5*1.02*11/3}
 + 9.5u {vreg} 12u {vreg} 32u {vreg*1.04} 52u {vreg*0.99})
 vvs vs 0 pwl(0 {vreg*0.99} 1u {vreg*0.99} 1.5u {vlo} 2u {vlo} 2.001u {vhi})
-bvout vout 0 v = {mode} > 0.5 ? v(vs) : v(vr)
-vsns vout voutc 0
+vvramp vramp 0 pwl(0 0 5u {vreg})
+bvout vout 0 v = {mode} > 2.5 ? v(vramp) : {mode} > 1.5 ? {vreg} : {mode} > 0.5 ? v(vs) : v(vr)
+* the ammeter, and VOUT's AC drive (voutc = -1 in AC)
+vsns vout voutc dc 0 ac 1
 
 * references for the measures: (3/11) VOUT, VDD/2 at the comparator, |OV|
 bfb fb 0 v=3/11*v(vout)
 bhalf half 0 v=v(vddc)/2
 bovabs ovabs 0 v=abs(v(ov))
 
-.save v(ov) v(fb) v(refss) v(vout) v(half) v(ovabs) i(vsupc) i(vsns) v(pd) v(xovc.fbs)
+.save v(ov) v(fb) v(refss) v(vout) v(voutc) v(half) v(ovabs) i(vsupc) i(vsns) v(pd) v(xovc.fbs)
 .control
 * the sense's DC error: the operating point at t = 0 (VOUT 5% high, PD high)
 op
@@ -90,5 +98,27 @@ tran 0.2n 2.5u
 meas tran t_ov when v(ov)=v(half) rise=1 from=2u
 let ovc_delay_ns = (t_ov - 2.0005e-6)*1e9
 echo "ovc_delay_ns = $&ovc_delay_ns"
+* the tap's AC gain at regulation
+alterparam mode = 2
+reset
+ac dec 50 1k 10meg
+let sgain = (mag(v(xovc.fbs)/v(voutc))*11/3 - 1)*100
+* 50 points a decade from 1 kHz: 10 kHz, 100 kHz, 1 MHz and 10 MHz are points 50, 100, 150, 200
+let ovc_sense_10k_pct = sgain[50]
+let ovc_sense_100k_pct = sgain[100]
+let ovc_sense_1m_pct = sgain[150]
+let ovc_sense_10m_pct = sgain[200]
+echo "ovc_sense_10k_pct = $&ovc_sense_10k_pct"
+echo "ovc_sense_100k_pct = $&ovc_sense_100k_pct"
+echo "ovc_sense_1m_pct = $&ovc_sense_1m_pct"
+echo "ovc_sense_10m_pct = $&ovc_sense_10m_pct"
+let ovc_sense_ac_pct = vecmax(abs(sgain))
+echo "ovc_sense_ac_pct = $&ovc_sense_ac_pct"
+* the ramp, 0 -> 3.30 V in 5 us, and 5 us after it
+alterparam mode = 3
+reset
+tran 5n 10u
+let ovc_sense_ramp_pct = vecmax(abs(v(xovc.fbs) - v(fb)))/vecmax(v(vout))*100
+echo "ovc_sense_ramp_pct = $&ovc_sense_ramp_pct"
 .endc
 .end

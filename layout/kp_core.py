@@ -4,7 +4,7 @@ Usage: python3 layout/kp_core.py --out build/layout/kp_core.gds
 
 The blocks of mim.py, res.py and mos.py stand in columns, each a stack of blocks with channels
 between them, every column hung from one top channel over one bottom channel: from the left, the
-divider's capacitors, kp_ovc's sense capacitors and the integrator's, a channel of met4 trunks, the
+divider's capacitors, kp_ovc's sense capacitors and their trims, and the integrator's, a channel of met4 trunks, the
 long resistor rows (kp_ovc's sense string, divider, network, replica), and the op-amp's column (Miller capacitors, loads, amplifier,
 switches, and the over-voltage comparator kp_ovc at its top) with its own trunks.  Some blocks stand upside down so that their pins face their
 partners' across one channel.  Every pin's met2 stub runs into the channel at its edge, to a met3
@@ -35,7 +35,7 @@ APART = 3.0     # between columns
 SPACE = {MET2: 0.14, MET3: 0.3, MET4: 0.3}
 
 # columns, left to right, each a stack of blocks from the bottom up, hung from one top channel
-COLUMNS = [["div_caps", "sense_caps", "integrator"],
+COLUMNS = [["div_caps", "sense_caps", "sense_trim", "integrator"],
            ["sense"], ["divider"], ["network"], ["replica"],
            ["miller", "loads", "amplifier", "switches", "ovc"]]
 # drawn upside down, so that their pins face their partners' (nx, ny up to R_f and R_f'; the
@@ -44,8 +44,10 @@ FLIP = {"integrator", "amplifier", "loads", "miller"}
 # trunk order, left to right: each Miller node beside its own capacitor's other node (o1a by GATE,
 # aux by o1b), the inputs either side of VSS
 TRUNKS = ["NBIAS", "o1a", "GATE", "VDD", "aux", "o1b", "nh",
-          "INM", "VSS", "INP", "nx", "ny", "FB", "rm_o", "REFSS", "VOUT", "FBS", "o2a", "o2b", "rin_o",
+          "INM", "VSS", "INP", "nx", "ny", "FB", "rm_o", "REFSS", "VOUT", "FBS", "sa4", "o2a", "o2b", "rin_o",
           "rinp_o", "rf_o", "rfp_o", "npre", "nre4", "PD", "HOLD", "REF", "OV"]
+# kp_ovc's trims (XCSTA, XCSM), um square
+TRIM_A, TRIM_M = 7.4, 11.0
 RENAME = {"OUT": "GATE"}    # kp_oa's and kp_ea's OUT is kp_core's GATE
 PORTS = ["VDD", "VSS", "PD", "HOLD", "REF", "REFSS", "VOUT", "GATE", "FB", "OV"]
 
@@ -53,7 +55,7 @@ PORTS = ["VDD", "VSS", "PD", "HOLD", "REF", "REFSS", "VOUT", "GATE", "FB", "OV"]
 def blocks():
     made = {"div_caps": mim.div_caps(), "integrator": mim.integrator(), "miller": mim.miller(),
             "divider": res.divider(), "network": res.network(), "replica": res.replica(),
-            "sense_caps": mim.sense_caps(), "sense": res.sense(),
+            "sense_caps": mim.sense_caps(), "sense_trim": mim.sense_trim(TRIM_A, TRIM_M), "sense": res.sense(),
             "switches": mos.switches(), "amplifier": mos.amplifier(), "loads": res.loads(),
             "ovc": mos.comparator()}
     for b in made.values():     # the blocks' own labels go: the top cell names the nets
@@ -188,7 +190,7 @@ def check(wires, made, place):
     for name, (bx, by) in place.items():
         o = made[name].outline
         for la, n, a in wires:
-            if (la == MET2 or name in ("div_caps", "integrator", "miller", "sense_caps")) and \
+            if (la == MET2 or name in ("div_caps", "integrator", "miller", "sense_caps", "sense_trim")) and \
                     a[0] < bx + o[2] - 1e-6 and bx + 1e-6 < a[2] and a[1] < by + o[3] - 1e-6 and by + 1e-6 < a[3]:
                 raise SystemExit(f"{n} on {la} runs into {name}: {a}")
 

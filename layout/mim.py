@@ -7,7 +7,8 @@ tab through an island of met3 (or a met3 bus) above the plates. Pins: bottom pla
 outline's bottom edge, top plates at its top edge.
 miller(): C_C2 (OUT over o1a) and C_C1 (aux over o1b) side by side, the one the mirror image of the
 other, so that each sees the same plate, tab and neighbour. integrator(): C_f (INM over nx) and
-C_f' (INP over ny) the same way. div_caps(): the 22 units of C_top, C_bot and C_m in one array of
+C_f' (INP over ny) the same way. sense_trim(): kp_ovc's two trim capacitors, each on its own
+VOUT plate. div_caps(): the 22 units of C_top, C_bot and C_m in one array of
 six columns of four, each column one pair of nets, so that the ratio 3:8 and C_m = C_top + C_bot
 are counts of one unit in one array; the two spare places hold shorted dummies so that every unit
 has the same neighbours.
@@ -215,3 +216,28 @@ def sense_caps():
         for p in pins[net]:
             rect(cell, MET2, *p)
     return Block(cell, _box(0, 0, xr + EDGE, top), pins)
+
+
+def sense_trim(wa, wm):
+    """kp_ovc's trims, side by side: XCSTA (FBS over VOUT, wa square), C_top's share of the tap's
+    parasitics, and XCSM (sa4 over VOUT, wm square), the upper string's own capacitance.  Bottom
+    plates (VOUT) at the bottom edge, top plates at the top edge, as _pair draws them."""
+    cell = gdstk.Cell("kp_mim_sense_trim")
+    y0 = EDGE + FOOT
+    top = y0 + max(wa, wm) + KEEP + 0.78 + 0.6
+    pins = {"VOUT": [], "FBS": [], "sa4": []}
+    x = EDGE
+    for w, t in ((wa, "FBS"), (wm, "sa4")):
+        cx = snap(x + w / 2)
+        _unit(cell, x, y0, w)
+        rect(cell, MET3, x - SUR, y0 - FOOT, x + w + SUR, y0 + w + SUR)   # bottom plate
+        _via2_row(cell, x + 0.5, x + w - 0.5, y0 - 0.6)
+        pins["VOUT"].append(_box(cx - PINW / 2, 0, cx + PINW / 2, y0 - 0.415))
+        _island(cell, cx, y0 + w + KEEP)
+        rect(cell, MET4, cx - 1.065, y0 + w - IN4, cx + 1.065, y0 + w + KEEP + 0.69)
+        pins[t].append(_box(cx - PINW / 2, y0 + w + KEEP + 0.09, cx + PINW / 2, top))
+        x = x + w + GAP
+    for net in pins:
+        for p in pins[net]:
+            rect(cell, MET2, *p)
+    return Block(cell, _box(0, 0, x - GAP + EDGE, top), pins)

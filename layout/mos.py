@@ -359,8 +359,8 @@ def comparator():
         seg(n, 0.42, 0.15, ['x', 'VSS', 'xb'], ['PD', 'x']),               # XMPD, XMIN
         seg(n, 0.42, 0.15, ['OV', 'VSS', 'OV'], ['PD', 'xb']),             # XMNA, XMNB
     ])
-    # XMK, 20 um long, in a row of its own so that its diffusion is within 15 um of a tap (LU.2)
-    krow = Row([seg(lvn, 0.42, 20, ['d2', 'VSS'], ['NBIAS'])])
+    # XMK, 9 um long, in a row of its own so that its diffusion is within 15 um of a tap (LU.2)
+    krow = Row([seg(lvn, 0.42, 9, ['d2', 'VSS'], ['NBIAS'])])
     # two rows, so that every p-diffusion is within 15 um of an n-tap (LU.3)
     diodes = Row(dummied(seg(lvp, 3, 3, ['d1', 'VDD', 'd2'], ['d1', 'd2'])), gate_up=False)  # XM3, XM4
     cross = Row(dummied(seg(lvp, 3.75, 3, ['d2', 'VDD', 'd1'], ['d1', 'd2']))    # XM5, XM6

@@ -248,4 +248,4 @@ def sense():
         "T": String(chain("VOUT", "sa", "FBS", top), [RS] * top, "t"),
         "B": String(chain("FBS", "sb", "VSS", bottom), [RS] * bottom, "tb"[top % 2]),  # from FBS's band
     }
-    return _row("kp_res_sense", HIGH, pattern, strings, ["VOUT", "FBS", "VSS"])
+    return _row("kp_res_sense", HIGH, pattern, strings, ["VOUT", "FBS", "sa4", "VSS"])

@@ -12,15 +12,15 @@
 * nearly PTAT, free of VDD and of the bias current's spread to first order. The skip's bound
 * (architecture: Next: light load as a designed state): rising threshold + 3 sigma + ~0.3% for
 * the pulses in flight under 2.8% of VOUT at every corner. `ovc` (schematic): threshold 1.86 /
-* 1.72 / 1.88%, 40 mismatch runs sigma 0.11 / 0.12 / 0.10% (the string's ratio included), so
-* 2.49 / 2.38 / 2.49% at tt / slow_cold / fast_hot. Early in the soft start (REFSS and FBS
+* 1.58 / 1.97%, 40 mismatch runs sigma 0.15 / 0.16 / 0.14% (the string's ratio included), so
+* 2.60 / 2.38 / 2.69% at tt / slow_cold / fast_hot. Early in the soft start (REFSS and FBS
 * below ~0.5 V, the pair starved) the keeper XMK has set the latch to its OV-low state before the
 * pair conducts; in PD NBIAS is clamped, MPD holds x low and the NOR holds OV low.
 .subckt kp_ovc VDD VSS NBIAS PD VOUT REFSS OV
 * sense string: eleven equal res_high_po units, eight over three, as kp_div's; 0.69 x 360 um,
 * 165 kohm at tt (148 at fast_hot, res low): 1.82 Mohm, 1.76 / 1.62 / 1.97 uA at 3.3 V at tt /
 * slow_cold / fast_hot (`ovc`), the budget 2 uA. W L = 248 um^2: unit sigma 2.06% / sqrt(W L) =
-* 0.13%, ratio sigma 0.13% x (8/11) x sqrt(1/3 + 1/8) = 0.064% (`ovc`, 40 runs: 0.06%)
+* 0.13%, ratio sigma 0.13% x (8/11) x sqrt(1/3 + 1/8) = 0.064% (`ovc`, 40 runs: 0.07%)
 XRS1 VOUT sa1 VSS sky130_fd_pr__res_high_po w=0.69 l=360
 XRS2 sa1 sa2 VSS sky130_fd_pr__res_high_po w=0.69 l=360
 XRS3 sa2 sa3 VSS sky130_fd_pr__res_high_po w=0.69 l=360
@@ -33,14 +33,17 @@ XRS9 FBS sb1 VSS sky130_fd_pr__res_high_po w=0.69 l=360
 XRS10 sb1 sb2 VSS sky130_fd_pr__res_high_po w=0.69 l=360
 XRS11 sb2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=360
 * C_top: 3 x 0.81 pF (20 um square), FBS on every top plate (the bottom plates' parasitics on
-* VOUT and VSS). tau = R_th (C_top + C_bot) = 361 kohm x 8.9 pF = 3.2 us. AC run (tt): the tap
-* 2.4% low above 10 MHz (M1's gate, ~0.2 pF), 4.9% low near 1 MHz (the units' own capacitance,
-* ~28 fF each); 0.40 pF units: 4.8% and 9.6%. Estimate: a load release (3% of VOUT in ~0.3 us)
-* reads about 0.15% of VOUT low. A 0 -> 3.3 V ramp in 5 us leaves FBS 2.2% of VOUT low at its end,
-* 0.5% 5 us later (tran, tt): that error is R_th x (gate + units) x dV/dt, whatever the caps
+* VOUT and VSS). tau = R_th (C_top + C_bot) = 361 kohm x 9.1 pF = 3.3 us
 XCST1 FBS VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCST2 FBS VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCST3 FBS VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* trims, each its own instance. 3:8 alone: the tap 4.9% low near 1 MHz, 3.1% at 10 MHz, 0.60%
+* of 3.3 V behind a 5 us ramp (`ovc`, tt, schematic): M1's gate and the units' own capacitance
+* XCSTA: C_top = (3/8)(C_bot + C_par), C_par ~0.3 pF (M1, the strips at FBS); 7.4 um, ~0.11 pF
+XCSTA FBS VOUT sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+* XCSM: the upper strips' own lag (~28 fF a unit to VSS), fed at the upper string's middle;
+* 11 um, ~0.24 pF. XCSTA alone (8 um) left 1.1% low at 1 MHz against 0.7% high at 10 MHz
+XCSM sa4 VOUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * C_bot: 8 x 0.81 pF = 6.5 pF, about 30 times M1's gate
 XCSB1 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCSB2 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -54,17 +57,18 @@ XCSB8 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * common centroid of two-finger units BABABABAB. 64 and 80 um^2: sigma = 5.456 mV um x
 * sqrt(1/64 + 1/80) = 0.92 mV at FBS, 0.10% of VOUT. At ~3 uA a side (0.085 uA/um) gm/ID 23.6 /
 * 26.2 / 20.9 (tables, tt / slow_cold / fast_hot): offset ID/gm ln(5/4) = 9.5 / 8.5 / 10.7 mV,
-* 1.05 / 0.94 / 1.19%, plus the keeper's 0.1%: the middle of the hysteresis band (`ovc`: 1.18 /
-* 1.04 / 1.34%). The 3:4 pair of 2.5 um fingers read 2.26% at tt with the string, 0.18% sigma
+* 1.05 / 0.94 / 1.19%, plus the keeper's ~0.2%: the middle of the hysteresis band (`ovc`: 1.25 /
+* 1.04 / 1.48%). The 3:4 pair of 2.5 um fingers read 2.26% at tt with the string, 0.18% sigma
 XM1 d1 FBS s VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=5.44 as=5.44 pd=40.0 ps=40.0
 XM2 d2 REFSS s VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=6.8 as=6.8 pd=50.0 ps=50.0
 * tail: one unit of the bias diode's 4/2, ~6 uA at tt
 XMT s NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* start-up keeper: ~1% of the tail unit (0.42/20 against 4/2, ~60 nA) always drawn from d2, so
+* start-up keeper: ~2% of the tail unit (0.42/9 against 4/2, ~0.13 uA) always drawn from d2, so
 * that once NBIAS is up and before the pair conducts (REFSS and FBS near 0 early in the soft
 * start) M4 and M6 hold d1 high: the latch starts in the OV-low state. It raises both
-* thresholds by about (60 nA / 3 uA) x 42 mV = 0.8 mV (0.1%)
-XMK d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* thresholds: +0.13% at tt against 0.42/20 (`ovc`, schematic), which read 1.49% at slow_cold
+* once the tap followed VOUT (the lag had added 0.12-0.23% to the rising threshold)
+XMK d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * load, pfet_01v8_lvt L = 3: ~1 uA/um, gm/ID ~ 6 (tables, between L = 2 and 4 at tt), so its
 * mismatch counts at 6/24 of its V_T at the input; 2.25 times the area of the 2/2 load, which
 * took the threshold sigma from 0.17 to 0.14% and the delay from 21 to 39 ns (`ovc`, tt, a 4:5

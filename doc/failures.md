@@ -744,3 +744,22 @@ switches on PD, no MID pull-down), same options.
   What they need is outside the sequencer and the pass device: kp_ovc's honest sense (D2), and
   an anti-windup in kp_ea that keeps the proportional term and stops only the integration
   towards pass-off, or a soft start that ends without the ramp's current stored in C_f.
+
+## kp_ovc: the sense tap lagged VOUT
+Seen (`wake`, fast_hot, no load, schematic): FBS x 11/3 read 47 mV under VOUT at the end of the
+wake-up ramp, so VOUT reached +3% before kp_ovc (threshold about +1.9%) tripped. `ovc`
+(schematic), with the tap's AC gain against 3/11 and a 0 -> 3.3 V ramp in 5 us: the tap 4.9%
+low near 1 MHz and 3.1% at 10 MHz (largest 4.95 / 5.02 / 5.01% at tt / slow_cold / fast_hot),
+and 0.60 / 0.65 / 0.54% of 3.3 V behind the ramp.
+Cause: the 3:8 MIM string counted neither M1's gate nor the strips' own capacitance at FBS
+(about 0.3 pF), and the upper strips' capacitance to VSS (about 28 fF a unit) delays their
+current; the tap's error decays with R_th (C_top + C_bot + C_par), about 3.3 us.
+Fix: two trims from VOUT, each its own instance: 7.4 um (about 0.11 pF) on FBS, so that
+C_top = (3/8)(C_bot + C_par), and 11 um (about 0.24 pF) on sa4, the upper string's middle, for
+the strips' lag (an FBS trim alone, 8 um, left 1.1% low at 1 MHz against 0.7% high at 10 MHz).
+Sizes from a sweep at the three corners, for the smallest worst corner. `ovc` (schematic): AC
+largest 0.18 / 0.38 / 0.39% (the MIM and the parasitics move apart with the cap corners; 0.3%
+not reached at slow_cold and fast_hot), ramp 0.16 / 0.18 / 0.13%. With the tap honest the
+rising threshold read 1.49% at slow_cold (the lag had added 0.12-0.23%): the start-up keeper
+XMK shortened from 20 to 9 um, threshold 1.86 / 1.58 / 1.97%, hysteresis 1.21 / 1.09 / 0.99%.
+The `wake` run was not repeated here.

@@ -57,8 +57,8 @@ XCSB8 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * common centroid of two-finger units BABABABAB. 64 and 80 um^2: sigma = 5.456 mV um x
 * sqrt(1/64 + 1/80) = 0.92 mV at FBS, 0.10% of VOUT. At ~3 uA a side (0.085 uA/um) gm/ID 23.6 /
 * 26.2 / 20.9 (tables, tt / slow_cold / fast_hot): offset ID/gm ln(5/4) = 9.5 / 8.5 / 10.7 mV,
-* 1.05 / 0.94 / 1.19%, plus the keeper's ~0.2%: the middle of the hysteresis band (`ovc`: 1.25 /
-* 1.04 / 1.48%). The 3:4 pair of 2.5 um fingers read 2.26% at tt with the string, 0.18% sigma
+* 1.05 / 0.94 / 1.19%, plus the keeper's 0.1%: the middle of the hysteresis band (`ovc`: 1.18 /
+* 1.04 / 1.34%). The 3:4 pair of 2.5 um fingers read 2.26% at tt with the string, 0.18% sigma
 XM1 d1 FBS s VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=5.44 as=5.44 pd=40.0 ps=40.0
 XM2 d2 REFSS s VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=6.8 as=6.8 pd=50.0 ps=50.0
 * tail: one unit of the bias diode's 4/2, ~6 uA at tt
@@ -67,7 +67,8 @@ XMT s NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * that once NBIAS is up and before the pair conducts (REFSS and FBS near 0 early in the soft
 * start) M4 and M6 hold d1 high: the latch starts in the OV-low state. It raises both
 * thresholds: +0.13% at tt against 0.42/20 (`ovc`, schematic), which read 1.49% at slow_cold
-* once the tap followed VOUT (the lag had added 0.12-0.23% to the rising threshold)
+* once the tap followed VOUT (the lag had added 0.12-0.23% to the rising threshold). With it the
+* middle of the hysteresis band reads 1.25 / 1.04 / 1.48% (`ovc`, tt / slow_cold / fast_hot)
 XMK d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * load, pfet_01v8_lvt L = 3: ~1 uA/um, gm/ID ~ 6 (tables, between L = 2 and 4 at tt), so its
 * mismatch counts at 6/24 of its V_T at the input; 2.25 times the area of the 2/2 load, which

@@ -762,4 +762,9 @@ largest 0.18 / 0.38 / 0.39% (the MIM and the parasitics move apart with the cap 
 not reached at slow_cold and fast_hot), ramp 0.16 / 0.18 / 0.13%. With the tap honest the
 rising threshold read 1.49% at slow_cold (the lag had added 0.12-0.23%): the start-up keeper
 XMK shortened from 20 to 9 um, threshold 1.86 / 1.58 / 1.97%, hysteresis 1.21 / 1.09 / 0.99%.
-The `wake` run was not repeated here.
+`signoff sim signoff/kragen_pump.toml wake --corner fast_hot --at iload=0 -j 1` (the core
+extracted), against the same run on the parent tree: VOUT - (11/3) FBS at most 81 mV through the
+wake-up (30 mV at 6 us) before, at most 23 mV the other way (FBS ahead, in the first 2 us) and
+6 mV at 6 us after; wake-up overshoot 2.09 to 1.33%, second wake-up 2.13 to 1.98%, the settled
+slope -0.45 to 0.07 %/us. Still missed there, before and after: light_wake_vout (3.347 to
+3.341 V), light_ripple (70 to 89 mV), soa_1v8_wake (2.04 to 2.03 V). Other corners not run.

@@ -9,8 +9,10 @@
 *   2.5-8.5 us  PD low; REFSS and (3/11) VOUT ramped 0 -> 0.5 V together, the latter 2% above:
 *               OV low
 *   8.5-12 us   REFSS to 0.9 V, VOUT to 3.30 V (regulation); currents read 11-12 us
-*   12-32 us    VOUT ramped 0% -> +4% (0.2%/us): rising threshold
-*   32-52 us    VOUT ramped +4% -> -1%: falling threshold
+*   12-14 us    VOUT to 2% low, so that the rising threshold is found from below even when it
+*               sits at or under regulation
+*   14-34 us    VOUT ramped -2% -> +4% (0.3%/us): rising threshold
+*   34-54 us    VOUT ramped +4% -> -1%: falling threshold
 * A second run (mode 1: PD low, REFSS 0.9 V): VOUT 1% low for 1 us, then 1% below the rising
 * threshold that the first run measured, and at 2 us a step (1 ns) to 4% above it: delay to
 * OV = VDD/2.
@@ -50,7 +52,7 @@ rrefss refs refss 2k
 
 * VOUT, into the comparator's string through an ammeter
 vvr vr 0 pwl(0 {vreg*1.05} 2.3u {vreg*1.05} 2.301u 0 2.5u 0 8.5u {0.5*1.02*11/3}
-+ 9.5u {vreg} 12u {vreg} 32u {vreg*1.04} 52u {vreg*0.99})
++ 9.5u {vreg} 12u {vreg} 12.5u {vreg*0.98} 14u {vreg*0.98} 34u {vreg*1.04} 54u {vreg*0.99})
 vvs vs 0 pwl(0 {vreg*0.99} 1u {vreg*0.99} 1.5u {vlo} 2u {vlo} 2.001u {vhi})
 vvramp vramp 0 pwl(0 0 5u {vreg})
 bvout vout 0 v = {mode} > 2.5 ? v(vramp) : {mode} > 1.5 ? {vreg} : {mode} > 0.5 ? v(vs) : v(vr)
@@ -68,15 +70,15 @@ bovabs ovabs 0 v=abs(v(ov))
 op
 let ovc_sense_err_pct = (v(xovc.fbs)/v(fb) - 1)*100
 echo "ovc_sense_err_pct = $&ovc_sense_err_pct"
-tran 10n 52u
+tran 10n 54u
 meas tran ovpd max v(ovabs) from=10n to=2.4u
 meas tran ovlow max v(ovabs) from=2.5u to=8.5u
 meas tran iq avg i(vsupc) from=11u to=12u
 meas tran isns avg i(vsns) from=11u to=12u
-meas tran fb_r find v(fb) when v(ov)=v(half) rise=1 from=12u to=32u
-meas tran ref_r find v(refss) when v(ov)=v(half) rise=1 from=12u to=32u
-meas tran fb_f find v(fb) when v(ov)=v(half) fall=1 from=32u to=52u
-meas tran ref_f find v(refss) when v(ov)=v(half) fall=1 from=32u to=52u
+meas tran fb_r find v(fb) when v(ov)=v(half) rise=1 from=14u to=34u
+meas tran ref_r find v(refss) when v(ov)=v(half) rise=1 from=14u to=34u
+meas tran fb_f find v(fb) when v(ov)=v(half) fall=1 from=34u to=54u
+meas tran ref_f find v(refss) when v(ov)=v(half) fall=1 from=34u to=54u
 let ovc_thr_pct = (fb_r/ref_r - 1)*100
 let ovc_hyst_pct = (fb_r/ref_r - fb_f/ref_f)*100
 let ovc_iq_ua = iq*1e6

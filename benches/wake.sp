@@ -2,14 +2,14 @@
 * kragen_pump with every analog block as transistors (the drawn core extracted) and the sequencer
 * as its RTL in Icarus (d_cosim: no row here is about the sequencer's transistors; `top` keeps
 * them). Bench conventions of `top`. The load iload is a parameter (the rows run it at 0 and 5 uA;
-* the power-down and second wake-up at no load only, so a run with a load ends at 20.5 us).
+* the power-down and second wake-up at no load only, so a run with a load ends at 21 us).
 * Timeline (the post script takes the same times):
 *   0 - 0.5 us     PD high
-*   0.5 us         PD falls: first wake-up; regulation read over 18.5-20.5 us (SSDONE at
-*                  13.4 us); the window is the light_wake row's 20 us
-*   20.5 - 21.5 us PD high: the datasheet's shortest power-down, from regulation
-*   21.5 us        PD falls: second wake-up, judged against the regulated VOUT before 20.5 us
-*   35.5 us        end (20.5 us with a load)
+*   0.5 us         PD falls: first wake-up; regulation read over 19-21 us (SSDONE at 13.4
+*                  us); the window, 20.5 us, is longer than the light_wake row's 20 us
+*   21 - 22 us     PD high: the datasheet's shortest power-down, from regulation
+*   22 us          PD falls: second wake-up, judged against the regulated VOUT before 21 us
+*   36 us          end (21 us with a load)
 * Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes) for the post script.
 .include ../spice/kragen_pump.spice
 .include ../spice/kp_seq_rtl.spice
@@ -24,14 +24,14 @@ vclk clks 0 pwl(0 0 0.5n {0.5*vdd} 1n {vdd} 1.2n {vdd} 1.4n {vdd} 1.6n {vdd} 1.8
 + 2.2n {vdd} 2.4n {vdd} 25n {vdd} 25.5n {0.5*vdd} 26n 0 26.2n 0 26.4n 0 26.6n 0 26.8n 0 27n 0
 + 27.2n 0 27.4n 0 50n 0) r=0
 rclk clks clk 100
-vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 20.5u 0 20.501u {vdd} 21.5u {vdd} 21.501u 0)
+vpd pds 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 21u 0 21.001u {vdd} 22u {vdd} 22.001u 0)
 rpd pds pd 100
 
 xdut vdd 0 ref clk pd vout kragen_pump_rtl
 
 * the load: 100 pF and iload, collapsing below 0.2 V
 .param iload=0
-.csparam tstop={iload > 0 ? 20.5u : 35.5u}
+.csparam tstop={iload > 0 ? 21u : 36u}
 cload vout 0 100p
 bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 

@@ -1,7 +1,7 @@
 """Figures of the benches that show VOUT bounded in every state (design review C1 to C4, D1, D2).
 
 Usage (the times are each deck's timeline, in seconds):
-  python3 benches/post/bounded.py wake DIR --pd-fall 0.5e-6 --pd-rise 20.5e-6 --pd-fall2 21.5e-6
+  python3 benches/post/bounded.py wake DIR --pd-fall 0.5e-6 --pd-rise 21e-6 --pd-fall2 22e-6
   python3 benches/post/bounded.py events DIR --pd-fall 0.5e-6 --clk-start 4.5505e-6 --release 19e-6
       --back 29.5e-6 --stop1 43.53e-6 --start1 46.5505e-6 --stop2 65.03e-6 --start2 75.0505e-6
 Each reads DIR/bounded.dat (VOUT) and DIR/soa.dat (the nodes of soa.NODES) and prints

@@ -5,7 +5,9 @@ Every finding of the reviews of kragen-pump, in one table: the plan's review (kr
 review of the plan, R1 to R9), the second review of the plan (P1, power-down from regulation), and
 the review of the as-built first cut (B1 to B4, and the offset bench's stand-in), and the review of
 the drawn and extracted design (C1 to C5; C6 waits for the power path's layout and is not in
-this table yet). For each: the
+this table yet), and the review of the bounded design (D1 to D5). The layout review of the drawn
+core (L1 to L5) waits for the core's redraw with the power-good comparator and is not in this
+table yet. For each: the
 case that fails, its severity, the fix or the reason for none, and the run that covers it, with
 its figures at tt / slow_cold / fast_hot.
 
@@ -131,6 +133,36 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - medium
      - No circuit change: the datasheet requires REF at its value while PD is high and before PD falls, and says what a live REF or CLK does to an unpowered macro. The REF-late run shows why: with REF rising over the microsecond after PD falls (50 µA), VOUT is 3.143 V (4.8% low) 11.9 µs after PD falls at tt and within 1% only after 14.25 µs (6.4 µs with REF valid); at slow_cold VOUT stays below 0.1 V until SSDONE (13.4 µs) and then rises to 3.98 V (+20%) by 18 µs, 3.86 V at 20 µs, past kp_ovc's bound. Its cause in the circuit was not traced (the pedestal and C_ss charged to a REF of 0 V in power-down, and kp_ovc's latch with REFSS near 0, are the candidates). Unpowered (VDD held only by 1 MΩ, REF 0.900 V through 1 kΩ, CLK high): REF lifts VDD to 0.30 V at tt and 0.43 V at fast_hot through the p+ diffusions of kp_ss's XMBP and kp_ea's preset switches in VDD's n-well, delivering 2.3 / 2.75 µA; CLK delivers none (gates only); VOUT 28 mV; PD low or high alike.
      - Recorded runs, extracted core, the sequencer as RTL (``ref_late``) and as transistors (``unpowered``): ``signoff sim runs/review.toml ref_late --corner tt,slow_cold`` (tt: vout_12us_v 3.1428 V, wake_us 14.25, overshoot 0.011%; slow_cold: vout_12us_v 1.4 mV, not settled by 20 µs) and ``signoff sim runs/review.toml unpowered --corner tt,fast_hot --at pd_level=0,1``, on the circuit of commit 6c1e11d; both in ``make review-runs``.
+   * - D1
+     - At no load the skip made a relaxation cycle, not regulation (fast_hot: VOUT sawing 3.38–3.48 V, RAIL to 1.93 V during each skip, the integrator 50 mV past its no-load level), and the bench read its falling tail as a settled 3.226 V.
+     - high
+     - The skip stores nothing on the rail: kp_seq's HOLD (a nand2_1 of run and the synchronised OV's complement) turns the pass device's header off while pulses are skipped (RAIL 1.05–1.12 V during skips at fast_hot). The integrator is not held: opening R_in and R_in' through the skips (tried, kp_core's HOLD port) dropped the proportional term at each skip and halved the unwinding, and the no-load tail at fast_hot stayed out of its band (failures log, "The skip with HOLD", "The integrator held through skips"). Benches judge a settled value by its slope (under 0.1% of VOUT per µs) and give the window when a case has not settled. Not met: VOUT is bounded but still settling 20 µs after PD falls at no load (light_wake_settled, light_wake, pending).
+     - ``wake`` at 0 and 5 µA, every corner: first wake-up overshoot 1.10 / 0.57 / 1.33% at no load and 1.23 / 0.41 / 1.67% at 5 µA (light_wake_overshoot, at most 3%), ripple 12.7 / 6.7 / 19.3 mV and 8.3 / 4.0 / 13.5 mV (light_ripple, at most 20 mV), VOUT 3.323 / 3.312 / 3.333 V, slope −0.19 / −0.10 / −0.29 %/µs at no load (CI run of fb8219d, window 14.5–20.5 µs before the last; see the README's results for the final run). Five fixed mismatch seeds at fast_hot, no load: ``make seeds`` (below).
+   * - D2
+     - kp_ovc's bound moved with the network's current: FB, loaded by R_in', read 11–22 mV under 3/11 VOUT, so the comparator tripped near +4% or not at all.
+     - high
+     - kp_ovc senses VOUT through a string of its own (eleven res_high_po units, 1.82 MΩ, 1.6–2.0 µA), compensated 3:8 with two trim capacitors for the pair's gate and the strips' capacitance, tap FBS; nothing else loads it. Its threshold moved to 1.6–2.0% (pair 4:5).
+     - ``ovc`` (schematic, every corner): threshold 1.86 / 1.58 / 1.97%, σ 0.148 / 0.165 / 0.138% (40 runs, the string's ratio included), hysteresis 1.22 / 1.09 / 0.99%, the tap's AC error at most 0.18 / 0.38 / 0.39% over 1 kHz–10 MHz (row ovc_sense_ac), its DC error under 1e-10% without mismatch; ``events`` through the 50 → 0 µA release: FBS within 0.41 mV of 3/11 VOUT where FB is 7.5–12.5 mV off (figures release_fbs_err_mv, release_fb_err_mv; CI run of fb8219d, extracted core). Threshold + 3σ + 0.3% in flight: 2.60 / 2.38 / 2.69% (under 2.8%).
+   * - D3
+     - The 3% load-step rows were out of reach of a linear loop at 0.23–0.27 MHz into 130 pF (ΔI/(2π f_c C) ≈ 7%).
+     - high
+     - The fast path on the release side: the skip with the header off bounds the rise at the comparator's threshold plus the pulses on their way. On the return side the linear loop, which after 10.5 µs at no load has not yet unwound (so the return dips far less than the bound); the under-voltage comparator that drives the pass device on is left for the power-good comparator it would share (datasheet, "Light load and load steps: the design").
+     - ``events``, CI run of fb8219d: 50 → 0 µA +3.21 / +3.42 / +3.08% (load_release, missed, pending), not back within 1% in the 10.5 µs window (load_release_back, pending); 0 → 50 µA −2.52 / −2.66 / −3.14% (load_return: met at tt and slow_cold, pending at fast_hot), back in 6.8 / 6.1 / 6.15 µs (load_return_back, met). Before: +5.12 / +5.35 / +5.23% and −6.25 / −5.32 / −7.50%.
+   * - D4
+     - The second wake-up started from a pump state the first never saw (MID at 1.41 V after 1 µs of power-down).
+     - medium
+     - MID pulled down in power-down (kp_pump XMPM, g5v0d10v5 10/1 µm).
+     - ``pump_reverse``: MID under 0.1 V 0.148 / 0.171 / 0.124 µs after PD rises (row pump_mid_pulldown, at most 1 µs), leakage 0.06 nA at fast_hot; ``wake``: second wake-up 1.72 / 1.35 / 1.78% at no load (light_rewake_overshoot, at most 3%; 3.94% at tt before), CI run of fb8219d.
+   * - D5
+     - REF late at slow_cold reached +20%: REF at 0 V in power-down preset INM, INP and the pedestal to 0 V, the amplifier's pair starved, and SSDONE stepped REFSS with no soft start left.
+     - high
+     - kp_ss: S_ss closes on SSDONE only once REFSS has reached REF (a comparator with a built-in offset and a latch cleared by PD). kp_ckdet: a REF watch holds LOST, so PDI, until REF passes about V_T (a regular-V_T detector: the trip tracks the pair's common-mode floor, highest at slow_cold), and after a REF seen late for a further 0.5–1.2 µs (a timer), so that the presets take REF's final value.
+     - ``ref_late`` (CI, every corner, REF rising over the microsecond after PD falls, 50 µA): VOUT's peak 3.297 / 3.280 / 3.306 V (ref_late_peak, at most 3.40 V), VOUT 20 µs after PD falls 3.296 / 3.276 / 3.305 V (ref_late_vout, in band); before 3.98 V at slow_cold. ``ckdet``: trip 0.68 / 0.72 / 0.65 V, delay after a late REF 0.71 / 1.19 / 0.49 µs, LOST falling 12.0 / 11.9 / 13.1 ns after PD with REF valid (CI run of fb8219d).
+   * - VDD
+     - VDD across the macro and the 1.8 V devices above 1.98 V at fast_hot, read as the supply's ringing through the bench's 2 nH.
+     - medium
+     - kp_decap: 200 pF of nfet_01v8 gate on VDD (24,000 µm², 0.024 mm²). The rows' worst device turned out to be the pass device's gate, lifted 0.25 V above VDD when PDI rises (charge from R_f's PD switches in kp_ea); left for the core's redraw.
+     - ``wake`` at fast_hot, no load: VDD 1.9805 V in regulation and 1.9832 V at the power-down edge with kp_decap, 1.9833 / 1.9875 V without; soa_1v8 2.038 V either way (pending).
 
 Choices made against the reviews' words
 ---------------------------------------

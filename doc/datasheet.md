@@ -15,7 +15,7 @@ amplifier model), whose parameters are block runs of the same circuits at the sa
 |---|---|---|---|
 | VDD | supply | 1.62–1.98 V | the only supply; the pump rail (about 1.2 V) is internal |
 | VSS | ground | 0 V | one substrate ground |
-| REF | input | 0.900 V | from a buffered reference; draws no DC current (only the charge of C_ss and the integrator preset, while they move). Must be at its value while PD is high and before PD falls: with REF rising over the microsecond after PD falls, VOUT reached its band only after 14.25 µs at tt, and at slow_cold it stayed near 0 V until SSDONE and then rose to 3.98 V (+20%) (recorded run `ref_late`, design review C5). On an unpowered macro (VDD off) a live REF lifts VDD through p+ diffusions in VDD's n-well: 0.30 V at tt and 0.43 V at fast_hot with 1 MΩ on VDD, 2.3–2.75 µA from REF (`unpowered`) |
+| REF | input | 0.900 V | from a buffered reference; draws no DC current (only the charge of C_ss, the integrator preset and the REF watch's gate, while they move). May rise after PD falls: kp_ckdet's REF watch holds the macro in power-down until REF passes 0.65–0.72 V (`ckdet`, schematic), and after a late REF for a further 0.49–1.19 µs, so that the presets take REF's value; the soft start then ends only once REFSS has reached REF. With REF rising over the microsecond after PD falls (50 µA) VOUT peaks at 3.297 / 3.280 / 3.306 V and is 3.296 / 3.276 / 3.305 V 20 µs after PD falls (`ref_late`, extracted; before these: 3.98 V at slow_cold). On an unpowered macro (VDD off) a live REF lifts VDD through p+ diffusions in VDD's n-well: 0.30 V at tt and 0.43 V at fast_hot with 1 MΩ on VDD, 2.3–2.75 µA from REF (`unpowered`, on the circuit of commit 6c1e11d) |
 | CLK | input | 0/VDD, 20 MHz | square; blocked by a NOR with PD before any other gate; it reaches gates only, so a live CLK on an unpowered macro draws no DC current (`unpowered`). The macro starts only on the clock (two clock edges after PD falls); CLK stuck low or high for about 1 µs (0.6–1.7 µs over the corners) with PD low returns the macro to its power-down state, and it starts again, soft start and all, when CLK comes back |
 | PD | input | 0/VDD | high: off, VOUT pulled to ground. Must be high while VDD ramps up; each power-down at least 1 µs |
 | VOUT | output | 3.30 V | for 100 pF and 50 µA external load; the wake-up figures hold for loads of 5–50 µA (below) |
@@ -36,7 +36,8 @@ far (run `ramp_nopd`, below).
 Power-up sequence, as the runs support it:
 1. VDD ramps with PD high (`ramp_pd`, on the circuit before the bounded design: VOUT below 1 mV
    until PD falls; then as from any power-down).
-2. REF at 0.900 V while PD is still high (required: `ref_late` in the pin table, REF after PD falls).
+2. REF at 0.900 V while PD is still high, or rising after PD falls: the REF watch waits for it
+   (`ref_late` in the pin table).
 3. PD falls. CLK may already run or start later: nothing moves until its first edges (`events`,
    CLK 4 µs late: overshoot 0.02 / 0.06 / 0.64%, VOUT within 1% 6.40 / 9.90 / 3.70 µs after the
    first edge, at 50 µA).
@@ -48,14 +49,14 @@ A live REF or CLK on an unpowered macro: see the pin table (`unpowered`).
 
 | event | what happens | time (tt / slow_cold / fast_hot) | run |
 |---|---|---|---|
-| PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL and VOUT are pulled to ground; C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.54 / 0.69 / 0.47 µs (load removed) | `top_pd`, extracted |
+| PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL, the pump's MID and VOUT are pulled to ground (MID below 0.1 V in 0.15 / 0.17 / 0.12 µs, `pump_reverse`, schematic); C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.54 / 0.69 / 0.47 µs (load removed) | `top_pd`, extracted |
 | PD high | no node toggles | supply current 0.456 µA at fast_hot (limit 1 µA) | `pd`, extracted |
-| PD falls | nothing moves until the clock: the reset synchroniser takes two clock edges, then PDI, the internal power-down that every analog block follows, falls, and the pump clock starts | PDI falls 73.9 ns after PD at tt | `seq_tran`, kp_seq's transistors |
-| soft start | REFSS jumps to a pedestal of 3/4 REF (part of C_ss, charged to REF in power-down, shared with the rest), then ramps linearly to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current I_U/C_ss with I_U = (VDD − V_GS)/R_B | pedestal 0.660 / 0.658 / 0.677 V; slope 0.116 / 0.071 / 0.204 V/µs; REFSS within 1% of REF 2.5 / 4.2 / 1.4 µs after release | `ss_tran`, schematic, kp_core loading REFSS |
+| PD falls | nothing moves until the clock and REF: kp_ckdet's LOST (high in power-down) falls 12.0 / 11.9 / 13.1 ns after PD with REF valid (`ckdet`, schematic); the reset synchroniser then takes two clock edges, PDI, the internal power-down that every analog block follows, falls, and the pump clock starts | PDI falls 73.9 ns after PD at tt | `seq_tran`, kp_seq's transistors |
+| soft start | REFSS jumps to a pedestal of 3/4 REF (part of C_ss, charged to REF in power-down, shared with the rest), then ramps linearly to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current I_U/C_ss with I_U = (VDD − V_GS)/R_B; it ends on SSDONE once a comparator sees REFSS within about 20 mV of REF | pedestal 0.660 / 0.658 / 0.677 V; slope 0.116 / 0.071 / 0.204 V/µs; REFSS within 1% of REF 2.5 / 4.2 / 1.4 µs after release | `ss_tran`, schematic, kp_core loading REFSS |
 | VOUT within 1% | | 6.4 / 10.2 / 3.7 µs after PD falls | `top`, extracted |
 | SSDONE | after 2 + 2^8 clock periods S_ss closes REF to REFSS and the follower and its bias turn off; REFSS steps up by the follower's residual error, 1.9 / 3.2 / 1.5 mV (`ss_tran`, schematic) | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
-| VOUT over its band | kp_ovc (in the core) raises OV when FB passes REFSS by 1.9–2.3%; kp_seq takes it on a clk_n edge and skips pump clock pulses while it is high (falls 0.8–1.3% lower) | delay 18–22 ns to OV, then one to two clock periods | `ovc` (schematic), `seq_ov` (kp_seq's transistors) |
-| CLK lost with PD low | kp_ckdet raises LOST after 0.92 / 1.66 / 0.59 µs (stuck low; the same stuck high); LOST clears kp_seq as PD does, so PDI rises and the macro is in its power-down state; the first clock edge clears LOST and the macro starts again | a 3 µs stop: VOUT's peak 3.312 / 3.308 / 3.338 V, back within 1% 4.60 / 5.85 / 6.70 µs after the clock returns | `ckdet` (schematic), `events` (extracted, the sequencer as RTL) |
+| VOUT over its band | kp_ovc (in the core) raises OV when its own tap FBS of VOUT passes REFSS by 1.86 / 1.58 / 1.97% (falls 1.22 / 1.09 / 0.99% lower); kp_seq takes it on a clk_n edge, skips pump clock pulses while it is high and raises HOLD, which turns the pass device's header off, so the rail is not charged while the pump is stopped | delay 38 / 44 / 34 ns to OV; HOLD 48–49 ns ahead of the first skipped pulse | `ovc` (schematic), `seq_ov` (kp_seq's transistors) |
+| CLK lost with PD low | kp_ckdet raises LOST after 0.92 / 1.66 / 0.59 µs (stuck low; the same stuck high), and while REF is under its watch's trip; LOST clears kp_seq as PD does, so PDI rises and the macro is in its power-down state; the first clock edge clears LOST and the macro starts again | a 3 µs stop: VOUT's peak 3.312 / 3.308 / 3.338 V, back within 1% 4.60 / 5.85 / 6.70 µs after the clock returns | `ckdet` (schematic), `events` (extracted, the sequencer as RTL) |
 
 PD is asynchronous to CLK. The figures above release PD while CLK is high; if PD falls while CLK
 is low, clk_n rises as the reset lets go, and whether the synchroniser's first flop takes that

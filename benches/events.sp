@@ -1,25 +1,15 @@
-* events: one run at 50 uA through the states that wound the loop up (design review C1 to C3)
-* kragen_pump with every analog block as transistors (the drawn core extracted) and the sequencer
-* as its RTL in Icarus (d_cosim: no row here is about the sequencer's transistors). Bench
-* conventions of `top`. Timeline (the post script takes the same times):
-*   0 - 0.5 us        PD high, CLK low
-*   0.5 us            PD falls with no clock (C2)
-*   4.53 us           CLK starts: first rising edge at 4.5505 us; SSDONE at 17.4 us
-*   19 us             load 50 -> 0 uA over 10 ns (C3), judged against 18-19 us
-*   29.5 us           load 0 -> 50 uA; 14 us for VOUT to settle (10.15 us at slow_cold, the
-*                     longest), so that the clock stops from regulation
-*   43.53 - 46.53 us  CLK held low for 3 us (C1), first edge after it at 46.5505 us
-*   65.03 - 75.03 us  CLK held low for 10 us, first edge after it at 75.0505 us
+* events: late clock, load steps, clock gaps, 50 uA
+* whole circuit, core extracted, sequencer RTL (d_cosim)
+* timeline (the post script's arguments):
+*   0.5 us            PD falls, no clock
+*   4.53 us           CLK starts (first edge 4.5505 us)
+*   19 us             load 50 -> 0 uA
+*   29.5 us           load 0 -> 50 uA
+*   43.53-46.53 us    CLK held low, 3 us
+*   65.03-75.03 us    CLK held low, 10 us
 *   93.55 us          end
-* Each clock gap's recovery window is 18.5 us: the restart reruns the soft start, whose end
-* (SSDONE, 13.4 us after the first edge) steps REFSS by a few mV, so VOUT's slope is judged
-* 4-5 us after it
-* The clock's enable moves only while the clock is low (26-50 ns of each period), so it cuts no
-* pulse. Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes).
-* One run in place of several started from regulation through .ic: the late clock's wake-up (C2)
-* brings the circuit to regulation in 19 us, and each case after it starts from the state that the
-* one before left; a start through .ic needs about 10 us to settle (`agree` waits that
-* long: model/bench.py), so three such runs would cost more than this one's wake-up.
+* gap windows 18.5 us: past the rerun soft start's end (SSDONE 13.4 us after the first edge)
+* clock enable moves only while CLK is low: no cut pulse
 .include ../spice/kragen_pump.spice
 .include ../spice/kp_seq_rtl.spice
 
@@ -51,8 +41,7 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
 + v(xdut.xcore.xovc_fbs) v(xdut.hold)
-* chgtol 0.1 pC, as in `wake`, whose no-load case at fast_hot set it (failures log, "CI's CPU:
-* the charge tolerance")
+* chgtol 0.1 pC, as `wake`
 .option chgtol=1e-13
 .control
 tran 1n 93.55u 0 2n

@@ -1,16 +1,11 @@
-* wake: first wake-up at a light load, a 1 us power-down, and the second wake-up (design review C4)
-* kragen_pump with every analog block as transistors (the drawn core extracted) and the sequencer
-* as its RTL in Icarus (d_cosim: no row here is about the sequencer's transistors; `top` keeps
-* them). Bench conventions of `top`. The load iload is a parameter (the rows run it at 0 and 5 uA;
-* the power-down and second wake-up at no load only, so a run with a load ends at 21 us).
-* Timeline (the post script takes the same times):
-*   0 - 0.5 us     PD high
-*   0.5 us         PD falls: first wake-up; regulation read over 19-21 us (SSDONE at 13.4
-*                  us); the window, 20.5 us, is longer than the light_wake row's 20 us
-*   21 - 22 us     PD high: the datasheet's shortest power-down, from regulation
-*   22 us          PD falls: second wake-up, judged against the regulated VOUT before 21 us
-*   36 us          end (21 us with a load)
-* Writes bounded.dat (VOUT) and soa.dat (the safe operating area's nodes) for the post script.
+* wake: light-load wake-up, 1 us power-down, second wake-up
+* whole circuit, core extracted, sequencer RTL (d_cosim)
+* timeline (the post script's arguments):
+*   0.5 us   PD falls
+*   19-21 us regulation read (window 20.5 us)
+*   21-22 us PD high
+*   22 us    PD falls again (no load only)
+*   36 us    end (21 us with a load)
 .include ../spice/kragen_pump.spice
 .include ../spice/kp_seq_rtl.spice
 
@@ -40,12 +35,8 @@ bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xpump.a1) v(xdut.xpump.b1) v(xdut.xpump.mid) v(xdut.xpump.a2)
 + v(xdut.xpump.b2) v(xdut.xcore.fb)
 + v(xdut.xcore.xovc_fbs) v(xdut.hold)
-* chgtol 0.1 pC (ngspice's default 10 fC): the charge below which a step's truncation error is
-* not judged. The nodes that only switch (clock phases, the bridges of the sequencer's RTL, the pump
-* switches' gates: tens of fF) held the step to tens of ps at every edge. About 20% fewer time
-* points. 1 pC saved 35% but moved the no-load regulation at fast_hot (3.305 V against 3.226 V
-* with the default, 1e-15 and reltol 1e-4 alike); 0.1 pC gives 3.2262 V there (failures log,
-* "CI's CPU: the charge tolerance").
+* chgtol 0.1 pC: ~20% fewer points; 1 pC moved the no-load case (failures log, "CI's CPU:
+* the charge tolerance")
 .option chgtol=1e-13
 .control
 tran 1n $&tstop 0 2n

@@ -1,37 +1,4 @@
-// kp_seq: power-down sequencer of kragen-pump (architecture: Logic; Power-down and wake-up; Next:
-// VOUT bounded in every state).
-//
-// clk_n  = !(CLK | PD): the first gate on CLK, an explicit kit NOR2, so that in power-down
-//          no node of the macro toggles. Every flop runs on its rising edge.
-// rst_n  = !(PD | LOST): asynchronous clear of every flop while PD is high or the clock is lost
-//          (LOST from the clock-loss timer kp_ckdet: the clock absent for more than about 1 us).
-//          An explicit kit NOR2, so that the clear is one cell output. A lost clock returns the
-//          macro to its power-down state; when the clock comes back LOST falls and the
-//          synchroniser releases again, and the soft-start count runs again from zero.
-// sync   : two flops with D tied high; run goes high two clk_n edges after the reset ends.
-// PDI    : !run, the internal power-down that the analog blocks follow instead of PD: high in
-//          PD, until two clk_n edges after release, and whenever LOST is high; so the loop
-//          starts only with the pump clock. An explicit kit inverter on the run flop's output:
-//          one cell on one flop, so no glitch (run moves only at a clk_n edge or the clear).
-// ovs    : OV (the core's over-voltage comparator: skip pump pulses while high), asynchronous to
-//          the clock, taken by one flop on clk_n and cleared by rst_n. One flop is enough: the
-//          clock gate's latch samples its output half a period later, and a late flop only
-//          moves one skipped pulse by a period.
-// CKPUMP : clk_n through the kit clock gate (dlclkp), enabled by run & !ovs. The gate's latch is
-//          transparent only while clk_n is low, so the enable changes CKPUMP only while it is
-//          low: no runt pulse; a skipped pulse keeps CKPUMP low for the whole period. CKPUMP is
-//          a static 0 in PD and before release. If LOST rises with CLK stopped low (clk_n high
-//          and a pulse passing), the closed latch holds that pulse until CLK rises again.
-// HOLD   : PDI | ovs, high in power-down as PDI and while the skip holds CKPUMP low: the pass
-//          device's header off and the integrator's input switches open, so a skip stores
-//          nothing. An explicit kit nand2 of run and !ovs (the clock gate's enable, inverted),
-//          not an or2 of PDI and ovs: the clear drops run and ovs together, and run's fall
-//          reaches the nand2 directly while !ovs rises one inverter later, so HOLD stays high;
-//          the or2 would see ovs fall one inverter before PDI rises, a low glitch.
-// cnt    : K+1 bits; counts clk_n edges (not CKPUMP's: skipped pulses must not move SSDONE)
-//          while run is high and cnt[K] is low. cnt[K] is SSDONE: it rises 2^K edges after run
-//          and holds (the counter stops) until PD or LOST. SSDONE therefore rises (2 + 2^K)
-//          clock periods after PD falls (or after LOST falls).
+// kp_seq: power-down sequencer
 module kp_seq #(
     parameter int K = 8
 ) (

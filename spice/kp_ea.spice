@@ -1,9 +1,4 @@
-* kp_ea: error amplifier
-* Ports: VDD VSS NBIAS PD REF FB REFSS OUT. The reference paper's three-stage op-amp ("60-dB
-* 70-V/us Three-Stage Op-Amp With Dual Single-Miller Frequency Compensation in GaN-IC Technology",
-* Sections II and III) in the matched difference type-II network (architecture: The loop):
-* OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS). PD high: tails off, OUT at VDD, the integrator
-* preset. REF is added to the architecture's ports as the preset's source; it draws no DC current.
+* kp_ea: error amplifier in its type-II network
 .subckt kp_ea VDD VSS NBIAS PD HOLD REF FB REFSS OUT
 * the op-amp: non-inverting input INP, inverting INM
 XOA VDD VSS NBIAS INP INM OUT kp_oa
@@ -108,8 +103,8 @@ XRRE4 nre3 nre4 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
 XMRS nre4 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kp_ea
 
-* kp_oa: the dual single-Miller op-amp
-* Ports: VDD VSS NBIAS INP INM OUT; its own bench (ea_ac) measures it in unity-gain feedback.
+* kp_oa: the dual single-Miller op-amp ("60-dB 70-V/us Three-Stage Op-Amp With Dual
+* Single-Miller Frequency Compensation in GaN-IC Technology", Sections II and III)
 .subckt kp_oa VDD VSS NBIAS INP INM OUT
 
 * stage 1: I_T1 = 1 tail unit (~6 uA), 3 uA a side

@@ -1,21 +1,4 @@
-* kp_ovc: over-voltage comparator
-* Ports: VDD, VSS supplies; NBIAS, kp_bias's diode (the tail unit, ~6 uA at tt; clamped to VSS
-* in PD); PD, power-down (high: OV low); VOUT, the output, sensed by a string of its own (tap
-* FBS = (3/11) VOUT, which nothing else loads: design review D2); REFSS, the soft-started
-* reference (gate input only); OV, 0/VDD logic, high while FBS exceeds REFSS by about 1.8%
-* (falls about 1.3% lower), into a kit flop's D input in the sequencer.
-* Architecture: Next: light load as a designed state. An nfet pair with a built-in offset (M1 on
-* FBS is 4/5 of M2 on REFSS, so FBS must exceed REFSS by ID/gm ln(5/4)) into a pfet load with
-* positive feedback (cross-coupled devices alpha = 1.25 times the diodes, hysteresis about
-* 2 (ID/gm) ln(alpha)); a pfet mirror of the FBS side's diode against a half-unit sink makes x,
-* an inverter and a NOR with PD make OV. In weak inversion ID/gm ~ n kT/q: the threshold is
-* nearly PTAT, free of VDD and of the bias current's spread to first order. The skip's bound
-* (architecture: Next: light load as a designed state): rising threshold + 3 sigma + ~0.3% for
-* the pulses in flight under 2.8% of VOUT at every corner. `ovc` (schematic): threshold 1.86 /
-* 1.58 / 1.97%, 40 mismatch runs sigma 0.15 / 0.16 / 0.14% (the string's ratio included), so
-* 2.60 / 2.38 / 2.69% at tt / slow_cold / fast_hot. Early in the soft start (REFSS and FBS
-* below ~0.5 V, the pair starved) the keeper XMK has set the latch to its OV-low state before the
-* pair conducts; in PD NBIAS is clamped, MPD holds x low and the NOR holds OV low.
+* kp_ovc: over-voltage comparator, with its own sense of VOUT
 .subckt kp_ovc VDD VSS NBIAS PD VOUT REFSS OV
 * sense string: eleven equal res_high_po units, eight over three, as kp_div's; 0.69 x 360 um,
 * 165 kohm at tt (148 at fast_hot, res low): 1.82 Mohm, 1.76 / 1.62 / 1.97 uA at 3.3 V at tt /

@@ -1,9 +1,4 @@
-* kp_pass: pass device and rail
-* Ports: VDD VSS PD HOLD GATE RAIL. GATE (about 0.3 V to VDD, from the error amplifier) sets the
-* current through a header and the pass pfet into RAIL (about 1.2 V, 0.2-0.5 mA to the clock driver
-* and pump), which C_rail holds. HOLD high (PD, or pump pulses skipped): header off, so RAIL is not
-* charged while the pump is stopped. PD high: RAIL pulled to VSS (GATE to VDD by the amplifier).
-* Sizes from the pfet_01v8_lvt and pfet_01v8_hvt gm/ID tables and bench pass_pd.
+* kp_pass: PD header, pass device, rail
 .subckt kp_pass VDD VSS PD HOLD GATE RAIL
 
 * header on HOLD, hvt (nA at V_SG = 0), 16 x 10/0.15: 12-16 mV at 0.5 mA (pass_pd vheader_mv),

@@ -1,7 +1,4 @@
 * kp_pump: x3 charge pump
-* Ports: RAIL VSS PD P1 P1B P2 P2B VOUT. Two cross-coupled doubler stages on g5v0d10v5 devices:
-* RAIL -> MID ~ 2 RAIL (caps on A1, B1, bottoms P1, P1B) -> VOUT ~ 3 RAIL - I R_out (caps on A2,
-* B2, bottoms P2, P2B). PD high pulls VOUT and MID to VSS.
 .subckt kp_pump RAIL VSS PD P1 P1B P2 P2B VOUT
 * switches: L = 0.5 um (lowest V_T), no gate boost; NMOS body at the stage input (isolated
 * p-well), PMOS n-well at its output, so no switch sees body effect while it conducts. Each

@@ -1,44 +1,4 @@
-* kp_ss: reference soft start, a slew-limited follower
-* Ports: VDD VSS PD SSDONE REF REFSS. While PD is low and SSDONE low (RUN), a two-stage follower of
-* REF (REF on a gate only) charges C_ss at a limited current: REFSS starts from a pedestal of
-* 3/4 REF (charge shared from part of C_ss, below) and ramps linearly to REF, where it settles. SSDONE high closes S_ss, REF straight to REFSS, and turns the follower and its
-* bias off, so REFSS ends at REF exactly; the follower's residual error shows only as a small
-* step at SSDONE (ss_tran ss_step_mv). PD high: follower and bias off, S_ss open, C_ss
-* discharged. Nothing draws current from VDD in regulation or in PD but leakage.
-*
-* The pump's available current (kp_pump without its bleed, with kp_clkdrv, VOUT held at 3.30 V,
-* cycle average 2-3 us; the rail from a source, or from kp_pass with its gate at the amplifier's
-* floor, 0.57 V at slow_cold, 0.40 V at tt and fast_hot):
-*   rail (V)                              1.35   1.40   1.45   1.50 | kp_pass at its gate floor
-*   slow_cold (uA)                         138    181    225    270 |  298 at rail 1.52 V
-*   tt (uA)                                174    215    256    298 |  496 at rail 1.71 V
-*   fast_hot (uA)                          179    218    258    297 |  634 at rail 1.88 V
-*   ss, 1.62 V, -40 C, R and C low (uA)    122    159    196    234 |  267 at rail 1.53 V
-* The demand at VOUT = 3.30 V: 130 pF x (11/3) dREFSS/dt + 50 uA + the bleed (kp_pump, 11-13 uA).
-* At slow_cold, with the pass-limited rail taken as 1.45 V (225 uA) and 1.5x margin, dREFSS/dt
-* <= (150 - 61 uA)/(130 pF x 11/3) = 0.187 V/us. The wake-up stretch (10 us from PD falling)
-* asks for the ramp done by about 8 us: 0.225 V above the pedestal, dREFSS/dt >= 0.03 V/us.
-* ss_tran slopes over the ramp above the pedestal (80-95% of REF, V/us) and the demand they make
-* at VOUT = 3.30 V, against the table (the pedestal's own rise, 0 -> about 2.5 V at VOUT, is the
-* pump's to pace: the loop asks for what the pump gives):
-*   slow_cold 0.071: 34 + 50 + 11 = 95 uA; 2.4x at rail 1.45 V, 3.1x from kp_pass
-*   tt        0.116: 55 + 50 + 12 = 117 uA; 2.2x at rail 1.45 V, 4.2x from kp_pass
-*   fast_hot  0.204: 97 + 50 + 13 = 160 uA; 1.6x at rail 1.45 V, 4.0x from kp_pass
-* (The first cut, a ramp from 0 V through a limiter of three units, ran at 0.133 / 0.259 /
-* 0.436 V/us over 10-90% of REF; the failures log has why it was changed.)
-* The slope is I_U/C_ss (the limiter, below) with I_U = (VDD - V_GS)/R_B: slowest at slow_cold
-* (low VDD, R and C high), 2.9x faster at fast_hot (VDD 1.98 V, R and C low, V_GS lower hot). A V_GS-referenced
-* I_U (V_GS/R_B) turned the spread over (0.126 / 0.063 V/us at slow_cold / fast_hot): see the
-* failures log.
-* The whole circuit's wake-up with this block: `top` and `events` (the datasheet).
-*
-* REFSS's load: kp_core's Z_m (218 kohm with 13 pF across) and R_in (220 kohm) into INM, a current
-* (REFSS - INM)/~440 kohm. It is not small here: in PD INM is preset to REF, so at release up to
-* 3.2-4.3 uA flows into REFSS (ss_tran ss_iload_in_ua), decaying as C_f (9.75 pF) discharges;
-* in the ramp the network takes about C_f dREFSS/dt, up to 0.6-1.5 uA out of REFSS
-* (ss_iload_out_ua), still ~0.1 uA when the ramp ends. The sink's unit takes the first; the
-* second bends the ramp's top. A one-stage OTA follower, whose G_m is tied to its slew current,
-* left REFSS 4-16 mV short of REF under that 0.1 uA; two stages bring it to 1.4-2.9 mV.
+* kp_ss: reference soft start
 .subckt kp_ss VDD VSS PD SSDONE REF REFSS
 
 * local logic, 0.42/0.5 (not minimum L: leakage at fast_hot, failures log); edges us apart

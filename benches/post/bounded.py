@@ -1,21 +1,10 @@
-"""Figures of the benches that show VOUT bounded in every state (design review C1 to C4, D1, D2).
+"""Figures of `wake` and `events`: light load, late clock, load steps, clock gaps.
 
-Usage (the times are each deck's timeline, in seconds):
   python3 benches/post/bounded.py wake DIR --pd-fall 0.5e-6 --pd-rise 21e-6 --pd-fall2 22e-6
   python3 benches/post/bounded.py events DIR --pd-fall 0.5e-6 --clk-start 4.5505e-6 --release 19e-6
       --back 29.5e-6 --stop1 43.53e-6 --start1 46.5505e-6 --stop2 65.03e-6 --start2 75.0505e-6
-Each reads DIR/bounded.dat (VOUT) and DIR/soa.dat (the nodes of soa.NODES) and prints
-`name = number` lines; it exits non-zero when a figure can't be measured.
-
-Cycle averages are over whole 50 ns clock periods. A settled value is VOUT's average over its
-window, printed with the slope of the least-squares line through its cycle averages (NAME_slope_
-pct_per_us, in % of the value per us); it is settled when that slope is under 0.1%/us. A case
-(a wake-up, a load step, a clock gap) runs from its event to the next one; it has settled when the
-slope over the end of its window is under 0.1%/us and the last cycle average is within 1% of the
-value it is judged against, and its settling time is then the time from its event until the cycle
-averages stay within that 1%. A case that has not settled gets its window's length. Every figure
-is printed: those judged against a value that is not settled are judged against the average VOUT
-has at its window's end, and its slope, printed beside it, shows it.
+Reads DIR/bounded.dat and DIR/soa.dat; prints `name = number`; exits non-zero on a figure it
+can't measure. Settled: cycle-average slope under 0.1%/us; not settled: the window's length.
 """
 
 import argparse

@@ -245,6 +245,145 @@ The threshold and hysteresis are set by device ratios in the pair's weak to mode
 (I_D/g_m about n kT/q), so they grow with temperature; the 40 samples at tt span 1.84–2.58% for
 the threshold and 0.77–1.52% for the hysteresis.
 
+## Design notes by block
+
+The reasons for the blocks' architecture, moved here from the netlists' heads (each device's
+own reason stays beside it in its file). Figures in them name their runs; the newer figures are
+in the tables above.
+
+### kp_ovc: over-voltage comparator, with its own sense of VOUT
+
+Ports: VDD, VSS supplies; NBIAS, kp_bias's diode (the tail unit, ~6 uA at tt; clamped to VSS
+in PD); PD, power-down (high: OV low); VOUT, the output, sensed by a string of its own (tap
+FBS = (3/11) VOUT, which nothing else loads: design review D2); REFSS, the soft-started
+reference (gate input only); OV, 0/VDD logic, high while FBS exceeds REFSS by about 1.8%
+(falls about 1.3% lower), into a kit flop's D input in the sequencer.
+Architecture: Next: light load as a designed state. An nfet pair with a built-in offset (M1 on
+FBS is 4/5 of M2 on REFSS, so FBS must exceed REFSS by ID/gm ln(5/4)) into a pfet load with
+positive feedback (cross-coupled devices alpha = 1.25 times the diodes, hysteresis about
+2 (ID/gm) ln(alpha)); a pfet mirror of the FBS side's diode against a half-unit sink makes x,
+an inverter and a NOR with PD make OV. In weak inversion ID/gm ~ n kT/q: the threshold is
+nearly PTAT, free of VDD and of the bias current's spread to first order. The skip's bound
+(architecture: Next: light load as a designed state): rising threshold + 3 sigma + ~0.3% for
+the pulses in flight under 2.8% of VOUT at every corner. `ovc` (schematic): threshold 1.86 /
+1.58 / 1.97%, 40 mismatch runs sigma 0.15 / 0.16 / 0.14% (the string's ratio included), so
+2.60 / 2.38 / 2.69% at tt / slow_cold / fast_hot. Early in the soft start (REFSS and FBS
+below ~0.5 V, the pair starved) the keeper XMK has set the latch to its OV-low state before the
+pair conducts; in PD NBIAS is clamped, MPD holds x low and the NOR holds OV low.
+
+### kp_ea: error amplifier in its type-II network
+
+Ports: VDD VSS NBIAS PD REF FB REFSS OUT. The reference paper's three-stage op-amp ("60-dB
+70-V/us Three-Stage Op-Amp With Dual Single-Miller Frequency Compensation in GaN-IC Technology",
+Sections II and III) in the matched difference type-II network (architecture: The loop):
+OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS). PD high: tails off, OUT at VDD, the integrator
+preset. REF is added to the architecture's ports as the preset's source; it draws no DC current.
+
+### kp_pass: PD header, pass device, rail
+
+Ports: VDD VSS PD HOLD GATE RAIL. GATE (about 0.3 V to VDD, from the error amplifier) sets the
+current through a header and the pass pfet into RAIL (about 1.2 V, 0.2-0.5 mA to the clock driver
+and pump), which C_rail holds. HOLD high (PD, or pump pulses skipped): header off, so RAIL is not
+charged while the pump is stopped. PD high: RAIL pulled to VSS (GATE to VDD by the amplifier).
+Sizes from the pfet_01v8_lvt and pfet_01v8_hvt gm/ID tables and bench pass_pd.
+
+### kp_pump: x3 charge pump
+
+Ports: RAIL VSS PD P1 P1B P2 P2B VOUT. Two cross-coupled doubler stages on g5v0d10v5 devices:
+RAIL -> MID ~ 2 RAIL (caps on A1, B1, bottoms P1, P1B) -> VOUT ~ 3 RAIL - I R_out (caps on A2,
+B2, bottoms P2, P2B). PD high pulls VOUT and MID to VSS.
+
+### kp_ss: reference soft start
+
+Ports: VDD VSS PD SSDONE REF REFSS. While PD is low and SSDONE low (RUN), a two-stage follower of
+REF (REF on a gate only) charges C_ss at a limited current: REFSS starts from a pedestal of
+3/4 REF (charge shared from part of C_ss, below) and ramps linearly to REF, where it settles. SSDONE high closes S_ss, REF straight to REFSS, and turns the follower and its
+bias off, so REFSS ends at REF exactly; the follower's residual error shows only as a small
+step at SSDONE (ss_tran ss_step_mv). PD high: follower and bias off, S_ss open, C_ss
+discharged. Nothing draws current from VDD in regulation or in PD but leakage.
+
+The pump's available current (kp_pump without its bleed, with kp_clkdrv, VOUT held at 3.30 V,
+cycle average 2-3 us; the rail from a source, or from kp_pass with its gate at the amplifier's
+floor, 0.57 V at slow_cold, 0.40 V at tt and fast_hot):
+  rail (V)                              1.35   1.40   1.45   1.50 | kp_pass at its gate floor
+  slow_cold (uA)                         138    181    225    270 |  298 at rail 1.52 V
+  tt (uA)                                174    215    256    298 |  496 at rail 1.71 V
+  fast_hot (uA)                          179    218    258    297 |  634 at rail 1.88 V
+  ss, 1.62 V, -40 C, R and C low (uA)    122    159    196    234 |  267 at rail 1.53 V
+The demand at VOUT = 3.30 V: 130 pF x (11/3) dREFSS/dt + 50 uA + the bleed (kp_pump, 11-13 uA).
+At slow_cold, with the pass-limited rail taken as 1.45 V (225 uA) and 1.5x margin, dREFSS/dt
+<= (150 - 61 uA)/(130 pF x 11/3) = 0.187 V/us. The wake-up stretch (10 us from PD falling)
+asks for the ramp done by about 8 us: 0.225 V above the pedestal, dREFSS/dt >= 0.03 V/us.
+ss_tran slopes over the ramp above the pedestal (80-95% of REF, V/us) and the demand they make
+at VOUT = 3.30 V, against the table (the pedestal's own rise, 0 -> about 2.5 V at VOUT, is the
+pump's to pace: the loop asks for what the pump gives):
+  slow_cold 0.071: 34 + 50 + 11 = 95 uA; 2.4x at rail 1.45 V, 3.1x from kp_pass
+  tt        0.116: 55 + 50 + 12 = 117 uA; 2.2x at rail 1.45 V, 4.2x from kp_pass
+  fast_hot  0.204: 97 + 50 + 13 = 160 uA; 1.6x at rail 1.45 V, 4.0x from kp_pass
+(The first cut, a ramp from 0 V through a limiter of three units, ran at 0.133 / 0.259 /
+0.436 V/us over 10-90% of REF; the failures log has why it was changed.)
+The slope is I_U/C_ss (the limiter, below) with I_U = (VDD - V_GS)/R_B: slowest at slow_cold
+(low VDD, R and C high), 2.9x faster at fast_hot (VDD 1.98 V, R and C low, V_GS lower hot). A V_GS-referenced
+I_U (V_GS/R_B) turned the spread over (0.126 / 0.063 V/us at slow_cold / fast_hot): see the
+failures log.
+The whole circuit's wake-up with this block: `top` and `events` (the datasheet).
+
+REFSS's load: kp_core's Z_m (218 kohm with 13 pF across) and R_in (220 kohm) into INM, a current
+(REFSS - INM)/~440 kohm. It is not small here: in PD INM is preset to REF, so at release up to
+3.2-4.3 uA flows into REFSS (ss_tran ss_iload_in_ua), decaying as C_f (9.75 pF) discharges;
+in the ramp the network takes about C_f dREFSS/dt, up to 0.6-1.5 uA out of REFSS
+(ss_iload_out_ua), still ~0.1 uA when the ramp ends. The sink's unit takes the first; the
+second bends the ramp's top. A one-stage OTA follower, whose G_m is tied to its slew current,
+left REFSS 4-16 mV short of REF under that 0.1 uA; two stages bring it to 1.4-2.9 mV.
+
+### kp_seq: power-down sequencer
+
+VOUT bounded in every state).
+
+clk_n  = !(CLK | PD): the first gate on CLK, an explicit kit NOR2, so that in power-down
+         no node of the macro toggles. Every flop runs on its rising edge.
+rst_n  = !(PD | LOST): asynchronous clear of every flop while PD is high or the clock is lost
+         (LOST from the clock-loss timer kp_ckdet: the clock absent for more than about 1 us).
+         An explicit kit NOR2, so that the clear is one cell output. A lost clock returns the
+         macro to its power-down state; when the clock comes back LOST falls and the
+         synchroniser releases again, and the soft-start count runs again from zero.
+sync   : two flops with D tied high; run goes high two clk_n edges after the reset ends.
+PDI    : !run, the internal power-down that the analog blocks follow instead of PD: high in
+         PD, until two clk_n edges after release, and whenever LOST is high; so the loop
+         starts only with the pump clock. An explicit kit inverter on the run flop's output:
+         one cell on one flop, so no glitch (run moves only at a clk_n edge or the clear).
+ovs    : OV (the core's over-voltage comparator: skip pump pulses while high), asynchronous to
+         the clock, taken by one flop on clk_n and cleared by rst_n. One flop is enough: the
+         clock gate's latch samples its output half a period later, and a late flop only
+         moves one skipped pulse by a period.
+CKPUMP : clk_n through the kit clock gate (dlclkp), enabled by run & !ovs. The gate's latch is
+         transparent only while clk_n is low, so the enable changes CKPUMP only while it is
+         low: no runt pulse; a skipped pulse keeps CKPUMP low for the whole period. CKPUMP is
+         a static 0 in PD and before release. If LOST rises with CLK stopped low (clk_n high
+         and a pulse passing), the closed latch holds that pulse until CLK rises again.
+HOLD   : PDI | ovs, high in power-down as PDI and while the skip holds CKPUMP low: the pass
+         device's header off and the integrator's input switches open, so a skip stores
+         nothing. An explicit kit nand2 of run and !ovs (the clock gate's enable, inverted),
+         not an or2 of PDI and ovs: the clear drops run and ovs together, and run's fall
+         reaches the nand2 directly while !ovs rises one inverter later, so HOLD stays high;
+         the or2 would see ovs fall one inverter before PDI rises, a low glitch.
+cnt    : K+1 bits; counts clk_n edges (not CKPUMP's: skipped pulses must not move SSDONE)
+         while run is high and cnt[K] is low. cnt[K] is SSDONE: it rises 2^K edges after run
+         and holds (the counter stops) until PD or LOST. SSDONE therefore rises (2 + 2^K)
+         clock periods after PD falls (or after LOST falls).
+
+### Settled values in `wake` and `events` (benches/post/bounded.py)
+
+Cycle averages are over whole 50 ns clock periods. A settled value is VOUT's average over its
+window, printed with the slope of the least-squares line through its cycle averages (NAME_slope_
+pct_per_us, in % of the value per us); it is settled when that slope is under 0.1%/us. A case
+(a wake-up, a load step, a clock gap) runs from its event to the next one; it has settled when the
+slope over the end of its window is under 0.1%/us and the last cycle average is within 1% of the
+value it is judged against, and its settling time is then the time from its event until the cycle
+averages stay within that 1%. A case that has not settled gets its window's length. Every figure
+is printed: those judged against a value that is not settled are judged against the average VOUT
+has at its window's end, and its slope, printed beside it, shows it.
+
 ## Curves
 
 Generated by scripts/plot_datasheet.py (`make plots`) from the run folders of the sign-off run

@@ -1,14 +1,12 @@
 * top: whole circuit, wake-up and REF step
-* kragen_pump, every block as transistors (the sequencer as its kit cells'), bench conventions of
-* architecture: Pins of the macro. Timeline (the post script takes the same times):
-*   0 - 1 us   PD high
-*   1 us       PD falls: wake-up; SSDONE after 2 + 2^8 clock periods; regulation read over 15-19 us
-*   19 us      REF steps from 0.900 V to 0.909 V; the value after it is read over 24-26 us
-*   26 us      end
-* Prints ssdone_us (PD falling to SSDONE rising: 12.876 us with this clock's phase, a missed or
-* doubled count moves it by 50 ns), vcf_release_v and vcfp_release_v (C_f's INM - nx and C_f''s
-* INP - ny at release, design review R3), vgate_release_v, and over regulation rail_v, gate_v,
-* pass_vsd_v (design review R5); the post script the rest. Bench `top_pd` runs the power-down.
+* run by benches/top_run.py: kp_seq's transistors at tt, its RTL at the other corners
+* timeline (the post script's arguments):
+*   1 us      PD falls; SSDONE after 2 + 2^8 periods
+*   15-19 us  regulation read
+*   19 us     REF 0.900 -> 0.909 V
+*   24-26 us  after the step
+* prints ssdone_us, vcf_release_v, vcfp_release_v, vgate_release_v (design review R3), rail_v,
+* gate_v, pass_vsd_v (R5); benches/post/top.py the rest
 .include ../spice/kragen_pump.spice
 
 * supply and REF step

@@ -210,14 +210,14 @@ their best figure, and the parts not built yet.
 
 | path | what |
 |---|---|
-| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_ovc (over-voltage comparator), kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_ckdet (clock-loss timer), kp_seq (generated), kp_seq_rtl (the sequencer's RTL through d_cosim, a drop-in for whole-circuit benches), top kragen_pump |
+| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_ovc (over-voltage comparator with its own sense string), kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_ckdet (clock-loss timer and REF watch), kp_decap (VDD decoupling), kp_seq (generated), kp_seq_rtl (the sequencer's RTL through d_cosim, a drop-in for whole-circuit benches), top kragen_pump |
 | layout/ | the core's layout script (kp_core.py, with mos.py, res.py, mim.py, geom.py, layers.py) and its plot (plot.py) |
 | rtl/, logic/ | kp_seq in SystemVerilog; Yosys script, gate netlist (generated), `make seq`; logic/tb/ its self-checking Icarus bench and reference model, logic/flow/ its stock OpenROAD flow (config, SDC, report reader), logic/cosim/ the wrapper that `make seq-rtl` compiles for kp_seq_rtl |
 | model/ | the VOUT model (vout.py: equations; blocks.py: its block runs; bench.py: benches `model` and `agree`; decks/: the agreement's whole-circuit deck) and the amplifier model (ea_model.py, the dual single-Miller equations) |
 | sizing/ | gm/ID sweep and its tables (generated) |
-| benches/ | plain ngspice decks, one per bench; benches/post/ the measurement code of `top` and `top_pd` |
+| benches/ | plain ngspice decks, one per bench (top.sp through benches/top_run.py, which picks the sequencer's view by corner); benches/post/ the measurement code of `top`, `top_pd`, `wake` and `events` |
 | signoff/ | the sign-off configurations, the locked limits, the pending list |
-| runs/ | the recorded runs outside CI: crossings and the design review's runs |
+| runs/ | the recorded runs outside CI: crossings, the design review's runs, five mismatch seeds of the no-load wake-up (`make seeds`) |
 | scripts/ | gate netlist to SPICE, bench times, the datasheet's plots |
 | tests/ | tests of the measurement code, the models, the logic bench's and flow's readers, the plots, the gm/ID sweep and the netlist writer (inputs in tests/cases/); the planted faults (tests/faults/) |
 | doc/ | datasheet, design review table, failures log, crossings record, plots |

@@ -831,3 +831,17 @@ wake-up (30 mV at 6 us) before, at most 23 mV the other way (FBS ahead, in the f
 6 mV at 6 us after; wake-up overshoot 2.09 to 1.33%, second wake-up 2.13 to 1.98%, the settled
 slope -0.45 to 0.07 %/us. Still missed there, before and after: light_wake_vout (3.347 to
 3.341 V), light_ripple (70 to 89 mV), soa_1v8_wake (2.04 to 2.03 V). Other corners not run.
+
+## CI's CPU: the sequencer's view in top
+Seen: `.ci/run` on a clean clone of commit 78d1600, 8 cores, nothing else running: 1449 s of wall
+time and 175.5 CPU-minutes (budget 160). `top` took 3837 s over its three corners (1309 s at its
+longest), `events` 1966 s (the clock gaps' windows now 18.5 us), `wake` 1343 s (a 20.5 us
+window), `ref_late` 531 s (new). A run on the same machine while five other simulations ran
+(commit fb8219d) took 185.3 CPU-minutes.
+Cause: `top` simulates kp_seq as its 482 kit-cell transistors at every corner, most of its time
+(CI's CPU: where a whole-circuit run spends its time, above), though only the supply-current row,
+at tt alone, needs them.
+Fix: `top` is a command bench (benches/top_run.py) that runs benches/top.sp with kp_seq's
+transistors at tt and its RTL through d_cosim at slow_cold and fast_hot, then the same post
+script. The rows at those corners (VOUT, ripple, wake-up, overshoot, REF step, SSDONE's count)
+are not about the sequencer's transistors; seq_tran, seq_ov and the flow cover those.

@@ -187,21 +187,58 @@ Commands: `signoff sim runs/review.toml ramp_pd --corner tt,slow_cold,fast_hot`,
 runs/review.toml ramp_nopd --corner tt`, `signoff sim runs/review.toml top --corner
 tt,slow_cold --at iload=0,5e-6,20e-6` (the light-load runs on the circuit of commit 50c1d1b).
 
+## Light load and load steps: the design
+
+The linear loop sets VOUT at every load; pulse skipping is a guard for transients. Its parts:
+
+- **Sense.** kp_ovc watches FBS, a 3/11 tap of VOUT on a string of its own (eleven res_high_po
+  units, 1.82 MΩ, 1.6–2.0 µA from VOUT), compensated 3:8 with two trim capacitors for its pair's
+  gate and its strips: the tap is within 0.18 / 0.38 / 0.39% of 3/11 VOUT from DC to 10 MHz
+  (`ovc`), and through a load release within 0.41 mV where FB, loaded by the network, is 7.5–12.7
+  mV off (`events`). Threshold 1.92 / 1.66 / 2.02% with σ 0.14 / 0.16 / 0.14% (40 runs), so
+  threshold + 3σ + 0.3% for the pulses on their way is 2.65 / 2.43 / 2.73%, under 2.8%.
+- **A skip that stores nothing.** While the synchronised OV skips pulses, kp_seq's HOLD turns the
+  pass device's header off: RAIL holds at 1.05–1.12 V instead of climbing to VDD, so the first
+  pulses after a skip add no dump. The integrator is not held (failures log, "The integrator held
+  through skips").
+- **Load steps (design review D3).** The loop's crossover is 253 / 289 / 242 kHz with a phase
+  margin of 79 / 74 / 81° (model, CI run of RUNREF; row loop_crossover at most 1 MHz). A linear
+  loop holds a step ΔI on C ≈ 130 pF to about ΔI/(2π f_c C): for 50 µA, 242 / 212 / 253 mV (7.3 /
+  6.4 / 7.7%). The path taken: on the release the skip bounds the rise at its threshold plus the
+  pulses on their way (3.08–3.42% measured, a few tenths over the row); on the return the loop,
+  which after 10.5 µs at no load has not unwound from the 50 µA level, dips 2.5–3.1% instead of
+  the bound. Not built: the return's fast path (an under-voltage comparator on FBS that drives
+  the pass device on), which the power-good comparator can share. Not chosen: a crossover of
+  0.7–0.9 MHz (R_f/R_in three times larger would take the op-amp's closed-loop bandwidth in the
+  network, GBW / (1 + R_f/R_in), from about 1.3 MHz to about 0.6 MHz, under that crossover, at
+  ea_ac's 2.0–3.1 MHz GBW) and 205 pF more on VOUT (about 0.1 mm² of MIM, against a macro
+  budget of 0.25 mm²).
+- **One start state (design review D4, D5).** MID is pulled down in power-down with VOUT and RAIL.
+  The soft start ends on SSDONE only once REFSS is within about 20 mV of REF, and kp_ckdet holds
+  the macro in power-down until REF is seen (and 0.5–1.2 µs longer after a late REF).
+- **VDD decoupling.** kp_decap, 200 pF of nfet_01v8 gate (24,000 µm², 0.024 mm²), Z0 = √(L/C) ≈
+  3 Ω against the bench's 2 nH and 1 Ω.
+
 ## Known behaviour outside the rows
 
-- Light loads (`wake`, extracted core, the sequencer as its RTL): the first wake-up overshoots
-  2.25 / 0.50% at no load and 1.81 / 0.23 / 3.60% at 5 µA at tt / slow_cold / fast_hot (3%
-  missed at fast_hot, 5 µA); at fast_hot with no load VOUT settles at 3.226 V after the first
-  wake-up, below its band; after a 1 µs power-down at no load the second wake-up overshoots
-  3.94 / 1.68% at tt / slow_cold. The wake-up figures at 50 µA (above) are the ones the
-  specification holds; the light-load rows are on the pending list.
-- Load steps (`events`): from regulation, 50 → 0 µA raises VOUT 5.1–5.4% and it is not back
-  within 1% after 10.5 µs; 0 → 50 µA dips it 5.3–7.5%. kp_ovc's pulse skipping bounds the rise
-  but the loop, which only sources, unwinds slowly (failures log). Pending.
-- Supply ringing: at fast_hot (VDD 1.98 V) the clock edges ring VDD up to 2.01–2.03 V through the
-  bench's 1 Ω and 2 nH (`events`, `wake`: the project's safe-operating-area rows, at most 1.98 V
-  across a 1.8 V device); the macro's own nodes stay under VDD, and the g5v0d10v5 devices see at
-  most 3.49 V. A user's supply at the top of its range needs decoupling at the macro.
+- Light loads (`wake`, extracted core, the sequencer as its RTL; CI run of RUNREF): the first
+  wake-up overshoots 1.19 / 0.62 / 1.47% at no load and 1.29 / 0.44 / 1.76% at 5 µA (tt /
+  slow_cold / fast_hot), the second, after a 1 µs power-down at no load, 1.81 / 1.41 / 1.90%,
+  and the ripple over 19–21 µs is 11.6 / 6.1 / 17.8 mV at no load (all within their rows). But
+  VOUT is still settling 19–21 µs after PD falls: 3.320 / 3.311 / 3.329 V at no load, falling
+  0.17 / 0.09 / 0.26% a microsecond (light_wake_settled, at most 0.1%, pending): the soft start's
+  ramp leaves the integrator at the ramp's current, which the skip's small error unwinds slowly.
+  The wake-up figures at 50 µA (above) are the ones the specification holds.
+- Load steps (`events`, same run): from regulation, 50 → 0 µA raises VOUT 3.21 / 3.42 / 3.08% and
+  it is not back within 1% after 10.5 µs; 0 → 50 µA dips it 2.52 / 2.66 / 3.14% and it is back in
+  6.8 / 6.1 / 6.15 µs (3% missed on the rise at every corner and on the dip at fast_hot; pending).
+  The next section gives the bounds.
+- The 1.8 V devices' rating at fast_hot (VDD 1.98 V): the pass device's gate is lifted to 2.23 V
+  for a few microseconds as PDI rises (charge from the amplifier's R_f switches), so gate to drain
+  reaches 2.02–2.04 V (`events`, `wake`: the project's safe-operating-area rows, at most 1.98 V,
+  pending); VDD itself, with kp_decap's 200 pF, rises to 1.9805 V in regulation and 1.9832 V at a
+  power-down edge (a `wake` run at fast_hot, failures log). The g5v0d10v5 devices see at most
+  3.42 V.
 - The soft start's follower holds REFSS 1.5–3.2 mV below REF until SSDONE (`ss_tran`, schematic:
   kp_core's network still draws about 0.1 µA from REFSS after the ramp); at SSDONE REFSS steps to
   REF and VOUT by about 11/3 of that.
@@ -224,26 +261,26 @@ tt,slow_cold --at iload=0,5e-6,20e-6` (the light-load runs on the circuit of com
 
 ## Over-voltage comparator (kp_ovc, in the core)
 
-kp_core's port OV is high while FB exceeds REFSS by about 2%, and low in power-down (the only
-state in which the comparator is unbiased: kp_bias is cut by PDI) and early in the soft start
-(REFSS and FB below about 0.5 V, run to 0.5 V); the sequencer skips pump clock pulses while it
-is high. Figures from `signoff sim signoff/kragen_pump.toml ovc --corner C
---schematic` (kp_ovc alone, biased from a kp_bias, FB from kp_div driven by a VOUT source,
-REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic; in the whole circuit it acts in `events`:
+kp_core's port OV is high while FBS, kp_ovc's own 3/11 tap of VOUT, exceeds REFSS by about 2%,
+and low in power-down (kp_bias is cut by PDI) and early in the soft start (REFSS and FBS below
+about 0.5 V); the sequencer skips pump clock pulses and turns the pass device's header off while it
+is high. Figures from `ovc` (kp_ovc alone, biased from a kp_bias, its VOUT port driven by a
+source, REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic, CI run of RUNREF:
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| rising threshold, FB over REFSS (= VOUT over regulation) | 1.5–2.5% | 2.22% | 1.94% | 2.27% |
-| hysteresis | 0.5–1.5% | 1.26% | 1.22% | 0.85% |
-| delay, VOUT stepped from 1% below to 4% above the threshold, to OV = VDD/2 | ≤ 100 ns | 19.8 ns | 22.4 ns | 18.3 ns |
-| supply current at regulation (OV low) | ≤ 10 µA | 5.73 µA | 4.24 µA | 7.64 µA |
-| largest \|OV\| with PD high, FB 5% over REFSS | ≤ 0.1 V | 54 µV | 49 µV | 55 µV |
-| largest \|OV\| while REFSS and FB ramp 0 → 0.5 V, FB 2% over | ≤ 0.1 V | 1.1 mV | 1.0 mV | 0.9 mV |
-| rising threshold σ, 40 mismatch samples | ≤ 0.5% | 0.187% | 0.201% | 0.187% |
+| rising threshold, 3/11 VOUT over REFSS (= VOUT over regulation) | 1.5–2.5% | 1.92% | 1.66% | 2.02% |
+| hysteresis | 0.5–1.5% | 1.27% | 1.16% | 1.03% |
+| delay, VOUT stepped from 1% below to 4% above the threshold, to OV = VDD/2 | ≤ 100 ns | 37.3 ns | 42.7 ns | 34.0 ns |
+| supply current at regulation (OV low) | ≤ 10 µA | 5.82 µA | 4.30 µA | 7.78 µA |
+| its string's current from VOUT at 3.30 V | budget 2 µA | 1.76 µA | 1.62 µA | 1.97 µA |
+| the tap's AC error against 3/11, worst over 1 kHz–10 MHz | ≤ 0.5% | 0.18% | 0.38% | 0.39% |
+| largest \|OV\| with PD high, VOUT 5% high | ≤ 0.1 V | 82 µV | 92 µV | 80 µV |
+| largest \|OV\| while REFSS and FBS ramp 0 → 0.5 V, FBS 2% over | ≤ 0.1 V | 1.1 mV | 1.1 mV | 1.0 mV |
+| rising threshold σ, 40 mismatch samples (the string's ratio included) | ≤ 0.5% | 0.144% | 0.157% | 0.136% |
 
 The threshold and hysteresis are set by device ratios in the pair's weak to moderate inversion
-(I_D/g_m about n kT/q), so they grow with temperature; the 40 samples at tt span 1.84–2.58% for
-the threshold and 0.77–1.52% for the hysteresis.
+(I_D/g_m about n kT/q), so they grow with temperature.
 
 ## Design notes by block
 

@@ -11,7 +11,8 @@ table yet. For each: the
 case that fails, its severity, the fix or the reason for none, and the run that covers it, with
 its figures at tt / slow_cold / fast_hot.
 
-Runs. "CI" is ``signoff run signoff/kragen_pump.toml`` (and ``signoff/kp_core.toml``) on
+Runs. D1 to D5 and the VDD case name their run (the CI run of RUNREF: ``.ci/run`` on a clean
+clone). For the older rows, "CI" is ``signoff run signoff/kragen_pump.toml`` (and ``signoff/kp_core.toml``) on
 commit 00b1f7c, as CI runs it (``.ci/run`` on a clean clone; both SIGNOFF PASS), whose circuit is
 that of commit 0a23bd3 (every transistor figure below is the same in both runs). The drawn core is **extracted** (Magic, capacitance only) inside
 the whole circuit; the other blocks are **schematic** with estimated wire loads. ``ea_ac``,
@@ -163,6 +164,65 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - medium
      - kp_decap: 200 pF of nfet_01v8 gate on VDD (24,000 µm², 0.024 mm²). The rows' worst device turned out to be the pass device's gate, lifted 0.25 V above VDD when PDI rises (charge from R_f's PD switches in kp_ea); left for the core's redraw.
      - ``wake`` at fast_hot, no load: VDD 1.9805 V in regulation and 1.9832 V at the power-down edge with kp_decap, 1.9833 / 1.9875 V without; soa_1v8 2.038 V either way (pending).
+
+Recorded: five mismatch seeds of the no-load wake-up (D1)
+---------------------------------------------------------
+
+``make seeds`` (runs/seeds.toml: ``signoff sim runs/seeds.toml wake --corner fast_hot --at
+iload=0 --samples 5``), fast_hot, no load, the core extracted with the kit's mismatch drawn at
+fixed seeds 1 to 5, the sequencer as RTL, on the circuit of commit e98b297 (the same as the CI run
+of RUNREF). Figures as ``wake`` prints them (the first wake-up judged over 19–21 µs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - overshoot
+     - VOUT, 19–21 µs
+     - its slope
+     - settled by 20.5 µs
+     - ripple, 19–21 µs
+     - second wake-up's overshoot
+   * - 1
+     - 1.32%
+     - 3.3164 V
+     - −0.17 %/µs
+     - no (20.5 µs, the window)
+     - 11.5 mV
+     - 1.72%
+   * - 2
+     - 1.89%
+     - 3.3056 V
+     - −0.10 %/µs
+     - no
+     - 7.1 mV
+     - 2.36%
+   * - 3
+     - 1.09%
+     - 3.3326 V
+     - −0.81 %/µs
+     - no
+     - 69.7 mV
+     - 1.36%
+   * - 4
+     - 1.23%
+     - 3.3331 V
+     - +0.57 %/µs
+     - no
+     - 45.9 mV
+     - 1.59%
+   * - 5
+     - 1.14%
+     - 3.3231 V
+     - −0.21 %/µs
+     - no
+     - 14.5 mV
+     - 1.71%
+
+Read: the overshoot is bounded on every seed (1.09–1.89%, at most 3%), but none has settled 20 µs
+after PD falls, and on seeds 3 and 4 kp_ovc is still skipping over 19–21 µs (46–70 mV of ripple,
+over the 20 mV row): the light-load settling and ripple do rest on the comparator's decisions, as
+light_wake_settled (pending) says.
 
 Choices made against the reviews' words
 ---------------------------------------

@@ -845,3 +845,13 @@ Fix: `top` is a command bench (benches/top_run.py) that runs benches/top.sp with
 transistors at tt and its RTL through d_cosim at slow_cold and fast_hot, then the same post
 script. The rows at those corners (VOUT, ripple, wake-up, overshoot, REF step, SSDONE's count)
 are not about the sequencer's transistors; seq_tran, seq_ov and the flow cover those.
+
+## Core layout: kp_ovc's sense string and HOLD drawn
+Seen (`signoff run signoff/kp_core.toml`, DRC and LVS, while drawing kp_ovc's string, its
+capacitors and the HOLD pin): (a) DRC LU.3 (latch-up spacing) with the comparator's load devices in
+one row beside the string's well; (b) a via2 spacing error where two stubs of one net met on a
+track; (c) a met2 clash at the switch block's right edge.
+Cause: (a) the larger 3/3 load devices pushed the row's n-well against the tap; (b) two via2s drawn
+where the stubs joined; (c) a pad left at the old block edge.
+Fix: the load devices in two rows; one via2 where the stubs meet; a 0.4 um pad moved. Then DRC
+clean and LVS match (kp_core.toml SIGNOFF PASS, offset sigma 0.92-0.96 mV on the extracted core).

@@ -11,7 +11,7 @@ table yet. For each: the
 case that fails, its severity, the fix or the reason for none, and the run that covers it, with
 its figures at tt / slow_cold / fast_hot.
 
-Runs. D1 to D5 and the VDD case name their run (the CI run of RUNREF: ``.ci/run`` on a clean
+Runs. D1 to D5 and the VDD case name their run (the CI run of e98b297: ``.ci/run`` on a clean
 clone). For the older rows, "CI" is ``signoff run signoff/kragen_pump.toml`` (and ``signoff/kp_core.toml``) on
 commit 00b1f7c, as CI runs it (``.ci/run`` on a clean clone; both SIGNOFF PASS), whose circuit is
 that of commit 0a23bd3 (every transistor figure below is the same in both runs). The drawn core is **extracted** (Magic, capacitance only) inside
@@ -138,27 +138,27 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - At no load the skip made a relaxation cycle, not regulation (fast_hot: VOUT sawing 3.38–3.48 V, RAIL to 1.93 V during each skip, the integrator 50 mV past its no-load level), and the bench read its falling tail as a settled 3.226 V.
      - high
      - The skip stores nothing on the rail: kp_seq's HOLD (a nand2_1 of run and the synchronised OV's complement) turns the pass device's header off while pulses are skipped (RAIL 1.05–1.12 V during skips at fast_hot). The integrator is not held: opening R_in and R_in' through the skips (tried, kp_core's HOLD port) dropped the proportional term at each skip and halved the unwinding, and the no-load tail at fast_hot stayed out of its band (failures log, "The skip with HOLD", "The integrator held through skips"). Benches judge a settled value by its slope (under 0.1% of VOUT per µs) and give the window when a case has not settled. Not met: VOUT is bounded but still settling 20 µs after PD falls at no load (light_wake_settled, light_wake, pending).
-     - ``wake`` at 0 and 5 µA, every corner (CI run of RUNREF, extracted core, the sequencer as RTL): first wake-up overshoot 1.19 / 0.62 / 1.47% at no load and 1.29 / 0.44 / 1.76% at 5 µA (light_wake_overshoot, at most 3%), ripple 11.6 / 6.1 / 17.8 mV and 7.4 / 3.6 / 11.8 mV over 19–21 µs (light_ripple, at most 20 mV), VOUT 3.320 / 3.311 / 3.329 V at no load, its slope −0.17 / −0.09 / −0.26 %/µs (light_wake_settled, at most 0.1: missed at tt and fast_hot, pending); second wake-up 1.81 / 1.41 / 1.90%. Before: 5.5% peak and a 100 mV saw at fast_hot, no load, read as 3.226 V. Five fixed mismatch seeds at fast_hot, no load: ``make seeds`` (below).
+     - ``wake`` at 0 and 5 µA, every corner (CI run of e98b297, extracted core, the sequencer as RTL): first wake-up overshoot 1.19 / 0.62 / 1.47% at no load and 1.29 / 0.44 / 1.76% at 5 µA (light_wake_overshoot, at most 3%), ripple 11.6 / 6.1 / 17.8 mV and 7.4 / 3.6 / 11.8 mV over 19–21 µs (light_ripple, at most 20 mV), VOUT 3.320 / 3.311 / 3.329 V at no load, its slope −0.17 / −0.09 / −0.26 %/µs (light_wake_settled, at most 0.1: missed at tt and fast_hot, pending); second wake-up 1.81 / 1.41 / 1.90%. Before: 5.5% peak and a 100 mV saw at fast_hot, no load, read as 3.226 V. Five fixed mismatch seeds at fast_hot, no load: ``make seeds`` (below).
    * - D2
      - kp_ovc's bound moved with the network's current: FB, loaded by R_in', read 11–22 mV under 3/11 VOUT, so the comparator tripped near +4% or not at all.
      - high
      - kp_ovc senses VOUT through a string of its own (eleven res_high_po units, 1.82 MΩ, 1.6–2.0 µA), compensated 3:8 with two trim capacitors for the pair's gate and the strips' capacitance, tap FBS; nothing else loads it. Its threshold moved to 1.6–2.0% (pair 4:5).
-     - ``ovc`` (schematic, every corner, CI run of RUNREF): threshold 1.92 / 1.66 / 2.02%, σ 0.144 / 0.157 / 0.136% (40 runs, the string's ratio included), hysteresis 1.27 / 1.16 / 1.03%, the tap's AC error at most 0.18 / 0.38 / 0.39% over 1 kHz–10 MHz (row ovc_sense_ac), its DC error under 1e-10% without mismatch; ``events`` through the 50 → 0 µA release: FBS within 0.41 mV of 3/11 VOUT where FB is 7.5–12.5 mV off (figures release_fbs_err_mv, release_fb_err_mv; CI run of RUNREF, extracted core). Threshold + 3σ + 0.3% in flight: 2.65 / 2.43 / 2.73% (under 2.8%).
+     - ``ovc`` (schematic, every corner, CI run of e98b297): threshold 1.92 / 1.66 / 2.02%, σ 0.144 / 0.157 / 0.136% (40 runs, the string's ratio included), hysteresis 1.27 / 1.16 / 1.03%, the tap's AC error at most 0.18 / 0.38 / 0.39% over 1 kHz–10 MHz (row ovc_sense_ac), its DC error under 1e-10% without mismatch; ``events`` through the 50 → 0 µA release: FBS within 0.41 mV of 3/11 VOUT where FB is 7.5–12.5 mV off (figures release_fbs_err_mv, release_fb_err_mv; CI run of e98b297, extracted core). Threshold + 3σ + 0.3% in flight: 2.65 / 2.43 / 2.73% (under 2.8%).
    * - D3
      - The 3% load-step rows were out of reach of a linear loop at 0.23–0.27 MHz into 130 pF (ΔI/(2π f_c C) ≈ 7%).
      - high
      - The fast path on the release side: the skip with the header off bounds the rise at the comparator's threshold plus the pulses on their way. On the return side the linear loop, which after 10.5 µs at no load has not yet unwound (so the return dips far less than the bound); the under-voltage comparator that drives the pass device on is left for the power-good comparator it would share (datasheet, "Light load and load steps: the design").
-     - ``events``, CI run of RUNREF: 50 → 0 µA +3.21 / +3.42 / +3.08% (load_release, missed, pending), not back within 1% in the 10.5 µs window (load_release_back, pending); 0 → 50 µA −2.52 / −2.66 / −3.14% (load_return: met at tt and slow_cold, pending at fast_hot), back in 6.8 / 6.1 / 6.15 µs (load_return_back, met). Before: +5.12 / +5.35 / +5.23% and −6.25 / −5.32 / −7.50%.
+     - ``events``, CI run of e98b297: 50 → 0 µA +3.21 / +3.42 / +3.08% (load_release, missed, pending), not back within 1% in the 10.5 µs window (load_release_back, pending); 0 → 50 µA −2.52 / −2.66 / −3.14% (load_return: met at tt and slow_cold, pending at fast_hot), back in 6.8 / 6.1 / 6.15 µs (load_return_back, met). Before: +5.12 / +5.35 / +5.23% and −6.25 / −5.32 / −7.50%.
    * - D4
      - The second wake-up started from a pump state the first never saw (MID at 1.41 V after 1 µs of power-down).
      - medium
      - MID pulled down in power-down (kp_pump XMPM, g5v0d10v5 10/1 µm).
-     - ``pump_reverse``: MID under 0.1 V 0.148 / 0.171 / 0.124 µs after PD rises (row pump_mid_pulldown, at most 1 µs), leakage 0.06 nA at fast_hot; ``wake``: second wake-up 1.81 / 1.41 / 1.90% at no load (light_rewake_overshoot, at most 3%; 3.94% at tt before), CI run of RUNREF.
+     - ``pump_reverse``: MID under 0.1 V 0.148 / 0.171 / 0.124 µs after PD rises (row pump_mid_pulldown, at most 1 µs), leakage 0.06 nA at fast_hot; ``wake``: second wake-up 1.81 / 1.41 / 1.90% at no load (light_rewake_overshoot, at most 3%; 3.94% at tt before), CI run of e98b297.
    * - D5
      - REF late at slow_cold reached +20%: REF at 0 V in power-down preset INM, INP and the pedestal to 0 V, the amplifier's pair starved, and SSDONE stepped REFSS with no soft start left.
      - high
      - kp_ss: S_ss closes on SSDONE only once REFSS has reached REF (a comparator with a built-in offset and a latch cleared by PD). kp_ckdet: a REF watch holds LOST, so PDI, until REF passes about V_T (a regular-V_T detector: the trip tracks the pair's common-mode floor, highest at slow_cold), and after a REF seen late for a further 0.5–1.2 µs (a timer), so that the presets take REF's final value.
-     - ``ref_late`` (CI, every corner, REF rising over the microsecond after PD falls, 50 µA): VOUT's peak 3.297 / 3.280 / 3.306 V (ref_late_peak, at most 3.40 V), VOUT 20 µs after PD falls 3.296 / 3.276 / 3.305 V (ref_late_vout, in band); before 3.98 V at slow_cold. ``ckdet``: trip 0.68 / 0.72 / 0.65 V, delay after a late REF 0.71 / 1.19 / 0.49 µs, LOST falling 12.0 / 11.9 / 13.1 ns after PD with REF valid (CI run of RUNREF).
+     - ``ref_late`` (CI, every corner, REF rising over the microsecond after PD falls, 50 µA): VOUT's peak 3.297 / 3.280 / 3.306 V (ref_late_peak, at most 3.40 V), VOUT 20 µs after PD falls 3.296 / 3.276 / 3.305 V (ref_late_vout, in band); before 3.98 V at slow_cold. ``ckdet``: trip 0.68 / 0.72 / 0.65 V, delay after a late REF 0.71 / 1.19 / 0.49 µs, LOST falling 12.0 / 11.9 / 13.1 ns after PD with REF valid (CI run of e98b297).
    * - VDD
      - VDD across the macro and the 1.8 V devices above 1.98 V at fast_hot, read as the supply's ringing through the bench's 2 nH.
      - medium
@@ -171,7 +171,7 @@ Recorded: five mismatch seeds of the no-load wake-up (D1)
 ``make seeds`` (runs/seeds.toml: ``signoff sim runs/seeds.toml wake --corner fast_hot --at
 iload=0 --samples 5``), fast_hot, no load, the core extracted with the kit's mismatch drawn at
 fixed seeds 1 to 5, the sequencer as RTL, on the circuit of commit e98b297 (the same as the CI run
-of RUNREF). Figures as ``wake`` prints them (the first wake-up judged over 19–21 µs):
+of e98b297). Figures as ``wake`` prints them (the first wake-up judged over 19–21 µs):
 
 .. list-table::
    :header-rows: 1

@@ -46,130 +46,153 @@ through the supply ramp; at least 1 µs), VOUT (3.30 V; 100 pF and 50 µA extern
 
 ## Results
 
-`.ci/run` on a clean clone of commit 943b8d6 (an empty HOME, 8 cores): signoff/kp_core.toml ends
-in **SIGNOFF PASS** (DRC zero errors in KLayout's deck and Magic's full rules, LVS match with the
-over-voltage comparator drawn in, extraction, the offset row on the extracted core alone, the
-planted layout fault caught). signoff/kragen_pump.toml is **not signed off**: every locked row is
-met at every corner, and every row that is missed stands in signoff/pending, which CI prints: the
-load steps (design review C3: the 50 → 0 µA rise and its return time at every corner, the 0 → 50
-µA dip at every corner and its return time at slow_cold), the light-load wake-ups at fast_hot
-(VOUT settling at 3.226 V with no load there, 3.60% overshoot at 5 µA) and the second no-load
-wake-up at tt (3.94%) (C4), the 1.8 V devices' safe-operating-area row at fast_hot (VDD rings
-above 1.98 V through the bench's 2 nH), and the crossings, not rerun on this circuit. In that run
-the two clock-gap return rows, met at every corner for the first time, were still on the pending
-list, which signoff fails ("nothing fails under the pending row"); commit 8804f12 takes them off,
-and nothing else changed after it but documents. `.ci/run` on a clean clone of 602f5b3 (the documents of that
-run): green, kp_core.toml SIGNOFF PASS, kragen_pump.toml SIGNOFF OPEN (every failure on the list),
-1260 s and 145.8 CPU-minutes, the same figures. The 10 µs wake-up stretch row is missed at
-slow_cold (10.2 µs); a stretch row gates nothing, and signoff prints it as a note. With the open
-rows on the list the verdict is SIGNOFF OPEN; only SIGNOFF PASS is signed off.
+`.ci/run` on a clean clone of commit e98b297 (an empty HOME, 8 cores, nothing else running, the
+project's shared folder beside it): exit 0 in 1071 s of wall time and **128.5 CPU-minutes**
+(budget 160). signoff/kp_core.toml ends in **SIGNOFF PASS** (the lock, DRC zero errors in
+KLayout's deck and Magic's full rules, LVS match with kp_ovc's own sense string, its trim
+capacitors and the HOLD pin drawn in, extraction, the offset row on the extracted core alone,
+0.924 mV, the planted layout fault caught). signoff/kragen_pump.toml ends in **SIGNOFF OPEN**:
+every locked row is met at every corner, the four planted faults are caught, and every row missed
+stands in signoff/pending, which CI prints: the load steps' rise at every corner (3.08–3.42%, at
+most 3%) and its return time, the dip at fast_hot (3.14%), the light-load wake-up still settling
+20 µs after PD falls (light_wake_settled, light_wake), the late clock's wake-up still settling at
+slow_cold, the 1.8 V devices' rating at fast_hot, and the crossings (not rerun on this circuit).
+The 10 µs wake-up stretch row is missed at slow_cold (10.5 µs); a stretch row gates nothing. Only
+SIGNOFF PASS is signed off. The commits after e98b297 change documents and plots only; they were
+not put through another whole CI run.
 
 **Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
 only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire
-loads. In `top` the sequencer is its kit cells' transistors; in `top_pd`, `agree`, `events` and
-`wake` it is its RTL in Icarus through d_cosim (spice/kp_seq_rtl.spice: the rows there are not
-about the sequencer's transistors, and CI's time; the drop-in was set against the transistors,
-failures log), and `events`, `wake` and `top_pd` run with ngspice's charge tolerance at 0.1 pC
-(failures log, "CI's CPU: the charge tolerance"). `ea_ac`, `pair_offset`, `div_ratio`, `ovc`, `ckdet`, `ss_tran`, `pump_*` and
-`seq_*` are block benches on schematics. **Model**: the Python models of model/. Each figure is
-that CI run's, at tt / slow_cold / fast_hot ("—": the row is not run at that corner; "not
-judged": the bench left the figure out because VOUT had not settled in its band, and the row
-fails); (0A) and (5uA) are the light loads of `wake`.
+loads. In `top` the sequencer is its kit cells' transistors at tt and its RTL in Icarus through
+d_cosim at slow_cold and fast_hot (benches/top_run.py; failures log, "CI's CPU: the sequencer's
+view in top"); in `top_pd`, `agree`, `events`, `wake` and `ref_late` it is its RTL (the rows
+there are not about the sequencer's transistors), and `events`, `wake`, `top_pd` and `ref_late`
+run with ngspice's charge tolerance at 0.1 pC (failures log, "CI's CPU: the charge tolerance").
+`ea_ac`, `pair_offset`, `div_ratio`, `ovc`, `ckdet`, `ss_tran`, `pump_*`, `pass_pd` and `seq_*`
+are block benches on schematics. **Model**: the Python models of model/. Each figure is that CI
+run's, at tt / slow_cold / fast_hot ("—": the row is not run at that corner); (0A) and (5uA) are
+the light loads of `wake`; a settling time equal to its window (20.5 µs in `wake`, 10.5 µs after a
+load release) means the case had not settled.
 
 | row (limit) | figure | tt / slow_cold / fast_hot |
 |---|---|---|
 | function_tt (3.267–3.333 V) | top.vout_v | 3.304 / — / — V |
-| vout (3.267–3.333 V) | top.vout_v | 3.304 / 3.3 / 3.304 V |
-| ripple (≤ 20 mV) | top.ripple_mv | 2.748 / 1.953 / 2.973 mV |
-| supply_current (≤ 1 mA) | top.idd_ma | 0.3374 / — / — mA |
-| pd_current (≤ 1 uA) | pd.ipd_ua | — / — / 0.4558 uA |
-| wakeup (≤ 20 us) | top.wake_us | 6.4 / 10.2 / 3.7 us |
-| wakeup_stretch (≤ 10 us) | top.wake_us | 6.4 / 10.2 / 3.7 us |
-| wake_overshoot (≤ 3 %) | top.wake_overshoot_pct | 0.02231 / 0.01574 / 0.6486 % |
-| ref_step (≤ 15 %) | top.step_overshoot_pct | 1.248 / 2.017 / 1.078 % |
+| vout (3.267–3.333 V) | top.vout_v | 3.304 / 3.299 / 3.304 V |
+| ripple (≤ 20 mV) | top.ripple_mv | 2.745 / 2.068 / 2.937 mV |
+| supply_current (≤ 1 mA) | top.idd_ma | 0.3414 / — / — mA |
+| pd_current (≤ 1 uA) | pd.ipd_ua | — / — / 0.4909 uA |
+| wakeup (≤ 20 us) | top.wake_us | 6.8 / 10.5 / 3.95 us |
+| wakeup_stretch (≤ 10 us) | top.wake_us | 6.8 / 10.5 / 3.95 us |
+| wake_overshoot (≤ 3 %) | top.wake_overshoot_pct | 0.01987 / 0.0222 / 0.5224 % |
+| ref_step (≤ 15 %) | top.step_overshoot_pct | 1.074 / 1.62 / 0.9808 % |
 | ea_phase_margin (≥ 45 deg) | ea_ac.pm_deg | 59.83 / 62.64 / 57.15 deg |
-| offset (≤ 1.5 mV) | offset.vos_mv | 0.8145 / — / — mV |
-| model_accuracy (≤ 1.5 %) | model.vout_err_pct | 0.4126 / 0.4189 / 0.4734 % |
-| model_accuracy_stretch (≤ 1 %) | model.vout_err_pct | 0.4126 / 0.4189 / 0.4734 % |
-| model_agreement (≤ 10 mV) | agree.vout_diff_mv | 0.9947 / 1.092 / 1.182 mV |
-| output_noise (no limit) | model.noise_uvrms | 394.7 / 404.4 / 396.3 uV |
+| offset (≤ 1.5 mV) | offset.vos_mv | 0.9244 / — / — mV |
+| model_accuracy (≤ 1.5 %) | model.vout_err_pct | 0.4736 / 0.4835 / 0.5312 % |
+| model_accuracy_stretch (≤ 1 %) | model.vout_err_pct | 0.4736 / 0.4835 / 0.5312 % |
+| model_agreement (≤ 10 mV) | agree.vout_diff_mv | 1.828 / 2.16 / 0.8214 mV |
+| output_noise (no limit) | model.noise_uvrms | 391.4 / 400.1 / 393.2 uV |
 | ea_model_pm (≤ 10 deg) | ea_model.pm_err_deg | 0.3506 / 0.08616 / 0.9335 deg |
 | ea_model_gbw (≤ 25 %) | ea_model.gbw_err_pct | 3.033 / 3.575 / 3.649 % |
 | logic_bench (≤ 0) | logic.failures | 0 / — / —  |
-| flow_setup_slack (≥ 0 ns) | flow.setup_slack_ns | 24.86 / — / — ns |
-| flow_hold_slack (≥ 0 ns) | flow.hold_slack_ns | 0.2048 / — / — ns |
+| flow_setup_slack (≥ 0 ns) | flow.setup_slack_ns | 24.89 / — / — ns |
+| flow_hold_slack (≥ 0 ns) | flow.hold_slack_ns | 0.2019 / — / — ns |
 | flow_violations (≤ 0) | flow.violations | 0 / — / —  |
-| late_clock_vout (3.267–3.333 V) | events.vout_v | 3.304 / 3.297 / 3.305 V |
-| light_wake_vout (3.267–3.333 V) | wake.vout_v | 3.315 (0A), 3.314 (5uA) / 3.322 (0A), 3.318 (5uA) / 3.226 (0A), 3.305 (5uA) V |
-| late_clock_overshoot (≤ 3 %) | events.late_overshoot_pct | 0.01728 / 0.05809 / 0.635 % |
-| late_clock_wake (≤ 20 us) | events.late_wake_us | 6.399 / 9.899 / 3.7 us |
-| load_release (≤ 3 %) | events.release_pct | 5.123 / 5.35 / 5.227 % |
+| late_clock_vout (3.267–3.333 V) | events.vout_v | 3.304 / 3.296 / 3.305 V |
+| light_wake_vout (3.267–3.333 V) | wake.vout_v | 3.32 (0A), 3.312 (5uA) / 3.311 (0A), 3.306 (5uA) / 3.329 (0A), 3.317 (5uA) V |
+| light_wake_settled (-0.1–0.1 %/us) | wake.vout_slope_pct_per_us | -0.1727 (0A), -0.111 (5uA) / -0.09226 (0A), -0.05464 (5uA) / -0.2649 (0A), -0.174 (5uA) %/us |
+| light_ripple (≤ 20 mV) | wake.light_ripple_mv | 11.59 (0A), 7.396 (5uA) / 6.118 (0A), 3.64 (5uA) / 17.8 (0A), 11.76 (5uA) mV |
+| late_clock_overshoot (≤ 3 %) | events.late_overshoot_pct | 0.01832 / 0.06251 / 0.5012 % |
+| late_clock_wake (≤ 20 us) | events.late_wake_us | 6.8 / 14.45 / 3.999 us |
+| load_release (≤ 3 %) | events.release_pct | 3.206 / 3.419 / 3.078 % |
 | load_release_back (≤ 10 us) | events.release_back_us | 10.5 / 10.5 / 10.5 us |
-| load_return (≤ 3 %) | events.return_pct | 6.247 / 5.317 / 7.499 % |
-| load_return_back (≤ 10 us) | events.return_back_us | 9.85 / 10.15 / 8.6 us |
-| clock_gap3_peak (≤ 3.4 V) | events.gap1_peak_v | 3.312 / 3.308 / 3.338 V |
-| clock_gap3_back (≤ 20 us) | events.gap1_back_us | 4.599 / 5.849 / 6.699 us |
-| clock_gap10_peak (≤ 3.4 V) | events.gap2_peak_v | 3.307 / 3.308 / 3.322 V |
-| clock_gap10_back (≤ 20 us) | events.gap2_back_us | 6.849 / 11.5 / 3.849 us |
-| light_wake_overshoot (≤ 3 %) | wake.wake_overshoot_pct | 2.246 (0A), 1.808 (5uA) / 0.4959 (0A), 0.2274 (5uA) / not judged (0A), 3.603 (5uA) % |
-| light_wake (≤ 20 us) | wake.wake_us | 10.5 (0A), 9.95 (5uA) / 6.25 (0A), 6.5 (5uA) / not judged (0A), 9.7 (5uA) us |
-| light_rewake_overshoot (≤ 3 %) | wake.rewake_overshoot_pct | 3.942 (0A) / 1.677 (0A) / not judged (0A) % |
-| soa_1v8_events (≤ 1.98 V) | events.soa_1v8_v | 1.822 / 1.639 / 2.012 V |
-| soa_5v_events (≤ 5.5 V) | events.soa_5v_v | 3.474 / 3.473 / 3.478 V |
-| soa_1v8_wake (≤ 1.98 V) | wake.soa_1v8_v | 1.822 (0A), 1.822 (5uA) / 1.639 (0A), 1.639 (5uA) / 2.031 (0A), 2.005 (5uA) V |
-| soa_5v_wake (≤ 5.5 V) | wake.soa_5v_v | 3.447 (0A), 3.374 (5uA) / 3.378 (0A), 3.326 (5uA) / 3.492 (0A), 3.424 (5uA) V |
-| ssdone_count_pd (12.851–12.901 us) | top_pd.ssdone_us | 12.88 / 12.88 / 12.88 us |
-| ssdone_count_rewake (12.851–12.901 us) | top_pd.ssdone2_us | 12.88 / 12.88 / 12.88 us |
-| pd_pulldown (≤ 2 us) | top_pd.pd_fall_us | 0.5419 / 0.684 / 0.4716 us |
-| rewake (≤ 20 us) | top_pd.rewake_us | 7.4 / 5.85 / 8 us |
-| rewake_overshoot (≤ 3 %) | top_pd.rewake_overshoot_pct | 1.051 / 0.7636 / 1.989 % |
-| ssdone_count (12.851–12.901 us) | top.ssdone_us | 12.88 / 12.88 / 12.88 us |
-| ref_step_settle (≤ 10 us) | top.step_settle_us | 1.45 / 1.15 / 1.6 us |
+| load_return (≤ 3 %) | events.return_pct | 2.52 / 2.661 / 3.138 % |
+| load_return_back (≤ 10 us) | events.return_back_us | 6.8 / 6.1 / 6.15 us |
+| late_clock_settled (-0.1–0.1 %/us) | events.vout_slope_pct_per_us | 0.05336 / 0.1506 / 0.01792 %/us |
+| clock_gap3_settled (-0.1–0.1 %/us) | events.gap2_ref_slope_pct_per_us | -0.0222 / -0.04059 / -0.008423 %/us |
+| clock_gap10_settled (-0.1–0.1 %/us) | events.gap2_end_slope_pct_per_us | -0.01473 / -0.001331 / -0.008601 %/us |
+| clock_gap3_peak (≤ 3.4 V) | events.gap1_peak_v | 3.315 / 3.311 / 3.339 V |
+| clock_gap3_back (≤ 20 us) | events.gap1_back_us | 4.649 / 5.949 / 6.75 us |
+| clock_gap10_peak (≤ 3.4 V) | events.gap2_peak_v | 3.305 / 3.304 / 3.321 V |
+| clock_gap10_back (≤ 20 us) | events.gap2_back_us | 6.8 / 11.2 / 3.999 us |
+| light_wake_overshoot (≤ 3 %) | wake.wake_overshoot_pct | 1.193 (0A), 1.286 (5uA) / 0.6235 (0A), 0.4376 (5uA) / 1.47 (0A), 1.761 (5uA) % |
+| light_wake (≤ 20 us) | wake.wake_us | 20.5 (0A), 20.5 (5uA) / 9.65 (0A), 6.6 (5uA) / 20.5 (0A), 20.5 (5uA) us |
+| light_rewake_overshoot (≤ 3 %) | wake.rewake_overshoot_pct | 1.807 (0A) / 1.414 (0A) / 1.898 (0A) % |
+| ref_late_peak (≤ 3.4 V) | ref_late.ref_late_peak_v | 3.297 / 3.28 / 3.306 V |
+| ref_late_vout (3.267–3.333 V) | ref_late.ref_late_vout_v | 3.296 / 3.276 / 3.305 V |
+| soa_1v8_events (≤ 1.98 V) | events.soa_1v8_v | 1.808 / 1.629 / 2.019 V |
+| soa_5v_events (≤ 5.5 V) | events.soa_5v_v | 3.419 / 3.41 / 3.422 V |
+| soa_1v8_wake (≤ 1.98 V) | wake.soa_1v8_v | 1.808 (0A), 1.806 (5uA) / 1.629 (0A), 1.624 (5uA) / 2.038 (0A), 1.987 (5uA) V |
+| soa_5v_wake (≤ 5.5 V) | wake.soa_5v_v | 3.388 (0A), 3.361 (5uA) / 3.36 (0A), 3.32 (5uA) / 3.407 (0A), 3.389 (5uA) V |
+| ssdone_count_pd (12.85–12.9 us) | top_pd.ssdone_us | 12.88 / 12.88 / 12.88 us |
+| ssdone_count_rewake (12.85–12.9 us) | top_pd.ssdone2_us | 12.88 / 12.88 / 12.88 us |
+| pd_pulldown (≤ 2 us) | top_pd.pd_fall_us | 0.523 / 0.6722 / 0.4444 us |
+| rewake (≤ 20 us) | top_pd.rewake_us | 8.4 / 5.8 / 10.9 us |
+| rewake_overshoot (≤ 3 %) | top_pd.rewake_overshoot_pct | 1.218 / 0.9012 / 1.86 % |
+| ssdone_count (12.85–12.9 us) | top.ssdone_us | 12.88 / 12.88 / 12.88 us |
+| ref_step_settle (≤ 10 us) | top.step_settle_us | 1.5 / 1.2 / 1.6 us |
 | pair_offset (≤ 0.936 mV) | pair_offset.vos_mv | 0.9104 / — / — mV |
-| offset_corners (≤ 1.5 mV) | offset.vos_mv | — / 0.8173 / 0.8178 mV |
+| offset_corners (≤ 1.5 mV) | offset.vos_mv | — / 0.9136 / 0.934 mV |
 | div_ratio (≤ 0.1 %) | div_ratio.ratio_err_pct | 0.09314 / 0.09319 / 0.09312 % |
-| div_phase (-3–3 deg) | net_ac.div_ph_1mhz_deg | -1.324 / -1.136 / -1.629 deg |
+| div_phase (-3–3 deg) | net_ac.div_ph_1mhz_deg | -1.342 / -1.145 / -1.662 deg |
 | pump_rail (≤ 1.3 V) | pump_rout.rail_for_3v3_v | 1.21 / 1.258 / 1.203 V |
 | pump_reverse (≤ 5 %) | pump_reverse.reverse_pct | 0.6379 / 0.3741 / 2.169 % |
+| pump_mid_pulldown (≤ 1 us) | pump_reverse.mid_pull_us | 0.1478 / 0.171 / 0.1237 us |
+| pass_hold_edge (≤ 5 ns) | pass_pd.hold_rise_ns | 2.262 / 3.379 / 2.217 ns |
+| pass_hold_off (≤ 1000 nA) | pass_pd.ipass_hold_na | 8.696 / 7.763 / 9.16 nA |
 | pump_bleed (8–16 uA) | pump_rout.bleed_ua | 11.97 / 10.99 / 13.37 uA |
-| ss_pedestal (0.62–0.75 V) | ss_tran.ss_pedestal_v | 0.66 / 0.6584 / 0.6774 V |
-| ss_slope (0.05–0.5 V/us) | ss_tran.ss_slope_v_per_us | 0.116 / 0.07147 / 0.2039 V/us |
-| ss_slope_slow_cold (≤ 0.187 V/us) | ss_tran.ss_slope_v_per_us | — / 0.07147 / — V/us |
-| ss_ramp (≤ 8 us) | ss_tran.ss_ramp_us | 2.463 / 4.17 / 1.438 us |
-| ss_step (-5–5 mV) | ss_tran.ss_step_mv | 1.893 / 3.214 / 1.475 mV |
-| ss_idone (≤ 20 nA) | ss_tran.ss_idone_na | 1.481 / 1.581 / 1.783 nA |
-| ss_ipd (≤ 20 nA) | ss_tran.ss_ipd_na | 0.03086 / 0.02496 / 0.107 nA |
-| loop_phase_margin (≥ 55 deg) | model.loop_pm_deg | 78.55 / 73.08 / 80.19 deg |
+| ss_pedestal (0.62–0.75 V) | ss_tran.ss_pedestal_v | 0.6551 / 0.6548 / 0.6697 V |
+| ss_slope (0.05–0.5 V/us) | ss_tran.ss_slope_v_per_us | 0.1148 / 0.07042 / 0.2025 V/us |
+| ss_slope_slow_cold (≤ 0.187 V/us) | ss_tran.ss_slope_v_per_us | — / 0.07042 / — V/us |
+| ss_ramp (≤ 8 us) | ss_tran.ss_ramp_us | 2.523 / 4.265 / 1.491 us |
+| ss_step (-5–5 mV) | ss_tran.ss_step_mv | 1.898 / 3.233 / 1.481 mV |
+| ss_idone (≤ 20 nA) | ss_tran.ss_idone_na | 2.696 / 1.146 / 3.6 nA |
+| ss_ipd (≤ 20 nA) | ss_tran.ss_ipd_na | 0.03896 / 0.03163 / 0.1184 nA |
+| loop_phase_margin (≥ 55 deg) | model.loop_pm_deg | 79.21 / 73.9 / 80.77 deg |
+| loop_crossover (≤ 1000 kHz) | model.fc_khz | 252.7 / 288.7 / 242.4 kHz |
 | seq_ov_skip (10–10) | seq_ov.ov_skipped | 10 / 10 / 10  |
-| seq_ov_no_runt (≥ 20 ns) | seq_ov.ov_pw_min_ns | 24.6 / 24.24 / 24.72 ns |
-| ckdet_timeout_low (0.4–2 us) | ckdet.ckdet_timeout_low_us | 0.9244 / 1.66 / 0.5863 us |
-| ckdet_timeout_high (0.4–2 us) | ckdet.ckdet_timeout_high_us | 0.9262 / 1.665 / 0.5877 us |
-| ckdet_running (≤ 0.1 V) | ckdet.ckdet_running_max_v | 0.0002586 / 8.821e-05 / 0.0003086 V |
-| ckdet_release (≤ 100 ns) | ckdet.ckdet_release_ns | 1.99 / 3 / 1.49 ns |
-| ovc_threshold (1.5–2.5 %) | ovc.ovc_thr_pct | 2.217 / 1.944 / 2.271 % |
-| ovc_hysteresis (0.5–1.5 %) | ovc.ovc_hyst_pct | 1.262 / 1.225 / 0.8464 % |
-| ovc_delay (≤ 100 ns) | ovc.ovc_delay_ns | 19.78 / 22.37 / 18.25 ns |
-| ckdet_ipd (≤ 20 nA) | ckdet.ckdet_ipd_na | 0.02748 / 0.0206 / 0.1413 nA |
-| ckdet_irun (≤ 1 uA) | ckdet.ckdet_irun_ua | 0.5333 / 0.3737 / 0.733 uA |
-| ovc_current (≤ 10 uA) | ovc.ovc_iq_ua | 5.731 / 4.239 / 7.637 uA |
-| ovc_pd_low (≤ 0.1 V) | ovc.ovc_pd_low_v | 5.361e-05 / 4.936e-05 / 5.472e-05 V |
-| ovc_low_cm (≤ 0.1 V) | ovc.ovc_low_cm_v | 0.001058 / 0.001042 / 0.000938 V |
-| ovc_thr_spread (≤ 0.5 %) | ovc.ovc_thr_pct | 0.1871 / 0.2007 / 0.1867 % |
+| seq_ov_no_runt (≥ 20 ns) | seq_ov.ov_pw_min_ns | 24.61 / 24.24 / 24.71 ns |
+| seq_ov_hold (9.5–10.5) | seq_ov.ov_hold_periods | 9.994 / 9.979 / 9.993  |
+| seq_ov_hold_lead (≥ 25 ns) | seq_ov.ov_hold_lead_ns | 48.67 / 47.59 / 48.87 ns |
+| ckdet_timeout_low (0.4–2 us) | ckdet.ckdet_timeout_low_us | 0.9244 / 1.661 / 0.5854 us |
+| ckdet_timeout_high (0.4–2 us) | ckdet.ckdet_timeout_high_us | 0.9262 / 1.665 / 0.5867 us |
+| ckdet_running (≤ 0.1 V) | ckdet.ckdet_running_max_v | 0.0001281 / 7.787e-05 / 0.0002156 V |
+| ckdet_release (≤ 100 ns) | ckdet.ckdet_release_ns | 2.07 / 3.13 / 1.51 ns |
+| ovc_threshold (1.5–2.5 %) | ovc.ovc_thr_pct | 1.916 / 1.656 / 2.018 % |
+| ovc_hysteresis (0.5–1.5 %) | ovc.ovc_hyst_pct | 1.269 / 1.164 / 1.034 % |
+| ovc_delay (≤ 100 ns) | ovc.ovc_delay_ns | 37.27 / 42.74 / 34.01 ns |
+| ckdet_ref_trip (0.5–0.8 V) | ckdet.ckdet_ref_trip_v | 0.6818 / 0.7191 / 0.6479 V |
+| ckdet_ref_hold (≥ 1.5 V) | ckdet.ckdet_ref_pd_lost_v | 1.8 / 1.62 / 1.98 V |
+| ckdet_ref_late (0.3–2 us) | ckdet.ckdet_ref_late_us | 0.7107 / 1.191 / 0.4943 us |
+| ckdet_ref_release (≤ 15 ns) | ckdet.ckdet_ref_release_ns | 12.01 / 11.89 / 13.09 ns |
+| ckdet_ipd (≤ 20 nA) | ckdet.ckdet_ipd_na | 0.04841 / 0.03749 / 0.3027 nA |
+| ckdet_irun (≤ 1 uA) | ckdet.ckdet_irun_ua | 0.6754 / 0.4598 / 0.9497 uA |
+| ovc_current (≤ 10 uA) | ovc.ovc_iq_ua | 5.818 / 4.298 / 7.775 uA |
+| ovc_pd_low (≤ 0.1 V) | ovc.ovc_pd_low_v | 8.164e-05 / 9.205e-05 / 8.039e-05 V |
+| ovc_low_cm (≤ 0.1 V) | ovc.ovc_low_cm_v | 0.001062 / 0.001104 / 0.0009721 V |
+| ovc_sense_ac (≤ 0.5 %) | ovc.ovc_sense_ac_pct | 0.1839 / 0.376 / 0.3869 % |
+| ovc_thr_spread (≤ 0.5 %) | ovc.ovc_thr_pct | 0.1438 / 0.1566 / 0.1362 % |
 
-Planted faults, in that run: the Miller capacitors on the wrong first-stage outputs
+Planted faults, in that run, all caught: the Miller capacitors on the wrong first-stage outputs
 (ea_phase_margin), the divider's bottom units drawn at the network's unit length
-(model_accuracy), kp_seq's counter without its stop (logic_bench) and kp_ovc's input pair drawn
-matched (ovc_threshold) were caught; in kp_core.toml the divider's FB tap drawn one unit off was
-caught by LVS.
+(model_accuracy), kp_seq's counter without its stop (logic_bench), kp_ovc's input pair drawn
+matched (ovc_threshold, 0.86% at tt); in kp_core.toml the divider's FB tap drawn one unit off
+(LVS).
 
-Design review C1 to C4 (the drawn and extracted design), before and after at the worst corner
-run: C1, a 10 µs clock stop in regulation: VOUT 5.59 V at fast_hot before, 3.322 V after (a 3 µs
-stop 3.338 V), back within 1% in 3.85–11.5 µs, the macro returning to power-down through the
-clock-loss timer; C2, CLK 4 µs late: +45% at tt before, 0.64% at fast_hot after; C3, 50 → 0 µA:
-+6.9% at tt before, +5.35% at slow_cold after, and 0 → 50 µA −5.0% before, −7.50% at fast_hot
-after (unmet); C4, no load: 5.72% at fast_hot before, VOUT settling at 3.226 V there after, and
-3.60% at 5 µA (unmet).
-doc/design_review.rst has each case with its run.
+Design review D1 to D5 (the bounded design), before (the CI run of 625bc81's circuit) and after
+(e98b297) at the worst corner:
+- D1, no load at fast_hot: a relaxation cycle peaking at +5.5% with a 100 mV saw, read as
+  "settled at 3.226 V"; after, overshoot 1.47% and ripple 17.8 mV over 19–21 µs, but VOUT still
+  falling 0.26%/µs 20 µs after PD falls (pending). Five mismatch seeds (`make seeds`): overshoot
+  1.09–1.89%, none settled by 20.5 µs, ripple 7.1–69.7 mV (two seeds over 20 mV: the skip still
+  cycling), VOUT 3.306–3.333 V (doc/design_review.rst).
+- D2: FB 11–22 mV under 3/11 VOUT through the network's current; kp_ovc's own tap FBS within
+  0.41 mV through the load release at fast_hot (FB 7.5 mV off there), AC error at most 0.39%.
+- D3: load steps +5.35% (slow_cold) and −7.50% (fast_hot) before; +3.42% (slow_cold) and −3.14%
+  (fast_hot) after (pending; the bounds in the datasheet's design section).
+- D4: second wake-up at no load 3.94% at tt before; 1.90% at fast_hot, the worst, after (MID at
+  0 V at every release).
+- D5: REF rising over 1 µs after PD falls: 3.98 V at slow_cold before; peak 3.306 V (fast_hot)
+  and VOUT 3.276 V 20 µs after PD falls (slow_cold) after, in band at every corner.
 
 ## Two commands
 
@@ -185,12 +208,13 @@ build/seq/, never committed) and the core's GDS
 empty HOME, then runs `signoff run` whole on each configuration in signoff/, prints every bench's
 time, its own wall time and its CPU time (bash's `times` over its children, in CPU-minutes
 against a budget of 160, so that a 2-core machine ends inside 120 minutes). On a clean clone of
-commit 943b8d6, 8 cores, nothing beside it: 1219 s of wall time and 142.3 CPU-minutes
-(kragen_pump.toml 1169 s; its longest run, `top` at slow_cold, 825 s). Commit 704c7ef took 3227 s
-and 275.2 CPU-minutes: the offset bench's sweeps and the model's 60-copy operating point fell to
-gmin stepping at every point under the kit's simulator mode, and the whole-circuit benches with
-the sequencer's RTL now run with a looser charge tolerance (failures log, "CI's CPU"). Recorded runs outside CI: `make crossings` (the specification's range crossings,
-doc/crossings.md) and `make review-runs` (the design review's supply-ramp, light-load, REF-late and unpowered runs,
+commit e98b297, 8 cores, nothing beside it: 1071 s of wall time and 128.5 CPU-minutes
+(kragen_pump.toml 1036 s; its longest run, `top` at tt with the sequencer's transistors, 933 s;
+`events` 1826 s of run time over its three corners). The clean run of 78d1600, before `top` took
+the sequencer's RTL at slow_cold and fast_hot, took 175.5 CPU-minutes (failures log, "CI's CPU:
+the sequencer's view in top"). Recorded runs outside CI: `make crossings` (the specification's range crossings,
+doc/crossings.md), `make review-runs` (the design review's supply-ramp, light-load and unpowered runs,
+doc/design_review.rst) and `make seeds` (five mismatch seeds of the no-load wake-up at fast_hot,
 doc/design_review.rst).
 
 ## Tools the project needs

@@ -39,24 +39,24 @@ Power-up sequence, as the runs support it:
 2. REF at 0.900 V while PD is still high, or rising after PD falls: the REF watch waits for it
    (`ref_late` in the pin table).
 3. PD falls. CLK may already run or start later: nothing moves until its first edges (`events`,
-   CLK 4 µs late: overshoot 0.02 / 0.06 / 0.64%, VOUT within 1% 6.40 / 9.90 / 3.70 µs after the
-   first edge, at 50 µA).
-4. VOUT within 1% 6.4 / 10.2 / 3.7 µs after PD falls at 50 µA (`top`); SSDONE after 2 + 2^8 clock
-   periods.
+   CLK 4 µs late: overshoot 0.02 / 0.06 / 0.50%, VOUT within 1% 6.80 / 14.45 / 4.00 µs after the
+   first edge at 50 µA; at slow_cold still settling then, 0.15%/µs).
+4. VOUT within 1% 6.8 / 10.5 / 3.95 µs after PD falls at 50 µA (`top`); SSDONE after 2 + 2^8
+   clock periods.
 A live REF or CLK on an unpowered macro: see the pin table (`unpowered`).
 
 ## Power-down and wake-up
 
 | event | what happens | time (tt / slow_cold / fast_hot) | run |
 |---|---|---|---|
-| PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL, the pump's MID and VOUT are pulled to ground (MID below 0.1 V in 0.15 / 0.17 / 0.12 µs, `pump_reverse`, schematic); C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.54 / 0.69 / 0.47 µs (load removed) | `top_pd`, extracted |
-| PD high | no node toggles | supply current 0.456 µA at fast_hot (limit 1 µA) | `pd`, extracted |
+| PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL, the pump's MID and VOUT are pulled to ground (MID below 0.1 V in 0.15 / 0.17 / 0.12 µs, `pump_reverse`, schematic); C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.52 / 0.67 / 0.44 µs (load removed) | `top_pd`, extracted |
+| PD high | no node toggles | supply current 0.491 µA at fast_hot (limit 1 µA) | `pd`, extracted |
 | PD falls | nothing moves until the clock and REF: kp_ckdet's LOST (high in power-down) falls 12.0 / 11.9 / 13.1 ns after PD with REF valid (`ckdet`, schematic); the reset synchroniser then takes two clock edges, PDI, the internal power-down that every analog block follows, falls, and the pump clock starts | PDI falls 73.9 ns after PD at tt | `seq_tran`, kp_seq's transistors |
 | soft start | REFSS jumps to a pedestal of 3/4 REF (part of C_ss, charged to REF in power-down, shared with the rest), then ramps linearly to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current I_U/C_ss with I_U = (VDD − V_GS)/R_B; it ends on SSDONE once a comparator sees REFSS within about 20 mV of REF | pedestal 0.660 / 0.658 / 0.677 V; slope 0.116 / 0.071 / 0.204 V/µs; REFSS within 1% of REF 2.5 / 4.2 / 1.4 µs after release | `ss_tran`, schematic, kp_core loading REFSS |
-| VOUT within 1% | | 6.4 / 10.2 / 3.7 µs after PD falls | `top`, extracted |
+| VOUT within 1% | | 6.8 / 10.5 / 3.95 µs after PD falls (50 µA) | `top`, extracted |
 | SSDONE | after 2 + 2^8 clock periods S_ss closes REF to REFSS and the follower and its bias turn off; REFSS steps up by the follower's residual error, 1.9 / 3.2 / 1.5 mV (`ss_tran`, schematic) | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
 | VOUT over its band | kp_ovc (in the core) raises OV when its own tap FBS of VOUT passes REFSS by 1.86 / 1.58 / 1.97% (falls 1.22 / 1.09 / 0.99% lower); kp_seq takes it on a clk_n edge, skips pump clock pulses while it is high and raises HOLD, which turns the pass device's header off, so the rail is not charged while the pump is stopped | delay 38 / 44 / 34 ns to OV; HOLD 48–49 ns ahead of the first skipped pulse | `ovc` (schematic), `seq_ov` (kp_seq's transistors) |
-| CLK lost with PD low | kp_ckdet raises LOST after 0.92 / 1.66 / 0.59 µs (stuck low; the same stuck high), and while REF is under its watch's trip; LOST clears kp_seq as PD does, so PDI rises and the macro is in its power-down state; the first clock edge clears LOST and the macro starts again | a 3 µs stop: VOUT's peak 3.312 / 3.308 / 3.338 V, back within 1% 4.60 / 5.85 / 6.70 µs after the clock returns | `ckdet` (schematic), `events` (extracted, the sequencer as RTL) |
+| CLK lost with PD low | kp_ckdet raises LOST after 0.92 / 1.66 / 0.59 µs (stuck low; the same stuck high), and while REF is under its watch's trip; LOST clears kp_seq as PD does, so PDI rises and the macro is in its power-down state; the first clock edge clears LOST and the macro starts again | a 3 µs stop: VOUT's peak 3.315 / 3.311 / 3.339 V, back within 1% 4.65 / 5.95 / 6.75 µs after the clock returns | `ckdet` (schematic), `events` (extracted, the sequencer as RTL) |
 
 PD is asynchronous to CLK. The figures above release PD while CLK is high; if PD falls while CLK
 is low, clk_n rises as the reset lets go, and whether the synchroniser's first flop takes that
@@ -72,55 +72,57 @@ below).
 
 ## Figures
 
-From `.ci/run` on a clean clone of commit 943b8d6 (`signoff run signoff/kragen_pump.toml`; not
-signed off: the rows on signoff/pending are missed, README), with the bench
-conventions of the specification (VDD through 1 Ω and 2 nH, REF through 1 kΩ, CLK and PD through
-100 Ω with 1 ns edges, 100 pF and a 50 µA load that collapses below 0.2 V). "extracted": the core
-as drawn, inside the whole circuit; "schematic": the blocks alone from their schematic; "model":
-the Python models. In `top` the sequencer is its kit cells' transistors; in `top_pd`, `agree`,
-`events` and `wake` it is its RTL through d_cosim.
+From `.ci/run` on a clean clone of commit e98b297 (`signoff run signoff/kragen_pump.toml`; not
+signed off: the rows on signoff/pending are missed, README), with the bench conventions of the
+specification (VDD through 1 Ω and 2 nH, REF through 1 kΩ, CLK and PD through 100 Ω with 1 ns
+edges, 100 pF and a 50 µA load that collapses below 0.2 V). "extracted": the core as drawn, inside
+the whole circuit; "schematic": the blocks alone from their schematic; "model": the Python models.
+In `top` the sequencer is its kit cells' transistors at tt and its RTL through d_cosim at
+slow_cold and fast_hot; in `top_pd`, `agree`, `events`, `wake` and `ref_late` it is its RTL.
 
 | figure | limit | tt | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|
-| VOUT, cycle-averaged, 15–19 µs after the first wake-up | 3.267–3.333 V | 3.3040 V | 3.3000 V | 3.3042 V | top, extracted |
-| VOUT, cycle-averaged, 9–10 µs after a start from regulation | | 3.3000 V | 3.2979 V | 3.3039 V | agree, extracted |
-| ripple, peak to peak | ≤ 20 mV | 2.75 mV | 1.95 mV | 2.97 mV | top, extracted |
-| supply current, 50 µA load (the bleed included) | ≤ 1 mA (tt) | 0.337 mA | 0.319 mA | 0.395 mA | top, extracted |
-| supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.456 µA | pd, extracted |
-| wake-up, PD falling to VOUT within 1% | ≤ 20 µs (stretch 10) | 6.4 µs | 10.2 µs | 3.7 µs | top, extracted |
-| wake-up overshoot, cycle-averaged | ≤ 3% | 0.02% | 0.02% | 0.65% | top, extracted |
-| REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 1.25% | 2.02% | 1.08% | top, extracted |
-| REF step: settling to 10% of the step | ≤ 10 µs | 1.45 µs | 1.15 µs | 1.6 µs | top, extracted |
-| PD falling to SSDONE (2 + 2^8 periods) | 12.851–12.901 µs | 12.876 µs | 12.877 µs | 12.876 µs | top (transistors), top_pd (RTL), extracted |
-| power-down from regulation (1 µs, no load): VOUT below 0.1 V | ≤ 2 µs | 0.54 µs | 0.68 µs | 0.47 µs | top_pd, extracted |
-| wake-up after it | ≤ 20 µs | 7.4 µs | 5.85 µs | 8.0 µs | top_pd, extracted |
-| overshoot of that wake-up | ≤ 3% | 1.05% | 0.76% | 1.99% | top_pd, extracted |
-| CLK 4 µs late: overshoot / first edge to VOUT within 1% | ≤ 3% / ≤ 20 µs | 0.02% / 6.40 µs | 0.06% / 9.90 µs | 0.64% / 3.70 µs | events, extracted |
-| CLK stopped 3 µs in regulation: VOUT's highest sample / back within 1% | ≤ 3.40 V / ≤ 20 µs | 3.312 V / 4.60 µs | 3.308 V / 5.85 µs | 3.338 V / 6.70 µs | events, extracted |
-| CLK stopped 10 µs: the same | ≤ 3.40 V / ≤ 20 µs | 3.307 V / 6.85 µs | 3.308 V / 11.5 µs | 3.322 V / 3.85 µs | events, extracted |
-| load 50 → 0 µA: rise / back within 1% | ≤ 3% / ≤ 10 µs | 5.12% / over 10.5 µs | 5.35% / over 10.5 µs | 5.23% / over 10.5 µs | events, extracted (missed) |
-| load 0 → 50 µA: dip / back within 1% | ≤ 3% / ≤ 10 µs | 6.25% / 9.85 µs | 5.32% / 10.15 µs | 7.50% / 8.6 µs | events, extracted (missed) |
-| first wake-up at no load / 5 µA: overshoot | ≤ 3% | 2.25% / 1.81% | 0.50% / 0.23% | VOUT settles at 3.226 V / 3.60% | wake, extracted |
-| the same: wake-up | ≤ 20 µs | 10.5 / 9.95 µs | 6.25 / 6.5 µs | — / 9.7 µs | wake, extracted |
-| wake-up after a 1 µs power-down at no load: overshoot | ≤ 3% | 3.94% | 1.68% | not judged | wake, extracted |
-| largest voltage across a 1.8 V device / a g5v0d10v5 device | ≤ 1.98 V / ≤ 5.5 V | 1.822 / 3.474 V | 1.639 / 3.474 V | 2.031 / 3.492 V | events and wake, extracted (the project's row) |
-| pass gate in regulation | | 1.267 V | 0.867 V | 1.633 V | top, extracted |
-| pump rail in regulation | | 1.207 V | 1.254 V | 1.200 V | top, extracted |
-| pass device V_SD in regulation | | 0.586 V | 0.357 V | 0.773 V | top, extracted |
-| divider phase, FB against VOUT at 1 MHz | ±3° | −1.32° | −1.14° | −1.63° | net_ac, extracted |
+| VOUT, cycle-averaged, 15–19 µs after the first wake-up | 3.267–3.333 V | 3.3039 V | 3.2994 V | 3.3042 V | top, extracted |
+| VOUT, cycle-averaged, 9–10 µs after a start from regulation | | 3.2992 V | 3.2968 V | 3.3036 V | agree, extracted |
+| ripple, peak to peak | ≤ 20 mV | 2.75 mV | 2.07 mV | 2.94 mV | top, extracted |
+| supply current, 50 µA load (the bleed included) | ≤ 1 mA (tt) | 0.341 mA | 0.319 mA | 0.391 mA | top, extracted |
+| supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.491 µA | pd, extracted |
+| wake-up, PD falling to VOUT within 1% | ≤ 20 µs (stretch 10) | 6.8 µs | 10.5 µs | 3.95 µs | top, extracted |
+| wake-up overshoot, cycle-averaged | ≤ 3% | 0.02% | 0.02% | 0.52% | top, extracted |
+| REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 1.07% | 1.62% | 0.98% | top, extracted |
+| REF step: settling to 10% of the step | ≤ 10 µs | 1.5 µs | 1.2 µs | 1.6 µs | top, extracted |
+| PD falling to SSDONE (2 + 2^8 periods) | 12.851–12.901 µs | 12.876 µs | 12.876 µs | 12.876 µs | top, top_pd, extracted |
+| power-down from regulation (1 µs, no load): VOUT below 0.1 V | ≤ 2 µs | 0.52 µs | 0.67 µs | 0.44 µs | top_pd, extracted |
+| wake-up after it / its overshoot | ≤ 20 µs / ≤ 3% | 8.4 µs / 1.22% | 5.8 µs / 0.90% | 10.9 µs / 1.86% | top_pd, extracted |
+| CLK 4 µs late: overshoot / first edge to VOUT within 1% | ≤ 3% / ≤ 20 µs | 0.02% / 6.80 µs | 0.06% / 14.45 µs (not settled: slope 0.15%/µs) | 0.50% / 4.00 µs | events, extracted |
+| CLK stopped 3 µs in regulation: VOUT's highest sample / back within 1% | ≤ 3.40 V / ≤ 20 µs | 3.315 V / 4.65 µs | 3.311 V / 5.95 µs | 3.339 V / 6.75 µs | events, extracted |
+| CLK stopped 10 µs: the same | ≤ 3.40 V / ≤ 20 µs | 3.305 V / 6.80 µs | 3.304 V / 11.2 µs | 3.321 V / 4.00 µs | events, extracted |
+| load 50 → 0 µA: rise / back within 1% | ≤ 3% / ≤ 10 µs | 3.21% / over 10.5 µs | 3.42% / over 10.5 µs | 3.08% / over 10.5 µs | events, extracted (missed) |
+| load 0 → 50 µA: dip / back within 1% | ≤ 3% / ≤ 10 µs | 2.52% / 6.8 µs | 2.66% / 6.1 µs | 3.14% / 6.15 µs | events, extracted (missed at fast_hot) |
+| REF rising over 1 µs after PD falls: VOUT's peak / VOUT 20 µs after PD falls | ≤ 3.40 V / 3.267–3.333 V | 3.297 / 3.296 V | 3.280 / 3.276 V | 3.306 / 3.305 V | ref_late, extracted |
+| first wake-up at no load / 5 µA: overshoot | ≤ 3% | 1.19% / 1.29% | 0.62% / 0.44% | 1.47% / 1.76% | wake, extracted |
+| the same: VOUT over 19–21 µs; its slope | 3.267–3.333 V; ≤ 0.1%/µs | 3.320 / 3.312 V; −0.17 / −0.11 | 3.311 / 3.306 V; −0.09 / −0.05 | 3.329 / 3.317 V; −0.26 / −0.17 | wake, extracted (slope missed) |
+| the same: ripple over 19–21 µs | ≤ 20 mV | 11.6 / 7.4 mV | 6.1 / 3.6 mV | 17.8 / 11.8 mV | wake, extracted |
+| wake-up after a 1 µs power-down at no load: overshoot | ≤ 3% | 1.81% | 1.41% | 1.90% | wake, extracted |
+| largest voltage across a 1.8 V device / a g5v0d10v5 device | ≤ 1.98 V / ≤ 5.5 V | 1.808 / 3.419 V | 1.629 / 3.410 V | 2.038 / 3.422 V | events and wake, extracted (the project's row; missed at fast_hot) |
+| pass gate in regulation | | 1.265 V | 0.865 V | 1.631 V | top, extracted |
+| pump rail in regulation | | 1.210 V | 1.256 V | 1.202 V | top, extracted |
+| pass device V_SD in regulation | | 0.583 V | 0.355 V | 0.771 V | top, extracted |
+| divider phase, FB against VOUT at 1 MHz | ±3° | −1.34° | −1.15° | −1.66° | net_ac, extracted |
 | amplifier phase margin, unity gain, loaded, at the regulating gate level | ≥ 45° | 59.8° | 62.6° | 57.2° | ea_ac, schematic op-amp with its extracted wiring |
 | amplifier gain-bandwidth | | 2.56 MHz | 2.00 MHz | 3.10 MHz | ea_ac, same |
 | amplifier model against it: phase margin, error | ≤ 10° | 60.2°, 0.35° | 62.6°, 0.09° | 58.1°, 0.93° | ea_model, model (operating point of the same circuit) |
-| amplifier model: gain-bandwidth, error | ≤ 25% | 2.64 MHz, 3.0% | 2.07 MHz, 3.6% | 3.22 MHz, 3.6% | ea_model, model |
-| amplifier input offset σ, 40 samples | ≤ 1.5 mV | 0.815 mV | 0.818 mV | 0.818 mV | offset, extracted |
+| amplifier model: gain-bandwidth, error | ≤ 25% | 3.0% | 3.6% | 3.6% | ea_model, model |
+| loop crossover / phase margin | ≤ 1 MHz / ≥ 55° | 253 kHz / 79.2° | 289 kHz / 73.9° | 242 kHz / 80.8° | model |
+| amplifier input offset σ, 40 samples | ≤ 1.5 mV | 0.924 mV | 0.914 mV | 0.934 mV | offset, extracted |
 | first-stage pair's V_GS difference σ, 200 samples | ≤ 0.936 mV (budget) | 0.910 mV | | | pair_offset, schematic |
 | divider ratio error σ, 40 samples | ≤ 0.1% (budget) | 0.093% | 0.093% | 0.093% | div_ratio, schematic |
 | pump rail for 3.30 V at 53 µA (the bleed inside) | ≤ 1.3 V | 1.210 V | 1.258 V | 1.203 V | pump_rout, schematic |
 | pump reverse charge per period | ≤ 5% | 0.64% | 0.37% | 2.17% | pump_reverse, schematic |
-| model against the transistors: \|VOUT(model) − VOUT(agree)\| | ≤ 10 mV | 0.99 mV | 1.09 mV | 1.18 mV | agree: model and extracted |
-| REF step overshoot, 2–3 µs after the step: model / transistors | | 1.19% / 1.81% | 0.54% / 0.93% | 1.47% / 1.76% | agree |
-| sequencer: failures of the self-checking bench and reset test | 0 | 0 of 105 cases | | | logic (Icarus: RTL at K = 8 and 3, gate netlist) |
-| sequencer, stock OpenROAD flow (sky130hd): worst setup / hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 24.86 / 0.205 ns | | | flow |
+| model against the transistors: \|VOUT(model) − VOUT(agree)\| | ≤ 10 mV | 1.83 mV | 2.16 mV | 0.82 mV | agree: model and extracted |
+| REF step overshoot, 2–3 µs after the step: model / transistors | | 1.30% / 1.97% | 0.64% / 1.17% | 1.58% / 1.86% | agree |
+| sequencer: failures of the self-checking bench and reset test | 0 | 0 | | | logic (Icarus: RTL at K = 8 and 3, gate netlist) |
+| sequencer, stock OpenROAD flow (sky130hd): worst setup / hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 24.89 / 0.202 ns | | | flow |
 | sequencer, flow: routing DRC, antenna, max slew, cap, fanout violations | 0 | 0 | | | flow |
 
 The model's own figures (VOUT error over 2000 samples, the loop's crossover and phase margin,
@@ -146,23 +148,28 @@ pump's block run gives the ripple, taken at a random instant in each sample. 200
 | at VOUT | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | systematic offset (finite loop gain), at FB | +0.272 mV | −0.283 mV | +0.747 mV |
-| mean error | +0.89 mV | −1.14 mV | +2.63 mV |
-| offset: σ at FB of 60 copies; 3σ at VOUT | 0.833 mV; 9.02 mV | 0.828 mV; 8.97 mV | 0.846 mV; 9.17 mV |
-| divider ratio: σ of 60 copies; 3σ at VOUT | 0.088%; 8.73 mV | 0.088%; 8.73 mV | 0.088%; 8.73 mV |
-| ripple at a random instant: 3σ (peak to peak) | 2.35 mV (2.83 mV) | 2.30 mV (2.74 mV) | 3.13 mV (3.73 mV) |
-| VOUT σ, all terms | 4.24 mV | 4.23 mV | 4.33 mV |
-| \|mean\| + 3σ, % of 3.30 V | 0.413% | 0.419% | 0.473% |
+| mean error | +0.86 mV | −1.17 mV | +2.60 mV |
+| offset: σ at FB of 60 copies; 3σ at VOUT | 1.005 mV; 10.89 mV | 1.009 mV; 10.93 mV | 1.007 mV; 10.91 mV |
+| divider ratio: σ of 60 copies; 3σ at VOUT | 0.099%; 9.78 mV | 0.099%; 9.78 mV | 0.099%; 9.78 mV |
+| ripple at a random instant: 3σ (peak to peak) | 2.36 mV (2.83 mV) | 2.30 mV (2.74 mV) | 3.13 mV (3.73 mV) |
+| VOUT σ, all terms | 4.92 mV | 4.93 mV | 4.98 mV |
+| \|mean\| + 3σ, % of 3.30 V | 0.474% | 0.483% | 0.531% |
+
+Figures from the CI run of e98b297. The 60 copies' offset σ rose from 0.83–0.85 mV (the run of
+943b8d6) to 1.01 mV, and the `offset` row's 40 samples from 0.815 to 0.924 mV, with the core
+redrawn for kp_ovc's sense and HOLD; the cause was not traced (the draws per device change with
+the netlist, and a 200-sample run outside CI gave 0.91 against 0.83 mV).
 
 The loop (model, same run): the core's AC from VOUT to the gate (op-amp, network, divider
 doublet, every node of the extracted core) times the plant of the pass device, rail and averaged
 pump (g_mp 2.90 / 3.37 / 2.78 mS, C_rail 65 pF, the pump's gain dVOUT/dRAIL 3.75 / 6.08 / 3.31 and
-R_out 6.2 / 9.0 / 5.8 kΩ, 130–137 pF at VOUT): DC loop gain 76 / 77 / 72 dB, crossover 254 / 291 /
-243 kHz, phase margin 78.6 / 73.1 / 80.2°.
+R_out 6.2 / 9.0 / 5.8 kΩ, 132–140 pF at VOUT): DC loop gain 76 / 77 / 72 dB, crossover 253 / 289 /
+242 kHz, phase margin 79.2 / 73.9 / 80.8°.
 
 Output noise (an estimate): ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise of this clocked circuit is estimated from .noise of the extracted core
 at its operating point (REF's 1 kΩ included), referred to VOUT and shaped by the model's closed
-loop, from 10 Hz to 100 MHz: 395 / 404 / 396 µV rms. The core's resistors give 8.9 / 8.8 / 11.6%
+loop, from 10 Hz to 100 MHz: 391 / 400 / 393 µV rms. The core's resistors give 8.9 / 8.8 / 11.6%
 of the noise power at the gate (the bench fails if they give none). The pump, the pass device,
 the clock and the supply are not in the estimate.
 
@@ -202,7 +209,7 @@ The linear loop sets VOUT at every load; pulse skipping is a guard for transient
   pulses after a skip add no dump. The integrator is not held (failures log, "The integrator held
   through skips").
 - **Load steps (design review D3).** The loop's crossover is 253 / 289 / 242 kHz with a phase
-  margin of 79 / 74 / 81° (model, CI run of RUNREF; row loop_crossover at most 1 MHz). A linear
+  margin of 79 / 74 / 81° (model, CI run of e98b297; row loop_crossover at most 1 MHz). A linear
   loop holds a step ΔI on C ≈ 130 pF to about ΔI/(2π f_c C): for 50 µA, 242 / 212 / 253 mV (7.3 /
   6.4 / 7.7%). The path taken: on the release the skip bounds the rise at its threshold plus the
   pulses on their way (3.08–3.42% measured, a few tenths over the row); on the return the loop,
@@ -221,7 +228,7 @@ The linear loop sets VOUT at every load; pulse skipping is a guard for transient
 
 ## Known behaviour outside the rows
 
-- Light loads (`wake`, extracted core, the sequencer as its RTL; CI run of RUNREF): the first
+- Light loads (`wake`, extracted core, the sequencer as its RTL; CI run of e98b297): the first
   wake-up overshoots 1.19 / 0.62 / 1.47% at no load and 1.29 / 0.44 / 1.76% at 5 µA (tt /
   slow_cold / fast_hot), the second, after a 1 µs power-down at no load, 1.81 / 1.41 / 1.90%,
   and the ripple over 19–21 µs is 11.6 / 6.1 / 17.8 mV at no load (all within their rows). But
@@ -265,7 +272,7 @@ kp_core's port OV is high while FBS, kp_ovc's own 3/11 tap of VOUT, exceeds REFS
 and low in power-down (kp_bias is cut by PDI) and early in the soft start (REFSS and FBS below
 about 0.5 V); the sequencer skips pump clock pulses and turns the pass device's header off while it
 is high. Figures from `ovc` (kp_ovc alone, biased from a kp_bias, its VOUT port driven by a
-source, REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic, CI run of RUNREF:
+source, REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic, CI run of e98b297:
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -424,7 +431,7 @@ has at its window's end, and its slope, printed beside it, shows it.
 ## Curves
 
 Generated by scripts/plot_datasheet.py (`make plots`) from the run folders of the sign-off run
-above (commit 943b8d6).
+above (commit e98b297).
 
 VOUT through the first wake-up and the 9 mV REF step at each corner, cycle-averaged over the
 50 ns clock periods (`top`, extracted):

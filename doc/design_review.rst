@@ -227,6 +227,18 @@ light_wake_settled (pending) says.
 Choices made against the reviews' words
 ---------------------------------------
 
+- D1: anti-windup through the network's switches was built (kp_core's HOLD opens R_in and R_in'
+  while pulses are skipped) and then left off in the top (HOLD on PDI there): holding the
+  integrator dropped the network's proportional term at every skip and halved the unwinding, so
+  the no-load tail at fast_hot stayed out of its band (3.3368 V held against 3.3086 V not held,
+  failures log). The pass device's header on HOLD is what keeps the skip from storing charge.
+- D3: of the three paths the review names, the release side uses the skip (built), the return
+  side is left to the under-voltage comparator that the power-good output needs anyway; a
+  crossover of 0.7–0.9 MHz and 205 pF more on VOUT were weighed and not taken (the datasheet's
+  design section has the numbers).
+- D5: both of the review's fixes, the soft start ended on REFSS and PDI held for REF: the first
+  alone left the amplifier's pair starved at slow_cold (VOUT at 0 V until 9 µs, 3.10 V at 20 µs).
+
 - C1: a timer on CLK itself, not on CKPUMP (the architecture's words): pulse skipping stops
   CKPUMP on purpose, and a timer on it would read a skip as a lost clock. The timer returns the
   macro to its power-down state rather than leaving kp_ovc alone to bound the restart: with the

@@ -5,7 +5,9 @@ front end of a low-power radio: from the 1.8 V core supply (1.62–1.98 V) it ma
 to bias an antenna switch between bursts. A linear loop sets the supply rail (about 1.2 V) of a ×3
 cross-coupled pump; the error amplifier is a three-stage op-amp with dual single-Miller
 compensation and resistive loads whose bias tracks them, inside a matched difference type-II
-network. While PD is high VOUT is pulled to ground, the bias is cut and the clock is gated.
+network. While PD is high VOUT is pulled to ground, the bias is cut and the clock is gated. An
+over-voltage comparator on a sense string of its own skips pump pulses and turns the pass device's
+header off in transients, and the macro waits for the clock and for REF before it starts.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices (spice/), sized from gm/ID
 tables that `sizing/gmid.py` sweeps from the kit; the sequencer is synthesisable SystemVerilog

@@ -257,11 +257,11 @@ The linear loop sets VOUT at every load; pulse skipping is a guard for transient
   at 3.30 V at slow_cold / tt / fast_hot, `pump_rout`), so that VOUT can fall after a load
   release; it costs about three times its current from VDD and nothing in power-down.
 - The regulated VOUT keeps settling for tens of microseconds after a wake-up: `top` reads
-  3.3046 V at tt 15–19 µs after PD falls, still coming down about 0.8 mV a microsecond, where
-  `agree`, started from the state of regulation, reads 3.3009 V. In `agree`'s start at fast_hot
+  3.3039 V at tt 15–19 µs after PD falls, still coming down about 0.8 mV a microsecond, where
+  `agree`, started from the state of regulation, reads 3.2992 V (CI run of e98b297). In `agree`'s start at fast_hot
   the slowest tail has a time constant of about 2.7 µs (the rail relaxing; the model's REF step
   shows a tail of that order too).
-- The model and the transistors differ by 0.25–1.43 mV on VOUT (`agree`); the model leaves out
+- The model and the transistors differ by 0.82–2.16 mV on VOUT (`agree`, CI run of e98b297); the model leaves out
   the pump's switching acting on the amplifier (supply bounce and ripple at its inputs).
 - The extracted MIM capacitors carry about 4% more than their drawn value (Magic adds the top
   plate's overlap of the bottom plate), in every capacitor alike, so the ratios hold.

@@ -29,7 +29,7 @@ XCM11 REFSS rm_o sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 * (438 -> 220 kohm) across the Z_th doublet at 55-110 kHz
 XRIN1 rm_o rin_m VSS kp_rn
 XRIN2 rin_m rin_o VSS kp_rn
-* R_in's switch at INM, open on HOLD (PD, or pulses skipped: no integration). It passes
+* R_in's switch at INM, open on HOLD (the top ties it to PDI: held integrator, failures log). It passes
 * 0.9 V: at slow_cold (VDD 1.62 V, -40 C) a regular nfet's V_GS 0.72 V is under its V_T, so the
 * pfet is lvt 20/0.35 (1-2 kohm there, 1% of R_in); the nfet 4/0.15 helps at the other corners
 * and leaks little in PD. R_in' has the same switch (matched)

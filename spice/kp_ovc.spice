@@ -36,12 +36,10 @@ XCSB5 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCSB6 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCSB7 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCSB8 FBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* input pair, nfet_01v8_lvt L = 2: M1 (FBS) 8 fingers of 4/2, M2 (REFSS) 10, drawn as a one-row
-* common centroid of two-finger units BABABABAB. 64 and 80 um^2: sigma = 5.456 mV um x
-* sqrt(1/64 + 1/80) = 0.92 mV at FBS, 0.10% of VOUT. At ~3 uA a side (0.085 uA/um) gm/ID 23.6 /
-* 26.2 / 20.9 (tables, tt / slow_cold / fast_hot): offset ID/gm ln(5/4) = 9.5 / 8.5 / 10.7 mV,
-* 1.05 / 0.94 / 1.19%, plus the keeper's 0.1%: the middle of the hysteresis band (`ovc`: 1.18 /
-* 1.04 / 1.34%). The 3:4 pair of 2.5 um fingers read 2.26% at tt with the string, 0.18% sigma
+* input pair, lvt L = 2, one-row common centroid
+* M1 (FBS) 8 fingers of 4/2, M2 (REFSS) 10: built-in offset ID/gm ln(5/4)
+* sigma 0.92 mV at FBS (64, 80 um^2), 0.10% of VOUT
+* threshold 1.92 / 1.66 / 2.02% (`ovc`, tt / slow_cold / fast_hot)
 XM1 d1 FBS s VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=5.44 as=5.44 pd=40.0 ps=40.0
 XM2 d2 REFSS s VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=6.8 as=6.8 pd=50.0 ps=50.0
 * tail: one unit of the bias diode's 4/2, ~6 uA at tt

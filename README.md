@@ -50,7 +50,7 @@ through the supply ramp; at least 1 µs), VOUT (3.30 V; 100 pF and 50 µA extern
 
 `.ci/run` on a clean clone of commit e98b297 (an empty HOME, 8 cores, nothing else running, the
 project's shared folder beside it): exit 0 in 1071 s of wall time and **128.5 CPU-minutes**
-(budget 160). signoff/kp_core.toml ends in **SIGNOFF PASS** (the lock, DRC zero errors in
+(budget 160; the next run of the same work took 170.5, below). signoff/kp_core.toml ends in **SIGNOFF PASS** (the lock, DRC zero errors in
 KLayout's deck and Magic's full rules, LVS match with kp_ovc's own sense string, its trim
 capacitors and the HOLD pin drawn in, extraction, the offset row on the extracted core alone,
 0.924 mV, the planted layout fault caught). signoff/kragen_pump.toml ends in **SIGNOFF OPEN**:
@@ -60,8 +60,12 @@ most 3%) and its return time, the dip at fast_hot (3.14%), the light-load wake-u
 20 µs after PD falls (light_wake_settled, light_wake), the late clock's wake-up still settling at
 slow_cold, the 1.8 V devices' rating at fast_hot, and the crossings (not rerun on this circuit).
 The 10 µs wake-up stretch row is missed at slow_cold (10.5 µs); a stretch row gates nothing. Only
-SIGNOFF PASS is signed off. The commits after e98b297 change documents and plots only; they were
-not put through another whole CI run.
+SIGNOFF PASS is signed off. `.ci/run` on a clean clone of 6188ee4 (comments, documents and plots
+changed since e98b297, the planted comparator fault's patch recut to the new comments): exit 0,
+the same verdicts and every figure the same, in 1549 s of wall time and **170.5 CPU-minutes**,
+over the budget: every bench took 35–45% longer than in the run of e98b297 on the same machine,
+with nothing else running (signoff/pending, ci_cpu_budget). The last commit adds that pending
+entry and these words, and was not put through another whole CI run.
 
 **Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
 only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire

@@ -855,3 +855,7 @@ Cause: (a) the larger 3/3 load devices pushed the row's n-well against the tap; 
 where the stubs joined; (c) a pad left at the old block edge.
 Fix: the load devices in two rows; one via2 where the stubs meet; a 0.4 um pad moved. Then DRC
 clean and LVS match (kp_core.toml SIGNOFF PASS, offset sigma 0.92-0.96 mV on the extracted core).
+Then: `.ci/run` on a clean clone of e98b297, 1071 s and 128.5 CPU-minutes; on 6188ee4 (comments
+and documents only since), 1549 s and 170.5 CPU-minutes with every figure the same, each bench
+35-45% slower (`top` at tt 933 against 1380 s). Not understood: nothing else ran on the machine in
+either. The budget is at risk on such a run; listed in signoff/pending (ci_cpu_budget).

@@ -64,8 +64,10 @@ SIGNOFF PASS is signed off. `.ci/run` on a clean clone of 6188ee4 (comments, doc
 changed since e98b297, the planted comparator fault's patch recut to the new comments): exit 0,
 the same verdicts and every figure the same, in 1549 s of wall time and **170.5 CPU-minutes**,
 over the budget: every bench took 35–45% longer than in the run of e98b297 on the same machine,
-with nothing else running (signoff/pending, ci_cpu_budget). The last commit adds that pending
-entry and these words, and was not put through another whole CI run.
+with nothing else running (signoff/pending, ci_cpu_budget). `.ci/run` on a clean clone of
+40d9a44 (that pending entry added): exit 0, the same verdicts, 1660 s and **173.5 CPU-minutes**,
+over the budget again, so the run of e98b297 was the fast one. The commit after 40d9a44 changes
+this paragraph only.
 
 **Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
 only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire

@@ -41,10 +41,7 @@ def deck_body(view, iload=None):
         body.append(line)
     head = [f".include {ROOT / 'spice' / 'kragen_pump.spice'}"]
     if view != "kragen_pump":
-        seq_rtl = (ROOT / "spice" / "kp_seq_rtl.spice").read_text()
-        if "$ROOT/" not in seq_rtl:
-            raise blocks.BlockError("spice/kp_seq_rtl.spice names no image under $ROOT")
-        head.append(seq_rtl.replace("$ROOT/", f"{ROOT}/"))
+        head.append(blocks.seq_rtl_text(ROOT))
     return "\n".join(head + body)
 
 

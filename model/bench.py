@@ -113,12 +113,9 @@ def transistor_run(run, vout0, vinp0, rail0, vg0, pump_nodes):
     Icarus image is named from the project's root, here written out)."""
     body = (HERE / "decks" / "agree_top.sp").read_text().splitlines()[1:]
     body = [l for l in body if not re.match(r"\s*\.end\s*$", l)]
-    seq_rtl = (ROOT / "spice" / "kp_seq_rtl.spice").read_text()
-    if "$ROOT/" not in seq_rtl:
-        raise BlockError("spice/kp_seq_rtl.spice names no image under $ROOT")
     text = run.deck("agree_top: the whole circuit from regulation, then a REF step",
                     f".include {ROOT / 'spice' / 'kragen_pump.spice'}\n"
-                    + seq_rtl.replace("$ROOT/", f"{ROOT}/") + "\n"
+                    + blocks.seq_rtl_text(ROOT) + "\n"
                     f".param vout0={vout0} vinp0={vinp0} rail0={rail0} vg0={vg0} tstep={TSTEP} tstop={TSTOP}\n"
                     + "".join(f".param pump_{n}={v}\n" for n, v in pump_nodes.items()) + "\n".join(body))
     blocks.ngspice(run, "agree_top", text, timeout=3000)

@@ -72,6 +72,14 @@ class Run:
         return f"* {title}\n{first}.include {self.header}\n.include {self.netlist}\n{body}\n.end\n"
 
 
+def seq_rtl_text(root):
+    """spice/kp_seq_rtl.spice with its Icarus images named from the project's root."""
+    text = (Path(root) / "spice" / "kp_seq_rtl.spice").read_text()
+    if "$ROOT/" not in text:
+        raise BlockError("spice/kp_seq_rtl.spice names no image under $ROOT")
+    return text.replace("$ROOT/", f"{root}/")
+
+
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|measure .* failed|"
                     r"singular matrix|is not a valid .* line", re.I | re.M)

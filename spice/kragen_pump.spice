@@ -2,7 +2,7 @@
 * PDI (kp_seq): power-down, clock not yet seen, clock lost, or REF not yet seen (kp_ckdet's LOST)
 * HOLD (kp_seq): PDI or pulses skipped; the pass device's header only
 * kp_core's HOLD on PDI: the integrator held through skips left the no-load tail slower
-* (failures log, "The skip with HOLD")
+* (failures log, "The integrator held through skips")
 * three views, one XSEQ line each (tests/test_top_views.py): kp_seq's transistors; its RTL from
 * reset; its RTL at the end of its count (benches that start from regulation)
 .subckt kragen_pump VDD VSS REF CLK PD VOUT

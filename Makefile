@@ -48,13 +48,15 @@ crossings: setup build
 review-runs: setup build
 	bash runs/review.sh
 
-# five fixed mismatch seeds of the no-load wake-up at fast_hot (design review D1)
+# five fixed mismatch seeds of the no-load wake-up at fast_hot (design review D1), and of the
+# short power-down's wake-up at the crossing ss, 1.62 V, -40 C, passives low (design review B1)
 seeds: setup build
 	@mkdir -p build
 	# a missed row is part of the record; a run that failed or printed nothing fails here
 	$(SIGNOFF) sim runs/seeds.toml wake --corner fast_hot --at iload=0 --samples 5 -j 5 --out build/seeds > build/seeds.txt 2>&1 || true
-	cat build/seeds.txt
-	! grep -Eq "runs failed: |no line 'name = number' was printed|had not finished" build/seeds.txt
+	$(SIGNOFF) sim runs/seeds_crossing.toml rewake --samples 5 -j 5 --out build/seeds_crossing > build/seeds_crossing.txt 2>&1 || true
+	cat build/seeds.txt build/seeds_crossing.txt
+	! grep -Eq "runs failed: |no line 'name = number' was printed|had not finished" build/seeds.txt build/seeds_crossing.txt
 
 # the datasheet's plots, from the run folders that the sign-off run of kragen_pump.toml leaves
 # (`top`, `model`, `ea_model` at each corner)

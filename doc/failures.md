@@ -859,3 +859,84 @@ Then: `.ci/run` on a clean clone of e98b297, 1071 s and 128.5 CPU-minutes; on 61
 and documents only since), 1549 s and 170.5 CPU-minutes with every figure the same, each bench
 35-45% slower (`top` at tt 933 against 1380 s). Not understood: nothing else ran on the machine in
 either. The budget is at risk on such a run; listed in signoff/pending (ci_cpu_budget).
+
+## The shortest power-down: the integrator's preset undone after a supply ramp and after regulation
+Each run: `signoff sim` of the bench named at the corner named, the core extracted and the
+sequencer as its RTL, on the tree before the change (commit 7a82637) and then at each attempt.
+- Seen (`ramp_short`, slow_cold: VDD's source 0 -> 1.62 V in 100 ns, PD high with it and falling
+  1 us after VDD arrived, 50 uA): C_f held +0.430 V at PD's fall against -0.147 V preset, the pass
+  driven hard; VOUT overshot 4.0% over a value that was itself cycling on the skip (284 mV of
+  ripple over 19.6-21.6 us, falling 0.75 %/us), not settled in its 20.5 us window.
+- Seen (`rewake` at ss, 1.62 V, -40 C, passives low: 1 us of PD from regulation, 50 uA): C_f
+  moved from +0.034 V to -0.058 V of its -0.126 V preset; the re-wake overshot 2.85% and cycled on
+  the skip (HOLD high 30-60% of each microsecond, VOUT 180-215 mV peak to peak) to the end of its
+  window (slope -0.44 %/us at 20.5 us).
+- Cause: nx reaches its preset only through the ~0.3 uA replica at npre (tau = C_f n U_T / I,
+  1-3 us; a settled preset takes over 5 us at slow_cold) and through one lvt pfet switch whose
+  V_SG is small with nx near 0 V (a block run of kp_core after the ramp: npre at 0.87 V, nx at
+  0.17-0.28 V over the first 0.1 us).
+- Attempt 1: a second replica 32/0.5 of one finger with 4 Mohm/32 of resistor, for ~0.1 us after
+  PD rises (a 1 Mohm, 5/5 nfet one-shot): C_f 0.29 V short 1 us after the ramp at slow_cold
+  (schematic core): the switch was the limit.
+- Attempt 2: an nfet 4/0.15 beside nx's switch and a ~0.5 us one-shot: 64 mV short at slow_cold;
+  the boost sat 40-75 mV under the replica's level. A DC run of both: a 4/0.5 unit sits 40-50 mV
+  under a 1/0.5 at the same current (the lvt pfet's width effect), so the boost is 64 units of the
+  replica's own 1/0.5, fed by 8 x 87.5 um of its resistor in parallel (a `mult` on the kit's
+  res_xhigh_po_0p35 is not a parallel count: eight instances).
+- Attempt 3 (schematic core): 2-18 mV short 1 us after the ramp; npre fell 25-65 mV at the
+  boost's end, where the replica's switch opened before the sink's: EN's slow edge (the one-shot's
+  RC) drove them; two inverters square it and the sink opens first.
+- Attempt 4, the core drawn and extracted: at the boost's end C_f lost 30 mV at fast_hot. Two
+  causes: the sink's strips (npre to nrb, switch at the foot) charged nrb from npre when the
+  switch opened, so the switch moved to the top (npre to nrb, strips to VSS); and the one-shot
+  toggled EN for 80 ns at its end, nrb falling beside the one-shot's high-impedance strips and
+  pushing nos back under the inverter's threshold. A keeper (pfet 0.42/1 on nosb) latches nos; the
+  one-shot's strips stand apart from the sink's, a dummy between.
+- Attempt 5: the power-down current rose from 0.491 to 0.593 uA at fast_hot (`pd`): each new
+  minimum-length gate leaked ~37 nA there (a DC run of the core in PD). The new gates at L = 0.5 um
+  (as kp_ss's): the core's PD current back to 0.485 uA.
+- Attempt 6: the sink's switch made a regular pfet 4/0.35 at the same time, for its leakage (10 nA
+  at fast_hot as an lvt): at V_SG ~1 V, -40 C its drop cut the boost's current, the boost sat high
+  and the run case's preset landed 57 mV on the pass-off side at slow_cold (88 mV at the crossing:
+  the whole-circuit re-wake there started at -0.214 V against -0.126 V). Back to the lvt 4/0.35.
+- Attempt 7: with the gates at L = 0.5 um and the keeper the one-shot had shrunk to 0.39 us at
+  slow_cold (schematic core), C_f 43 mV short: its capacitor doubled (16/8): 0.77-1.03 us
+  extracted. Longer than a 1 us power-down at some corners, which then ends it: PD's fall opens the
+  preset's switches and clears nos together.
+- Kept: `preset` (the core with a kp_pass, extracted) at tt / slow_cold / fast_hot: C_f 0.8 / 6.6 /
+  8.4 mV short of its settled preset 1 us after a ramp, 0.8 / 4.3 / 9.9 mV 1 us after PD rises from
+  run with the amplifier wound to its floor; the one-shot 0.93 / 1.01 / 0.89 us. At ss, 1.62 V,
+  -40 C, passives low 6.6 and 4.5 mV, at ff, 1.62 V, 85 C 9.0 and 9.6 mV. Before: about 0.5 V and
+  0.1 V.
+
+## kp_ss: the pedestal after a supply ramp (seen, not fixed)
+Seen (a block run of kp_ss alone after the same 100 ns ramp, PD high): nped 0.79 V 1 us after
+the ramp at slow_cold and at ss, 1.62 V, -40 C, passives low (0.90 V at tt and fast_hot), so the
+pedestal is 0.59 V, under the amplifier pair's common-mode floor, and `ramp_short` at slow_cold
+wakes 3 us slower than from a power-down in regulation (13.5 against 10.55 us in `rewake`).
+Cause: C_b's switch to REF is one nfet 2/0.15; at VDD 1.62 V and -40 C its V_GS passing 0.9 V is
+0.72 V and falls as nped rises. After a power-down from regulation nped is already at REF.
+Tried: an lvt pfet 4/0.35 beside it on PDB (the preset switches' pair in kp_ea): nped 0.900 V by
+1.1 us at every corner run, but `ref_late` at slow_cold then read 3.2592 V 20 us after PD falls,
+out of its band (3.2764 V before, 3.2749 V with the core's changes alone): with REF late the
+pedestal's earlier start changes a recovery that ends within 10 mV of the band's edge either way
+(C_f's INM side follows REF up while PD is high and lifts nx 0.8 V past its preset, which the
+replica cannot pull back). Not kept; the ramp's wake-up meets its rows without it. Next: a
+ref_late recovery with margin (nx held against REF's rise in power-down), then this switch.
+
+## The skip's relaxation cycle at the end of the soft start
+Seen (`rewake` at ss, 1.62 V, -40 C, passives low, the core as its schematic, the preset boost
+in): with the preset complete the first wake-up and the re-wake still entered kp_ovc's band and
+cycled: HOLD high 25% of each microsecond, VOUT 3.22-3.35 V, for 6-10 us; the first wake-up left
+the cycle at +1.3% and was still falling 0.11 %/us at 20 us.
+Cause: the soft start's ramp leaves the integrator on the pass-on side by the ramp's current (the
+gate 23 mV under its regulating level); where the ramp is fastest VOUT reaches kp_ovc's band.
+Each skip then lasts until VOUT is about 100 mV under the falling threshold (OV's release and the
+synchroniser, ~180 ns at 0.5 V/us), and the header's turn-on refills RAIL to 1.37 V, so VOUT swings
+across regulation and its average error, what the integrator sees, stays near zero: nothing
+unwinds the stored current.
+Fix: while the soft start runs (SSDONE low), OV high sinks ~0.6 uA from INM, winding C_f towards
+pass-off at about 60 mV/us of skip (anti-windup on the skip; kp_core's new port SSDONE). After
+SSDONE the skip acts alone, as before: a faster unwinding after a load release would deepen the
+return's dip (the linear loop's bound, design review D3). The same run: first wake-up 5.35 us
+and 1.10%, re-wake 6.1 us and 1.13%, settled (-0.0035 %/us), ripple 3.1 mV (extracted core).

@@ -23,7 +23,7 @@ vss_done ssdone 0 {vdd}
 vref refs 0 0.9
 rref refs ref 1k
 xss vdd 0 pd ssdone ref refss kp_ss
-xcore vdd 0 pd pd ssdone ref refss vout out ov kp_core
+xcore vdd 0 pd pd ssdone ref refss vout out ov npre kp_core
 xpass vdd 0 pd pd out rail kp_pass
 vrail rail 0 1.2
 

@@ -21,7 +21,7 @@ vsup vdd 0 {vdd}
 vpd pd 0 0
 vref ref 0 0.9
 vvout vout 0 3.3
-xcore vdd 0 pd pd vdd ref ref vout gate ov kp_core
+xcore vdd 0 pd pd vdd ref ref vout gate ov npre kp_core
 xpass vdd 0 pd pd gate rail kp_pass
 vrail rail 0 1.2
 

@@ -49,7 +49,7 @@ x1 vddss 0 pd ssdone ref refss kp_ss
 .include ../spice/kp_ovc.spice
 vmload refss refssc 0
 bvout vout 0 v = 11/3*v(refss)
-xcore vdd 0 pd pd ssdone ref refssc vout gate ov kp_core
+xcore vdd 0 pd pd ssdone ref refssc vout gate ov npre kp_core
 cgate gate 0 1p
 
 * X2: REF to REFSS after the ramp, PD low, SSDONE high, 10 uA drawn from REFSS

@@ -6,12 +6,12 @@ The blocks of mim.py, res.py and mos.py stand in columns, each a stack of blocks
 between them, every column hung from one top channel over one bottom channel: from the left, the
 divider's capacitors, kp_ovc's sense capacitors and their trims, and the integrator's, a channel of met4 trunks, the
 long resistor rows (kp_ovc's sense string, divider, network, replica), and the op-amp's column (Miller capacitors, loads, amplifier,
-switches, the preset boost and anti-windup, and the over-voltage comparator kp_ovc at its top) with its own trunks.  Some blocks stand upside down so that their pins face their
+switches, nx's second preset switch and the anti-windup, and the over-voltage comparator kp_ovc at its top) with its own trunks.  Some blocks stand upside down so that their pins face their
 partners' across one channel.  Every pin's met2 stub runs into the channel at its edge, to a met3
 track of its net there; a net found in more than one channel has a met4 trunk that each of its
 tracks reaches, beside the op-amp's column if the net stays in it, else after the first column.
 No met3 or met4 of the assembly runs over a MIM block, no met2 into a block.  The top cell labels
-the ports VDD VSS PD HOLD SSDONE REF REFSS VOUT GATE OV, and FB.
+the ports VDD VSS PD HOLD SSDONE REF REFSS VOUT GATE OV npre, and FB.
 """
 import argparse
 import datetime
@@ -37,7 +37,7 @@ SPACE = {MET2: 0.14, MET3: 0.3, MET4: 0.3}
 # columns, left to right, each a stack of blocks from the bottom up, hung from one top channel
 COLUMNS = [["div_caps", "sense_caps", "sense_trim", "integrator"],
            ["sense"], ["divider"], ["network"], ["replica"],
-           ["miller", "loads", "amplifier", "switches", "boost", "ovc"]]
+           ["miller", "loads", "amplifier", "switches", "aw", "ovc"]]
 # drawn upside down, so that their pins face their partners' (nx, ny up to R_f and R_f'; the
 # op-amp's inputs up to the switches, its outputs down to the loads and Miller capacitors)
 FLIP = {"integrator", "amplifier", "loads", "miller"}
@@ -45,18 +45,18 @@ FLIP = {"integrator", "amplifier", "loads", "miller"}
 # aux by o1b), the inputs either side of VSS
 TRUNKS = ["NBIAS", "o1a", "GATE", "VDD", "aux", "o1b", "nh",
           "INM", "VSS", "INP", "nx", "ny", "FB", "rm_o", "REFSS", "VOUT", "FBS", "sa4", "o2a", "o2b", "rin_o",
-          "rinp_o", "rf_o", "rfp_o", "npre", "nre4", "nrb", "nos", "PDB", "PD", "HOLD", "SSDONE", "REF", "OV"]
+          "rinp_o", "rf_o", "rfp_o", "npre", "nre4", "PD", "HOLD", "SSDONE", "REF", "OV"]
 # kp_ovc's trims (XCSTA, XCSM), um square
 TRIM_A, TRIM_M = 7.4, 11.0
 RENAME = {"OUT": "GATE"}    # kp_oa's and kp_ea's OUT is kp_core's GATE
-PORTS = ["VDD", "VSS", "PD", "HOLD", "SSDONE", "REF", "REFSS", "VOUT", "GATE", "FB", "OV"]
+PORTS = ["VDD", "VSS", "PD", "HOLD", "SSDONE", "REF", "REFSS", "VOUT", "GATE", "FB", "OV", "npre"]
 
 
 def blocks():
     made = {"div_caps": mim.div_caps(), "integrator": mim.integrator(), "miller": mim.miller(),
             "divider": res.divider(), "network": res.network(), "replica": res.replica(),
             "sense_caps": mim.sense_caps(), "sense_trim": mim.sense_trim(TRIM_A, TRIM_M), "sense": res.sense(),
-            "switches": mos.switches(), "boost": mos.boost(), "amplifier": mos.amplifier(), "loads": res.loads(),
+            "switches": mos.switches(), "aw": mos.antiwindup(), "amplifier": mos.amplifier(), "loads": res.loads(),
             "ovc": mos.comparator()}
     for b in made.values():     # the blocks' own labels go: the top cell names the nets
         b.cell.remove(*b.cell.labels)

@@ -335,41 +335,27 @@ def switches():
     # XMFP1-3: 12 fingers of 5/1, four a device
     frow = Row([seg(lv, 5, 1, ['rf_o', 'OUT'] * 6 + ['rf_o'], ['PD'] * 12)])
     return build('kp_mos_sw', [nrow, prow, frow],
-                 top=['VDD', 'VSS', 'PD', 'PDB', 'HOLD', 'nh', 'npre', 'nx', 'rf_o', 'OUT', 'rin_o', 'rinp_o'],
+                 top=['VDD', 'VSS', 'PD', 'HOLD', 'nh', 'npre', 'nx', 'rf_o', 'OUT', 'rin_o', 'rinp_o'],
                  bottom=['VSS', 'VDD', 'REF', 'NBIAS', 'INM', 'INP', 'rfp_o', 'ny', 'nre4'], pad=PAD_SW)
 
 
-def boost():
-    """kp_ea's preset boost (the 64-unit replica XMREB in two rows of 32 fingers of 1/0.5, its switch
-    XMBSW, the sink's switch XMRSB, the one-shot's MOS capacitor XCOS as two 8/8 fingers, its
-    clear XMOSR and logic), nx's nfet switch XMSXN, and the anti-windup's current source XMAWI and
-    switch XMAWS at INM with their held-off copy at INP (XMAWID, XMAWSD) and logic."""
-    n, lvn, p, lvp = 'nfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8', 'pfet_01v8_lvt'
-    rep = [Row([seg(lvp, 1, 0.5, ['nbd', 'VDD'] * 16 + ['nbd'], ['npre'] * 32)]) for _ in range(2)]  # XMREB
+def antiwindup():
+    """nx's nfet preset switch XMSXN, and kp_ea's anti-windup: the current source XMAWI and switch
+    XMAWS at INM with their held-off copy at INP (XMAWID, XMAWSD), the OV inverter and the NOR
+    with SSDONE."""
+    n, lvn, p = 'nfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8'
     prow = Row([
-        seg(p, 4, 0.15, ['nbd', 'npre'], ['ENB']),                            # XMBSW
-        seg(lvp, 4, 0.35, ['npre', 'nrb'], ['ENB']),                        # XMRSB
-        seg(p, 0.84, 0.5, ['nosb', 'VDD', 'nosd'], ['nos', 'nosb']),         # XMOIP, XMODP
-        seg(p, 0.42, 1, ['nos', 'VDD'], ['nosb']),                            # XMOSK
-        seg(p, 0.84, 0.5, ['VDD', 'nen1', 'EN'], ['PDB', 'nosd']),           # XMENP1, XMENP2
-        seg(p, 0.84, 0.5, ['ENB', 'VDD'], ['EN']),                           # XMEBP
         seg(p, 0.84, 0.5, ['OVB', 'VDD', 'naw1', 'AWEN'], ['OV', 'OVB', 'SSDONE']),  # XMOVP, XMAWP1-2
     ], gate_up=False)
     nrow = Row([
-        seg(n, 0.42, 0.5, ['nos', 'VSS', 'nosb'], ['PDB', 'nos']),          # XMOSR, XMOIN
-        seg(n, 0.42, 0.5, ['nosd', 'VSS', 'EN'], ['nosb', 'PDB']),           # XMODN, XMENN1
-        seg(n, 0.42, 0.5, ['EN', 'VSS', 'ENB'], ['nosd', 'EN']),             # XMENN2, XMEBN
         seg(n, 0.42, 0.5, ['OVB', 'VSS', 'AWEN', 'VSS'], ['OV', 'OVB', 'SSDONE']),  # XMOVN, XMAWN1-2
         seg(n, 0.42, 0.5, ['INM', 'naw'], ['AWEN']),                          # XMAWS
         seg(lvn, 0.42, 2, ['naw', 'VSS', 'nawd'], ['NBIAS', 'NBIAS']),        # XMAWI, XMAWID
         seg(n, 0.42, 0.5, ['nawd', 'INP'], ['VSS']),                          # XMAWSD
     ])
-    crow = Row([
-        seg(n, 4, 0.15, ['nx', 'npre'], ['PD']),                              # XMSXN
-        seg(n, 8, 8, ['VSS', 'VSS', 'VSS'], ['nos', 'nos']),                  # XCOS
-    ])
-    return build('kp_mos_boost', [crow, nrow, prow] + rep,
-                 top=['VDD', 'VSS', 'npre', 'nx', 'PD', 'PDB', 'nrb', 'nos', 'OV', 'SSDONE'],
+    crow = Row([seg(n, 4, 0.15, ['nx', 'npre'], ['PD'])])                     # XMSXN
+    return build('kp_mos_aw', [crow, nrow, prow],
+                 top=['VDD', 'VSS', 'npre', 'nx', 'PD', 'OV', 'SSDONE'],
                  bottom=['VDD', 'VSS', 'NBIAS', 'INM', 'INP'])
 
 

@@ -16,8 +16,7 @@ every net that leaves a block ends in a met2 pin on its top or bottom edge.
   network(): R_in, R_in', R_f and R_f' (kp_ea, two kp_rn units each): R_in/R_in' on the outer
              four columns and R_f/R_f' on the inner four, each pair ABBA, so that all four share
              one centroid.
-  replica(): npre's feed, four res_xhigh_po_0p35 units, the preset boost's feed, eight half-length
-             units in parallel, and its one-shot's two units (kp_ea).
+  replica(): npre's feed, four res_xhigh_po_0p35 units (kp_ea).
   sense():   kp_ovc's own string (VOUT, FBS, VSS), eleven units as the divider's eight over
              three, one centroid.
 """
@@ -231,16 +230,9 @@ def network():
 
 
 def replica():
-    """npre's feed, npre to nre4 (R); the boost's feed, eight 87.5 um units from nrb to VSS in
-    parallel (a-h); the boost's one-shot, PD to nos (O).  Pins: npre, nre4, nrb, PD, nos on top;
-    VSS on both edges."""
-    strings = {"R": String(chain("npre", "nre", "nre4", 4), [175.0] * 4, "t"),
-               "O": String(chain("PD", "nos", "nos", 2), [175.0] * 2, "t")}
-    for key in "abcdefgh":
-        strings[key] = String(["nrb", "VSS"], [87.5], "t")
-    # the one-shot's strips (high impedance) apart from the boost's feed (nrb swings 1-1.8 V at the
-    # boost's end), a dummy between the groups
-    return _row("kp_res_replica", XHIGH, "DOODRRRRDabcdefghD", strings, ["npre", "nre4", "PD", "nos", "nrb", "VSS"])
+    """npre's feed, npre to nre4 (pins on top), VSS on both edges."""
+    strings = {"R": String(chain("npre", "nre", "nre4", 4), [175.0] * 4, "t")}
+    return _row("kp_res_replica", XHIGH, "DRRRRD", strings, ["npre", "nre4", "VSS"])
 
 
 RS = 360.0   # kp_ovc's sense unit

@@ -261,7 +261,7 @@ def core_mismatch(run, rail, vg_reg, copies, seed):
         # device and pump, GAIN V/V at the centre, bounded within 0.5 V of 3.3 V
         return [f".param MC_MM_SWITCH={mismatch}", ".option rshunt=1e12",
                 f"vsup vdd 0 {run.vdd}", "vpd pd 0 0", "vref ref 0 0.9", f"vrail rail 0 {rail}",
-                "xc vdd 0 pd pd vdd ref ref vo g ov kp_core", "xp vdd 0 pd pd g rail kp_pass",
+                "xc vdd 0 pd pd vdd ref ref vo g ov npre kp_core", "xp vdd 0 pd pd g rail kp_pass",
                 f"e1 vo 0 vol='3.3 - 0.5*tanh({SERVO_GAIN / 0.5:g}*(v(g) - {vg_reg}))'",
                 ".control", "op", *control, ".endc"]
 
@@ -324,7 +324,7 @@ vss_done ssdone 0 {vdd}
 vref refs 0 dc 0.9 ac 0
 rref refs ref 1k
 xss vdd 0 pd ssdone ref refss kp_ss
-xcore vdd 0 pd pd ssdone ref refss vout gate ov kp_core
+xcore vdd 0 pd pd ssdone ref refss vout gate ov npre kp_core
 xpass vdd 0 pd pd gate rail kp_pass
 vrail rail 0 {rail}
 rlp gate gl 1g

@@ -1,5 +1,5 @@
 * kp_ea: error amplifier in its type-II network
-.subckt kp_ea VDD VSS NBIAS PD HOLD SSDONE OV REF FB REFSS OUT
+.subckt kp_ea VDD VSS NBIAS PD HOLD SSDONE OV REF FB REFSS OUT npre
 * the op-amp: non-inverting input INP, inverting INM
 XOA VDD VSS NBIAS INP INM OUT kp_oa
 
@@ -105,49 +105,8 @@ XRRE3 nre2 nre3 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
 XRRE4 nre3 nre4 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
 XMRS nre4 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* preset boost, for the first ~0.5 us of each power-down: a second replica of 64 units of the
-* replica's own 1/0.5 (W sets its level: 4/0.5 units sat 40-50 mV lower), fed through 8 x 87.5 um
-* of the same resistor in parallel (4 Mohm / 64): the same current density, so the same level, at
-* 64 times the current (16-32 uA). npre then settles C_f with tau ~ C_f n U_T / I, tens of ns,
-* where the ~0.3 uA replica alone left C_f 0.5 V short 1 us after a supply ramp and ~0.1 V short
-* 1 us after regulation (`ramp_short`, `rewake`). XMBSW sits at the replica's drain, so its drop
-* does not move the level; the sink's switch XMRSB (lvt: ~40 mV at slow_cold, where a regular pfet's
-* drop cut the current and lifted the level 57 mV) sits at the strips' top, so that when it opens
-* they discharge to VSS, not from npre
-XMREB nbd npre VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBSW nbd ENB npre VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSB npre ENB nrb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRREB1 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-XRREB2 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-XRREB3 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-XRREB4 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-XRREB5 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-XRREB6 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-XRREB7 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-XRREB8 nrb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=87.5
-* the boost's one-shot: nos charges through 2 x 175 um of res_xhigh_po (~2 Mohm) onto a 16/8 nfet
-* gate (~1 pF) from PD's rise, and is cleared at once by PDB in run; two inverters square its
-* slow edge; EN = NOR(PDB, nosd), high for ~0.6-1.1 us after PD rises (`preset`), also after a
-* supply ramp with PD high (PD rises with VDD). A PD shorter than that ends it with the preset's
-* switches (PD's fall opens them and clears nos together). No static current in PD or in run
-XROS1 PD nos1 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
-XROS2 nos1 nos VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=175
-XCOS VSS nos VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOSR nos PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* keeper: once nos passes the first inverter's threshold, nosb low pulls nos to VDD (0.42/1, weak
-* against XMOSR, which clears it when PD falls): the slow edge crosses once. Without it the boost's
-* own turn-off (nrb falling beside the one-shot's strips) pushed nos back and EN toggled for 80 ns
-XMOSK nos nosb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMOIP nosb nos VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMOIN nosb nos VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMODP nosd nosb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMODN nosd nosb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMENP1 nen1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMENP2 EN nosd nen1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMENN1 EN PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMENN2 EN nosd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMEBP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMEBN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* npre is a port: kp_boost (beside the core) drives it for the first ~1 us of each power-down
+* (failures log, "The shortest power-down")
 
 * anti-windup while the soft start runs: with OV high and SSDONE low, INM gives I_aw, ~0.6 uA from
 * a 0.42/2 lvt on NBIAS (a tenth of the tail unit's W/L), so that C_f unwinds towards pass-off at

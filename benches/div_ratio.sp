@@ -9,6 +9,8 @@ vvout vout 0 3.3
 xdiv vout fb 0 kp_div
 
 .control
+* one thread a run: two (ngspice's default) cost more CPU than they save time
+set num_threads=1
 op
 let ratio_err_pct = 100*(v(fb)/v(vout)/(3/11) - 1)
 print ratio_err_pct

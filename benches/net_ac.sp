@@ -34,6 +34,8 @@ evs vsv 0 vol = '3.3 - 4*(v(outl) - 1.25)'
 vac vsv vout dc 0 ac 1
 
 .control
+* one thread a run: two (ngspice's default) cost more CPU than they save time
+set num_threads=1
 op
 print v(vout) v(xcore.fb) v(out) v(refss)
 ac dec 50 1k 100meg

@@ -66,6 +66,8 @@ bovabs ovabs 0 v=abs(v(ov))
 
 .save v(ov) v(fb) v(refss) v(vout) v(voutc) v(half) v(ovabs) i(vsupc) i(vsns) v(pd) v(xovc.fbs)
 .control
+* one thread a run: two (ngspice's default) cost more CPU than they save time
+set num_threads=1
 * the sense's DC error: the operating point at t = 0 (VOUT 5% high, PD high)
 op
 let ovc_sense_err_pct = (v(xovc.fbs)/v(fb) - 1)*100

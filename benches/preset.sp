@@ -39,6 +39,8 @@ xpb vddb 0 pdb pdb gateb railb kp_pass
 
 .save v(xa.xea_inm) v(xa.xea_nx) v(xb.xea_inm) v(xb.xea_nx) v(xbb.en) v(pdb) v(vddb)
 .control
+* one thread a run: two (ngspice's default) cost more CPU than they save time
+set num_threads=1
 tran 2n 20u 0 5n
 let vcfa = v(xa.xea_inm) - v(xa.xea_nx)
 let vcfb = v(xb.xea_inm) - v(xb.xea_nx)

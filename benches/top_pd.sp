@@ -55,6 +55,8 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 * the charge tolerance")
 .option chgtol=1e-13
 .control
+* one thread a run: two (ngspice's default) cost more CPU than they save time
+set num_threads=1
 tran 1n 29u 0 2n
 meas tran vddm avg v(vdd) from=0.2u to=0.9u
 let half = vddm/2

@@ -23,6 +23,8 @@ cload vout 0 100p
 rload vout 0 66k
 
 .control
+* one thread a run: two (ngspice's default) cost more CPU than they save time
+set num_threads=1
 op
 let vdd_v = v(vdd)
 let iref_ua = -i(vref)*1e6

@@ -39,6 +39,8 @@ bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 * the charge tolerance")
 .option chgtol=1e-13
 .control
+* one thread a run: two (ngspice's default) cost more CPU than they save time
+set num_threads=1
 tran 1n $&tstop 0 2n
 linearize
 wrdata bounded.dat v(vout)

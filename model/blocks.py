@@ -90,6 +90,10 @@ def ngspice(run, name, text, timeout=1800):
     """Write NAME.sp in the run folder, run ngspice on it there, and return its output.
     A non-zero exit, an error line in the output, or a time-out fails."""
     deck = run.folder / f"{name}.sp"
+    # one thread a run: ngspice's default two cost more CPU than they save time
+    if not re.search(r"^set num_threads=1$", text, re.M):
+        text = re.sub(r"^(\s*\.control\b.*)$", r"\1\nset num_threads=1", text, count=1,
+                      flags=re.M | re.I)
     deck.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True,

@@ -51,7 +51,7 @@ def main():
         view = VIEWS.get(run.corner, "kragen_pump_rtl")
         text = run.deck(f"top: the whole circuit, kp_seq as {view}",
                         deck_body(view, os.environ.get("SIGNOFF_ILOAD")))
-        out = blocks.ngspice(run, "top", text, timeout=3600)
+        out = blocks.ngspice(run, "top", text, timeout=5400)
         post = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "top.py"), "wake",
                                str(run.folder)] + POST, capture_output=True, text=True)
         if post.returncode != 0:

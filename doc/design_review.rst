@@ -5,13 +5,13 @@ Every finding of the reviews of kragen-pump, in one table: the plan's review (kr
 review of the plan, R1 to R9), the second review of the plan (P1, power-down from regulation), and
 the review of the as-built first cut (B1 to B4, and the offset bench's stand-in), and the review of
 the drawn and extracted design (C1 to C5; C6 waits for the power path's layout and is not in
-this table yet), and the review of the bounded design (D1 to D5). The layout review of the drawn
+this table yet), and the review of the bounded design (D1 to D5), and a review of the documents (E1). The layout review of the drawn
 core (L1 to L5) waits for the core's redraw with the power-good comparator and is not in this
 table yet. For each: the
 case that fails, its severity, the fix or the reason for none, and the run that covers it, with
 its figures at tt / slow_cold / fast_hot.
 
-Runs. D1 to D5 and the VDD case name their run (the CI run of e98b297: ``.ci/run`` on a clean
+Runs. B1, D1 to D5 and the VDD case name their run (the CI run of 1f83b48: ``.ci/run`` on a clean
 clone). For the older rows, "CI" is ``signoff run signoff/kragen_pump.toml`` (and ``signoff/kp_core.toml``) on
 commit 00b1f7c, as CI runs it (``.ci/run`` on a clean clone; both SIGNOFF PASS), whose circuit is
 that of commit 0a23bd3 (every transistor figure below is the same in both runs). The drawn core is **extracted** (Magic, capacitance only) inside
@@ -84,10 +84,10 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
      - ``top_pd`` raises PD from regulation with the load removed and wakes the circuit again from that state.
      - CI, ``top_pd``: pd_fall_us 0.54 / 0.69 / 0.47 µs (project row pd_pulldown, at most 2), extracted.
    * - B1
-     - A short power-down leaves C_f's preset unfinished (τ ≈ 2.4 µs at slow_cold); no minimum PD time was stated.
-     - medium
-     - No circuit change: the datasheet states a minimum power-down of 1 µs, and ``top_pd`` runs exactly that at every corner. A stiffer preset source would add standing current in PD (the replica branch already costs 0.4 µA of the 1 µA row).
-     - CI, ``top_pd`` (1 µs power-down from regulation): rewake_us 7.85 / 4.55 / 8.55 µs (limit 20), rewake_overshoot_pct 1.12 / 0.66 / 2.42% (limit 3%), extracted; at slow_cold C_f moved from −0.019 V to −0.072 V of its −0.147 V preset in that 1 µs (vcf_reg_v, vcf2_release_v). With nx's earlier, weaker preset switch (commit 50c1d1b): 8.05 / 12.05 / 8.45 µs and 1.18 / 2.14 / 2.21%.
+     - A 1 µs power-down left C_f's preset undone: wake-ups after a fast ramp, or at a crossing, overshot and cycled.
+     - high
+     - kp_boost completes the preset within 1 µs; OV unwinds C_f in soft start.
+     - CI of 1f83b48: ``preset``, ``ramp_short``, ``rewake``.
    * - B2
      - A supply ramp with PD low starts the integrator on the pass-on side and the sequencer in an unknown state: VOUT ran to 5.17 V at tt.
      - high
@@ -137,92 +137,138 @@ margin or its evidence is at risk; **low**, a figure is measured away from the c
    * - D1
      - At no load the skip made a relaxation cycle, not regulation (fast_hot: VOUT sawing 3.38–3.48 V, RAIL to 1.93 V during each skip, the integrator 50 mV past its no-load level), and the bench read its falling tail as a settled 3.226 V.
      - high
-     - The skip stores nothing on the rail: kp_seq's HOLD (a nand2_1 of run and the synchronised OV's complement) turns the pass device's header off while pulses are skipped (RAIL 1.05–1.12 V during skips at fast_hot). The integrator is not held: opening R_in and R_in' through the skips (tried, kp_core's HOLD port) dropped the proportional term at each skip and halved the unwinding, and the no-load tail at fast_hot stayed out of its band (failures log, "The skip with HOLD", "The integrator held through skips"). Benches judge a settled value by its slope (under 0.1% of VOUT per µs) and give the window when a case has not settled. Not met: VOUT is bounded but still settling 20 µs after PD falls at no load (light_wake_settled, light_wake, pending).
-     - ``wake`` at 0 and 5 µA, every corner (CI run of e98b297, extracted core, the sequencer as RTL): first wake-up overshoot 1.19 / 0.62 / 1.47% at no load and 1.29 / 0.44 / 1.76% at 5 µA (light_wake_overshoot, at most 3%), ripple 11.6 / 6.1 / 17.8 mV and 7.4 / 3.6 / 11.8 mV over 19–21 µs (light_ripple, at most 20 mV), VOUT 3.320 / 3.311 / 3.329 V at no load, its slope −0.17 / −0.09 / −0.26 %/µs (light_wake_settled, at most 0.1: missed at tt and fast_hot, pending); second wake-up 1.81 / 1.41 / 1.90%. Before: 5.5% peak and a 100 mV saw at fast_hot, no load, read as 3.226 V. Five fixed mismatch seeds at fast_hot, no load: ``make seeds`` (below).
+     - The skip stores nothing on the rail: kp_seq's HOLD (a nand2_1 of run and the synchronised OV's complement) turns the pass device's header off while pulses are skipped (RAIL 1.05–1.12 V during skips at fast_hot). The integrator is not held: opening R_in and R_in' through the skips (tried, kp_core's HOLD port) dropped the proportional term at each skip and halved the unwinding, and the no-load tail at fast_hot stayed out of its band (failures log, "The skip with HOLD", "The integrator held through skips"). Benches judge a settled value by its slope (under 0.1% of VOUT per µs) and give the window when a case has not settled. The tail settles since OV also unwinds the integrator while the soft start runs (B1).
+     - ``wake`` at 0 and 5 µA, every corner (CI of 1f83b48, extracted core, the sequencer as RTL): first wake-up overshoot 1.60 / 0.92 / 1.96% at no load and 1.51 / 0.42 / 1.90% at 5 µA (light_wake_overshoot, at most 3%), ripple 0.25 / 0.76 / 0.48 and 0.17 / 3.57 / 0.45 mV over 19–21 µs (light_ripple, at most 20 mV), VOUT 3.302 / 3.299 / 3.304 V at no load, its slope +0.0002 / +0.010 / −0.003 %/µs (light_wake_settled, at most 0.1); second wake-up 1.75 / 0.95 / 2.22%. Before: 5.5% peak and a 100 mV saw at fast_hot, no load, read as 3.226 V. Five fixed mismatch seeds at fast_hot, no load: ``make seeds`` (below).
    * - D2
      - kp_ovc's bound moved with the network's current: FB, loaded by R_in', read 11–22 mV under 3/11 VOUT, so the comparator tripped near +4% or not at all.
      - high
      - kp_ovc senses VOUT through a string of its own (eleven res_high_po units, 1.82 MΩ, 1.6–2.0 µA), compensated 3:8 with two trim capacitors for the pair's gate and the strips' capacitance, tap FBS; nothing else loads it. Its threshold moved to 1.6–2.0% (pair 4:5).
-     - ``ovc`` (schematic, every corner, CI run of e98b297): threshold 1.92 / 1.66 / 2.02%, σ 0.144 / 0.157 / 0.136% (40 runs, the string's ratio included), hysteresis 1.27 / 1.16 / 1.03%, the tap's AC error at most 0.18 / 0.38 / 0.39% over 1 kHz–10 MHz (row ovc_sense_ac), its DC error under 1e-10% without mismatch; ``events`` through the 50 → 0 µA release: FBS within 0.41 mV of 3/11 VOUT where FB is 7.5–12.5 mV off (figures release_fbs_err_mv, release_fb_err_mv; CI run of e98b297, extracted core). Threshold + 3σ + 0.3% in flight: 2.65 / 2.43 / 2.73% (under 2.8%).
+     - ``ovc`` (schematic, every corner, CI run of 1f83b48): threshold 1.92 / 1.66 / 2.02%, σ 0.144 / 0.157 / 0.136% (40 runs, the string's ratio included), hysteresis 1.27 / 1.16 / 1.03%, the tap's AC error at most 0.18 / 0.38 / 0.39% over 1 kHz–10 MHz (row ovc_sense_ac), its DC error under 1e-10% without mismatch; ``events`` through the 50 → 0 µA release: FBS within 0.71 mV of 3/11 VOUT where FB is 7.7–19.4 mV off (figures release_fbs_err_mv, release_fb_err_mv; CI run of 1f83b48, extracted core). Threshold + 3σ + 0.3% in flight: 2.65 / 2.43 / 2.73% (under 2.8%).
    * - D3
      - The 3% load-step rows were out of reach of a linear loop at 0.23–0.27 MHz into 130 pF (ΔI/(2π f_c C) ≈ 7%).
      - high
      - The fast path on the release side: the skip with the header off bounds the rise at the comparator's threshold plus the pulses on their way. On the return side the linear loop, which after 10.5 µs at no load has not yet unwound (so the return dips far less than the bound); the under-voltage comparator that drives the pass device on is left for the power-good comparator it would share (datasheet, "Light load and load steps: the design").
-     - ``events``, CI run of e98b297: 50 → 0 µA +3.21 / +3.42 / +3.08% (load_release, missed, pending), not back within 1% in the 10.5 µs window (load_release_back, pending); 0 → 50 µA −2.52 / −2.66 / −3.14% (load_return: met at tt and slow_cold, pending at fast_hot), back in 6.8 / 6.1 / 6.15 µs (load_return_back, met). Before: +5.12 / +5.35 / +5.23% and −6.25 / −5.32 / −7.50%.
+     - ``events``, CI run of 1f83b48: 50 → 0 µA +3.04 / +3.48 / +3.11% (load_release, missed, pending), not back within 1% in the 10.5 µs window (load_release_back, pending); 0 → 50 µA −2.53 / −2.39 / −3.10% (load_return: met at tt and slow_cold, pending at fast_hot), back in 6.85 / 6.25 / 6.1 µs (load_return_back, met). Before: +5.12 / +5.35 / +5.23% and −6.25 / −5.32 / −7.50%.
    * - D4
      - The second wake-up started from a pump state the first never saw (MID at 1.41 V after 1 µs of power-down).
      - medium
      - MID pulled down in power-down (kp_pump XMPM, g5v0d10v5 10/1 µm).
-     - ``pump_reverse``: MID under 0.1 V 0.148 / 0.171 / 0.124 µs after PD rises (row pump_mid_pulldown, at most 1 µs), leakage 0.06 nA at fast_hot; ``wake``: second wake-up 1.81 / 1.41 / 1.90% at no load (light_rewake_overshoot, at most 3%; 3.94% at tt before), CI run of e98b297.
+     - ``pump_reverse``: MID under 0.1 V 0.148 / 0.171 / 0.124 µs after PD rises (row pump_mid_pulldown, at most 1 µs), leakage 0.06 nA at fast_hot; ``wake``: second wake-up 1.75 / 0.95 / 2.22% at no load (light_rewake_overshoot, at most 3%; 3.94% at tt before), CI run of 1f83b48.
    * - D5
      - REF late at slow_cold reached +20%: REF at 0 V in power-down preset INM, INP and the pedestal to 0 V, the amplifier's pair starved, and SSDONE stepped REFSS with no soft start left.
      - high
      - kp_ss: S_ss closes on SSDONE only once REFSS has reached REF (a comparator with a built-in offset and a latch cleared by PD). kp_ckdet: a REF watch holds LOST, so PDI, until REF passes about V_T (a regular-V_T detector: the trip tracks the pair's common-mode floor, highest at slow_cold), and after a REF seen late for a further 0.5–1.2 µs (a timer), so that the presets take REF's final value.
-     - ``ref_late`` (CI, every corner, REF rising over the microsecond after PD falls, 50 µA): VOUT's peak 3.297 / 3.280 / 3.306 V (ref_late_peak, at most 3.40 V), VOUT 20 µs after PD falls 3.296 / 3.276 / 3.305 V (ref_late_vout, in band); before 3.98 V at slow_cold. ``ckdet``: trip 0.68 / 0.72 / 0.65 V, delay after a late REF 0.71 / 1.19 / 0.49 µs, LOST falling 12.0 / 11.9 / 13.1 ns after PD with REF valid (CI run of e98b297).
+     - ``ref_late`` (CI, every corner, REF rising over the microsecond after PD falls, 50 µA): VOUT's peak 3.299 / 3.278 / 3.305 V (ref_late_peak, at most 3.40 V), VOUT 20 µs after PD falls 3.298 / 3.275 / 3.304 V (ref_late_vout, in band); before 3.98 V at slow_cold. ``ckdet``: trip 0.68 / 0.72 / 0.65 V, delay after a late REF 0.71 / 1.19 / 0.49 µs, LOST falling 12.0 / 11.9 / 13.1 ns after PD with REF valid (CI run of 1f83b48).
    * - VDD
      - VDD across the macro and the 1.8 V devices above 1.98 V at fast_hot, read as the supply's ringing through the bench's 2 nH.
      - medium
      - kp_decap: 200 pF of nfet_01v8 gate on VDD (24,000 µm², 0.024 mm²). The rows' worst device turned out to be the pass device's gate, lifted 0.25 V above VDD when PDI rises (charge from R_f's PD switches in kp_ea); left for the core's redraw.
      - ``wake`` at fast_hot, no load: VDD 1.9805 V in regulation and 1.9832 V at the power-down edge with kp_decap, 1.9833 / 1.9875 V without; soa_1v8 2.038 V either way (pending).
+   * - E1
+     - REF-step overshoot given over an unsettled VOUT; when the minimum power-down starts after a ramp, and VOUT's need of a steady VDD, unstated.
+     - low
+     - Datasheet and README state each; no circuit change.
+     - Documents only.
 
-Recorded: five mismatch seeds of the no-load wake-up (D1)
----------------------------------------------------------
+Recorded: five mismatch seeds of the no-load wake-up (D1) and of the short power-down's wake-up (B1)
+----------------------------------------------------------------------------------------------------
 
-``make seeds`` (runs/seeds.toml: ``signoff sim runs/seeds.toml wake --corner fast_hot --at
-iload=0 --samples 5``), fast_hot, no load, the core extracted with the kit's mismatch drawn at
-fixed seeds 1 to 5, the sequencer as RTL, on the circuit of commit e98b297 (the same as the CI run
-of e98b297). Figures as ``wake`` prints them (the first wake-up judged over 19–21 µs):
+``make seeds``: ``signoff sim runs/seeds.toml wake --corner fast_hot --at iload=0 --samples 5``
+(fast_hot, no load) and ``signoff sim runs/seeds_crossing.toml rewake --samples 5`` (ss, 1.62 V,
+−40 °C, passives low, 50 µA: first wake-up, 1 µs of PD from regulation, re-wake), the core
+extracted with the kit's mismatch drawn at fixed seeds 1 to 5, the sequencer as RTL, on the
+circuit of commit ec772b9, where the preset's boost was 64 units drawn in the core, 64 mismatch
+draws; not rerun on the circuit of 1f83b48 (kp_boost beside the core, one draw; the redrawn core's
+devices draw anew). Figures as the benches print them (each wake-up judged over the 2 µs
+before its window's end, 20.5 µs after PD falls; ``wake``'s second wake-up is judged for its
+overshoot only, its 14 µs window ending 1 µs after that wake-up's SSDONE).
 
-.. list-table::
+.. list-table:: ``wake``, fast_hot, no load
    :header-rows: 1
 
    * - seed
      - overshoot
      - VOUT, 19–21 µs
      - its slope
-     - settled by 20.5 µs
+     - within 1%
      - ripple, 19–21 µs
      - second wake-up's overshoot
    * - 1
-     - 1.32%
-     - 3.3164 V
-     - −0.17 %/µs
-     - no (20.5 µs, the window)
-     - 11.5 mV
-     - 1.72%
+     - 1.90%
+     - 3.3048 V
+     - -0.0070 %/µs
+     - 9.3 µs
+     - 0.74 mV
+     - 2.09%
    * - 2
-     - 1.89%
-     - 3.3056 V
-     - −0.10 %/µs
-     - no
-     - 7.1 mV
-     - 2.36%
+     - 1.99%
+     - 3.2994 V
+     - -0.0041 %/µs
+     - 4.2 µs
+     - 0.56 mV
+     - 2.35%
    * - 3
-     - 1.09%
-     - 3.3326 V
-     - −0.81 %/µs
-     - no
-     - 69.7 mV
-     - 1.36%
+     - 1.67%
+     - 3.3081 V
+     - -0.0058 %/µs
+     - 5.5 µs
+     - 0.68 mV
+     - 1.86%
    * - 4
-     - 1.23%
-     - 3.3331 V
-     - +0.57 %/µs
-     - no
-     - 45.9 mV
-     - 1.59%
+     - 1.56%
+     - 3.3037 V
+     - -0.0066 %/µs
+     - 5.05 µs
+     - 0.73 mV
+     - 1.84%
    * - 5
-     - 1.14%
-     - 3.3231 V
-     - −0.21 %/µs
-     - no
-     - 14.5 mV
-     - 1.71%
+     - 1.47%
+     - 3.2989 V
+     - -0.0092 %/µs
+     - 10.1 µs
+     - 0.88 mV
+     - 1.79%
 
-Read: the overshoot is bounded on every seed (1.09–1.89%, at most 3%), but none has settled 20 µs
-after PD falls, and on seeds 3 and 4 kp_ovc is still skipping over 19–21 µs (46–70 mV of ripple,
-over the 20 mV row): the light-load settling and ripple do rest on the comparator's decisions, as
-light_wake_settled (pending) says.
+.. list-table:: ``rewake``, ss, 1.62 V, −40 °C, passives low, 50 µA
+   :header-rows: 1
+
+   * - seed
+     - first wake-up's overshoot
+     - re-wake within 1%
+     - re-wake's overshoot
+     - ripple, 19–21 µs
+   * - 1
+     - 0.96%
+     - 3.8 µs
+     - 0.85%
+     - 3.17 mV
+   * - 2
+     - 1.25%
+     - 5.4 µs
+     - 1.31%
+     - 3.04 mV
+   * - 3
+     - 0.57%
+     - 6.4 µs
+     - 0.60%
+     - 3.28 mV
+   * - 4
+     - 0.48%
+     - 6.35 µs
+     - 0.53%
+     - 3.27 mV
+   * - 5
+     - 0.24%
+     - 7.05 µs
+     - 0.33%
+     - 3.48 mV
+
+Read: on every seed of both each wake-up settles inside its window (slopes under 0.01 %/µs), the
+ripple over the settled window stays under 3.5 mV, and no skip runs there. On the circuit of
+commit e98b297 the same ``wake`` seeds had settled on none (slopes −0.81 to +0.57 %/µs), two
+still skipping over 19–21 µs (46–70 mV of ripple). After the skip at no load the integrator
+unwinds past its level: VOUT dips to about −0.9% and comes back over several microseconds, so a
+seed that dips past −1% reads a longer wake-up (9.3 and 10.1 µs; at most 20).
 
 Choices made against the reviews' words
 ---------------------------------------
@@ -232,6 +278,8 @@ Choices made against the reviews' words
   integrator dropped the network's proportional term at every skip and halved the unwinding, so
   the no-load tail at fast_hot stayed out of its band (3.3368 V held against 3.3086 V not held,
   failures log). The pass device's header on HOLD is what keeps the skip from storing charge.
+  What unwinds the integrator is a current, not a hold: while the soft start runs, OV high sinks
+  about 0.6 µA from INM (B1); after SSDONE the skip alone acts, so the load steps are as before.
 - D3: of the three paths the review names, the release side uses the skip (built), the return
   side is left to the under-voltage comparator that the power-good output needs anyway; a
   crossover of 0.7–0.9 MHz and 205 pF more on VOUT were weighed and not taken (the datasheet's

@@ -5,10 +5,9 @@
 * ramp C_f was 0.5 V short of its preset, 1 us after regulation ~0.1 V (`ramp_short`, `rewake`).
 * For ~1 us after PD rises this block adds a copy of 64 of the replica's units at 64 times its
 * current, at the same current density, so the same level, with a 64th of its impedance.
-* A block of its own beside the core, not in it: drawn inside the core its 64 units were 64
-* MOSFETs in the extracted netlist and nearly doubled every whole-circuit run's time (failures
-* log); here they are one instance (m = 64, one mismatch draw, which moves the boost's level a
-* few mV and no more: the weak replica sets the level at the end of PD).
+* A block of its own beside the core: its 64 units are one instance here (m = 64, one mismatch
+* draw, which moves the boost's level a few mV and no more: the weak replica sets the level at
+* the end of PD), where drawn in the core they were 64 MOSFETs of the extracted netlist.
 .subckt kp_boost VDD VSS PD NPRE
 
 * the replica's copy: 64 x 1/0.5 lvt (its own W: a 4/0.5 unit sits 40-50 mV lower at the same

@@ -7,7 +7,10 @@ cross-coupled pump; the error amplifier is a three-stage op-amp with dual single
 compensation and resistive loads whose bias tracks them, inside a matched difference type-II
 network. While PD is high VOUT is pulled to ground, the bias is cut and the clock is gated. An
 over-voltage comparator on a sense string of its own skips pump pulses and turns the pass device's
-header off in transients, and the macro waits for the clock and for REF before it starts.
+header off in transients, and the macro waits for the clock and for REF before it starts. In
+power-down a one-shot boost completes the integrator's preset within the shortest power-down
+(1 µs, after regulation or after a supply ramp), and while the soft start runs the skipped pulses
+also unwind the integrator, so that a start that reaches the comparator's band settles.
 
 Every block is a hand-written ngspice subcircuit on the kit's devices (spice/), sized from gm/ID
 tables that `sizing/gmid.py` sweeps from the kit; the sequencer is synthesisable SystemVerilog
@@ -28,8 +31,10 @@ extracted.
  VOUT ─ kp_div 8R/3R (C 3:8) ─ FB ─ R_in' ─────────── INP ┤(+)            └─ RAIL ─ C_rail
             │                         Z_f' = R_f + C_f to VSS                   │
             └─ kp_ovc: own string 8R/3R ─ FBS > REFSS + 1.9% ─ OV   kp_clkdrv on RAIL: P1 P1B P2 P2B
-        kp_core = kp_bias + kp_ea (op-amp and network) + kp_div + kp_ovc         │
+        kp_core = kp_bias + kp_ea (op-amp and network; the preset in PD, anti-windup
+                  on OV until SSDONE) + kp_div + kp_ovc                         │
         (drawn: layout/kp_core.py)                                              │
+        kp_boost ─ npre: 64 of the preset's replica units, ~1 µs after PD rises │
  VOUT ◄────────────────── kp_pump: two cross-coupled stages (g5v0d10v5), VOUT ≈ 3·RAIL − I·R_out;
                           a 275 kΩ bleed to ground; MID and VOUT pulled down in PD
  CLK ─ kp_seq: NOR with PD, reset synchroniser, soft-start counter ─ CKPUMP, SSDONE, PDI, HOLD
@@ -43,31 +48,27 @@ extracted.
 ```
 
 Pins: VDD, VSS, REF (0.900 V, no DC current), CLK (20 MHz, 0/VDD), PD (high: off; held high
-through the supply ramp; at least 1 µs), VOUT (3.30 V; 100 pF and 50 µA external). The datasheet
+through the supply ramp; at least 1 µs, after a supply ramp counted from VDD reaching 1.62 V),
+VOUT (3.30 V; 100 pF and 50 µA external). The datasheet
 (doc/datasheet.md) gives the pins, the power-down and wake-up sequence and every figure.
 
 ## Results
 
-`.ci/run` on a clean clone of commit e98b297 (an empty HOME, 8 cores, nothing else running, the
-project's shared folder beside it): exit 0 in 1071 s of wall time and **128.5 CPU-minutes**
-(budget 160; the next run of the same work took 170.5, below). signoff/kp_core.toml ends in **SIGNOFF PASS** (the lock, DRC zero errors in
-KLayout's deck and Magic's full rules, LVS match with kp_ovc's own sense string, its trim
-capacitors and the HOLD pin drawn in, extraction, the offset row on the extracted core alone,
-0.924 mV, the planted layout fault caught). signoff/kragen_pump.toml ends in **SIGNOFF OPEN**:
-every locked row is met at every corner, the four planted faults are caught, and every row missed
-stands in signoff/pending, which CI prints: the load steps' rise at every corner (3.08–3.42%, at
-most 3%) and its return time, the dip at fast_hot (3.14%), the light-load wake-up still settling
-20 µs after PD falls (light_wake_settled, light_wake), the late clock's wake-up still settling at
-slow_cold, the 1.8 V devices' rating at fast_hot, and the crossings (not rerun on this circuit).
-The 10 µs wake-up stretch row is missed at slow_cold (10.5 µs); a stretch row gates nothing. Only
-SIGNOFF PASS is signed off. `.ci/run` on a clean clone of 6188ee4 (comments, documents and plots
-changed since e98b297, the planted comparator fault's patch recut to the new comments): exit 0,
-the same verdicts and every figure the same, in 1549 s of wall time and **170.5 CPU-minutes**,
-over the budget: every bench took 35–45% longer than in the run of e98b297 on the same machine,
-with nothing else running (signoff/pending, ci_cpu_budget). `.ci/run` on a clean clone of
-40d9a44 (that pending entry added): exit 0, the same verdicts, 1660 s and **173.5 CPU-minutes**,
-over the budget again, so the run of e98b297 was the fast one. The commit after 40d9a44 changes
-this paragraph only.
+`.ci/run` on a clean clone of commit 1f83b48 (an empty HOME, 8 cores, nothing else running, the
+project's shared folder beside it): exit 0 in 3763 s of wall time and **456.8 CPU-minutes**, over
+its budget of 160 (signoff/pending, ci_cpu_budget). signoff/kp_core.toml ends in **SIGNOFF PASS**
+(the lock, DRC zero errors in KLayout's deck and Magic's full rules, LVS match with the
+anti-windup block and kp_ovc's own sense string drawn in, extraction, the offset row on the
+extracted core alone, 0.906 mV, the planted layout fault caught). signoff/kragen_pump.toml ends
+in **SIGNOFF OPEN**: every locked row is met at every corner, the four planted faults are caught,
+and every row missed stands in signoff/pending, which CI prints: the load steps' rise at every
+corner (3.04–3.48%, at most 3%) and its return time, the dip at fast_hot (3.10%), the late
+clock's wake-up still settling at slow_cold, the 1.8 V devices' rating at fast_hot, and CI's CPU.
+signoff/kragen_pump_crossing.toml (the first wake-up and the 1 µs re-wake at ss, 1.62 V, −40 °C,
+passives low) ends in **SIGNOFF PASS**. The 10 µs wake-up stretch row is missed at slow_cold
+(10.5 µs); a stretch row gates nothing. Only SIGNOFF PASS is signed off. The commits since
+change no circuit (one thread an ngspice run, every time-out doubled, documents): CI on d47de3e
+gave the same figures but failed on a time-out ("Two commands", below).
 
 **Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
 only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire
@@ -86,19 +87,19 @@ load release) means the case had not settled.
 |---|---|---|
 | function_tt (3.267–3.333 V) | top.vout_v | 3.304 / — / — V |
 | vout (3.267–3.333 V) | top.vout_v | 3.304 / 3.299 / 3.304 V |
-| ripple (≤ 20 mV) | top.ripple_mv | 2.745 / 2.068 / 2.937 mV |
-| supply_current (≤ 1 mA) | top.idd_ma | 0.3414 / — / — mA |
-| pd_current (≤ 1 uA) | pd.ipd_ua | — / — / 0.4909 uA |
-| wakeup (≤ 20 us) | top.wake_us | 6.8 / 10.5 / 3.95 us |
-| wakeup_stretch (≤ 10 us) | top.wake_us | 6.8 / 10.5 / 3.95 us |
-| wake_overshoot (≤ 3 %) | top.wake_overshoot_pct | 0.01987 / 0.0222 / 0.5224 % |
-| ref_step (≤ 15 %) | top.step_overshoot_pct | 1.074 / 1.62 / 0.9808 % |
+| ripple (≤ 20 mV) | top.ripple_mv | 2.712 / 2.103 / 2.882 mV |
+| supply_current (≤ 1 mA) | top.idd_ma | 0.3413 / — / — mA |
+| pd_current (≤ 1 uA) | pd.ipd_ua | — / — / 0.5011 uA |
+| wakeup (≤ 20 us) | top.wake_us | 6.75 / 10.5 / 4.1 us |
+| wakeup_stretch (≤ 10 us) | top.wake_us | 6.75 / 10.5 / 4.1 us |
+| wake_overshoot (≤ 3 %) | top.wake_overshoot_pct | 0.02348 / 0.02173 / 0.4406 % |
+| ref_step (≤ 15 %; from VOUT still settling 18 µs after PD falls, over VOUT 5–7 µs after the step; not the overshoot over the settled value) | top.step_overshoot_pct | 0.9858 / 1.496 / 0.9195 % |
 | ea_phase_margin (≥ 45 deg) | ea_ac.pm_deg | 59.83 / 62.64 / 57.15 deg |
-| offset (≤ 1.5 mV) | offset.vos_mv | 0.9244 / — / — mV |
-| model_accuracy (≤ 1.5 %) | model.vout_err_pct | 0.4736 / 0.4835 / 0.5312 % |
-| model_accuracy_stretch (≤ 1 %) | model.vout_err_pct | 0.4736 / 0.4835 / 0.5312 % |
-| model_agreement (≤ 10 mV) | agree.vout_diff_mv | 1.828 / 2.16 / 0.8214 mV |
-| output_noise (no limit) | model.noise_uvrms | 391.4 / 400.1 / 393.2 uV |
+| offset (≤ 1.5 mV) | offset.vos_mv | 0.9061 / — / — mV |
+| model_accuracy (≤ 1.5 %) | model.vout_err_pct | 0.4088 / 0.4177 / 0.4672 % |
+| model_accuracy_stretch (≤ 1 %) | model.vout_err_pct | 0.4088 / 0.4177 / 0.4672 % |
+| model_agreement (≤ 10 mV) | agree.vout_diff_mv | 1.897 / 2.218 / 0.2807 mV |
+| output_noise (no limit) | model.noise_uvrms | 399.9 / 410.1 / 400.8 uV |
 | ea_model_pm (≤ 10 deg) | ea_model.pm_err_deg | 0.3506 / 0.08616 / 0.9335 deg |
 | ea_model_gbw (≤ 25 %) | ea_model.gbw_err_pct | 3.033 / 3.575 / 3.649 % |
 | logic_bench (≤ 0) | logic.failures | 0 / — / —  |
@@ -106,57 +107,62 @@ load release) means the case had not settled.
 | flow_hold_slack (≥ 0 ns) | flow.hold_slack_ns | 0.2019 / — / — ns |
 | flow_violations (≤ 0) | flow.violations | 0 / — / —  |
 | late_clock_vout (3.267–3.333 V) | events.vout_v | 3.304 / 3.296 / 3.305 V |
-| light_wake_vout (3.267–3.333 V) | wake.vout_v | 3.32 (0A), 3.312 (5uA) / 3.311 (0A), 3.306 (5uA) / 3.329 (0A), 3.317 (5uA) V |
-| light_wake_settled (-0.1–0.1 %/us) | wake.vout_slope_pct_per_us | -0.1727 (0A), -0.111 (5uA) / -0.09226 (0A), -0.05464 (5uA) / -0.2649 (0A), -0.174 (5uA) %/us |
-| light_ripple (≤ 20 mV) | wake.light_ripple_mv | 11.59 (0A), 7.396 (5uA) / 6.118 (0A), 3.64 (5uA) / 17.8 (0A), 11.76 (5uA) mV |
-| late_clock_overshoot (≤ 3 %) | events.late_overshoot_pct | 0.01832 / 0.06251 / 0.5012 % |
-| late_clock_wake (≤ 20 us) | events.late_wake_us | 6.8 / 14.45 / 3.999 us |
-| load_release (≤ 3 %) | events.release_pct | 3.206 / 3.419 / 3.078 % |
+| light_wake_vout (3.267–3.333 V) | wake.vout_v | 3.302 (0A), 3.302 (5uA) / 3.299 (0A), 3.306 (5uA) / 3.304 (0A), 3.304 (5uA) V |
+| light_wake_settled (-0.1–0.1 %/us) | wake.vout_slope_pct_per_us | 0.0002465 (0A), -0.0003982 (5uA) / 0.009902 (0A), -0.05361 (5uA) / -0.002673 (0A), -0.002882 (5uA) %/us |
+| light_ripple (≤ 20 mV) | wake.light_ripple_mv | 0.2482 (0A), 0.1723 (5uA) / 0.759 (0A), 3.574 (5uA) / 0.4837 (0A), 0.4494 (5uA) mV |
+| late_clock_overshoot (≤ 3 %) | events.late_overshoot_pct | 0.01105 / 0.05423 / 0.4076 % |
+| late_clock_wake (≤ 20 us) | events.late_wake_us | 6.8 / 14.45 / 4.149 us |
+| load_release (≤ 3 %) | events.release_pct | 3.041 / 3.477 / 3.107 % |
 | load_release_back (≤ 10 us) | events.release_back_us | 10.5 / 10.5 / 10.5 us |
-| load_return (≤ 3 %) | events.return_pct | 2.52 / 2.661 / 3.138 % |
-| load_return_back (≤ 10 us) | events.return_back_us | 6.8 / 6.1 / 6.15 us |
-| late_clock_settled (-0.1–0.1 %/us) | events.vout_slope_pct_per_us | 0.05336 / 0.1506 / 0.01792 %/us |
-| clock_gap3_settled (-0.1–0.1 %/us) | events.gap2_ref_slope_pct_per_us | -0.0222 / -0.04059 / -0.008423 %/us |
-| clock_gap10_settled (-0.1–0.1 %/us) | events.gap2_end_slope_pct_per_us | -0.01473 / -0.001331 / -0.008601 %/us |
-| clock_gap3_peak (≤ 3.4 V) | events.gap1_peak_v | 3.315 / 3.311 / 3.339 V |
-| clock_gap3_back (≤ 20 us) | events.gap1_back_us | 4.649 / 5.949 / 6.75 us |
-| clock_gap10_peak (≤ 3.4 V) | events.gap2_peak_v | 3.305 / 3.304 / 3.321 V |
-| clock_gap10_back (≤ 20 us) | events.gap2_back_us | 6.8 / 11.2 / 3.999 us |
-| light_wake_overshoot (≤ 3 %) | wake.wake_overshoot_pct | 1.193 (0A), 1.286 (5uA) / 0.6235 (0A), 0.4376 (5uA) / 1.47 (0A), 1.761 (5uA) % |
-| light_wake (≤ 20 us) | wake.wake_us | 20.5 (0A), 20.5 (5uA) / 9.65 (0A), 6.6 (5uA) / 20.5 (0A), 20.5 (5uA) us |
-| light_rewake_overshoot (≤ 3 %) | wake.rewake_overshoot_pct | 1.807 (0A) / 1.414 (0A) / 1.898 (0A) % |
-| ref_late_peak (≤ 3.4 V) | ref_late.ref_late_peak_v | 3.297 / 3.28 / 3.306 V |
-| ref_late_vout (3.267–3.333 V) | ref_late.ref_late_vout_v | 3.296 / 3.276 / 3.305 V |
-| soa_1v8_events (≤ 1.98 V) | events.soa_1v8_v | 1.808 / 1.629 / 2.019 V |
-| soa_5v_events (≤ 5.5 V) | events.soa_5v_v | 3.419 / 3.41 / 3.422 V |
-| soa_1v8_wake (≤ 1.98 V) | wake.soa_1v8_v | 1.808 (0A), 1.806 (5uA) / 1.629 (0A), 1.624 (5uA) / 2.038 (0A), 1.987 (5uA) V |
-| soa_5v_wake (≤ 5.5 V) | wake.soa_5v_v | 3.388 (0A), 3.361 (5uA) / 3.36 (0A), 3.32 (5uA) / 3.407 (0A), 3.389 (5uA) V |
+| load_return (≤ 3 %) | events.return_pct | 2.532 / 2.393 / 3.103 % |
+| load_return_back (≤ 10 us) | events.return_back_us | 6.85 / 6.25 / 6.1 us |
+| late_clock_settled (-0.1–0.1 %/us) | events.vout_slope_pct_per_us | 0.03356 / 0.1076 / 0.0007912 %/us |
+| clock_gap3_settled (-0.1–0.1 %/us) | events.gap2_ref_slope_pct_per_us | -0.0131 / 0.008389 / -0.007473 %/us |
+| clock_gap10_settled (-0.1–0.1 %/us) | events.gap2_end_slope_pct_per_us | -0.01348 / 0.002976 / -0.007504 %/us |
+| clock_gap3_peak (≤ 3.4 V) | events.gap1_peak_v | 3.305 / 3.3 / 3.319 V |
+| clock_gap3_back (≤ 20 us) | events.gap1_back_us | 6.8 / 10.8 / 4.099 us |
+| clock_gap10_peak (≤ 3.4 V) | events.gap2_peak_v | 3.305 / 3.3 / 3.318 V |
+| clock_gap10_back (≤ 20 us) | events.gap2_back_us | 6.849 / 11 / 4.199 us |
+| light_wake_overshoot (≤ 3 %) | wake.wake_overshoot_pct | 1.599 (0A), 1.51 (5uA) / 0.9153 (0A), 0.4231 (5uA) / 1.96 (0A), 1.904 (5uA) % |
+| light_wake (≤ 20 us) | wake.wake_us | 6.4 (0A), 6.75 (5uA) / 10.35 (0A), 6.6 (5uA) / 4.4 (0A), 4.5 (5uA) us |
+| light_rewake_overshoot (≤ 3 %) | wake.rewake_overshoot_pct | 1.75 (0A) / 0.9461 (0A) / 2.223 (0A) % |
+| ref_late_peak (≤ 3.4 V) | ref_late.ref_late_peak_v | 3.299 / 3.278 / 3.305 V |
+| ref_late_vout (3.267–3.333 V) | ref_late.ref_late_vout_v | 3.298 / 3.275 / 3.304 V |
+| ramp_short_wake (≤ 20 us) | ramp_short.wake_us | — / 13.45 / — us |
+| ramp_short_overshoot (≤ 3 %) | ramp_short.wake_overshoot_pct | — / 0.02187 / — % |
+| preset_ramp (-30–30 mV) | preset.preset_ramp_mv | -0.278 / 9.007 / 6.668 mV |
+| preset_run (-30–30 mV) | preset.preset_run_mv | -0.6712 / 6.258 / 7.667 mV |
+| preset_boost (0.5–2 us) | preset.boost_us | 0.844 / 0.8155 / 0.8337 us |
+| soa_1v8_events (≤ 1.98 V) | events.soa_1v8_v | 1.808 / 1.629 / 2.02 V |
+| soa_5v_events (≤ 5.5 V) | events.soa_5v_v | 3.413 / 3.413 / 3.422 V |
+| soa_1v8_wake (≤ 1.98 V) | wake.soa_1v8_v | 1.808 (0A), 1.807 (5uA) / 1.629 (0A), 1.624 (5uA) / 2.037 (0A), 1.987 (5uA) V |
+| soa_5v_wake (≤ 5.5 V) | wake.soa_5v_v | 3.366 (0A), 3.358 (5uA) / 3.331 (0A), 3.32 (5uA) / 3.39 (0A), 3.379 (5uA) V |
 | ssdone_count_pd (12.85–12.9 us) | top_pd.ssdone_us | 12.88 / 12.88 / 12.88 us |
 | ssdone_count_rewake (12.85–12.9 us) | top_pd.ssdone2_us | 12.88 / 12.88 / 12.88 us |
-| pd_pulldown (≤ 2 us) | top_pd.pd_fall_us | 0.523 / 0.6722 / 0.4444 us |
-| rewake (≤ 20 us) | top_pd.rewake_us | 8.4 / 5.8 / 10.9 us |
-| rewake_overshoot (≤ 3 %) | top_pd.rewake_overshoot_pct | 1.218 / 0.9012 / 1.86 % |
+| pd_pulldown (≤ 2 us) | top_pd.pd_fall_us | 0.5275 / 0.6785 / 0.4481 us |
+| rewake (≤ 20 us) | top_pd.rewake_us | 6.75 / 9.4 / 4 us |
+| rewake_overshoot (≤ 3 %) | top_pd.rewake_overshoot_pct | 0.1266 / 0.3811 / 0.5229 % |
 | ssdone_count (12.85–12.9 us) | top.ssdone_us | 12.88 / 12.88 / 12.88 us |
-| ref_step_settle (≤ 10 us) | top.step_settle_us | 1.5 / 1.2 / 1.6 us |
+| ref_step_settle (≤ 10 us) | top.step_settle_us | 1.45 / 1.25 / 1.65 us |
 | pair_offset (≤ 0.936 mV) | pair_offset.vos_mv | 0.9104 / — / — mV |
-| offset_corners (≤ 1.5 mV) | offset.vos_mv | — / 0.9136 / 0.934 mV |
+| offset_corners (≤ 1.5 mV) | offset.vos_mv | — / 0.9063 / 0.9106 mV |
 | div_ratio (≤ 0.1 %) | div_ratio.ratio_err_pct | 0.09314 / 0.09319 / 0.09312 % |
-| div_phase (-3–3 deg) | net_ac.div_ph_1mhz_deg | -1.342 / -1.145 / -1.662 deg |
+| div_phase (-3–3 deg) | net_ac.div_ph_1mhz_deg | -1.328 / -1.142 / -1.646 deg |
 | pump_rail (≤ 1.3 V) | pump_rout.rail_for_3v3_v | 1.21 / 1.258 / 1.203 V |
 | pump_reverse (≤ 5 %) | pump_reverse.reverse_pct | 0.6379 / 0.3741 / 2.169 % |
 | pump_mid_pulldown (≤ 1 us) | pump_reverse.mid_pull_us | 0.1478 / 0.171 / 0.1237 us |
 | pass_hold_edge (≤ 5 ns) | pass_pd.hold_rise_ns | 2.262 / 3.379 / 2.217 ns |
 | pass_hold_off (≤ 1000 nA) | pass_pd.ipass_hold_na | 8.696 / 7.763 / 9.16 nA |
 | pump_bleed (8–16 uA) | pump_rout.bleed_ua | 11.97 / 10.99 / 13.37 uA |
-| ss_pedestal (0.62–0.75 V) | ss_tran.ss_pedestal_v | 0.6551 / 0.6548 / 0.6697 V |
-| ss_slope (0.05–0.5 V/us) | ss_tran.ss_slope_v_per_us | 0.1148 / 0.07042 / 0.2025 V/us |
-| ss_slope_slow_cold (≤ 0.187 V/us) | ss_tran.ss_slope_v_per_us | — / 0.07042 / — V/us |
-| ss_ramp (≤ 8 us) | ss_tran.ss_ramp_us | 2.523 / 4.265 / 1.491 us |
-| ss_step (-5–5 mV) | ss_tran.ss_step_mv | 1.898 / 3.233 / 1.481 mV |
-| ss_idone (≤ 20 nA) | ss_tran.ss_idone_na | 2.696 / 1.146 / 3.6 nA |
+| ss_pedestal (0.62–0.75 V) | ss_tran.ss_pedestal_v | 0.6552 / 0.6548 / 0.67 V |
+| ss_slope (0.05–0.5 V/us) | ss_tran.ss_slope_v_per_us | 0.1149 / 0.07036 / 0.2024 V/us |
+| ss_slope_slow_cold (≤ 0.187 V/us) | ss_tran.ss_slope_v_per_us | — / 0.07036 / — V/us |
+| ss_ramp (≤ 8 us) | ss_tran.ss_ramp_us | 2.524 / 4.267 / 1.491 us |
+| ss_step (-5–5 mV) | ss_tran.ss_step_mv | 1.9 / 3.235 / 1.482 mV |
+| ss_idone (≤ 20 nA) | ss_tran.ss_idone_na | 2.671 / 1.848 / 3.601 nA |
 | ss_ipd (≤ 20 nA) | ss_tran.ss_ipd_na | 0.03896 / 0.03163 / 0.1184 nA |
-| loop_phase_margin (≥ 55 deg) | model.loop_pm_deg | 79.21 / 73.9 / 80.77 deg |
-| loop_crossover (≤ 1000 kHz) | model.fc_khz | 252.7 / 288.7 / 242.4 kHz |
+| loop_phase_margin (≥ 55 deg) | model.loop_pm_deg | 79.34 / 73.95 / 80.9 deg |
+| loop_crossover (≤ 1000 kHz) | model.fc_khz | 253.9 / 291 / 243.2 kHz |
 | seq_ov_skip (10–10) | seq_ov.ov_skipped | 10 / 10 / 10  |
 | seq_ov_no_runt (≥ 20 ns) | seq_ov.ov_pw_min_ns | 24.61 / 24.24 / 24.71 ns |
 | seq_ov_hold (9.5–10.5) | seq_ov.ov_hold_periods | 9.994 / 9.979 / 9.993  |
@@ -180,27 +186,34 @@ load release) means the case had not settled.
 | ovc_sense_ac (≤ 0.5 %) | ovc.ovc_sense_ac_pct | 0.1839 / 0.376 / 0.3869 % |
 | ovc_thr_spread (≤ 0.5 %) | ovc.ovc_thr_pct | 0.1438 / 0.1566 / 0.1362 % |
 
+signoff/kragen_pump_crossing.toml, at ss, 1.62 V, −40 °C, passives low (`rewake`, 50 µA): crossing_vout
+3.2984 V (3.267–3.333), crossing_settled −0.0028 %/µs (±0.1), crossing_wake 5.3 µs (≤ 20),
+crossing_wake_overshoot 1.045% (≤ 3), crossing_rewake 6.25 µs (≤ 20), crossing_rewake_overshoot
+1.087% (≤ 3).
+
 Planted faults, in that run, all caught: the Miller capacitors on the wrong first-stage outputs
 (ea_phase_margin), the divider's bottom units drawn at the network's unit length
 (model_accuracy), kp_seq's counter without its stop (logic_bench), kp_ovc's input pair drawn
 matched (ovc_threshold, 0.86% at tt); in kp_core.toml the divider's FB tap drawn one unit off
 (LVS).
 
-Design review D1 to D5 (the bounded design), before (the CI run of 625bc81's circuit) and after
-(e98b297) at the worst corner:
+Design review B1 and D1 to D5, before and after (the CI run of 1f83b48) at the worst corner:
+- B1, the shortest power-down: 1 µs after a 100 ns supply ramp at slow_cold, 4.0% over a VOUT
+  still cycling on the skip (284 mV peak to peak) before; within 1% 13.45 µs after PD falls and
+  0.02% after. The 1 µs re-wake at ss, 1.62 V, −40 °C, passives low: 2.85% and cycling before;
+  6.25 µs and 1.09% after (`ramp_short`, crossing `rewake`).
 - D1, no load at fast_hot: a relaxation cycle peaking at +5.5% with a 100 mV saw, read as
-  "settled at 3.226 V"; after, overshoot 1.47% and ripple 17.8 mV over 19–21 µs, but VOUT still
-  falling 0.26%/µs 20 µs after PD falls (pending). Five mismatch seeds (`make seeds`): overshoot
-  1.09–1.89%, none settled by 20.5 µs, ripple 7.1–69.7 mV (two seeds over 20 mV: the skip still
-  cycling), VOUT 3.306–3.333 V (doc/design_review.rst).
+  "settled at 3.226 V" (the CI run of 625bc81's circuit); after, overshoot 1.96%, VOUT 3.304 V
+  settled (−0.003%/µs) with 0.48 mV of ripple over 19–21 µs. Five mismatch seeds (`make seeds`,
+  doc/design_review.rst).
 - D2: FB 11–22 mV under 3/11 VOUT through the network's current; kp_ovc's own tap FBS within
-  0.41 mV through the load release at fast_hot (FB 7.5 mV off there), AC error at most 0.39%.
-- D3: load steps +5.35% (slow_cold) and −7.50% (fast_hot) before; +3.42% (slow_cold) and −3.14%
+  0.41–0.71 mV through the load release (FB 7.7–19.4 mV off), AC error at most 0.39%.
+- D3: load steps +5.35% (slow_cold) and −7.50% (fast_hot) before; +3.48% (slow_cold) and −3.10%
   (fast_hot) after (pending; the bounds in the datasheet's design section).
-- D4: second wake-up at no load 3.94% at tt before; 1.90% at fast_hot, the worst, after (MID at
+- D4: second wake-up at no load 3.94% at tt before; 2.22% at fast_hot, the worst, after (MID at
   0 V at every release).
-- D5: REF rising over 1 µs after PD falls: 3.98 V at slow_cold before; peak 3.306 V (fast_hot)
-  and VOUT 3.276 V 20 µs after PD falls (slow_cold) after, in band at every corner.
+- D5: REF rising over 1 µs after PD falls: 3.98 V at slow_cold before; peak 3.305 V (fast_hot)
+  and VOUT 3.275 V 20 µs after PD falls (slow_cold) after, in band at every corner.
 
 ## Two commands
 
@@ -215,15 +228,17 @@ build/seq/, never committed) and the core's GDS
 (`make layout`, build/layout/kp_core.gds, never committed). CI (`.ci/run`) does the same from an
 empty HOME, then runs `signoff run` whole on each configuration in signoff/, prints every bench's
 time, its own wall time and its CPU time (bash's `times` over its children, in CPU-minutes
-against a budget of 160, so that a 2-core machine ends inside 120 minutes). On a clean clone of
-commit e98b297, 8 cores, nothing beside it: 1071 s of wall time and 128.5 CPU-minutes
-(kragen_pump.toml 1036 s; its longest run, `top` at tt with the sequencer's transistors, 933 s;
-`events` 1826 s of run time over its three corners). The clean run of 78d1600, before `top` took
-the sequencer's RTL at slow_cold and fast_hot, took 175.5 CPU-minutes (failures log, "CI's CPU:
-the sequencer's view in top"). Recorded runs outside CI: `make crossings` (the specification's range crossings,
+against a budget of 160, so that a 2-core machine ends inside 120 minutes). Every ngspice run
+is one thread. On a clean clone of commit 1f83b48, 8 cores, nothing beside it: 3763 s of wall
+time and 456.8 CPU-minutes (`top` at tt with the sequencer's transistors 2670 s, `events` at tt
+2612 s); on d47de3e (one thread a run, the same figures) 3880 s and 469.6 CPU-minutes, with
+`events` at fast_hot past its 45-minute time-out, since when the configurations double every
+time-out (patience = 2). The same work took 128.5–173.5 CPU-minutes in the runs of record
+before; the preset's boost and the anti-windup cost 11–15% a run, the rest came with this
+machine (failures log, "CI's CPU: ngspice's second thread"). Recorded runs outside CI: `make crossings` (the specification's range crossings,
 doc/crossings.md), `make review-runs` (the design review's supply-ramp, light-load and unpowered runs,
-doc/design_review.rst) and `make seeds` (five mismatch seeds of the no-load wake-up at fast_hot,
-doc/design_review.rst).
+doc/design_review.rst) and `make seeds` (five mismatch seeds of the no-load wake-up at fast_hot
+and of the re-wake at ss, 1.62 V, −40 °C, passives low, doc/design_review.rst).
 
 ## Tools the project needs
 
@@ -242,14 +257,14 @@ their best figure, and the parts not built yet.
 
 | path | what |
 |---|---|
-| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_ovc (over-voltage comparator with its own sense string), kp_core, kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_ckdet (clock-loss timer and REF watch), kp_decap (VDD decoupling), kp_seq (generated), kp_seq_rtl (the sequencer's RTL through d_cosim, a drop-in for whole-circuit benches), top kragen_pump |
+| spice/ | one block a file: kp_bias, kp_ea (op-amp kp_oa and its network), kp_div, kp_ovc (over-voltage comparator with its own sense string), kp_core, kp_boost (the integrator preset's boost), kp_ss, kp_pass, kp_clkdrv, kp_pump, kp_ckdet (clock-loss timer and REF watch), kp_decap (VDD decoupling), kp_seq (generated), kp_seq_rtl (the sequencer's RTL through d_cosim, a drop-in for whole-circuit benches), top kragen_pump |
 | layout/ | the core's layout script (kp_core.py, with mos.py, res.py, mim.py, geom.py, layers.py) and its plot (plot.py) |
 | rtl/, logic/ | kp_seq in SystemVerilog; Yosys script, gate netlist (generated), `make seq`; logic/tb/ its self-checking Icarus bench and reference model, logic/flow/ its stock OpenROAD flow (config, SDC, report reader), logic/cosim/ the wrapper that `make seq-rtl` compiles for kp_seq_rtl |
 | model/ | the VOUT model (vout.py: equations; blocks.py: its block runs; bench.py: benches `model` and `agree`; decks/: the agreement's whole-circuit deck) and the amplifier model (ea_model.py, the dual single-Miller equations) |
 | sizing/ | gm/ID sweep and its tables (generated) |
 | benches/ | plain ngspice decks, one per bench (top.sp through benches/top_run.py, which picks the sequencer's view by corner); benches/post/ the measurement code of `top`, `top_pd`, `wake` and `events` |
 | signoff/ | the sign-off configurations, the locked limits, the pending list |
-| runs/ | the recorded runs outside CI: crossings, the design review's runs, five mismatch seeds of the no-load wake-up (`make seeds`) |
+| runs/ | the recorded runs outside CI: crossings, the design review's runs, five mismatch seeds of the no-load wake-up and of the crossing's re-wake (`make seeds`) |
 | scripts/ | gate netlist to SPICE, bench times, the datasheet's plots |
 | tests/ | tests of the measurement code, the models, the logic bench's and flow's readers, the plots, the gm/ID sweep and the netlist writer (inputs in tests/cases/); the planted faults (tests/faults/) |
 | doc/ | datasheet, design review table, failures log, crossings record, plots |

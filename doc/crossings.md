@@ -73,7 +73,8 @@ the extracted core); here σ is of 10 samples, and scatters about ±23% (1σ) on
 | pd_current | locked, at fast_hot only | ≤ 1 µA | 0.3320 met | 0.2470 met | 0.2351 met | 0.4006 met | 0.3055 met | 0.2872 met |
 | offset, offset_corners | locked at tt; project at slow_cold, fast_hot | ≤ 1.5 mV | 0.9625 met | 0.9675 met | 0.9443 met | 0.9504 met | 0.9316 met | 0.9334 met |
 
-One row missed: **wake_overshoot at ss_lv_cold_lorc, 4.24% against at most 3%** (note 1). Every
+One row missed: **wake_overshoot at ss_lv_cold_lorc, 4.24% against at most 3%** (note 1; met on
+the present circuit, note 8). Every
 other row with a figure here is met at every crossing that ran it.
 
 ## ea_ac: the amplifier in unity-gain feedback, loaded as in the circuit
@@ -248,3 +249,9 @@ ideal type-II loop's 13.5% with its zero at f_c/4.
    wake_overshoot at ss_lv_cold_lorc too, 3.51% (0.02% at ff_lv_hot); its other rows are met
    (ref_step 3.85% and 0.72%, wake_us 8.85 and 7.65 µs, vout_v 3.2987 and 3.3064 V, ripple_mv
    2.04 and 2.31 mV).
+8. Since then the wake-up at ss_lv_cold_lorc is a CI configuration of its own,
+   signoff/kragen_pump_crossing.toml (bench `rewake`: the first wake-up, 1 µs of power-down from
+   regulation, the re-wake; 50 µA, the core extracted, the sequencer as RTL), whose rows gate CI.
+   Its CI run of 1f83b48: first wake-up within 1% 5.3 µs after PD falls, overshoot 1.04%; re-wake
+   6.25 µs, 1.09%; VOUT 3.2984 V, settled (−0.003 %/µs). The other rows above were not rerun on
+   this circuit.

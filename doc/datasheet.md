@@ -17,7 +17,7 @@ amplifier model), whose parameters are block runs of the same circuits at the sa
 | VSS | ground | 0 V | one substrate ground |
 | REF | input | 0.900 V | from a buffered reference; draws no DC current (only the charge of C_ss, the integrator preset and the REF watch's gate, while they move). May rise after PD falls: kp_ckdet's REF watch holds the macro in power-down until REF passes 0.65–0.72 V (`ckdet`, schematic), and after a late REF for a further 0.49–1.19 µs, so that the presets take REF's value; the soft start then ends only once REFSS has reached REF. With REF rising over the microsecond after PD falls (50 µA) VOUT peaks at 3.297 / 3.280 / 3.306 V and is 3.296 / 3.276 / 3.305 V 20 µs after PD falls (`ref_late`, extracted; before these: 3.98 V at slow_cold). On an unpowered macro (VDD off) a live REF lifts VDD through p+ diffusions in VDD's n-well: 0.30 V at tt and 0.43 V at fast_hot with 1 MΩ on VDD, 2.3–2.75 µA from REF (`unpowered`, on the circuit of commit 6c1e11d) |
 | CLK | input | 0/VDD, 20 MHz | square; blocked by a NOR with PD before any other gate; it reaches gates only, so a live CLK on an unpowered macro draws no DC current (`unpowered`). The macro starts only on the clock (two clock edges after PD falls); CLK stuck low or high for about 1 µs (0.6–1.7 µs over the corners) with PD low returns the macro to its power-down state, and it starts again, soft start and all, when CLK comes back |
-| PD | input | 0/VDD | high: off, VOUT pulled to ground. Must be high while VDD ramps up; each power-down at least 1 µs |
+| PD | input | 0/VDD | high: off, VOUT pulled to ground. Must be high while VDD ramps up; each power-down at least 1 µs (after a supply ramp, the 1 µs counts from VDD reaching 1.62 V) |
 | VOUT | output | 3.30 V | for 100 pF and 50 µA external load; the wake-up figures hold for loads of 5–50 µA (below) |
 
 VOUT = REF · 11/3 in regulation: the divider's 3/11 sets it, untrimmed.
@@ -28,20 +28,27 @@ VDD 1.62–1.98 V, −40 to 85 °C, the three corners of the specification: tt (
 slow_cold (ss, 1.62 V, −40 °C, high resistors and capacitors), fast_hot (ff, 1.98 V, 85 °C, low).
 Crossings of these ranges (fast and slow devices at low and high supply and both temperatures)
 are recorded in the crossings record (doc/crossings.md).
+VOUT's figures hold for a steady VDD; no supply-step or supply-rejection figure is given.
 
 Supply ramp: PD must be held high while VDD rises (run `ramp_pd`, below). With PD low through the
 ramp the integrator and the sequencer start from whatever the ramp leaves, and VOUT overshoots
 far (run `ramp_nopd`, below).
 
 Power-up sequence, as the runs support it:
-1. VDD ramps with PD high (`ramp_pd`, on the circuit before the bounded design: VOUT below 1 mV
-   until PD falls; then as from any power-down).
+1. VDD ramps with PD high, and PD stays high for at least 1 µs after VDD has reached 1.62 V
+   (`ramp_short`: VDD's source 0 → 1.62 V in 100 ns, PD falling 1 µs after VDD arrived, at
+   slow_cold: VOUT within 1% 13.45 µs after PD falls, overshoot 0.02%, extracted; the
+   rows hold it at slow_cold, where the preset is slowest). The wake-up after a fast ramp is about
+   4 µs slower at slow_cold than after a power-down from regulation (9.4 µs, `top_pd`): kp_ss's pedestal capacitor is
+   only charged to about 0.79 V of REF 1 µs after the ramp there (failures log, "kp_ss: the
+   pedestal after a supply ramp"). The slower `ramp_pd` (5 µs ramp, PD falling 3 µs after it, on
+   the circuit before the bounded design) gave VOUT below 1 mV until PD fell.
 2. REF at 0.900 V while PD is still high, or rising after PD falls: the REF watch waits for it
    (`ref_late` in the pin table).
 3. PD falls. CLK may already run or start later: nothing moves until its first edges (`events`,
-   CLK 4 µs late: overshoot 0.02 / 0.06 / 0.50%, VOUT within 1% 6.80 / 14.45 / 4.00 µs after the
-   first edge at 50 µA; at slow_cold still settling then, 0.15%/µs).
-4. VOUT within 1% 6.8 / 10.5 / 3.95 µs after PD falls at 50 µA (`top`); SSDONE after 2 + 2^8
+   CLK 4 µs late: overshoot 0.01 / 0.05 / 0.41%, VOUT within 1% 6.80 / 14.45 / 4.15 µs after the
+   first edge at 50 µA; at slow_cold still settling then, 0.11%/µs).
+4. VOUT within 1% 6.75 / 10.5 / 4.1 µs after PD falls at 50 µA (`top`); SSDONE after 2 + 2^8
    clock periods.
 A live REF or CLK on an unpowered macro: see the pin table (`unpowered`).
 
@@ -49,30 +56,31 @@ A live REF or CLK on an unpowered macro: see the pin table (`unpowered`).
 
 | event | what happens | time (tt / slow_cold / fast_hot) | run |
 |---|---|---|---|
-| PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL, the pump's MID and VOUT are pulled to ground (MID below 0.1 V in 0.15 / 0.17 / 0.12 µs, `pump_reverse`, schematic); C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.52 / 0.67 / 0.44 µs (load removed) | `top_pd`, extracted |
-| PD high | no node toggles | supply current 0.491 µA at fast_hot (limit 1 µA) | `pd`, extracted |
+| PD rises | bias branch opens (every amplifier tail follows); the pass device's header opens and the amplifier's output holds the pass gate at VDD; RAIL, the pump's MID and VOUT are pulled to ground (MID below 0.1 V in 0.15 / 0.17 / 0.12 µs, `pump_reverse`, schematic); C_ss is discharged; the integrator is preset (INM and INP tied to REF, ny to VSS, nx to the gate voltage of a 1/280 replica of the pass device, driven for its first 0.82–0.84 µs by a 64-unit copy of it: C_f within 9.0 mV of its settled preset 1 µs after PD rises, `preset`, extracted); the sequencer is held in reset and CLK stops at its first gate | VOUT below 0.1 V after 0.53 / 0.68 / 0.45 µs (load removed) | `top_pd`, extracted |
+| PD high | no node toggles | supply current 0.501 µA at fast_hot (limit 1 µA) | `pd`, extracted |
 | PD falls | nothing moves until the clock and REF: kp_ckdet's LOST (high in power-down) falls 12.0 / 11.9 / 13.1 ns after PD with REF valid (`ckdet`, schematic); the reset synchroniser then takes two clock edges, PDI, the internal power-down that every analog block follows, falls, and the pump clock starts | PDI falls 73.9 ns after PD at tt | `seq_tran`, kp_seq's transistors |
-| soft start | REFSS jumps to a pedestal of 3/4 REF (part of C_ss, charged to REF in power-down, shared with the rest), then ramps linearly to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current I_U/C_ss with I_U = (VDD − V_GS)/R_B; it ends on SSDONE once a comparator sees REFSS within about 20 mV of REF | pedestal 0.660 / 0.658 / 0.677 V; slope 0.116 / 0.071 / 0.204 V/µs; REFSS within 1% of REF 2.5 / 4.2 / 1.4 µs after release | `ss_tran`, schematic, kp_core loading REFSS |
-| VOUT within 1% | | 6.8 / 10.5 / 3.95 µs after PD falls (50 µA) | `top`, extracted |
+| soft start | REFSS jumps to a pedestal of 3/4 REF (part of C_ss, charged to REF in power-down, shared with the rest), then ramps linearly to REF: a two-stage follower of REF charges C_ss (19.6 pF) at a limited current I_U/C_ss with I_U = (VDD − V_GS)/R_B; it ends on SSDONE once a comparator sees REFSS within about 20 mV of REF. Until SSDONE, OV high also unwinds the integrator (about 0.6 µA out of INM) | pedestal 0.655 / 0.655 / 0.670 V; slope 0.115 / 0.070 / 0.202 V/µs; REFSS within 1% of REF 2.5 / 4.3 / 1.5 µs after release | `ss_tran`, schematic, kp_core loading REFSS |
+| VOUT within 1% | | 6.75 / 10.5 / 4.1 µs after PD falls (50 µA) | `top`, extracted |
 | SSDONE | after 2 + 2^8 clock periods S_ss closes REF to REFSS and the follower and its bias turn off; REFSS steps up by the follower's residual error, 1.9 / 3.2 / 1.5 mV (`ss_tran`, schematic) | 12.876 µs after PD falls (20 MHz) | `top`, extracted |
 | VOUT over its band | kp_ovc (in the core) raises OV when its own tap FBS of VOUT passes REFSS by 1.86 / 1.58 / 1.97% (falls 1.22 / 1.09 / 0.99% lower); kp_seq takes it on a clk_n edge, skips pump clock pulses while it is high and raises HOLD, which turns the pass device's header off, so the rail is not charged while the pump is stopped | delay 38 / 44 / 34 ns to OV; HOLD 48–49 ns ahead of the first skipped pulse | `ovc` (schematic), `seq_ov` (kp_seq's transistors) |
-| CLK lost with PD low | kp_ckdet raises LOST after 0.92 / 1.66 / 0.59 µs (stuck low; the same stuck high), and while REF is under its watch's trip; LOST clears kp_seq as PD does, so PDI rises and the macro is in its power-down state; the first clock edge clears LOST and the macro starts again | a 3 µs stop: VOUT's peak 3.315 / 3.311 / 3.339 V, back within 1% 4.65 / 5.95 / 6.75 µs after the clock returns | `ckdet` (schematic), `events` (extracted, the sequencer as RTL) |
+| CLK lost with PD low | kp_ckdet raises LOST after 0.92 / 1.66 / 0.59 µs (stuck low; the same stuck high), and while REF is under its watch's trip; LOST clears kp_seq as PD does, so PDI rises and the macro is in its power-down state; the first clock edge clears LOST and the macro starts again | a 3 µs stop: VOUT's peak 3.305 / 3.300 / 3.319 V, back within 1% 6.80 / 10.8 / 4.10 µs after the clock returns | `ckdet` (schematic), `events` (extracted, the sequencer as RTL) |
 
 PD is asynchronous to CLK. The figures above release PD while CLK is high; if PD falls while CLK
 is low, clk_n rises as the reset lets go, and whether the synchroniser's first flop takes that
 edge is a race: both outcomes are correct, and the pump clock and SSDONE then come one clock
 period (50 ns) earlier or on time (bench `logic`, which accepts either and checks the rest).
 
-The minimum power-down is 1 µs. A power-down that short leaves the integrator's preset partly
-undone (at slow_cold C_f moves 54 mV of the 129 mV towards its preset in 1 µs: `top_pd` prints
-vcf_reg_v −0.019 V and vcf2_release_v −0.072 V against −0.147 V after a full preset), and the
-wake-up after it overshoots more than the first at tt and fast_hot: 1.12 / 0.66 / 2.42% (limit 3%).
-PD must also be high while VDD ramps up; the macro then comes up as from any power-down (`ramp_pd`,
-below).
+The minimum power-down is 1 µs; after a supply ramp it counts from VDD reaching 1.62 V. The
+preset's boost completes the integrator's preset within it, from any state that run or a ramp
+leaves: C_f within 9.0 mV of its settled preset 1 µs after PD rises from run with the
+amplifier wound to its floor, or 1 µs after a 100 ns ramp (`preset`, extracted, every corner).
+The wake-up after a 1 µs power-down from regulation: 6.75 / 9.4 / 4.0 µs, overshoot 0.13 / 0.38 / 0.52%
+(`top_pd`, 50 µA); at ss, 1.62 V, −40 °C, passives low 6.25 µs and 1.09%
+(`rewake`, signoff/kragen_pump_crossing.toml).
 
 ## Figures
 
-From `.ci/run` on a clean clone of commit e98b297 (`signoff run signoff/kragen_pump.toml`; not
+From `.ci/run` on a clean clone of commit 1f83b48 (`signoff run signoff/kragen_pump.toml`; not
 signed off: the rows on signoff/pending are missed, README), with the bench conventions of the
 specification (VDD through 1 Ω and 2 nH, REF through 1 kΩ, CLK and PD through 100 Ω with 1 ns
 edges, 100 pF and a 50 µA load that collapses below 0.2 V). "extracted": the core as drawn, inside
@@ -82,45 +90,45 @@ slow_cold and fast_hot; in `top_pd`, `agree`, `events`, `wake` and `ref_late` it
 
 | figure | limit | tt | slow_cold | fast_hot | bench, netlist |
 |---|---|---|---|---|---|
-| VOUT, cycle-averaged, 15–19 µs after the first wake-up | 3.267–3.333 V | 3.3039 V | 3.2994 V | 3.3042 V | top, extracted |
-| VOUT, cycle-averaged, 9–10 µs after a start from regulation | | 3.2992 V | 3.2968 V | 3.3036 V | agree, extracted |
-| ripple, peak to peak | ≤ 20 mV | 2.75 mV | 2.07 mV | 2.94 mV | top, extracted |
+| VOUT, cycle-averaged, 15–19 µs after the first wake-up | 3.267–3.333 V | 3.3037 V | 3.2992 V | 3.3040 V | top, extracted |
+| VOUT, cycle-averaged, 9–10 µs after a start from regulation | | 3.2991 V | 3.2968 V | 3.3025 V | agree, extracted |
+| ripple, peak to peak | ≤ 20 mV | 2.71 mV | 2.10 mV | 2.88 mV | top, extracted |
 | supply current, 50 µA load (the bleed included) | ≤ 1 mA (tt) | 0.341 mA | 0.319 mA | 0.391 mA | top, extracted |
-| supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.491 µA | pd, extracted |
-| wake-up, PD falling to VOUT within 1% | ≤ 20 µs (stretch 10) | 6.8 µs | 10.5 µs | 3.95 µs | top, extracted |
-| wake-up overshoot, cycle-averaged | ≤ 3% | 0.02% | 0.02% | 0.52% | top, extracted |
-| REF step 0.900 → 0.909 V: overshoot | ≤ 15% | 1.07% | 1.62% | 0.98% | top, extracted |
-| REF step: settling to 10% of the step | ≤ 10 µs | 1.5 µs | 1.2 µs | 1.6 µs | top, extracted |
+| supply current, PD high | ≤ 1 µA (fast_hot) | | | 0.501 µA | pd, extracted |
+| wake-up, PD falling to VOUT within 1% | ≤ 20 µs (stretch 10) | 6.75 µs | 10.5 µs | 4.1 µs | top, extracted |
+| wake-up overshoot, cycle-averaged | ≤ 3% | 0.02% | 0.02% | 0.44% | top, extracted |
+| REF step 0.900 → 0.909 V: overshoot, from VOUT still settling 18 µs after PD falls, over VOUT 5–7 µs after the step; not the overshoot over the settled value | ≤ 15% | 0.99% | 1.50% | 0.92% | top, extracted |
+| REF step: settling to 10% of the step | ≤ 10 µs | 1.45 µs | 1.25 µs | 1.65 µs | top, extracted |
 | PD falling to SSDONE (2 + 2^8 periods) | 12.851–12.901 µs | 12.876 µs | 12.876 µs | 12.876 µs | top, top_pd, extracted |
-| power-down from regulation (1 µs, no load): VOUT below 0.1 V | ≤ 2 µs | 0.52 µs | 0.67 µs | 0.44 µs | top_pd, extracted |
-| wake-up after it / its overshoot | ≤ 20 µs / ≤ 3% | 8.4 µs / 1.22% | 5.8 µs / 0.90% | 10.9 µs / 1.86% | top_pd, extracted |
-| CLK 4 µs late: overshoot / first edge to VOUT within 1% | ≤ 3% / ≤ 20 µs | 0.02% / 6.80 µs | 0.06% / 14.45 µs (not settled: slope 0.15%/µs) | 0.50% / 4.00 µs | events, extracted |
-| CLK stopped 3 µs in regulation: VOUT's highest sample / back within 1% | ≤ 3.40 V / ≤ 20 µs | 3.315 V / 4.65 µs | 3.311 V / 5.95 µs | 3.339 V / 6.75 µs | events, extracted |
-| CLK stopped 10 µs: the same | ≤ 3.40 V / ≤ 20 µs | 3.305 V / 6.80 µs | 3.304 V / 11.2 µs | 3.321 V / 4.00 µs | events, extracted |
-| load 50 → 0 µA: rise / back within 1% | ≤ 3% / ≤ 10 µs | 3.21% / over 10.5 µs | 3.42% / over 10.5 µs | 3.08% / over 10.5 µs | events, extracted (missed) |
-| load 0 → 50 µA: dip / back within 1% | ≤ 3% / ≤ 10 µs | 2.52% / 6.8 µs | 2.66% / 6.1 µs | 3.14% / 6.15 µs | events, extracted (missed at fast_hot) |
-| REF rising over 1 µs after PD falls: VOUT's peak / VOUT 20 µs after PD falls | ≤ 3.40 V / 3.267–3.333 V | 3.297 / 3.296 V | 3.280 / 3.276 V | 3.306 / 3.305 V | ref_late, extracted |
-| first wake-up at no load / 5 µA: overshoot | ≤ 3% | 1.19% / 1.29% | 0.62% / 0.44% | 1.47% / 1.76% | wake, extracted |
-| the same: VOUT over 19–21 µs; its slope | 3.267–3.333 V; ≤ 0.1%/µs | 3.320 / 3.312 V; −0.17 / −0.11 | 3.311 / 3.306 V; −0.09 / −0.05 | 3.329 / 3.317 V; −0.26 / −0.17 | wake, extracted (slope missed) |
-| the same: ripple over 19–21 µs | ≤ 20 mV | 11.6 / 7.4 mV | 6.1 / 3.6 mV | 17.8 / 11.8 mV | wake, extracted |
-| wake-up after a 1 µs power-down at no load: overshoot | ≤ 3% | 1.81% | 1.41% | 1.90% | wake, extracted |
-| largest voltage across a 1.8 V device / a g5v0d10v5 device | ≤ 1.98 V / ≤ 5.5 V | 1.808 / 3.419 V | 1.629 / 3.410 V | 2.038 / 3.422 V | events and wake, extracted (the project's row; missed at fast_hot) |
+| power-down from regulation (1 µs, no load): VOUT below 0.1 V | ≤ 2 µs | 0.53 µs | 0.68 µs | 0.45 µs | top_pd, extracted |
+| wake-up after it / its overshoot | ≤ 20 µs / ≤ 3% | 6.75 µs / 0.13% | 9.4 µs / 0.38% | 4.0 µs / 0.52% | top_pd, extracted |
+| CLK 4 µs late: overshoot / first edge to VOUT within 1% | ≤ 3% / ≤ 20 µs | 0.01% / 6.80 µs | 0.05% / 14.45 µs (not settled: slope 0.11%/µs) | 0.41% / 4.15 µs | events, extracted |
+| CLK stopped 3 µs in regulation: VOUT's highest sample / back within 1% | ≤ 3.40 V / ≤ 20 µs | 3.305 V / 6.80 µs | 3.300 V / 10.8 µs | 3.319 V / 4.10 µs | events, extracted |
+| CLK stopped 10 µs: the same | ≤ 3.40 V / ≤ 20 µs | 3.305 V / 6.85 µs | 3.300 V / 11.0 µs | 3.318 V / 4.20 µs | events, extracted |
+| load 50 → 0 µA: rise / back within 1% | ≤ 3% / ≤ 10 µs | 3.04% / over 10.5 µs | 3.48% / over 10.5 µs | 3.11% / over 10.5 µs | events, extracted (missed) |
+| load 0 → 50 µA: dip / back within 1% | ≤ 3% / ≤ 10 µs | 2.53% / 6.85 µs | 2.39% / 6.25 µs | 3.10% / 6.1 µs | events, extracted (missed at fast_hot) |
+| REF rising over 1 µs after PD falls: VOUT's peak / VOUT 20 µs after PD falls | ≤ 3.40 V / 3.267–3.333 V | 3.299 / 3.298 V | 3.278 / 3.275 V | 3.305 / 3.304 V | ref_late, extracted |
+| first wake-up at no load / 5 µA: overshoot | ≤ 3% | 1.60% / 1.51% | 0.92% / 0.42% | 1.96% / 1.90% | wake, extracted |
+| the same: VOUT over 19–21 µs; its slope | 3.267–3.333 V; ≤ 0.1%/µs | 3.302 / 3.302 V; +0.0002 / −0.0004 | 3.299 / 3.306 V; +0.010 / −0.054 | 3.304 / 3.304 V; −0.003 / −0.003 | wake, extracted |
+| the same: ripple over 19–21 µs | ≤ 20 mV | 0.25 / 0.17 mV | 0.76 / 3.57 mV | 0.48 / 0.45 mV | wake, extracted |
+| wake-up after a 1 µs power-down at no load: overshoot | ≤ 3% | 1.75% | 0.95% | 2.22% | wake, extracted |
+| largest voltage across a 1.8 V device / a g5v0d10v5 device | ≤ 1.98 V / ≤ 5.5 V | 1.808 / 3.413 V | 1.629 / 3.413 V | 2.037 / 3.422 V | events and wake, extracted (the project's row; missed at fast_hot) |
 | pass gate in regulation | | 1.265 V | 0.865 V | 1.631 V | top, extracted |
 | pump rail in regulation | | 1.210 V | 1.256 V | 1.202 V | top, extracted |
 | pass device V_SD in regulation | | 0.583 V | 0.355 V | 0.771 V | top, extracted |
-| divider phase, FB against VOUT at 1 MHz | ±3° | −1.34° | −1.15° | −1.66° | net_ac, extracted |
+| divider phase, FB against VOUT at 1 MHz | ±3° | −1.33° | −1.14° | −1.65° | net_ac, extracted |
 | amplifier phase margin, unity gain, loaded, at the regulating gate level | ≥ 45° | 59.8° | 62.6° | 57.2° | ea_ac, schematic op-amp with its extracted wiring |
 | amplifier gain-bandwidth | | 2.56 MHz | 2.00 MHz | 3.10 MHz | ea_ac, same |
 | amplifier model against it: phase margin, error | ≤ 10° | 60.2°, 0.35° | 62.6°, 0.09° | 58.1°, 0.93° | ea_model, model (operating point of the same circuit) |
 | amplifier model: gain-bandwidth, error | ≤ 25% | 3.0% | 3.6% | 3.6% | ea_model, model |
-| loop crossover / phase margin | ≤ 1 MHz / ≥ 55° | 253 kHz / 79.2° | 289 kHz / 73.9° | 242 kHz / 80.8° | model |
-| amplifier input offset σ, 40 samples | ≤ 1.5 mV | 0.924 mV | 0.914 mV | 0.934 mV | offset, extracted |
+| loop crossover / phase margin | ≤ 1 MHz / ≥ 55° | 254 kHz / 79.3° | 291 kHz / 74.0° | 243 kHz / 80.9° | model |
+| amplifier input offset σ, 40 samples | ≤ 1.5 mV | 0.906 mV | 0.906 mV | 0.911 mV | offset, extracted |
 | first-stage pair's V_GS difference σ, 200 samples | ≤ 0.936 mV (budget) | 0.910 mV | | | pair_offset, schematic |
 | divider ratio error σ, 40 samples | ≤ 0.1% (budget) | 0.093% | 0.093% | 0.093% | div_ratio, schematic |
 | pump rail for 3.30 V at 53 µA (the bleed inside) | ≤ 1.3 V | 1.210 V | 1.258 V | 1.203 V | pump_rout, schematic |
 | pump reverse charge per period | ≤ 5% | 0.64% | 0.37% | 2.17% | pump_reverse, schematic |
-| model against the transistors: \|VOUT(model) − VOUT(agree)\| | ≤ 10 mV | 1.83 mV | 2.16 mV | 0.82 mV | agree: model and extracted |
-| REF step overshoot, 2–3 µs after the step: model / transistors | | 1.30% / 1.97% | 0.64% / 1.17% | 1.58% / 1.86% | agree |
+| model against the transistors: \|VOUT(model) − VOUT(agree)\| | ≤ 10 mV | 1.90 mV | 2.22 mV | 0.28 mV | agree: model and extracted |
+| REF step overshoot, 2–3 µs after the step: model / transistors | | 1.30% / 1.97% | 0.67% / 1.21% | 1.58% / 1.96% | agree |
 | sequencer: failures of the self-checking bench and reset test | 0 | 0 | | | logic (Icarus: RTL at K = 8 and 3, gate netlist) |
 | sequencer, stock OpenROAD flow (sky130hd): worst setup / hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 24.89 / 0.202 ns | | | flow |
 | sequencer, flow: routing DRC, antenna, max slew, cap, fanout violations | 0 | 0 | | | flow |
@@ -147,29 +155,29 @@ pump's block run gives the ripple, taken at a random instant in each sample. 200
 
 | at VOUT | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| systematic offset (finite loop gain), at FB | +0.272 mV | −0.283 mV | +0.747 mV |
-| mean error | +0.86 mV | −1.17 mV | +2.60 mV |
-| offset: σ at FB of 60 copies; 3σ at VOUT | 1.005 mV; 10.89 mV | 1.009 mV; 10.93 mV | 1.007 mV; 10.91 mV |
-| divider ratio: σ of 60 copies; 3σ at VOUT | 0.099%; 9.78 mV | 0.099%; 9.78 mV | 0.099%; 9.78 mV |
+| systematic offset (finite loop gain), at FB | +0.272 mV | −0.284 mV | +0.746 mV |
+| mean error | +0.88 mV | −1.15 mV | +2.62 mV |
+| offset: σ at FB of 60 copies; 3σ at VOUT | 0.879 mV; 9.52 mV | 0.883 mV; 9.56 mV | 0.881 mV; 9.55 mV |
+| divider ratio: σ of 60 copies; 3σ at VOUT | 0.081%; 8.00 mV | 0.081%; 8.01 mV | 0.081%; 8.00 mV |
 | ripple at a random instant: 3σ (peak to peak) | 2.36 mV (2.83 mV) | 2.30 mV (2.74 mV) | 3.13 mV (3.73 mV) |
-| VOUT σ, all terms | 4.92 mV | 4.93 mV | 4.98 mV |
-| \|mean\| + 3σ, % of 3.30 V | 0.474% | 0.483% | 0.531% |
+| VOUT σ, all terms | 4.20 mV | 4.21 mV | 4.27 mV |
+| \|mean\| + 3σ, % of 3.30 V | 0.409% | 0.418% | 0.467% |
 
-Figures from the CI run of e98b297. The 60 copies' offset σ rose from 0.83–0.85 mV (the run of
-943b8d6) to 1.01 mV, and the `offset` row's 40 samples from 0.815 to 0.924 mV, with the core
-redrawn for kp_ovc's sense and HOLD; the cause was not traced (the draws per device change with
-the netlist, and a 200-sample run outside CI gave 0.91 against 0.83 mV).
+Figures from the CI run of 1f83b48. The 60 copies' offset σ was 1.01 mV in the run of e98b297 and
+0.83–0.85 mV in that of 943b8d6: each redraw of the core reorders its devices in the extracted
+netlist, and so each device's fixed-seed draw; the cause of the spread between redraws was not
+traced further (a 200-sample run outside CI on the core of e98b297 gave 0.91 mV).
 
 The loop (model, same run): the core's AC from VOUT to the gate (op-amp, network, divider
 doublet, every node of the extracted core) times the plant of the pass device, rail and averaged
 pump (g_mp 2.90 / 3.37 / 2.78 mS, C_rail 65 pF, the pump's gain dVOUT/dRAIL 3.75 / 6.08 / 3.31 and
-R_out 6.2 / 9.0 / 5.8 kΩ, 132–140 pF at VOUT): DC loop gain 76 / 77 / 72 dB, crossover 253 / 289 /
-242 kHz, phase margin 79.2 / 73.9 / 80.8°.
+R_out 6.2 / 9.0 / 5.8 kΩ, 132–140 pF at VOUT): DC loop gain 76 / 77 / 72 dB, crossover 254 / 291 /
+243 kHz, phase margin 79.3 / 74.0 / 80.9°.
 
 Output noise (an estimate): ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise of this clocked circuit is estimated from .noise of the extracted core
 at its operating point (REF's 1 kΩ included), referred to VOUT and shaped by the model's closed
-loop, from 10 Hz to 100 MHz: 391 / 400 / 393 µV rms. The core's resistors give 8.9 / 8.8 / 11.6%
+loop, from 10 Hz to 100 MHz: 400 / 410 / 401 µV rms. The core's resistors give 8.9 / 8.8 / 11.7%
 of the noise power at the gate (the bench fails if they give none). The pump, the pass device,
 the clock and the supply are not in the estimate.
 
@@ -201,19 +209,19 @@ The linear loop sets VOUT at every load; pulse skipping is a guard for transient
 - **Sense.** kp_ovc watches FBS, a 3/11 tap of VOUT on a string of its own (eleven res_high_po
   units, 1.82 MΩ, 1.6–2.0 µA from VOUT), compensated 3:8 with two trim capacitors for its pair's
   gate and its strips: the tap is within 0.18 / 0.38 / 0.39% of 3/11 VOUT from DC to 10 MHz
-  (`ovc`), and through a load release within 0.41 mV where FB, loaded by the network, is 7.5–12.7
+  (`ovc`), and through a load release within 0.71 mV where FB, loaded by the network, is 7.7–19.4
   mV off (`events`). Threshold 1.92 / 1.66 / 2.02% with σ 0.14 / 0.16 / 0.14% (40 runs), so
   threshold + 3σ + 0.3% for the pulses on their way is 2.65 / 2.43 / 2.73%, under 2.8%.
 - **A skip that stores nothing.** While the synchronised OV skips pulses, kp_seq's HOLD turns the
   pass device's header off: RAIL holds at 1.05–1.12 V instead of climbing to VDD, so the first
   pulses after a skip add no dump. The integrator is not held (failures log, "The integrator held
   through skips").
-- **Load steps (design review D3).** The loop's crossover is 253 / 289 / 242 kHz with a phase
-  margin of 79 / 74 / 81° (model, CI run of e98b297; row loop_crossover at most 1 MHz). A linear
-  loop holds a step ΔI on C ≈ 130 pF to about ΔI/(2π f_c C): for 50 µA, 242 / 212 / 253 mV (7.3 /
-  6.4 / 7.7%). The path taken: on the release the skip bounds the rise at its threshold plus the
-  pulses on their way (3.08–3.42% measured, a few tenths over the row); on the return the loop,
-  which after 10.5 µs at no load has not unwound from the 50 µA level, dips 2.5–3.1% instead of
+- **Load steps (design review D3).** The loop's crossover is 254 / 291 / 243 kHz with a phase
+  margin of 79 / 74 / 81° (model, CI run of 1f83b48; row loop_crossover at most 1 MHz). A linear
+  loop holds a step ΔI on C ≈ 130 pF to about ΔI/(2π f_c C): for 50 µA, 241 / 210 / 252 mV (7.3 /
+  6.4 / 7.6%). The path taken: on the release the skip bounds the rise at its threshold plus the
+  pulses on their way (3.04–3.48% measured, a few tenths over the row); on the return the loop,
+  which after 10.5 µs at no load has not unwound from the 50 µA level, dips 2.4–3.1% instead of
   the bound. Not built: the return's fast path (an under-voltage comparator on FBS that drives
   the pass device on), which the power-good comparator can share. Not chosen: a crossover of
   0.7–0.9 MHz (R_f/R_in three times larger would take the op-amp's closed-loop bandwidth in the
@@ -228,17 +236,18 @@ The linear loop sets VOUT at every load; pulse skipping is a guard for transient
 
 ## Known behaviour outside the rows
 
-- Light loads (`wake`, extracted core, the sequencer as its RTL; CI run of e98b297): the first
-  wake-up overshoots 1.19 / 0.62 / 1.47% at no load and 1.29 / 0.44 / 1.76% at 5 µA (tt /
-  slow_cold / fast_hot), the second, after a 1 µs power-down at no load, 1.81 / 1.41 / 1.90%,
-  and the ripple over 19–21 µs is 11.6 / 6.1 / 17.8 mV at no load (all within their rows). But
-  VOUT is still settling 19–21 µs after PD falls: 3.320 / 3.311 / 3.329 V at no load, falling
-  0.17 / 0.09 / 0.26% a microsecond (light_wake_settled, at most 0.1%, pending): the soft start's
-  ramp leaves the integrator at the ramp's current, which the skip's small error unwinds slowly.
-  The wake-up figures at 50 µA (above) are the ones the specification holds.
-- Load steps (`events`, same run): from regulation, 50 → 0 µA raises VOUT 3.21 / 3.42 / 3.08% and
-  it is not back within 1% after 10.5 µs; 0 → 50 µA dips it 2.52 / 2.66 / 3.14% and it is back in
-  6.8 / 6.1 / 6.15 µs (3% missed on the rise at every corner and on the dip at fast_hot; pending).
+- Light loads (`wake`, extracted core, the sequencer as its RTL; CI run of 1f83b48): the first
+  wake-up overshoots 1.60 / 0.92 / 1.96% at no load and 1.51 / 0.42 / 1.90% at 5 µA (tt /
+  slow_cold / fast_hot), the second, after a 1 µs power-down at no load, 1.75 / 0.95 / 2.22%.
+  19–21 µs after PD falls VOUT is 3.302 / 3.299 / 3.304 V at no load and settled (slopes within
+  0.06% a microsecond at both loads), with 0.25 / 0.76 / 0.48 mV of ripple: OV, while the soft
+  start runs, unwinds the integrator from the ramp's current. After the skip at no load the
+  integrator unwinds past its level, and VOUT dips to about −0.9% and comes back over several
+  microseconds (the five mismatch seeds in the design review). The wake-up figures at 50 µA
+  (above) are the ones the specification holds.
+- Load steps (`events`, same run): from regulation, 50 → 0 µA raises VOUT 3.04 / 3.48 / 3.11% and
+  it is not back within 1% after 10.5 µs; 0 → 50 µA dips it 2.53 / 2.39 / 3.10% and it is back in
+  6.85 / 6.25 / 6.1 µs (3% missed on the rise at every corner and on the dip at fast_hot; pending).
   The next section gives the bounds.
 - The 1.8 V devices' rating at fast_hot (VDD 1.98 V): the pass device's gate is lifted to 2.23 V
   for a few microseconds as PDI rises (charge from the amplifier's R_f switches), so gate to drain
@@ -251,17 +260,17 @@ The linear loop sets VOUT at every load; pulse skipping is a guard for transient
   REF and VOUT by about 11/3 of that.
 - The slope of the soft start follows (VDD − V_GS)/(R_B C_ss): 2.9× from slow_cold to fast_hot;
   kp_ss's header gives the pump's available current and the margin at each corner. The slower
-  slope at slow_cold puts the 50 µA wake-up there at 10.2 µs, past the 10 µs stretch row
+  slope at slow_cold puts the 50 µA wake-up there at 10.5 µs, past the 10 µs stretch row
   (`top`; the 20 µs row holds).
 - kp_pump carries a standing bleed from VOUT to ground (275 kΩ of res_high_po, 11.0 / 12.0 / 13.4 µA
   at 3.30 V at slow_cold / tt / fast_hot, `pump_rout`), so that VOUT can fall after a load
   release; it costs about three times its current from VDD and nothing in power-down.
 - The regulated VOUT keeps settling for tens of microseconds after a wake-up: `top` reads
-  3.3039 V at tt 15–19 µs after PD falls, still coming down about 0.8 mV a microsecond, where
-  `agree`, started from the state of regulation, reads 3.2992 V (CI run of e98b297). In `agree`'s start at fast_hot
+  3.3037 V at tt 15–19 µs after PD falls, still coming down about 0.8 mV a microsecond, where
+  `agree`, started from the state of regulation, reads 3.2991 V (CI run of 1f83b48). In `agree`'s start at fast_hot
   the slowest tail has a time constant of about 2.7 µs (the rail relaxing; the model's REF step
   shows a tail of that order too).
-- The model and the transistors differ by 0.82–2.16 mV on VOUT (`agree`, CI run of e98b297); the model leaves out
+- The model and the transistors differ by 0.28–2.22 mV on VOUT (`agree`, CI run of 1f83b48); the model leaves out
   the pump's switching acting on the amplifier (supply bounce and ripple at its inputs).
 - The extracted MIM capacitors carry about 4% more than their drawn value (Magic adds the top
   plate's overlap of the bottom plate), in every capacitor alike, so the ratios hold.
@@ -272,7 +281,7 @@ kp_core's port OV is high while FBS, kp_ovc's own 3/11 tap of VOUT, exceeds REFS
 and low in power-down (kp_bias is cut by PDI) and early in the soft start (REFSS and FBS below
 about 0.5 V); the sequencer skips pump clock pulses and turns the pass device's header off while it
 is high. Figures from `ovc` (kp_ovc alone, biased from a kp_bias, its VOUT port driven by a
-source, REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic, CI run of e98b297:
+source, REFSS 0.9 V through 2 kΩ, OV loaded by 5 fF), schematic, CI run of 1f83b48:
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -317,11 +326,41 @@ pair conducts; in PD NBIAS is clamped, MPD holds x low and the NOR holds OV low.
 
 ### kp_ea: error amplifier in its type-II network
 
-Ports: VDD VSS NBIAS PD REF FB REFSS OUT. The reference paper's three-stage op-amp ("60-dB
-70-V/us Three-Stage Op-Amp With Dual Single-Miller Frequency Compensation in GaN-IC Technology",
-Sections II and III) in the matched difference type-II network (architecture: The loop):
-OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS). PD high: tails off, OUT at VDD, the integrator
-preset. REF is added to the architecture's ports as the preset's source; it draws no DC current.
+Ports: VDD VSS NBIAS PD HOLD SSDONE OV REF FB REFSS OUT npre. The reference paper's three-stage op-amp
+("60-dB 70-V/us Three-Stage Op-Amp With Dual Single-Miller Frequency Compensation in GaN-IC
+Technology", Sections II and III) in the matched difference type-II network (architecture: The
+loop): OUT = (Z_f/(Z_m + R_in))((3/11) VOUT - REFSS). PD high: tails off, OUT at VDD, the
+integrator preset. REF is added to the architecture's ports as the preset's source; it draws no DC
+current. HOLD opens R_in and R_in' (tied to PD in the top). SSDONE and OV (kp_ovc's output, beside
+it in the core) enable the soft start's anti-windup.
+
+The preset: INM and INP to REF, ny to VSS, nx to npre (a port of the core), the gate voltage of
+a 1/280 replica of the pass device fed ~0.3 µA. That replica alone settles C_f with
+τ = C_f n U_T / I of 1-3 µs, which left C_f about 0.5 V short 1 µs after a fast supply ramp and
+about 0.1 V short 1 µs after a power-down from regulation; kp_boost, beside the core, drives npre
+for the first 0.8-1 µs of each power-down. An nfet beside nx's lvt switch carries the low part
+of a preset from 0 V.
+
+The soft start's anti-windup: the ramp leaves C_f on the pass-on side by the ramp's current, and
+where the ramp is fastest (ss, 1.62 V, −40 °C, passives low) VOUT then reaches kp_ovc's band; the
+skip holds the average error near zero, so nothing unwinds it and VOUT stayed in the skip's
+relaxation cycle for 10-20 µs. While SSDONE is low, OV high sinks I_aw ≈ 0.6 µA (a 0.42/2 lvt
+from NBIAS) from INM, winding C_f towards pass-off at about 60 mV/µs of skip. After SSDONE the skip
+acts alone: a faster unwinding after a load release would deepen the return's dip (design review
+D3). INP carries the same device, held off, so that both inputs see the same leakage.
+
+### kp_boost: the integrator preset's boost
+
+Ports: VDD VSS PD NPRE (PD the internal power-down, PDI; NPRE kp_core's npre). For the first
+0.8-1 µs after PD rises (a one-shot: 1 MΩ of res_xhigh_po onto a 32/8 nfet gate, squared by two
+inverters, latched by a keeper, cleared at once by PD's fall) a copy of 64 of the preset replica's
+own 1/0.5 lvt units, fed 64 times its current through one res_xhigh_po strip, drives npre: the
+same current density, so the same level, with a 64th of its impedance. A power-down shorter than
+the one-shot ends it, as PD's fall opens the preset's switches in kp_ea. No static current in PD
+or in run. It is a schematic block beside the drawn core, not in it: drawn in the core its 64
+units were 64 MOSFETs of the extracted netlist, each simulated on its own (failures log, "The
+shortest power-down"); as one m = 64 instance its mismatch is one draw, which moves the boost's
+level by a few mV, and the weak replica alone sets the level at the end of PD.
 
 ### kp_pass: PD header, pass device, rail
 
@@ -431,7 +470,7 @@ has at its window's end, and its slope, printed beside it, shows it.
 ## Curves
 
 Generated by scripts/plot_datasheet.py (`make plots`) from the run folders of the sign-off run
-above (commit e98b297).
+above (commit 1f83b48).
 
 VOUT through the first wake-up and the 9 mV REF step at each corner, cycle-averaged over the
 50 ns clock periods (`top`, extracted):
@@ -453,9 +492,9 @@ The op-amp's loop transmission as ea_ac simulates it against the dual single-Mil
 
 ![loop gain](plots/model_loop.png)
 
-The drawn core (generated by layout/plot.py from build/layout/kp_core.gds, 316.6 × 279.6 µm): from
+The drawn core (generated by layout/plot.py from build/layout/kp_core.gds, 341.2 × 393.1 µm): from
 the left, the divider's and C_m's capacitors under the integrator's C_f and C_f', the divider,
 network and replica resistor strips, then the op-amp's column: Miller capacitors, loads,
-transistors, switches, and the over-voltage comparator kp_ovc at its top.
+transistors, switches, the anti-windup block, and the over-voltage comparator kp_ovc at its top.
 
 ![kp_core layout](kp_core_layout.png)

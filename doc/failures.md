@@ -903,17 +903,27 @@ sequencer as its RTL, on the tree before the change (commit 7a82637) and then at
   slow_cold (schematic core), C_f 43 mV short: its capacitor doubled (16/8): 0.77-1.03 us
   extracted. Longer than a 1 us power-down at some corners, which then ends it: PD's fall opens the
   preset's switches and clears nos together.
-- Kept: `preset` (the core with a kp_pass, extracted) at tt / slow_cold / fast_hot: C_f 0.8 / 6.6 /
-  8.4 mV short of its settled preset 1 us after a ramp, 0.8 / 4.3 / 9.9 mV 1 us after PD rises from
-  run with the amplifier wound to its floor; the one-shot 0.93 / 1.01 / 0.89 us. At ss, 1.62 V,
-  -40 C, passives low 6.6 and 4.5 mV, at ff, 1.62 V, 85 C 9.0 and 9.6 mV. Before: about 0.5 V and
-  0.1 V.
+- Attempt 8 (`.ci/run` on a clean clone of ec772b9, the boost of attempt 7 drawn in the core):
+  every row of this entry met, in 443.6 CPU-minutes (128-173 in the runs of record before); on
+  the CI machine of record `top` and `events` at tt ran past their 45-minute time-out and CI
+  failed. The 64 units were 64 MOSFETs of the extracted netlist; the boost became kp_boost, a
+  schematic block beside the core (the copy one m = 64 instance, its feed one 10.95 um strip of
+  res_xhigh_po_0p35, the one-shot 175 um onto a 32/8 gate, the same RC as before). CI on that
+  took as long (456.8 CPU-minutes): the slowness was mostly this machine's ("CI's CPU: ngspice's
+  second thread", below). Side by side here the change costs 11-15% a run: `events` at tt 1723 s
+  against 1495 s on 7a82637; kp_boost 2% of a 21 us cut of `wake`, the rest the core's
+  anti-windup and XMSXN (11 MOSFETs).
+- Kept: `preset` (the core extracted with a kp_pass and kp_boost; CI of 1f83b48) at tt /
+  slow_cold / fast_hot: C_f −0.3 / 9.0 / 6.7 mV from its settled preset 1 us after a ramp, −0.7 / 6.3 / 7.7 mV
+  1 us after PD rises from run with the amplifier wound to its floor; the one-shot 0.84 / 0.82 / 0.83 us.
+  Before: about 0.5 V and 0.1 V.
 
 ## kp_ss: the pedestal after a supply ramp (seen, not fixed)
 Seen (a block run of kp_ss alone after the same 100 ns ramp, PD high): nped 0.79 V 1 us after
 the ramp at slow_cold and at ss, 1.62 V, -40 C, passives low (0.90 V at tt and fast_hot), so the
 pedestal is 0.59 V, under the amplifier pair's common-mode floor, and `ramp_short` at slow_cold
-wakes 3 us slower than from a power-down in regulation (13.5 against 10.55 us in `rewake`).
+wakes 4 us slower than from a power-down in regulation (13.45 against 9.4 us in `top_pd`, CI of
+1f83b48).
 Cause: C_b's switch to REF is one nfet 2/0.15; at VDD 1.62 V and -40 C its V_GS passing 0.9 V is
 0.72 V and falls as nped rises. After a power-down from regulation nped is already at REF.
 Tried: an lvt pfet 4/0.35 beside it on PDB (the preset switches' pair in kp_ea): nped 0.900 V by
@@ -940,3 +950,22 @@ pass-off at about 60 mV/us of skip (anti-windup on the skip; kp_core's new port 
 SSDONE the skip acts alone, as before: a faster unwinding after a load release would deepen the
 return's dip (the linear loop's bound, design review D3). The same run: first wake-up 5.35 us
 and 1.10%, re-wake 6.1 us and 1.13%, settled (-0.0035 %/us), ripple 3.1 mV (extracted core).
+
+## CI's CPU: ngspice's second thread
+Seen: `.ci/run` on a clean clone of 1f83b48, 8 cores, nothing else running: 3763 s of wall time and
+456.8 CPU-minutes; `top` at tt 2670 s and `events` at tt 2612 s, both within a minute of their
+45-minute time-out (on the CI machine of record ec772b9's ran past it, and CI failed). Side by
+side on this machine: `events` at tt 1495 s on 7a82637 and 1723 s on 1f83b48 (+15%); `top` at tt
+1157 s and 1284 s of wall time (+11%), with the same number of time points. The circuit before
+the change took 1495 s for one `events` corner here, where CI's runs of record took 30-43
+CPU-minutes for all three: most of the rise came with the machine, not the circuit.
+Cause: ngspice here is built with OpenMP and runs two threads unless told (its spinit: "default
+is 2"). A 3 us cut of `top` at tt alone: 150 s of wall time and 280 s of CPU with two threads, 170
+s and 170 s with one; with eight runs sharing the cores the second thread buys no time.
+Fix: `set num_threads=1` in every deck's control block, and in the decks model/blocks.py writes.
+Then: `.ci/run` on a clean clone of d47de3e: 3880 s and 469.6 CPU-minutes, every figure the
+same as on 1f83b48, but `events` at fast_hot ran past its 45-minute time-out and CI failed. In CI
+one thread a run saved no CPU: with eight runs on the cores the second thread was not busy. The
+time-outs are for a run that hangs: patience = 2 in signoff/kragen_pump.toml (and the crossing's
+configuration) doubles them, `top` and `events` to 90 minutes. The CPU budget stays missed
+(signoff/pending, ci_cpu_budget).

@@ -68,7 +68,8 @@ signoff/kragen_pump_crossing.toml (the first wake-up and the 1 µs re-wake at ss
 passives low) ends in **SIGNOFF PASS**. The 10 µs wake-up stretch row is missed at slow_cold
 (10.5 µs); a stretch row gates nothing. Only SIGNOFF PASS is signed off. The commits since
 change no circuit (one thread an ngspice run, every time-out doubled, documents): CI on d47de3e
-gave the same figures but failed on a time-out ("Two commands", below).
+gave the same figures but failed on a time-out; on 7816bba (time-outs doubled) exit 0 in 3593 s
+and 442.5 CPU-minutes, the same verdicts and every figure the same ("Two commands", below).
 
 **Extracted**: ngspice 45 on the kit's models, the drawn core as Magic extracted it (capacitance
 only) inside the whole circuit, the other blocks schematic with junction areas and estimated wire
@@ -233,7 +234,7 @@ is one thread. On a clean clone of commit 1f83b48, 8 cores, nothing beside it: 3
 time and 456.8 CPU-minutes (`top` at tt with the sequencer's transistors 2670 s, `events` at tt
 2612 s); on d47de3e (one thread a run, the same figures) 3880 s and 469.6 CPU-minutes, with
 `events` at fast_hot past its 45-minute time-out, since when the configurations double every
-time-out (patience = 2). The same work took 128.5–173.5 CPU-minutes in the runs of record
+time-out (patience = 2): on 7816bba 3593 s and 442.5 CPU-minutes, exit 0. The same work took 128.5–173.5 CPU-minutes in the runs of record
 before; the preset's boost and the anti-windup cost 11–15% a run, the rest came with this
 machine (failures log, "CI's CPU: ngspice's second thread"). Recorded runs outside CI: `make crossings` (the specification's range crossings,
 doc/crossings.md), `make review-runs` (the design review's supply-ramp, light-load and unpowered runs,

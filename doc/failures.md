@@ -967,5 +967,6 @@ Then: `.ci/run` on a clean clone of d47de3e: 3880 s and 469.6 CPU-minutes, every
 same as on 1f83b48, but `events` at fast_hot ran past its 45-minute time-out and CI failed. In CI
 one thread a run saved no CPU: with eight runs on the cores the second thread was not busy. The
 time-outs are for a run that hangs: patience = 2 in signoff/kragen_pump.toml (and the crossing's
-configuration) doubles them, `top` and `events` to 90 minutes. The CPU budget stays missed
-(signoff/pending, ci_cpu_budget).
+configuration) doubles them, `top` and `events` to 90 minutes. `.ci/run` on a clean clone of
+7816bba: exit 0, 3593 s and 442.5 CPU-minutes, every figure the same (`events` at tt 2577 s, `top`
+at tt 2642 s). The CPU budget stays missed (signoff/pending, ci_cpu_budget).

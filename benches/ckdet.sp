@@ -160,7 +160,7 @@ Xld2 0 lost2 0 0 vdd2 vdd2 nld2 sky130_fd_sc_hd__nor2_1
 .save v(vdd) v(clk) v(pd) v(lost) i(vsup) v(xdut.ta) v(xdut.tb) v(lost2) v(ref2) v(x2.rl)
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 * analysis inside .control: a .tran line beside the block would run twice
 tran 0.5n 20u

@@ -9,7 +9,7 @@ vvout vout 0 3.3
 xdiv vout fb 0 kp_div
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 op
 let ratio_err_pct = 100*(v(fb)/v(vout)/(3/11) - 1)

@@ -48,7 +48,7 @@ xpref vdd 0 pd pd gr railr kp_pass
 vrailr railr 0 1.2
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 dc vgr 0.3 1.8 10m
 let irail = i(vrailr)

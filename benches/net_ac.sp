@@ -34,7 +34,7 @@ evs vsv 0 vol = '3.3 - 4*(v(outl) - 1.25)'
 vac vsv vout dc 0 ac 1
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 op
 print v(vout) v(xcore.fb) v(out) v(refss)

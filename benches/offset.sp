@@ -34,7 +34,7 @@ vrailr railr 0 1.2
 * low, so the operating point does not wander
 .option rshunt=1e12
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 dc vvout 3.27 3.33 5m
 meas dc vout_coarse when v(gate)=v(gr)

@@ -66,7 +66,7 @@ bovabs ovabs 0 v=abs(v(ov))
 
 .save v(ov) v(fb) v(refss) v(vout) v(voutc) v(half) v(ovabs) i(vsupc) i(vsns) v(pd) v(xovc.fbs)
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 * the sense's DC error: the operating point at t = 0 (VOUT 5% high, PD high)
 op

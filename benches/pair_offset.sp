@@ -10,7 +10,7 @@ i2 vdd g2 3u
 xm1 g1 g1 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xm2 g2 g2 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 op
 let vos_mv = (v(g1) - v(g2))*1e3

@@ -59,7 +59,7 @@ x4 vdd4 0 pd4 hold4 g4 rail4 kp_pass
 .save i(vm1) i(vm0) i(vr2) v(vdd2) v(x2.ns) v(g2) v(pd3) v(rail3) v(rail1) v(hold4) v(vdd4) i(vr4) i(vsc4)
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n 5u
 meas tran ipass_pd avg i(vm1) from=2u to=3u

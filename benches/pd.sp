@@ -32,7 +32,7 @@ xpass vdd2 0 pd pd vdd2 rail2 kp_pass
 .meas tran ipass_pd_na param='-ipass_avg*1e9'
 .meas tran vout_pd_mv avg par('v(vout)*1e3') from=3u to=5u
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 .endc
 .end

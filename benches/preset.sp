@@ -39,7 +39,7 @@ xpb vddb 0 pdb pdb gateb railb kp_pass
 
 .save v(xa.xea_inm) v(xa.xea_nx) v(xb.xea_inm) v(xb.xea_nx) v(xbb.en) v(pdb) v(vddb)
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 2n 20u 0 5n
 let vcfa = v(xa.xea_inm) - v(xa.xea_nx)

@@ -39,7 +39,7 @@ bl vout 0 i = 53u*min(max(v(vout)/0.2, 0), 1)
 + @m.xdut.xmn2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmn2b.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xmp2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp2b.msky130_fd_pr__pfet_g5v0d10v5[id]
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 * analysis inside .control: a .tran line beside the block would run twice
 tran 0.1n 5u 0 0.2n

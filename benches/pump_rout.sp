@@ -92,7 +92,7 @@ bl7 vout7 0 i = 53u*min(max(v(vout7)/0.2, 0), 1)
 .save v(vout0) i(vrail0) v(vout1) i(vrail1) v(vout2) i(vrail2) v(vout3) i(vrail3) v(vout4) i(vrail4) v(vout5) i(vrail5) v(vout6) i(vrail6) v(vout7) i(vrail7)
 .save @r.xdut0.xrbl3.rbody[i] @r.xdut1.xrbl3.rbody[i] @r.xdut2.xrbl3.rbody[i] @r.xdut3.xrbl3.rbody[i] @r.xdut4.xrbl3.rbody[i] @r.xdut5.xrbl3.rbody[i] @r.xdut6.xrbl3.rbody[i] @r.xdut7.xrbl3.rbody[i]
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 * analysis inside .control: a .tran line beside the block would run twice
 tran 0.2n 4u 0 0.5n

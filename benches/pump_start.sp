@@ -77,7 +77,7 @@ bl7 vout7 0 i = 53u*min(max(v(vout7)/0.2, 0), 1)
 
 .save v(vout0) v(vout1) v(vout2) v(vout3) v(vout4) v(vout5) v(vout6) v(vout7)
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 0.2n 6u 0 0.5n
 let start = 99

@@ -32,7 +32,7 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 
 .save v(vout) v(vdd) v(pd) v(xdut.ssdone) v(xdut.gate) v(xdut.rail)
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n 24u 0 2n
 meas tran vout_ramp_max_v max v(vout) from=0 to=8u

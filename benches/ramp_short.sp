@@ -44,7 +44,7 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 * chgtol 0.1 pC, as `wake`
 .option chgtol=1e-13
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n 21.6u 0 2n
 meas tran inm_rel find v(xdut.xcore.xea_inm) at=1.1u

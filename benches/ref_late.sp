@@ -40,7 +40,7 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 * the charge tolerance")
 .option chgtol=1e-13
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n 20.5u 0 2n
 meas tran vout_12us_v avg v(vout) from=12.2u to=12.6u

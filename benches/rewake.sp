@@ -41,7 +41,7 @@ bload vout 0 i = 50u * tanh(v(vout)/0.05)
 * chgtol 0.1 pC, as `wake`
 .option chgtol=1e-13
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n 42.5u 0 2n
 meas tran inm_reg find v(xdut.xcore.xea_inm) at=20.95u

@@ -62,7 +62,7 @@ Xhl1 hold 0 0 vdd3 vdd3 nhl1 sky130_fd_sc_hd__inv_1
 .save v(vdd) v(clk) v(pd) v(ov) v(lost) v(ckpump) v(ssdone) v(pdi) v(hold)
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 * analysis inside .control: a .tran line beside the block would run twice
 tran 0.1n 1.45u

@@ -90,7 +90,7 @@ Cload nl 0 50p
 .save v(xdut.cnt_4) v(xdut.cnt_5) v(xdut.cnt_6) v(xdut.cnt_7)
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 * analysis inside .control: a .tran line beside the block would run twice
 tran 1n 15.5u

@@ -64,7 +64,7 @@ iron refss2 0 10u
 .save v(refss) v(pd) v(ssdone) i(vmref) i(vmss) i(vmload)
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 2n 16u
 meas tran iref_pd avg i(vmref) from=0.2u to=0.9u

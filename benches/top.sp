@@ -43,7 +43,7 @@ bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 + v(xdut.xpump.b1) v(xdut.xpump.mid)
 * largest step 2 ns (the clock's breakpoints set it at the edges); records on a 1 ns grid
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n 26u 0 2n
 meas tran vinm_release find v(xdut.xcore.xea_inm) at=1u

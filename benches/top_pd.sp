@@ -55,7 +55,7 @@ bload vout 0 i = 50u * v(len) * tanh(v(vout)/0.05)
 * the charge tolerance")
 .option chgtol=1e-13
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n 29u 0 2n
 meas tran vddm avg v(vdd) from=0.2u to=0.9u

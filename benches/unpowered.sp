@@ -23,7 +23,7 @@ cload vout 0 100p
 rload vout 0 66k
 
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 op
 let vdd_v = v(vdd)

@@ -39,7 +39,7 @@ bload vout 0 i = {iload} * tanh(v(vout)/0.05)
 * the charge tolerance")
 .option chgtol=1e-13
 .control
-* one thread a run: two (ngspice's default) cost more CPU than they save time
+* one thread a run (ngspice here runs two unless told)
 set num_threads=1
 tran 1n $&tstop 0 2n
 linearize

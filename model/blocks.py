@@ -90,7 +90,7 @@ def ngspice(run, name, text, timeout=1800):
     """Write NAME.sp in the run folder, run ngspice on it there, and return its output.
     A non-zero exit, an error line in the output, or a time-out fails."""
     deck = run.folder / f"{name}.sp"
-    # one thread a run: ngspice's default two cost more CPU than they save time
+    # one thread a run (ngspice here runs two unless told), unless the deck sets it itself
     if not re.search(r"^set num_threads=1$", text, re.M):
         text = re.sub(r"^(\s*\.control\b.*)$", r"\1\nset num_threads=1", text, count=1,
                       flags=re.M | re.I)

@@ -178,8 +178,8 @@ Recorded: five mismatch seeds of the no-load wake-up (D1) and of the short power
 −40 °C, passives low, 50 µA: first wake-up, 1 µs of PD from regulation, re-wake), the core
 extracted with the kit's mismatch drawn at fixed seeds 1 to 5, the sequencer as RTL, on the
 circuit of commit ec772b9, where the preset's boost was 64 units drawn in the core, 64 mismatch
-draws; not rerun on the circuit of 1f83b48 (kp_boost beside the core, one draw; the redrawn core's
-devices draw anew). Figures as the benches print them (each wake-up judged over the 2 µs
+draws (the crossing's seeds rerun on the circuit of 1f83b48 below the table; kp_boost beside the
+core draws once, and the redrawn core's devices draw anew). Figures as the benches print them (each wake-up judged over the 2 µs
 before its window's end, 20.5 µs after PD falls; ``wake``'s second wake-up is judged for its
 overshoot only, its 14 µs window ending 1 µs after that wake-up's SSDONE).
 
@@ -262,6 +262,13 @@ overshoot only, its 14 µs window ending 1 µs after that wake-up's SSDONE).
      - 7.05 µs
      - 0.33%
      - 3.48 mV
+
+Rerun on the circuit of 1f83b48 (kp_boost beside the core; b04ef24, ``signoff sim
+runs/seeds_crossing.toml rewake --samples 5 -j 5``), seeds 1 to 4: first wake-up's overshoot
+0.38 / 0.93 / 0.99 / 0.42%, re-wake within 1% after 4.2 / 5.6 / 4.45 / 6.1 µs, its overshoot 0.45
+/ 0.89 / 0.63 / 0.48%, ripple over 19–21 µs 3.10 / 3.14 / 3.19 / 3.28 mV, slopes −0.004 to −0.007
+%/µs (without mismatch: 1.04%, 6.25 µs, 1.09%, 3.02 mV). Seed 5, run after the others, was
+stopped unfinished and is not recorded; the ``wake`` seeds were not rerun on this circuit.
 
 Read: on every seed of both each wake-up settles inside its window (slopes under 0.01 %/µs), the
 ripple over the settled window stays under 3.5 mV, and no skip runs there. On the circuit of
